@@ -1,0 +1,1 @@
+"""Dolmen-Read benches, measurements and helpers."""

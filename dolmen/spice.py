@@ -1,0 +1,139 @@
+"""ngspice runner for the project's decks."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["esd", "term", "bias", "ctle", "dqs_rx", "dqs_gate", "strobe_dly", "slicer", "deser"]
+
+# Corners as the locked limits define them
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.8, temp=25, res="typical", cap="typical", vddq=1.2),
+    "ss": dict(process="ss", vdd=1.71, temp=105, res="high", cap="high", vddq=1.14),
+    "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low", vddq=1.26),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corner_header(name):
+    """Model header for a corner, the same files that signoff includes."""
+    corner = CORNERS[name]
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    rescap = f"res_{corner['res']}__cap_{corner['cap']}"
+    nominal = {"typical": "nom"}
+    lines = [
+        f"* {name}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {pdk}/continuous/parameters_fet_{corner['process']}.spice",
+        f".include {pdk}/continuous/parameters_res_{nominal.get(corner['res'], corner['res'])}.spice",
+        f".include {pdk}/continuous/parameters_cap_{nominal.get(corner['cap'], corner['cap'])}.spice",
+    ]
+    for part in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
+        lines.append(f".include {pdk}/continuous/models_{part}.spice")
+    lines += [
+        f".include {pdk}/corners/{corner['process']}.spice",
+        f".include {pdk}/corners/{corner['process']}/specialized_cells.spice",
+        f".include {pdk}/rescap/{rescap}.spice",
+        f".include {pdk}/rescap/{rescap}__lin.spice",
+        ".option seed=1",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".param vddq={corner['vddq']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def current_corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def prepare(run_dir, corner=None, params=None):
+    """Lay corner.spice, cells.spice and params.spice in a run folder."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    corner = corner or current_corner()
+
+    # Take signoff's header and netlist where it gives them
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and corner == os.environ.get("SIGNOFF_CORNER"):
+        text = Path(header).read_text()
+    else:
+        text = corner_header(corner)
+    (run_dir / "corner.spice").write_text(text)
+    if netlist:
+        cells = Path(netlist).read_text()
+    else:
+        cells = "".join((ROOT / "blocks" / f"{b}.sp").read_text() + "\n"
+                        for b in BLOCKS if (ROOT / "blocks" / f"{b}.sp").exists())
+    (run_dir / "cells.spice").write_text(cells)
+
+    # Override deck parameters
+    lines = [f".param {k}={v}" for k, v in (params or {}).items()]
+    (run_dir / "params.spice").write_text("* parameters of this run\n" + "\n".join(lines) + "\n")
+    return run_dir
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run_deck(deck, run_dir, corner=None, params=None, timeout=1800, expect=()):
+    """Run one deck in its own folder and return the figures that it printed."""
+    deck = Path(deck).resolve()
+    run_dir = prepare(run_dir, corner, params)
+    log = run_dir / (deck.stem + ".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{deck.name}: ngspice timed out after {timeout} s") from exc
+    log.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.search(r"\berror\b|could not find|singular matrix|timestep too small|no such vector",
+                           line, re.I) and "errors = " not in line]
+    if result.returncode != 0 or errors:
+        raise SpiceError(f"{deck.name} at {corner or current_corner()}: ngspice failed, see {log}\n"
+                         + "\n".join(errors[:5]))
+    figures = parse_figures(result.stdout)
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise SpiceError(f"{deck.name}: no figure {', '.join(missing)} in {log}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run one ngspice deck at one corner.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default=current_corner(), choices=sorted(CORNERS))
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    parser.add_argument("--dir", help="run folder (default build/run/DECK_CORNER)")
+    args = parser.parse_args(argv)
+    params = dict(item.split("=", 1) for item in args.param)
+    run_dir = args.dir or ROOT / "build" / "run" / f"{Path(args.deck).stem}_{args.corner}"
+    figures = run_deck(args.deck, run_dir, args.corner, params)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"run folder: {run_dir}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
