@@ -60,8 +60,8 @@ def current_corner():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def prepare(run_dir, corner=None, params=None):
-    """Lay corner.spice, cells.spice and params.spice in a run folder."""
+def prepare(run_dir, corner=None, params=None, cells=None, files=None):
+    """Lay corner.spice, cells.spice, params.spice and other inputs in a run folder."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     corner = corner or current_corner()
@@ -74,7 +74,9 @@ def prepare(run_dir, corner=None, params=None):
     else:
         text = corner_header(corner)
     (run_dir / "corner.spice").write_text(text)
-    if netlist:
+    if cells is not None:
+        pass
+    elif netlist:
         cells = Path(netlist).read_text()
     else:
         cells = "".join((ROOT / "blocks" / f"{b}.sp").read_text() + "\n"
@@ -84,6 +86,8 @@ def prepare(run_dir, corner=None, params=None):
     # Override deck parameters
     lines = [f".param {k}={v}" for k, v in (params or {}).items()]
     (run_dir / "params.spice").write_text("* parameters of this run\n" + "\n".join(lines) + "\n")
+    for name, text in (files or {}).items():
+        (run_dir / name).write_text(text)
     return run_dir
 
 
@@ -96,10 +100,11 @@ def parse_figures(text):
     return figures
 
 
-def run_deck(deck, run_dir, corner=None, params=None, timeout=1800, expect=()):
+def run_deck(deck, run_dir, corner=None, params=None, timeout=1800, expect=(), cells=None,
+             files=None):
     """Run one deck in its own folder and return the figures that it printed."""
     deck = Path(deck).resolve()
-    run_dir = prepare(run_dir, corner, params)
+    run_dir = prepare(run_dir, corner, params, cells, files)
     log = run_dir / (deck.stem + ".log")
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True,

@@ -1,0 +1,45 @@
+# Dolmen-Read entry points
+
+PYTHON ?= .venv/bin/python
+CORNER ?= tt
+BENCH = $(PYTHON) bench/run.py
+DECK = $(PYTHON) -m dolmen.spice
+
+.PHONY: setup lane blocks test signoff pending clean \
+	channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser \
+	r2 r5 r6 standin-lane
+
+setup: .venv/ready
+
+.venv/ready: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# lane at one corner, with its eye plot
+lane: setup
+	$(BENCH) lane --corner $(CORNER) --plot doc/plots/eye_$(CORNER).png
+
+standin-lane: setup
+	$(BENCH) lane --corner $(CORNER) --standin all --bursts 2
+
+blocks: setup
+	$(BENCH) blocks --corner $(CORNER)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run signoff/dolmen.toml
+
+pending:
+	@cat signoff/pending
+
+# one target per block bench
+channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser: setup
+	$(PYTHON) -c "import sys; sys.path.insert(0, '.'); from bench import $@; \
+	from pathlib import Path; \
+	[print(f'{k} = {v:.6g}') for k, v in $@.measure('$(CORNER)', Path('build/run/$@_$(CORNER)')).items()]"
+
+clean:
+	rm -rf build

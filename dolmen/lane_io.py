@@ -1,0 +1,190 @@
+"""Lane stimulus, waveforms and bit checks."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dolmen import eye, stimulus
+
+UI = stimulus.UI
+TCK = stimulus.TCK
+DRIVER_NODES = {"dq": "drv_dq", "dqs_t": "drv_dqs_t", "dqs_c": "drv_dqs_c", "arm": "arm_src",
+                "clr": "clr_src"}
+VECTORS = {
+    "outp": "v(xlane.outp)", "outn": "v(xlane.outn)", "ck": "v(xlane.ck)", "ckb": "v(xlane.ckb)",
+    "wclk": "v(wclk)", "ivdd": "i(vvdd)", "ivddq": "i(vvddq)",
+}
+# Pulse-through windows around each burst's data, as seen at the slicers
+WINDOW_BEFORE = 2.5 * TCK
+WINDOW_AFTER = 3.0 * TCK
+
+
+@dataclass
+class Waves:
+    time: np.ndarray
+    columns: dict
+
+    def __getitem__(self, name):
+        return self.columns[name]
+
+    @property
+    def diff(self):
+        return self.columns["outp"] - self.columns["outn"]
+
+
+@dataclass
+class BitCheck:
+    bits: int
+    errors: int
+    errors_by_position: list
+    received: list
+
+
+def schedule(bursts, **options):
+    return stimulus.read_schedule(bursts, **options)
+
+
+def stimulus_text(sched):
+    return sched.sources(DRIVER_NODES)
+
+
+def read_waves(path):
+    """Read the lane's wrdata file, named by its vectors."""
+    named = {name.lower(): values for name, values in eye.read_columns(path).items()}
+    if "time" not in named:
+        raise ValueError(f"{path} has no time column")
+    time = named.pop("time")
+
+    # Drop repeated time points at breakpoints
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    columns = {}
+    for key, vector in list(VECTORS.items()) + [(f"q{bit}", f"v(q{bit})") for bit in range(8)]:
+        if vector not in named:
+            raise ValueError(f"{path} has no vector {vector}")
+        columns[key] = named[vector][keep]
+    columns.update({name: values[keep] for name, values in named.items()})
+    return Waves(time=time[keep], columns=columns)
+
+
+def crossings(time, wave, level):
+    return eye.rising_crossings(time, wave, level)
+
+
+def burst_windows(sched):
+    return [(burst.data_start - WINDOW_BEFORE - 2 * TCK,
+             burst.data_start + stimulus.BURST_LENGTH * UI + WINDOW_AFTER)
+            for burst in sched.bursts]
+
+
+def burst_edges(sched, waves, vdd=1.8):
+    """Rising edges of ck and ckb at the slicers, sorted, for each burst."""
+    edges = np.sort(np.concatenate([crossings(waves.time, waves["ck"], vdd / 2),
+                                    crossings(waves.time, waves["ckb"], vdd / 2)]))
+    return [edges[(edges >= start) & (edges < stop)] for start, stop in burst_windows(sched)]
+
+
+def data_delay(sched, waves, search=(0.0, 2e-9), step=2e-12):
+    """Delay from the far-end bit start to the start of the open eye's centre less half a UI.
+
+    Each bit is sampled at its start plus a trial delay plus half a UI; the
+    delay is the centre of the span of trial delays over which every bit is
+    read right, or, when no delay reads every bit right, the one with the
+    largest mean signed margin.
+    """
+    starts = np.concatenate([burst.bit_starts for burst in sched.bursts])
+    signs = np.concatenate([2 * burst.bits.astype(float) - 1 for burst in sched.bursts])
+    trials = np.arange(search[0], search[1], step)
+    diff = waves.diff
+    margins = np.array([np.min(signs * np.interp(starts + delay + UI / 2, waves.time, diff))
+                        for delay in trials])
+    means = np.array([np.mean(signs * np.interp(starts + delay + UI / 2, waves.time, diff))
+                      for delay in trials])
+    open_span = trials[margins > 0]
+    if open_span.size:
+        # Take the longest run of open trials
+        runs = np.split(open_span, np.nonzero(np.diff(open_span) > 1.5 * step)[0] + 1)
+        best = max(runs, key=len)
+        return float((best[0] + best[-1]) / 2)
+    return float(trials[np.argmax(means)])
+
+
+def check_bits(sched, waves, vdd=1.8):
+    """Words at the deser's outputs on each rise of wclk, against the bits sent."""
+    rises = crossings(waves.time, waves["wclk"], vdd / 2)
+    errors_by_position = [0] * stimulus.BURST_LENGTH
+    received = []
+    errors = 0
+    for burst, (start, stop) in zip(sched.bursts, burst_windows(sched)):
+        group_rises = rises[(rises >= start) & (rises < stop + 2 * TCK)]
+        word = []
+        for group in range(2):
+            if group < len(group_rises):
+                sample = group_rises[group]
+                word += [int(np.interp(sample, waves.time, waves[f"q{bit}"]) > vdd / 2)
+                         for bit in range(8)]
+            else:
+                word += [None] * 8
+        extra = max(0, len(group_rises) - 2)
+        received.append(word)
+        for position, (got, sent) in enumerate(zip(word, burst.bits)):
+            if got != int(sent):
+                errors += 1
+                errors_by_position[position] += 1
+        errors += 8 * extra
+    bits = stimulus.BURST_LENGTH * len(sched.bursts)
+    return BitCheck(bits=bits, errors=errors, errors_by_position=errors_by_position,
+                    received=received)
+
+
+def sampling_instants(sched, waves, skip, vdd=1.8):
+    """Slicer sampling instants with the bit that each one takes, for a skip count."""
+    instants, expected, positions = [], [], []
+    for burst, edges in zip(sched.bursts, burst_edges(sched, waves, vdd)):
+        if len(edges) != 18:
+            raise ValueError(f"burst at {burst.data_start * 1e9:.1f} ns has {len(edges)} "
+                             "sampling edges, not 18")
+        chosen = edges[skip:skip + stimulus.BURST_LENGTH]
+        instants.extend(chosen)
+        expected.extend(int(bit) for bit in burst.bits)
+        positions.extend(range(stimulus.BURST_LENGTH))
+    return np.array(instants), np.array(expected), np.array(positions)
+
+
+def energy(sched, waves, vdd, vddq):
+    """VDD energy per bit over the burst windows, and the mean VDDQ power in them."""
+    total_vdd = total_vddq = duration = 0.0
+    for start, stop in burst_windows(sched):
+        span = (waves.time >= start) & (waves.time <= stop)
+        if np.count_nonzero(span) < 10:
+            raise ValueError(f"too few samples between {start} and {stop}")
+        time = waves.time[span]
+        total_vdd += np.trapezoid(-waves["ivdd"][span] * vdd, time)
+        total_vddq += np.trapezoid(-waves["ivddq"][span] * vddq, time)
+        duration += time[-1] - time[0]
+    bits = stimulus.BURST_LENGTH * len(sched.bursts)
+    return total_vdd / bits, total_vddq / duration
+
+
+def plot_eye(waves, result, sched, path, title):
+    """Eye at the slicer input, folded on the sampling instants."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for instant in result.instants:
+        span = (waves.time > instant - UI) & (waves.time < instant + UI)
+        axes.plot((waves.time[span] - instant) * 1e12, waves.diff[span] * 1e3, color="tab:blue",
+                  alpha=0.25, linewidth=0.6)
+    axes.axvline(0, color="black", linewidth=0.8)
+    axes.axhline(0, color="black", linewidth=0.8)
+    axes.set_xlabel("time from sampling instant (ps)")
+    axes.set_ylabel("v(outp) - v(outn) (mV)")
+    axes.set_title(title, fontsize=9)
+    axes.text(0.02, 0.03, f"height {result.height * 1e3:.0f} mV, width {result.width / UI:.2f} UI",
+              transform=axes.transAxes, fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)

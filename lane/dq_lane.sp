@@ -1,0 +1,68 @@
+* DQ lane with its byte's strobe path
+
+.subckt dq_lane dq dqs_t dqs_c vref arm clr pd
++ t0 t1 t2 t3 c0 c1 c2 c3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 s0 s1
++ q0 q1 q2 q3 q4 q5 q6 q7 wclk vdd vddq vss vdd_other
+
+* pads
+xesd_dq dq vddq vss esd
+xesd_dqs_t dqs_t vddq vss esd
+xesd_dqs_c dqs_c vddq vss esd
+xterm_dq dq vddq vdd vss t0 t1 t2 t3 term
+xterm_dqs_t dqs_t vddq vdd vss t0 t1 t2 t3 term
+xterm_dqs_c dqs_c vddq vdd vss t0 t1 t2 t3 term
+
+* data path
+xbias vdd vss pd nb bias
+xctle dq vref outp outn vdd vss nb c0 c1 c2 c3 ctle
+xslicer_r outp outn ck vdd vss qr qrb slicer
+xslicer_f outp outn ckb vdd vss qf qfb slicer
+
+* strobe receiver and gate
+xdqs_rx dqs_t dqs_c vdd vss nb pd dqs dqs_b pre dqs_rx
+xdqs_gate dqs dqs_b pre arm clr vdd vss strobe strobe_b open dqs_gate
+
+* strobe wire to eight delay lines
+* Each branch is 100 um of 0.3 um wide metal 2: about 42 ohm and 20 fF, as a pi.
+rstrobe0 strobe strobe_end0 42
+cstrobe0a strobe vss 10f
+cstrobe0b strobe_end0 vss 10f
+ropen0 open open_end0 42
+copen0a open vss 10f
+copen0b open_end0 vss 10f
+xload1 strobe vss vdd_other lane_strobe_branch
+xload2 strobe vss vdd_other lane_strobe_branch
+xload3 strobe vss vdd_other lane_strobe_branch
+xload4 strobe vss vdd_other lane_strobe_branch
+xload5 strobe vss vdd_other lane_strobe_branch
+xload6 strobe vss vdd_other lane_strobe_branch
+xload7 strobe vss vdd_other lane_strobe_branch
+
+* per-bit delay and deserialiser
+xstrobe_dly strobe_end0 open_end0 ck ckb open_d vdd vss dl0 dl1 dl2 dl3 dl4 dl5 dl6 strobe_dly
+xdeser qr qf ck ckb open_d s0 s1 q0 q1 q2 q3 q4 q5 q6 q7 wclk vdd vss deser
+
+* wire loads
+cw_outp outp vss 3f
+cw_outn outn vss 3f
+cw_ck ck vss 3f
+cw_ckb ckb vss 3f
+cw_qr qr vss 2f
+cw_qf qf vss 2f
+cw_dqs dqs vss 2f
+cw_dqs_b dqs_b vss 2f
+cw_pre pre vss 2f
+cw_open_d open_d vss 2f
+cw_nb nb vss 3f
+.ends dq_lane
+
+* Other seven delay lines seen from the strobe wire
+* Each is its wire and a delay line held at code 0 with its open low, so it
+* loads the strobe as a working line would. Their own supply is apart, because
+* their power belongs to the other seven DQs.
+.subckt lane_strobe_branch strobe vss vdd
+rwire strobe end 42
+cwire_a strobe vss 10f
+cwire_b end vss 10f
+xline end vss ck ckb open_d vdd vss vss vss vss vss vss vss vss strobe_dly
+.ends lane_strobe_branch
