@@ -14,13 +14,9 @@ Xesd pad vddq 0 esd
 .control
 set num_threads=1
 
-* Take the pad current from the diodes themselves, because the kit's series resistance of a few
-* picoohm leaves the source's branch current with noise of about 10 uA.
-save all @d.xesd.xdup.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xesd.xddown.dsky130_fd_pr__diode_pw2nd_05v5[id]
+* Leakage into the pad
 op
-let iup = @d.xesd.xdup.dsky130_fd_pr__diode_pd2nw_05v5[id]
-let idown = @d.xesd.xddown.dsky130_fd_pr__diode_pw2nd_05v5[id]
-let leak = (iup - idown)*1e9
+let leak = -i(Vpad)*1e9
 let top = v(vddq) + 0.6
 set top = "$&top"
 echo "esd_leak_na = $&leak"
@@ -32,7 +28,7 @@ echo "esd_cap_ff = $&cap"
 
 * Clamp curve from below ground to above VDDQ
 dc Vpad -0.6 $top 0.01
-let ipad = @d.xesd.xdup.dsky130_fd_pr__diode_pd2nw_05v5[id] - @d.xesd.xddown.dsky130_fd_pr__diode_pw2nd_05v5[id]
+let ipad = -i(Vpad)
 wrdata esd_iv.txt ipad
 meas dc below find ipad at=-0.5
 meas dc above find ipad at=$top

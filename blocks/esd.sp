@@ -1,6 +1,8 @@
 * Pad clamp diodes
 
 .subckt esd pad vddq vss
-XDup pad vddq sky130_fd_pr__diode_pd2nw_05v5 area=80 perim=84 $ 2 by 40 um stripe, about 55 fF at tt
-XDdown vss pad sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=64 $ 2 by 30 um stripe, about 55 fF at tt
+* The drain junctions of off transistors are the clamps. The kit's diode cells carry a
+* series resistance of picoohms that stalls the transient solver at the pad.
+XMup pad vddq vddq vddq sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=40 as=6 pd=44 ps=26 $ p+ drain in the VDDQ well, about 35 fF at tt
+XMdown pad vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=30 as=6 pd=34 ps=26 $ n+ drain in the substrate, about 35 fF at tt
 .ends esd
