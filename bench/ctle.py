@@ -1,0 +1,91 @@
+"""CTLE bench driver."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from dolmen import ctle_target  # noqa: E402
+from dolmen.spice import run_deck  # noqa: E402
+
+BENCH = Path(__file__).resolve().parent
+CODES = range(ctle_target.CODES)
+COMPRESSION_CODES = (0, 15)
+
+
+def log(message):
+    print(f"ctle: {message}", file=sys.stderr, flush=True)
+
+
+def measure(corner, run_root):
+    run_root = Path(run_root)
+    figures = {}
+
+    # Run the response of every code
+    log(f"AC response of 16 codes at {corner}")
+    ac_dir = run_root / f"ctle_ac_{corner}"
+    printed = run_deck(BENCH / "ctle_ac.sp", ac_dir, corner,
+                       expect=[f"ctle_{kind}_db_code{code}" for code in CODES for kind in ("dc", "1ghz")])
+
+    # Fit each code against its target
+    errors = {}
+    for code in CODES:
+        freq, values = ctle_target.load_response(ac_dir / f"ctle_ac_code{code}")
+        result = ctle_target.fit(code, freq, values)
+        corners = ctle_target.fit_poles_zeros(code, freq, values)
+        dc_db = float(20 * ctle_target.np.log10(abs(values[0])))
+        if abs(dc_db - printed[f"ctle_dc_db_code{code}"]) > 0.05:
+            raise RuntimeError(f"code {code}: DC gain of the file and the deck disagree")
+        errors[code] = result["error_db"]
+        figures[f"ctle_fit_code{code}_db"] = result["error_db"]
+        figures[f"ctle_peak_code{code}_db"] = result["peaking_db"]
+        figures[f"ctle_dc_gain_code{code}_db"] = dc_db
+        for name in ("z1", "p1", "p2", "zlf", "plf"):
+            figures[f"ctle_{name}_code{code}_mhz"] = corners[f"{name}_hz"] / 1e6
+        figures[f"ctle_delay_code{code}_ps"] = corners["delay_ps"]
+        if corner == "tt":
+            log(f"code {code:2d}: fit {result['error_db']:.2f} dB at {result['worst_hz'] / 1e6:.0f} MHz, "
+                f"peaking {result['peaking_db']:.2f} dB (target "
+                f"{ctle_target.peaking_of(freq, ctle_target.response(code, freq)):.2f}), "
+                f"DC {dc_db:.2f} dB, Z1 {corners['z1_hz'] / 1e6:.0f} MHz")
+    worst_code, worst_error = ctle_target.worst(errors)
+    figures["ctle_fit_max_db"] = worst_error
+    figures["ctle_top_gain_db"] = figures["ctle_peak_code15_db"]
+    log(f"worst fit {worst_error:.2f} dB at code {worst_code}, "
+        f"top-code gain {figures['ctle_top_gain_db']:.2f} dB")
+
+    # Run compression, supply current and common mode
+    log(f"compression and common mode at {corner}")
+    tran = run_deck(BENCH / "ctle_tran.sp", run_root / f"ctle_tran_{corner}", corner,
+                    expect=["ctle_idd_ma", "ctle_cm_v"]
+                    + [f"ctle_compression_db_code{code}" for code in COMPRESSION_CODES]
+                    + [f"ctle_compression_1ghz_db_code{code}" for code in COMPRESSION_CODES]
+                    + [f"ctle_tail_low_v_code{code}" for code in COMPRESSION_CODES])
+    figures["ctle_idd_ma"] = tran["ctle_idd_ma"]
+    figures["ctle_cm_v"] = tran["ctle_cm_v"]
+    compression = {code: tran[f"ctle_compression_db_code{code}"] for code in COMPRESSION_CODES}
+    figures["ctle_compression_db"] = ctle_target.worst(compression)[1]
+    compression = {code: tran[f"ctle_compression_1ghz_db_code{code}"] for code in COMPRESSION_CODES}
+    figures["ctle_compression_1ghz_db"] = ctle_target.worst(compression)[1]
+    figures["ctle_tail_low_v"] = min(tran[f"ctle_tail_low_v_code{code}"] for code in COMPRESSION_CODES)
+    log(f"idd {figures['ctle_idd_ma']:.2f} mA, common mode {figures['ctle_cm_v']:.3f} V, "
+        f"compression {figures['ctle_compression_db']:.2f} dB at 250 MHz, "
+        f"{figures['ctle_compression_1ghz_db']:.2f} dB at 1 GHz")
+
+    missing = [name for name, value in figures.items() if not ctle_target.np.isfinite(value)]
+    if missing:
+        raise RuntimeError(f"figures not finite: {', '.join(missing)}")
+    return figures
+
+
+if __name__ == "__main__":
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Measure the CTLE at one corner.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=str(ROOT / "build" / "run"))
+    args = parser.parse_args()
+    for name, value in measure(args.corner, args.dir).items():
+        print(f"{name} = {value:.6g}")
