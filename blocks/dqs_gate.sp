@@ -1,0 +1,194 @@
+* DQS preamble gate
+
+.subckt dqs_gate_inv in out vdd vss wn=0.5 wp=1
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ width set by the instance
+XMn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ width set by the instance
+.ends dqs_gate_inv
+
+.subckt dqs_gate_nand2 a b out vdd vss wn=0.5 wp=1
+XMpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ width set by the instance
+XMpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ width set by the instance
+XMna out a n0 vss sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={2*wn*0.29} as={2*wn*0.29} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)} $ in series, so scaled by the stack height
+XMnb n0 b vss vss sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={2*wn*0.29} as={2*wn*0.29} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)} $ in series, so scaled by the stack height
+Cw_n0 n0 vss 1.4f
+.ends dqs_gate_nand2
+
+.subckt dqs_gate_nor2 a b out vdd vss wn=0.5 wp=1
+XMpa p0 a vdd vdd sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)} $ in series, so scaled by the stack height
+XMpb out b p0 vdd sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)} $ in series, so scaled by the stack height
+XMna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ width set by the instance
+XMnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ width set by the instance
+Cw_p0 p0 vss 1.4f
+.ends dqs_gate_nor2
+
+.subckt dqs_gate_nand3 a b c out vdd vss wn=0.5 wp=1
+XMpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ width set by the instance
+XMpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ width set by the instance
+XMpc out c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ width set by the instance
+XMna out a n0 vss sky130_fd_pr__nfet_01v8 w={3*wn} l=0.15 ad={3*wn*0.29} as={3*wn*0.29} pd={2*(3*wn+0.29)} ps={2*(3*wn+0.29)} $ in series, so scaled by the stack height
+XMnb n0 b n1 vss sky130_fd_pr__nfet_01v8 w={3*wn} l=0.15 ad={3*wn*0.29} as={3*wn*0.29} pd={2*(3*wn+0.29)} ps={2*(3*wn+0.29)} $ in series, so scaled by the stack height
+XMnc n1 c vss vss sky130_fd_pr__nfet_01v8 w={3*wn} l=0.15 ad={3*wn*0.29} as={3*wn*0.29} pd={2*(3*wn+0.29)} ps={2*(3*wn+0.29)} $ in series, so scaled by the stack height
+Cw_n0 n0 vss 1.4f
+Cw_n1 n1 vss 1.4f
+.ends dqs_gate_nand3
+
+.subckt dqs_gate_nor3 a b c out vdd vss wn=0.5 wp=1
+XMpa p0 a vdd vdd sky130_fd_pr__pfet_01v8 w={3*wp} l=0.15 ad={3*wp*0.29} as={3*wp*0.29} pd={2*(3*wp+0.29)} ps={2*(3*wp+0.29)} $ in series, so scaled by the stack height
+XMpb p1 b p0 vdd sky130_fd_pr__pfet_01v8 w={3*wp} l=0.15 ad={3*wp*0.29} as={3*wp*0.29} pd={2*(3*wp+0.29)} ps={2*(3*wp+0.29)} $ in series, so scaled by the stack height
+XMpc out c p1 vdd sky130_fd_pr__pfet_01v8 w={3*wp} l=0.15 ad={3*wp*0.29} as={3*wp*0.29} pd={2*(3*wp+0.29)} ps={2*(3*wp+0.29)} $ in series, so scaled by the stack height
+XMna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ width set by the instance
+XMnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ width set by the instance
+XMnc out c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ width set by the instance
+Cw_p0 p0 vss 1.4f
+Cw_p1 p1 vss 1.4f
+.ends dqs_gate_nor3
+
+.subckt dqs_gate_dff d ck r rb q qb vdd vss
+* Local clock
+Xci ck ckb vdd vss dqs_gate_inv wn=0.5 wp=1 $ small clock load on the strobe
+Xcd ckb ckd vdd vss dqs_gate_inv wn=0.5 wp=1 $ as ci
+* Master, transparent while ck is low
+XMt1n d ckb m1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ transmission gate
+XMt1p d ckd m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate
+Xmn m1 rb m2 vdd vss dqs_gate_nand2 wn=0.5 wp=1 $ reset drives m2 high, so q clears with either clock level
+Xmf m2 m3 vdd vss dqs_gate_inv wn=0.42 wp=0.42 $ weak keeper
+XMt2n m3 ckd m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper gate
+XMt2p m3 ckb m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper gate
+* Slave, transparent while ck is high
+XMt3n m2 ckd s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ transmission gate
+XMt3p m2 ckb s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate
+Xsn s1 r q vdd vss dqs_gate_nor2 wn=0.5 wp=1 $ drives the next stage
+Xsf q qb vdd vss dqs_gate_inv wn=0.5 wp=1 $ qb feeds back and leaves
+XMt4n qb ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper gate
+XMt4p qb ckd s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper gate
+
+* Wire loads
+Cw_ckb ckb vss 2.6f
+Cw_ckd ckd vss 2.2f
+Cw_m1 m1 vss 2.2f
+Cw_m2 m2 vss 2.2f
+Cw_m3 m3 vss 1.8f
+Cw_s1 s1 vss 2.2f
+.ends dqs_gate_dff
+
+.subckt dqs_gate dqs dqs_b pre arm clr vdd vss strobe strobe_b open
+* Invert the controls
+Xiarm arm armb vdd vss dqs_gate_inv wn=0.5 wp=1 $ minimum, control path
+Xipre pre preb vdd vss dqs_gate_inv wn=1 wp=2 $ starts the timer
+Xbpre preb prebuf vdd vss dqs_gate_inv wn=1 wp=2 $ charges the timer
+
+* Time the low of the strobe
+XRtmr prebuf tnode vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2 $ about 9 kohm
+XCtmr tnode vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, with the logic opens 1 ns after pre at tt
+XMtdis tnode preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the timer within 50 ps of pre falling
+Xtm1 tnode tmb vdd vss dqs_gate_inv wn=0.5 wp=1 $ slow input, kept small
+Xtm2 tmb tmr vdd vss dqs_gate_inv wn=1 wp=2 $ drives the set gate
+
+* Delay the closed state seen by the ready latch
+* A close on the ninth fall comes before pre rises for the postamble. Without this delay a late arm
+* would see pre low in that gap and reopen the gate on the postamble.
+XRcld closed cln vss sky130_fd_pr__res_high_po_0p35 l=10 $ about 11 kohm
+XCcld cln vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, holds ready off about 1 ns after a close
+XMcldis cln openi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears at once on opening
+Xcl1 cln clnb vdd vss dqs_gate_inv wn=0.5 wp=1 $ slow input, kept small
+Xcl2 clnb closedl vdd vss dqs_gate_inv wn=0.5 wp=1 $ minimum
+
+* Time the quiet of pre
+* A burst without a preamble ends in a low as long as a short preamble. Only a low of pre that
+* follows a long quiet may open the gate, and every shorter low clears ready.
+XRqt preb qn vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 kohm
+XCqt qn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, quiet after about 1.5 ns of pre low
+XMqdis qn prebuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears at once when pre rises
+Xq1 qn qnb vdd vss dqs_gate_inv wn=0.5 wp=1 $ slow input, kept small
+Xq2 qnb quiet vdd vss dqs_gate_inv wn=0.5 wp=1 $ minimum
+
+* Arm on a quiet pre seen while armed and closed
+Xrs arm closedl quiet rsetb vdd vss dqs_gate_nand3 wn=0.5 wp=1 $ minimum, control path
+Xrsi rsetb rset vdd vss dqs_gate_inv wn=0.5 wp=1 $ minimum
+Xxq quiet pre xqb vdd vss dqs_gate_nor2 wn=0.5 wp=1 $ high once a short low of pre has ended
+Xxqi xqb qp vdd vss dqs_gate_inv wn=0.5 wp=1 $ minimum
+Xrr arm closed qp rclr vdd vss dqs_gate_nand3 wn=0.5 wp=1 $ clears ready when disarmed, open or after a short low
+Xrl1 rclr readyb ready vdd vss dqs_gate_nor2 wn=0.5 wp=1 $ ready latch
+Xrl2 rset ready readyb vdd vss dqs_gate_nor2 wn=0.5 wp=1 $ ready latch
+
+* Open once the timer expires
+Xos ready tmr oclrb osetb vdd vss dqs_gate_nand3 wn=1 wp=2 $ ready implies arm, and a pending close blocks the set
+* Close at once on the fall of dqs once the close is armed, or on clr
+Xic clr clrb vdd vss dqs_gate_inv wn=0.5 wp=1 $ minimum
+Xka kill dqs_b armb killn vdd vss dqs_gate_nand3 wn=1 wp=2 $ fast path from the fall of dqs, arm still high holds it open
+Xoc killn clrb oclr vdd vss dqs_gate_nand2 wn=1 wp=2 $ fast path
+Xoci oclr oclrb vdd vss dqs_gate_inv wn=1 wp=2 $ fast path
+Xol1 osetb openbq openi vdd vss dqs_gate_nand2 wn=1.5 wp=3 $ open latch, drives the buffers
+Xol2 oclrb openi openbq vdd vss dqs_gate_nand2 wn=1 wp=2 $ open latch
+* Buffer the latch for the counter and the strobe gates
+Xcl openi closed vdd vss dqs_gate_inv wn=3 wp=6 $ fans out to the counter resets and buffers
+Xog closed openg vdd vss dqs_gate_inv wn=4 wp=8 $ drives the strobe gate and the counter
+Xcg openg closedg vdd vss dqs_gate_inv wn=2 wp=4 $ drives the strobe_b gate
+
+* Count falling edges of dqs while open, Johnson counter of eight states
+Xj0 j3b dqs_b closed openg j0 j0b vdd vss dqs_gate_dff $ all stages clocked together, one clock-to-q of settling
+Xj1 j0 dqs_b closed openg j1 j1b vdd vss dqs_gate_dff $ shift stage
+Xj2 j1 dqs_b closed openg j2 j2b vdd vss dqs_gate_dff $ shift stage
+Xj3 j2 dqs_b closed openg j3 j3b vdd vss dqs_gate_dff $ shift stage
+* Arm the close on the eighth fall and every eighth after it
+* State 0001 comes only after 7, 15, 23 falls. The second flop carries the decision to the rise
+* before the next fall, and the close itself waits for that fall, so it never cuts a high strobe.
+Xkd j2b j3 kdb vdd vss dqs_gate_nand2 wn=0.5 wp=1 $ decodes 0001
+Xkdi kdb kd vdd vss dqs_gate_inv wn=0.5 wp=1 $ minimum
+Xfk1 kd dqs_b closed openg due dueb vdd vss dqs_gate_dff $ samples the count on the eighth fall
+Xfk2 due dqs closed openg kill killb vdd vss dqs_gate_dff $ holds the close from the ninth rise
+
+* Pass the strobe while open
+Xsa dqs openg sn vdd vss dqs_gate_nand2 wn=3 wp=8 $ fan-out of four to the driver
+Xsd sn strobe vdd vss dqs_gate_inv wn=14 wp=24 $ drives eight delay lines and 800 um of wire
+Xsb dqs_b closedg sbn vdd vss dqs_gate_nor2 wn=1 wp=2 $ light, strobe_b carries only its wire
+Xsbd sbn strobe_b vdd vss dqs_gate_inv wn=2 wp=4 $ light, as sb
+Xob closed open vdd vss dqs_gate_inv wn=2 wp=4 $ drives the delay-line copies
+
+* Wire loads
+Cw_armb armb vss 1.8f
+Cw_preb preb vss 2.2f
+Cw_prebuf prebuf vss 1.8f
+Cw_tnode tnode vss 2f
+Cw_tmb tmb vss 1.8f
+Cw_tmr tmr vss 1.8f
+Cw_closed closed vss 5.2f
+Cw_cln cln vss 2f
+Cw_openi openi vss 2.4f
+Cw_clnb clnb vss 1.8f
+Cw_closedl closedl vss 1.8f
+Cw_qn qn vss 2f
+Cw_qnb qnb vss 1.8f
+Cw_quiet quiet vss 2.2f
+Cw_rsetb rsetb vss 1.8f
+Cw_rset rset vss 1.8f
+Cw_xqb xqb vss 1.8f
+Cw_qp qp vss 1.8f
+Cw_rclr rclr vss 1.8f
+Cw_readyb readyb vss 1.8f
+Cw_ready ready vss 2.2f
+Cw_oclrb oclrb vss 2.2f
+Cw_osetb osetb vss 1.8f
+Cw_clrb clrb vss 1.8f
+Cw_kill kill vss 1.8f
+Cw_killn killn vss 1.8f
+Cw_oclr oclr vss 1.8f
+Cw_openbq openbq vss 1.8f
+Cw_openg openg vss 4.6f
+Cw_closedg closedg vss 1.8f
+Cw_j3b j3b vss 1.8f
+Cw_j0 j0 vss 1.8f
+Cw_j0b j0b vss 1.4f
+Cw_j1 j1 vss 1.8f
+Cw_j1b j1b vss 1.4f
+Cw_j2 j2 vss 1.8f
+Cw_j2b j2b vss 1.8f
+Cw_j3 j3 vss 1.8f
+Cw_kdb kdb vss 1.8f
+Cw_kd kd vss 1.8f
+Cw_due due vss 1.8f
+Cw_dueb dueb vss 1.4f
+Cw_killb killb vss 1.4f
+Cw_sn sn vss 1.8f
+Cw_sbn sbn vss 1.8f
+.ends dqs_gate
