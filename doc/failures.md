@@ -60,3 +60,62 @@ about 15 % remains (+16.8 % and -16.0 %).
 Their series resistance is a few picoohm after area scaling, and every transient with them at a
 driven pad stopped with "timestep too small" within a few nanoseconds. Fix: the clamps are the
 drain junctions of an off PMOS in the VDDQ well and an off NMOS in the substrate, 70 fF at tt.
+
+## CTLE
+
+**No headroom with DQ on the gate.** With DQ straight on the lvt gate (Vgs about 0.7 V) the
+source sat near 0.2 V at tt, and the tail had no room at the 0.57 V low at ss. Fix: a resistive
+level shift toward vdd that passes 0.44 of the swing. The DQ and Vref pins each see about 6 kohm
+to vdd and carry about 0.15 mA.
+
+**Output common mode out of range.** With mirrored tails only it was 1.10 V at ss and 1.49 V at
+ff, because the load drop follows the resistor corner and vdd. Fix: half of each tail is a poly
+resistor to vss, giving 1.23 to 1.45 V.
+
+**Binary-weighted degeneration could not follow the curve.** The resistance per code is not
+linear in the code (a 5 times range, worst error 69 %). Fix: series segments shorted by switches,
+plus one segment for codes 12 to 15, with values fitted on the tt AC bench.
+
+**Output pole near 2 GHz.** With only the slicers as load every code was about 1 dB high at 2 GHz.
+Fix: 56 fF of MIM on each output.
+
+**Compression at 1 GHz.** The degeneration capacitors short the degeneration at high frequency, so
+a 1:1 level shift compressed 1.25 dB at 300 mV. Fix, partly: the 0.44 shift gives 0.98 dB at tt and
+1.02 dB at ss, which is still over the plan's 1 dB at ss.
+
+## Strobe receiver and gate
+
+**Duty-cycle distortion from one comparator.** A single five-transistor comparator gave 40 to
+70 ps of DCD from its slow mirror edge. Fix: two comparators with swapped inputs and
+cross-coupled inverter pairs, with the load resistor trimmed.
+
+**Current in power-down.** The comparator pairs leaked 250 to 450 uA with pd high. Fix: park the
+mirror and output nodes high, and gate the outputs with a NAND on pdb and a NOR on pd.
+
+**Tails at a tenth of their current.** `mult=` is ignored on the kit's devices. Fix: `m=`.
+
+**Ripple counter too slow.** A ripple counter took about 300 ps a stage at tt, so the decode came
+after the ninth fall. Fix: a Johnson counter with every stage on one clock.
+
+**Close sampled too late at ss.** Sampling the close on the ninth rise missed setup at ss and the
+gate stayed open. Fix: decode on the eighth fall, carry it to the ninth rise with a second flop,
+and close on the ninth fall while arm is low.
+
+**Gate opened into the idle after a burst with no preamble.** On the 6 dB route at ff the last
+data low merged with the postamble into about 0.85 ns of pre, longer than the 0.75 ns timer. The
+rule that the low must begin after the gate was armed and closed does not stop it. Fix: the gate
+is ready only after about 1.5 ns of quiet pre while armed and closed, and any shorter low clears
+it.
+
+**Reopened on the postamble.** With arm rising again just before the ninth fall, the ready latch
+saw pre still low in the instant before the postamble and the gate reopened. Fix: ready sees the
+closed state delayed by about 1 ns.
+
+**Nonphysical operating point.** An xhigh_po resistor with a node at 1.8 V at the operating point
+gave a closed state at -1 V with the gate open from time zero. Fix: high_po for that resistor.
+
+**Timestep too small at a PWL corner.** Fix: a maximum step of 20 ps in the gate deck.
+
+**First strobe edges after the static preamble.** The fixed peaking holds the shift of the first
+data edges to 7 ps at tt but 43 ps at ss and 18 ps at ff, against 15 ps in the plan. More peaking
+mends ss and over-equalises tt and ff. Open.
