@@ -6,7 +6,7 @@
 .include ../channel/route.sp
 .include ../channel/pod_driver.sp
 
-.param tstop=40n tstep=2p tmax=10p
+.param tstop=40n tstep=2p tmax=20p
 .param term_code=8 ctle_code=15 delay_code=0 skip=2
 .param cpad_near=100f cpad_far=200f
 .include params.spice
@@ -99,12 +99,15 @@ cq6 q6 0 5f
 cq7 q7 0 5f
 cwclk wclk 0 20f
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran $&tstep_v $&tstop_v 0 $&tmax_v
+rusage totiter traniter tranpoints trancuts
 wrdata lane.dat v(xlane.outp) v(xlane.outn) v(xlane.ck) v(xlane.ckb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(wclk) i(vvdd) i(vvddq) v(dq) v(dqs_t) v(dqs_c) v(xlane.open) v(xlane.open_d) v(xlane.qr) v(xlane.qf)
 echo "lane_tstop = $&tstop_v"
 .endc

@@ -13,13 +13,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import standin  # noqa: E402
+from bench import standin, strobe_dly  # noqa: E402
 from dolmen import eye, lane_io, spice  # noqa: E402
 
 BLOCK_BENCHES = ["channel", "esd", "term", "bias", "ctle", "dqs_rx", "dqs_gate", "strobe_dly",
                  "slicer", "deser"]
 UI = 500e-12
-SCAN_CODES = (0, 64)
 
 
 def log(text):
@@ -90,25 +89,30 @@ def strobe_lag(sched, waves):
 
 
 def choose_delay(corner, root, setup, standins=()):
-    """Short scan: delay code and slip that centre the strobe on the data eye."""
-    lags = {}
-    for code in SCAN_CODES:
-        params = dict(setup_params(setup), delay_code=code, skip=2)
-        sched, waves = run_lane(corner, root / f"scan{code}", 1, params, standins)
-        lags[code] = strobe_lag(sched, waves)[1]
-    slope = (lags[SCAN_CODES[1]] - lags[0]) / (SCAN_CODES[1] - SCAN_CODES[0])
-    if slope <= 0:
-        raise RuntimeError(f"strobe delay does not grow with its code at {corner}")
+    """Short scan: delay code and slip that centre the strobe on the data eye.
+
+    One burst through the lane at code 0 gives the strobe's lag behind the data, and the strobe
+    delay bench gives the delay of every code against code 0.
+    """
+    sched, waves = run_lane(corner, root / "scan0", 1, dict(setup_params(setup), delay_code=0,
+                                                              skip=2), standins)
+    lag = strobe_lag(sched, waves)[1]
+    if "strobe_dly" in standins:
+        table = [standin.STROBE_STEP_PS * code for code in range(128)]
+    else:
+        log(f"strobe_dly code table at {corner}")
+        table = strobe_dly.sweep(corner, root / "strobe_dly")[1]
+    added = np.array(table) - table[0]
 
     # Pick the smallest slip that needs a non-negative added delay
-    late = lags[0] - UI / 2
+    late = lag - UI / 2
     slip = int(np.clip(np.ceil(late / UI), 0, 2))
     needed = slip * UI - late
-    code = int(np.clip(round(needed / slope), 0, 127))
-    log(f"scan at {corner}: strobe lags the data by {lags[0] * 1e12:.0f} ps at code 0, "
-        f"{slope * 1e12:.2f} ps per code; slip {slip}, code {code}")
-    return {"delay_code": code, "skip": 2 - slip, "slip": slip, "lag_ps": lags[0] * 1e12,
-            "slope_ps": slope * 1e12}
+    code = int(np.argmin(np.abs(added * 1e-12 - needed)))
+    log(f"scan at {corner}: strobe lags the data by {lag * 1e12:.0f} ps at code 0; slip {slip}, "
+        f"{needed * 1e12:.0f} ps to add, code {code} adds {added[code]:.0f} ps")
+    return {"delay_code": code, "skip": 2 - slip, "slip": slip, "lag_ps": lag * 1e12,
+            "added_ps": added[code], "needed_ps": needed * 1e12}
 
 
 def setup_params(setup):
@@ -182,7 +186,8 @@ def lane_bench(corner, standins=(), bursts=8, plot=None):
 
     choice = choose_delay(corner, root, setup, standins)
     emit({"delay_code": choice["delay_code"], "slip": choice["slip"],
-          "strobe_lag_ps": choice["lag_ps"], "scan_slope_ps": choice["slope_ps"]})
+          "strobe_lag_ps": choice["lag_ps"], "scan_added_ps": choice["added_ps"],
+          "scan_needed_ps": choice["needed_ps"]})
 
     params = dict(setup_params(setup), delay_code=choice["delay_code"], skip=choice["skip"])
     schedule, waves = run_lane(corner, root / "prbs", bursts, params, standins)

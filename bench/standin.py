@@ -112,7 +112,10 @@ copen open vss 10f
 }
 
 
-def strobe_dly(step_ps=8.0, base_ps=150.0):
+STROBE_STEP_PS = 8.0
+
+
+def strobe_dly(step_ps=STROBE_STEP_PS, base_ps=150.0):
     """Delay line stand-in: transmission-line delays set from the deck's delay_code."""
     return f"""
 .subckt strobe_dly in open ck ckb open_d vdd vss d0 d1 d2 d3 d4 d5 d6

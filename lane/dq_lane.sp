@@ -57,12 +57,15 @@ cw_nb nb vss 3f
 .ends dq_lane
 
 * Other seven delay lines seen from the strobe wire
-* Each is its wire and a delay line held at code 0 with its open low, so it
-* loads the strobe as a working line would. Their own supply is apart, because
-* their power belongs to the other seven DQs.
+* Each is its wire and the first inverter of a delay line's fine stage, sized as in
+* strobe_dly, with the fine stage's node at code 0 as its load. The rest of each line is
+* left out to keep the lane's run time down. Their supply is apart, because their power
+* belongs to the other seven DQs.
 .subckt lane_strobe_branch strobe vss vdd
 rwire strobe end 42
 cwire_a strobe vss 10f
 cwire_b end vss 10f
-xline end vss ck ckb open_d vdd vss vss vss vss vss vss vss vss strobe_dly
+xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as the fine stage's input
+xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as the fine stage's input
+cm m vss 12f
 .ends lane_strobe_branch
