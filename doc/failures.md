@@ -119,3 +119,37 @@ gave a closed state at -1 V with the gate open from time zero. Fix: high_po for 
 **First strobe edges after the static preamble.** The fixed peaking holds the shift of the first
 data edges to 7 ps at tt but 43 ps at ss and 18 ps at ff, against 15 ps in the plan. More peaking
 mends ss and over-equalises tt and ff. Open.
+
+## Strobe delay
+
+**Code-dependent tap load.** In a two-level pass-gate tree one gate a group is on at every code,
+so four taps carried the next level's load and taps came out 83 or 96 ps by code, with 27 ps of
+duty-cycle error. Fix: a small output inverter on each tap, and a matching gate load on the
+buffer's inner node.
+
+**MIM fine steps against MOS taps.** MIM capacitors move about 30 % with the capacitor corner, in
+the same direction as transistor speed, so eight fine steps ran from 0.48 taps at ff to 1.27 at
+ss and the 63 to 64 carry went negative at ss. Fix: NMOS gate capacitors, which track the taps'
+gate loads.
+
+**Top-plate switch.** An NMOS switch on the top plate passes a rising edge only part way, so the
+fine span ran 0.65 to 0.9 of a tap over corners. Fix: the switch sits at the bottom plate.
+
+**ck stuck high.** The cross-coupled keeper in the ck and ckb split won against the node fed
+through two pass gates, and the operating point latched. Fix: no keeper, a wider pass gate and a
+full inverter driving the split.
+
+**Whole strobe period lost on a code change (R6).** The one-hot select lines take about 300 ps to
+move at ss, and while they move no pass gate is fully on, so the tree holds its level and a low
+half-period is dropped. Codes change only while the gate is closed, which covers it.
+
+**Insertion delay.** Code 0 is 783 ps at tt and 1037 ps at ss, far above the 150 ps for gate, wire
+and tap 0 that the plan assumed. The strobe then lags its data by more than a UI at code 0, and
+the lane's slip is 2 at tt. Open: a shorter fixed path is needed for margin at ss.
+
+## Lane
+
+**Lane run time.** With eight whole delay lines on the strobe wire, the lane took minutes to set
+up and several seconds a UI. Fix: the seven other lines are represented by their input inverter
+and wire. The lane still spends about 100 s setting up its 1,700 kit transistors before the
+operating point, most of it in the deser (800) and strobe_dly (400).
