@@ -153,3 +153,35 @@ the lane's slip is 2 at tt. Open: a shorter fixed path is needed for margin at s
 up and several seconds a UI. Fix: the seven other lines are represented by their input inverter
 and wire. The lane still spends about 100 s setting up its 1,700 kit transistors before the
 operating point, most of it in the deser (800) and strobe_dly (400).
+
+## Slicer and deserialiser
+
+**Slicer memory through the latch.** With the NAND latch tied straight to the StrongARM nodes,
+the latch's input load depended on its state and gave more than 5 mV of memory. Fix: inverters
+buffer the nodes.
+
+**Slicer nodes apart at the start of evaluation.** During precharge the tail recharged through the
+input pair, so the output nodes began the next evaluation up to 360 mV apart. Fix: 2 um precharge
+devices and equalisers.
+
+**Slicer still too slow and too coarse.** Clock to output is about 250 ps at tt and 324 ps at ss
+against 200 ps, some 5 mV decisions at 1.2 V common mode come out wrong, and the kickback is 18 mV.
+Open: the slicer needs a preamplifier or a double-tail latch.
+
+**Hold latch margin of 30 ps.** The deser's clock went through 0.5 um pass gates and a slow flop.
+Fix: the strobe drives 1/2 um pass gates through a two-stage buffer, and the flop's output is an
+inverter.
+
+**Upper group never shown at skip 2.** The group select on t15 raced the fall of open_d. Fix:
+select on t13. The lower group is then held about 2.7 ns after its wclk rise, not 4 ns.
+
+**Last hold latch closed early at ss.** Fix: gate the enables with open_d delayed by four gates,
+and make the reset NOR of the two copies.
+
+**Count slipped two edges at skip 1 at ss.** Two series pass gates made t0 miss its setup. Fix: a
+decoded one-level skip select.
+
+**Set-up time of three deser copies.** Three copies in one netlist took 158 s to set up, against
+24 s for one. Fix: one skip a deck.
+
+**A node named vdd hides a `.csparam` of the same name.** Fix: another name for the supply node.
