@@ -7,7 +7,7 @@ DECK = $(PYTHON) -m dolmen.spice
 
 .PHONY: setup lane blocks test signoff pending clean \
 	channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser \
-	r2 r5 r6 standin-lane
+	r2 r5 r6 standin-lane generate
 
 setup: .venv/ready
 
@@ -40,6 +40,24 @@ channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser: setup
 	$(PYTHON) -c "import sys; sys.path.insert(0, '.'); from bench import $@; \
 	from pathlib import Path; \
 	[print(f'{k} = {v:.6g}') for k, v in $@.measure('$(CORNER)', Path('build/run/$@_$(CORNER)')).items()]"
+
+# design-review decks
+r2: setup
+	for corner in ss ff; do for code in 0 127; do \
+		$(DECK) bench/r2_dly_deser.sp --corner $$corner --param code=$$code \
+			--dir build/run/r2_$${corner}_$$code || exit 1; done; done
+
+r5: setup
+	for corner in tt ff; do $(PYTHON) bench/dqs_gate.py --corner $$corner --r5 || exit 1; done
+
+r6: setup
+	$(DECK) bench/r6_code_switch.sp --corner ss
+
+# generated sources
+generate:
+	python3 tools/deser_gen.py
+	python3 tools/deser_tran_gen.py
+	python3 tools/r2_gen.py
 
 clean:
 	rm -rf build

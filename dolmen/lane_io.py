@@ -188,3 +188,7 @@ def plot_eye(waves, result, sched, path, title):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
     plt.close(figure)
+
+    # Keep the committed plot small
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
