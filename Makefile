@@ -37,9 +37,7 @@ pending:
 
 # one target per block bench
 channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser: setup
-	$(PYTHON) -c "import sys; sys.path.insert(0, '.'); from bench import $@; \
-	from pathlib import Path; \
-	[print(f'{k} = {v:.6g}') for k, v in $@.measure('$(CORNER)', Path('build/run/$@_$(CORNER)')).items()]"
+	$(BENCH) block $@ --corner $(CORNER)
 
 # design-review decks
 r2: setup

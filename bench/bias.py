@@ -1,6 +1,5 @@
 """Bias bench driver."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -61,16 +60,3 @@ def measure(corner, run_root):
     if missing:
         raise RuntimeError(f"bias: no value for {', '.join(missing)}")
     return figures
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Run the bias bench at one corner.")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", default=str(ROOT / "build" / "run"))
-    args = parser.parse_args()
-    for name, value in measure(args.corner, args.dir).items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()

@@ -1,6 +1,5 @@
 """Deserialiser bench driver."""
 
-import argparse
 import sys
 import time
 from pathlib import Path
@@ -46,17 +45,3 @@ def measure(corner, run_root):
     figures["deser_setup_ps"] = min(setup)
     figures["deser_hold_ps"] = min(hold)
     return figures
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the deserialiser bench at one corner.")
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
-    parser.add_argument("--dir", default=str(ROOT / "build" / "run"))
-    args = parser.parse_args(argv)
-    figures = measure(args.corner, args.dir)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()

@@ -1,6 +1,5 @@
 """DQS receiver bench driver."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -33,17 +32,3 @@ def measure(corner, run_root, term_code=None):
     for name, value in figures.items():
         log(f"{name} = {value:.4g}")
     return figures
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Run the dqs_rx bench at one corner.")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--run-root", default=str(ROOT / "build" / "run"))
-    parser.add_argument("--term-code", type=int)
-    args = parser.parse_args()
-    for name, value in measure(args.corner, args.run_root, args.term_code).items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()

@@ -1,6 +1,5 @@
 """Pad clamp bench driver."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -33,16 +32,3 @@ def measure(corner, run_root):
         raise RuntimeError(f"esd: clamp curve in {run_dir / 'esd_iv.txt'} is incomplete or not monotonic")
     log(f"clamp curve of {len(curve)} points in {run_dir / 'esd_iv.txt'}")
     return figures
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Run the pad clamp bench at one corner.")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", default=str(ROOT / "build" / "run"))
-    args = parser.parse_args()
-    for name, value in measure(args.corner, args.dir).items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()

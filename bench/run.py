@@ -202,14 +202,19 @@ def lane_bench(corner, standins=(), bursts=8, plot=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Dolmen-Read blocks and lane benches.")
-    parser.add_argument("bench", choices=["blocks", "lane"])
+    parser.add_argument("bench", choices=["blocks", "lane", "block"])
+    parser.add_argument("block", nargs="?", choices=BLOCK_BENCHES, help="block, for bench block")
     parser.add_argument("--corner", default=spice.current_corner(), choices=sorted(spice.CORNERS))
     parser.add_argument("--standin", action="append", default=[],
                         help="block to replace by its behavioural stand-in (lane only)")
     parser.add_argument("--bursts", type=int, default=8)
     parser.add_argument("--plot", help="write the eye plot to this PNG (lane only)")
     args = parser.parse_args(argv)
-    if args.bench == "blocks":
+    if args.bench == "block":
+        if not args.block:
+            parser.error("bench block needs a block name")
+        emit(measure_block(args.block, args.corner, run_root(args.corner)))
+    elif args.bench == "blocks":
         blocks_bench(args.corner)
     else:
         standins = spice.BLOCKS if args.standin == ["all"] else args.standin

@@ -1,6 +1,5 @@
 """Slicer bench driver."""
 
-import argparse
 import sys
 import time
 from pathlib import Path
@@ -42,17 +41,3 @@ def measure(corner, run_root):
     if any(run["slicer_resolve_5mv"] < 1 for run in runs):
         log(f"{corner}: a 5 mV decision was wrong or late")
     return {name: WORST[name](run[name] for run in runs) for name in FIGURES}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the slicer bench at one corner.")
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
-    parser.add_argument("--dir", default=str(ROOT / "build" / "run"))
-    args = parser.parse_args(argv)
-    figures = measure(args.corner, args.dir)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()

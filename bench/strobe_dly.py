@@ -1,6 +1,5 @@
 """Strobe delay bench driver."""
 
-import argparse
 import sys
 import time
 from pathlib import Path
@@ -97,16 +96,3 @@ def measure(corner, run_root):
         f"smallest {code_steps[lowest]:.1f} ps from code {lowest}")
     log(f"{corner}: done in {time.time() - started:.0f} s")
     return figures
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Run the strobe delay bench at one corner.")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", default=str(ROOT / "build" / "run"))
-    args = parser.parse_args()
-    for name, value in measure(args.corner, args.dir).items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()

@@ -1,6 +1,5 @@
 """Termination bench driver."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -71,16 +70,3 @@ def measure(corner, run_root):
     figures["term_cap_ff"] = load["load_cap_ff"]
     figures["term_cap_off_ff"] = load["load_cap_off_ff"]
     return figures
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Run the termination bench at one corner.")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", default=str(ROOT / "build" / "run"))
-    args = parser.parse_args()
-    for name, value in measure(args.corner, args.dir).items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()
