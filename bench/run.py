@@ -77,15 +77,21 @@ def run_lane(corner, folder, bursts, params, standins=()):
 
 
 def strobe_lag(sched, waves):
-    """Lag of each strobe edge at the slicers behind the start of the bit it carries."""
+    """Lag of each strobe edge at the slicers behind the start of the bit it carries.
+
+    A burst brings 18 edges. Where the first ones after the static preamble are lost on the
+    route, the edges seen are taken as the last of the 18, and the count of lost ones is
+    returned too.
+    """
     delay = lane_io.data_delay(sched, waves)
-    lags = []
+    lags, missing = [], 0
     for burst, edges in zip(sched.bursts, lane_io.burst_edges(sched, waves)):
-        if len(edges) != 18:
+        if not 16 <= len(edges) <= 18:
             raise RuntimeError(f"burst at {burst.data_start * 1e9:.1f} ns has {len(edges)} "
-                               "strobe edges at the slicers, not 18")
-        lags.extend(edges[2:] - (np.asarray(burst.bit_starts) + delay))
-    return delay, float(np.mean(lags))
+                               "strobe edges at the slicers, not 16 to 18")
+        missing = max(missing, 18 - len(edges))
+        lags.extend(edges[-16:] - (np.asarray(burst.bit_starts) + delay))
+    return delay, float(np.mean(lags)), missing
 
 
 def choose_delay(corner, root, setup, standins=()):
@@ -96,7 +102,10 @@ def choose_delay(corner, root, setup, standins=()):
     """
     sched, waves = run_lane(corner, root / "scan0", 1, dict(setup_params(setup), delay_code=0,
                                                               skip=2), standins)
-    lag = strobe_lag(sched, waves)[1]
+    _, lag, missing = strobe_lag(sched, waves)
+    if missing:
+        log(f"the first {missing} strobe edges after the static preamble are lost at {corner}, "
+            f"so the slip is at most {2 - missing}")
     if "strobe_dly" in standins:
         table = [standin.STROBE_STEP_PS * code for code in range(128)]
     else:
@@ -106,13 +115,16 @@ def choose_delay(corner, root, setup, standins=()):
 
     # Pick the smallest slip that needs a non-negative added delay
     late = lag - UI / 2
-    slip = int(np.clip(np.ceil(late / UI), 0, 2))
+    slip = int(np.clip(np.ceil(late / UI), 0, 2 - missing))
     needed = slip * UI - late
     code = int(np.argmin(np.abs(added * 1e-12 - needed)))
+    if needed < 0:
+        log(f"the strobe is {-needed * 1e12:.0f} ps late at the largest slip left, so code 0 "
+            "samples off the eye's centre")
     log(f"scan at {corner}: strobe lags the data by {lag * 1e12:.0f} ps at code 0; slip {slip}, "
         f"{needed * 1e12:.0f} ps to add, code {code} adds {added[code]:.0f} ps")
-    return {"delay_code": code, "skip": 2 - slip, "slip": slip, "lag_ps": lag * 1e12,
-            "added_ps": added[code], "needed_ps": needed * 1e12}
+    return {"delay_code": code, "skip": 2 - slip - missing, "slip": slip, "lag_ps": lag * 1e12,
+            "added_ps": added[code], "needed_ps": needed * 1e12, "lost_edges": missing}
 
 
 def setup_params(setup):
@@ -120,7 +132,7 @@ def setup_params(setup):
             "ctle_code": setup["ctle_code"]}
 
 
-def lane_figures(schedule, waves, slip, vdd, vddq):
+def lane_figures(schedule, waves, skip, vdd, vddq):
     """Bits, eye and energy of one lane run."""
     figures = {}
     check = lane_io.check_bits(schedule, waves)
@@ -129,7 +141,7 @@ def lane_figures(schedule, waves, slip, vdd, vddq):
     for position, count in enumerate(check.errors_by_position):
         figures[f"errors_bit{position}"] = count
 
-    instants, expected, positions = lane_io.sampling_instants(schedule, waves, 2 - slip)
+    instants, expected, positions = lane_io.sampling_instants(schedule, waves, skip)
     result = eye.measure_eye(waves.time, waves.diff, instants, expected, positions)
     figures["eye_height_mv"] = result.height * 1e3
     figures["eye_width_ui"] = result.width / UI
@@ -160,9 +172,9 @@ def blocks_bench(corner):
     setup["ctle_code"] = choose_ctle(figures)
     schedule, waves = run_lane(corner, root / "lag", 1, dict(setup_params(setup), delay_code=0,
                                                              skip=2))
-    delay, lag = strobe_lag(schedule, waves)
+    delay, lag, missing = strobe_lag(schedule, waves)
     emit({"dq_path_delay_ps": delay * 1e12, "strobe_lag_ps": lag * 1e12,
-          "strobe_lag_ui": lag / UI})
+          "strobe_lag_ui": lag / UI, "strobe_edges_lost": missing})
 
 
 def choose_ctle(figures):
@@ -187,11 +199,11 @@ def lane_bench(corner, standins=(), bursts=8, plot=None):
     choice = choose_delay(corner, root, setup, standins)
     emit({"delay_code": choice["delay_code"], "slip": choice["slip"],
           "strobe_lag_ps": choice["lag_ps"], "scan_added_ps": choice["added_ps"],
-          "scan_needed_ps": choice["needed_ps"]})
+          "scan_needed_ps": choice["needed_ps"], "strobe_edges_lost": choice["lost_edges"]})
 
     params = dict(setup_params(setup), delay_code=choice["delay_code"], skip=choice["skip"])
     schedule, waves = run_lane(corner, root / "prbs", bursts, params, standins)
-    figures, result = lane_figures(schedule, waves, choice["slip"], vdd, vddq)
+    figures, result = lane_figures(schedule, waves, choice["skip"], vdd, vddq)
     figures["cpu_s_per_bit"] = waves.cpu_seconds / figures["bits_checked"]
     emit(figures)
     if plot:

@@ -138,12 +138,15 @@ def check_bits(sched, waves, vdd=1.8):
 
 
 def sampling_instants(sched, waves, skip, vdd=1.8):
-    """Slicer sampling instants with the bit that each one takes, for a skip count."""
+    """Slicer sampling instants with the bit that each one takes, for a skip count.
+
+    The skip counts the edges that reach the slicers, as the deser does.
+    """
     instants, expected, positions = [], [], []
     for burst, edges in zip(sched.bursts, burst_edges(sched, waves, vdd)):
-        if len(edges) != 18:
+        if len(edges) < skip + stimulus.BURST_LENGTH or len(edges) > 18:
             raise ValueError(f"burst at {burst.data_start * 1e9:.1f} ns has {len(edges)} "
-                             "sampling edges, not 18")
+                             f"sampling edges, too few for a skip of {skip} or more than 18")
         chosen = edges[skip:skip + stimulus.BURST_LENGTH]
         instants.extend(chosen)
         expected.extend(int(bit) for bit in burst.bits)

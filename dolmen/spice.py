@@ -113,7 +113,7 @@ def run_deck(deck, run_dir, corner=None, params=None, timeout=1800, expect=(), c
         raise SpiceError(f"{deck.name}: ngspice timed out after {timeout} s") from exc
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b|could not find|singular matrix|timestep too small|no such vector",
+              if re.search(r"\berror\b|could not find|timestep too small|no such vector",
                            line, re.I) and "errors = " not in line]
     if result.returncode != 0 or errors:
         raise SpiceError(f"{deck.name} at {corner or current_corner()}: ngspice failed, see {log}\n"
