@@ -31,7 +31,34 @@ run by `signoff run signoff/dolmen.toml` at the corner named. Corners are tt (1.
 VDDQ 1.2 V), ss (1.71 V, 105 C, R and C high, VDDQ 1.14 V) and ff (1.89 V, -40 C, R and C low,
 VDDQ 1.26 V).
 
-RESULTS_TABLE
+| Figure | tt | ss | ff | Specification | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors, lane on transistors | 0 | 55 | 0 | 0 at every corner | lane |
+| Bits checked | 128 | 128 | 128 | at least 127 | lane |
+| Eye height at the slicer input | 147 mV | closed (-471 mV) | 250 mV | at least 80 mV at ss | lane |
+| Eye width at the slicer input | 0.49 UI | 0 | 0.70 UI | at least 0.5 UI at ss | lane |
+| Scanned sampling instant from the eye's centre | 2 ps | closed | -7 ps | (row sample_offset needs the model) | lane |
+| Eye centre from the threshold | -18 mV | 70 mV | 20 mV | | lane |
+| Energy from VDD | 7.3 pJ/bit | 6.3 pJ/bit | 8.3 pJ/bit | at most 14 pJ/bit at tt | lane |
+| Termination power from VDDQ | 15.2 mW | 14.3 mW | 17.6 mW | reported | lane |
+| Codes: termination, CTLE, delay, slip | 11, 12, 28, 2 | 13, 15, 0, 0 | 9, 12, 4, 1 | | lane |
+| Strobe lag behind the data at code 0 | 1.91 UI | 2.44 UI | 1.43 UI | | blocks |
+| Strobe edges lost after the static preamble | 0 | 2 | 0 | | blocks |
+| Route loss at 1 GHz (6, 8, 25 dB routes) | 6.00, 8.00, 26.6 dB | same | same | 5.9 to 6.1, 7.9 to 8.1, at least 25 | blocks |
+| Termination at the calibrated code | 40.2 ohm | 41.5 ohm | 40.0 ohm | 36 to 44 ohm | blocks |
+| CTLE top-code gain at 1 GHz over DC | 7.0 dB | 5.8 dB | 7.5 dB | at least 4.5 dB at ss (extracted) | blocks |
+| CTLE worst code's fit to the target to 2 GHz | 0.78 dB | 2.15 dB | 1.05 dB | (plan: 1 dB at tt) | blocks |
+| Strobe delay range, code 127 over code 0 | 1326 ps | 1715 ps | 1059 ps | at least 750 ps at ff | blocks |
+| Largest strobe delay step | 16 ps | 33 ps | 9 ps | at most 40 ps at ss | blocks |
+| Strobe delay at code 0 | 783 ps | 1040 ps | 591 ps | | blocks |
+| dqs_rx delay | 177 ps | 230 ps | 145 ps | (plan: 250 ps at ss) | blocks |
+| Deser bits wrong at skips 0, 1 and 2 | 0 | 0 | 0 | | blocks |
+
+The runs above are those of `signoff run signoff/dolmen.toml` in CI on a clean clone, whose
+verdict is SIGNOFF OPEN: 10 of the 27 rows are met, and every other row is in
+`signoff/pending` with its reason. At ss the toggling preamble's two strobe edges are lost on the
+route (see `doc/failures.md`), so no slip is left to take up the strobe path's lag and the lane
+samples a UI early. The lane at tt took 4.5 CPU seconds per bit carried.
 
 The lane is simulated for 8 bursts of 16 bits, 128 bits in all, which is one whole PRBS7 period
 and one bit more. ngspice's devices are silent in a transient, so an error count of zero over

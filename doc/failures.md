@@ -154,6 +154,14 @@ up and several seconds a UI. Fix: the seven other lines are represented by their
 and wire. The lane still spends about 100 s setting up its 1,700 kit transistors before the
 operating point, most of it in the deser (800) and strobe_dly (400).
 
+**First strobe edges lost at ss.** After the 2 tCK static preamble the pads' difference sits about
+400 mV below zero and decays only with the route's slow tail, so at ss the toggling preamble's two
+edges never cross zero at the pad and dqs_rx passes 16 edges. The strobe lags its data by 1.22 ns
+at code 0 there and needs a slip of 2, which the lost edges no longer give, so the lane samples a
+UI early. Raising dqs_rx's peaking (degeneration of 7.4 and 9.9 kohm in place of 4.9 kohm) did
+not bring the edges back in a one-burst run at ss. Open: the strobe path needs a shorter insertion,
+or the receiver must restore the baseline after the static preamble.
+
 ## Slicer and deserialiser
 
 **Slicer memory through the latch.** With the NAND latch tied straight to the StrongARM nodes,
@@ -185,11 +193,3 @@ decoded one-level skip select.
 24 s for one. Fix: one skip a deck.
 
 **A node named vdd hides a `.csparam` of the same name.** Fix: another name for the supply node.
-
-**First strobe edges lost at ss.** After the 2 tCK static preamble the pads' difference sits about
-400 mV below zero and decays only with the route's slow tail, so at ss the toggling preamble's two
-edges never cross zero at the pad and dqs_rx passes 16 edges. The strobe path's insertion (1.47 ns
-behind the data centre at code 0) then needs a slip of 2, which the lost edges no longer give, and
-the lane samples a UI early. Raising dqs_rx's peaking (degeneration of 7.4 and 9.9 kohm in place
-of 4.9 kohm) did not bring the edges back in a one-burst run at ss. Open: the strobe path needs a
-shorter insertion or the receiver needs to restore the baseline after the static preamble.
