@@ -2,15 +2,10 @@
 
 from pathlib import Path
 
+from deck_parts import CONTROL_START, prbs7
+
 ROOT = Path(__file__).resolve().parent.parent
 
-def prbs7(n, seed=0x5A):
-    state, out = seed, []
-    for _ in range(n):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        out.append(bit)
-    return out
 
 starts = [3.0, 19.0]                 # first edge (edge -2) of each burst, ns
 p1 = prbs7(18)
@@ -144,17 +139,8 @@ xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.
 xpb y b m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bench_nor2
 
-.control
-set num_threads=1
-tran 2p $&tstop 0 10p
-let hv = vdd / 2
-let n = length(time)
-let nm1 = n - 1
-let nm2 = n - 2
-let t1 = time[1,$&nm1]
-
-* expected words at skips 0, 1 and 2, lower and upper group of each burst
 """
+deck += CONTROL_START
 deck += "compose expall values " + " ".join(str(b) for s in range(3) for b in exp[s]) + "\n"
 
 deck += """

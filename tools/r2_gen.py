@@ -2,16 +2,10 @@
 
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-import sys
+from deck_parts import CONTROL_START, prbs7
 
-def prbs7(n, seed=0x5A):
-    state, out = seed, []
-    for _ in range(n):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        out.append(bit)
-    return out
+ROOT = Path(__file__).resolve().parent.parent
+
 
 t1, gap = 2.0, 16.0
 starts = [t1, t1 + gap]
@@ -164,17 +158,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends r2_inv
 
-.control
-set num_threads=1
-tran 2p $&tstop 0 10p
-let hv = vdd / 2
-let n = length(time)
-let nm1 = n - 1
-let nm2 = n - 2
-let t1 = time[1,$&nm1]
-
-* expected words at skips 0, 1 and 2, lower and upper group of each burst
 """
+deck += CONTROL_START
 deck += "compose expall values " + " ".join(str(b) for s in range(3) for b in exp[s]) + "\n"
 ctrl = open(ROOT / "bench/deser_tran.sp").read()
 body = ctrl[ctrl.index("let setup = 1"):ctrl.index(".endc")]
