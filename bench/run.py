@@ -44,17 +44,27 @@ def measure_block(name, corner, root):
     return figures
 
 
-def lane_setup(corner, root, standins=()):
-    """Codes and pad loads that the lane takes from its own short block runs."""
-    term = measure_block("term", corner, root) if "term" not in standins else \
-        {"term_code": 8, "term_cap_ff": 0.0, "term_ohm": 40.0}
+def lane_setup(corner, root, standins=(), known=None):
+    """Codes and pad loads that the lane takes from its own short block runs.
+
+    Figures that the caller has measured at this corner already are taken from known.
+    """
+    known = known or {}
+
+    def block(name, key, at=corner):
+        return known if at == corner and key in known else measure_block(name, at, root)
+
+    term = {"term_code": 8, "term_ohm": 40.0} if "term" in standins else \
+        block("term", "term_code")
+
     # The near-end pad takes 200 fF less the ESD's capacitance at tt, at every corner
-    esd = measure_block("esd", "tt", root) if "esd" not in standins else {"esd_cap_ff": 100.0}
+    esd = {"esd_cap_ff": 100.0} if "esd" in standins else block("esd", "esd_cap_ff", "tt")
     cpad_near = 200e-15 - esd["esd_cap_ff"] * 1e-15
     if cpad_near <= 0:
         raise RuntimeError("the ESD's capacitance exceeds the 200 fF of pad and ESD")
+    route = block("channel", "route_loss_db")
     return {"term_code": int(term["term_code"]), "cpad_near": cpad_near,
-            "term_ohm": term["term_ohm"]}
+            "term_ohm": term["term_ohm"], "route_loss_db": route["route_loss_db"]}
 
 
 def run_lane(corner, folder, bursts, params, standins=()):
@@ -168,8 +178,8 @@ def blocks_bench(corner):
     emit(figures)
 
     # Strobe-to-data lag at code 0, from one burst through the lane
-    setup = lane_setup(corner, root)
-    setup["ctle_code"] = choose_ctle(figures)
+    setup = lane_setup(corner, root, known=figures)
+    setup["ctle_code"] = choose_ctle(figures, setup["route_loss_db"])
     schedule, waves = run_lane(corner, root / "lag", 1, dict(setup_params(setup), delay_code=0,
                                                              skip=2))
     delay, lag, missing = strobe_lag(schedule, waves)
@@ -177,14 +187,13 @@ def blocks_bench(corner):
           "strobe_lag_ui": lag / UI, "strobe_edges_lost": missing})
 
 
-def choose_ctle(figures):
-    """CTLE code whose peaking is nearest the route and pad loss at 1 GHz."""
-    target = figures.get("route_loss_db", 6.0) + 0.5
-    peaks = {code: figures[f"ctle_peak_code{code}_db"] for code in range(16)
-             if f"ctle_peak_code{code}_db" in figures}
-    if not peaks:
-        raise RuntimeError("the CTLE bench gave no peaking per code")
-    return min(peaks, key=lambda code: abs(peaks[code] - target))
+def choose_ctle(figures, route_loss_db):
+    """CTLE code whose peaking is nearest the route's loss plus 0.5 dB of pads at 1 GHz."""
+    missing = [code for code in range(16) if f"ctle_peak_code{code}_db" not in figures]
+    if missing:
+        raise RuntimeError(f"the CTLE bench gave no peaking for codes {missing}")
+    peaks = {code: figures[f"ctle_peak_code{code}_db"] for code in range(16)}
+    return min(peaks, key=lambda code: abs(peaks[code] - route_loss_db - 0.5))
 
 
 def lane_bench(corner, standins=(), bursts=8, plot=None):
@@ -193,7 +202,7 @@ def lane_bench(corner, standins=(), bursts=8, plot=None):
     vddq = spice.CORNERS[corner]["vddq"]
     setup = lane_setup(corner, root, standins)
     ctle = measure_block("ctle", corner, root) if "ctle" not in standins else {}
-    setup["ctle_code"] = choose_ctle(ctle) if ctle else 8
+    setup["ctle_code"] = choose_ctle(ctle, setup["route_loss_db"]) if ctle else 8
     emit({"term_code": setup["term_code"], "ctle_code": setup["ctle_code"]})
 
     choice = choose_delay(corner, root, setup, standins)

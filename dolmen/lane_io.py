@@ -15,8 +15,8 @@ VECTORS = {
     "outp": "v(xlane.outp)", "outn": "v(xlane.outn)", "ck": "v(xlane.ck)", "ckb": "v(xlane.ckb)",
     "wclk": "v(wclk)", "ivdd": "i(vvdd)", "ivddq": "i(vvddq)",
 }
-# Pulse-through windows around each burst's data, as seen at the slicers
-WINDOW_BEFORE = 2.5 * TCK
+# Windows around each burst's data, wide enough for the strobe's lag at the slicers
+WINDOW_BEFORE = 4.5 * TCK
 WINDOW_AFTER = 3.0 * TCK
 
 
@@ -72,7 +72,7 @@ def crossings(time, wave, level):
 
 
 def burst_windows(sched):
-    return [(burst.data_start - WINDOW_BEFORE - 2 * TCK,
+    return [(burst.data_start - WINDOW_BEFORE,
              burst.data_start + stimulus.BURST_LENGTH * UI + WINDOW_AFTER)
             for burst in sched.bursts]
 
