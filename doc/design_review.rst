@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by working concrete cases through it by hand, and a
 second reading of the plan and the specification added the cases S1 to S5. Each finding below has
 the case that fails, its severity, the fix taken into the plan and the test or run that covers
-it. The last column says plainly whether that test or run exists yet.
+it. The last column says plainly whether that test or run exists yet. Figures in the failing cases
+come from that reading and its arithmetic, not from simulation. Simulated figures are in the README,
+which names their runs.
 
 Findings of the first review
 ----------------------------

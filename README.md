@@ -63,8 +63,8 @@ samples a UI early. The lane at tt took 4.5 CPU seconds per bit carried.
 The lane is simulated for 8 bursts of 16 bits, 128 bits in all, which is one whole PRBS7 period
 and one bit more. ngspice's devices are silent in a transient, so an error count of zero over
 128 bits shows that the eye is open at the sampling instants and says nothing about a low error
-rate. Energy is the VDD energy over the burst windows (static preamble to 3 tCK after the last
-data bit) divided by the bits carried, for one DQ with its byte's whole strobe path. The seven
+rate. Energy is the VDD energy over the burst windows (from 4.5 tCK before the first data bit to 3 tCK
+after the last) divided by the bits carried, for one DQ with its byte's whole strobe path. The seven
 other delay lines on the strobe wire have their own supply and are not counted. Termination
 power is the mean VDDQ power in the same windows, for the DQ, DQS_t and DQS_c terminations.
 
@@ -142,6 +142,9 @@ ckb, and R2 ran at skip 0 only.
 
 ## Blocks
 
+The sizes and figures below are from the schematic, printed by `bench/run.py blocks` at tt in
+the CI run above.
+
 | Block | Ports | First cut |
 |---|---|---|
 | esd | pad vddq vss | Drain junctions of an off PMOS in the VDDQ well and an off NMOS, 70 fF at tt |
@@ -170,21 +173,23 @@ The logic will follow these rules, which the design review added to the plan:
 
 ## Open items
 
-Besides the rows in `signoff/pending`, these budgets of the plan are not met by the first cut:
+Besides the rows in `signoff/pending`, these budgets of the plan are not met by the first cut.
+The figures are from the schematic, printed by `bench/run.py blocks` and `bench/run.py lane` in
+the same CI run as the results above.
 
 | Block | Budget of the plan | First cut (schematic) |
 |---|---|---|
-| term | 200 fF of pad and ESD at the pad | The termination adds 174 fF at tt on top of the 70 fF of the ESD |
-| ctle | Compression below 1 dB for 300 mV | 1.02 dB at 1 GHz at ss (0.98 at tt, 0.58 at 250 MHz at ss) |
-| dqs_rx | First edges after the static preamble move by at most 15 ps | 7 ps at tt, 43 ps at ss, 18 ps at ff; at ss the lane loses the first two edges outright |
+| term | 200 fF of pad and ESD at the pad | The termination adds 181 fF at tt on top of the 70 fF of the ESD |
+| ctle | Compression below 1 dB for 300 mV | At 1 GHz 1.01 dB at tt and 1.02 dB at ss (0.55 dB at 250 MHz at ss) |
+| dqs_rx | First edges after the static preamble move by at most 15 ps | 8 ps at tt, 42 ps at ss, 20 ps at ff; at ss the lane loses the first two edges outright |
 | dqs_gate | 10 ps of duty-cycle distortion for the gate and drivers | 12.9 ps at ss |
-| strobe_dly | Duty-cycle distortion at most 15 ps | 17.7 ps of ck's own rise against fall at ff |
-| strobe_dly | About 150 ps for gate, wire and tap 0 | Code 0 alone is 783 ps at tt and 1037 ps at ss, so the strobe lags its data by 1.9 UI at tt |
-| slicer | Clock to output at most 200 ps at ss, 5 mV resolved within 250 ps | 324 ps at ss, some 5 mV decisions wrong at 1.2 V common mode, 18 mV of kickback |
+| strobe_dly | Duty-cycle distortion at most 15 ps | 17.3 ps of ck's own rise against fall at ff, 17.1 ps at tt |
+| strobe_dly | About 150 ps for gate, wire and tap 0 | Code 0 alone is 783 ps at tt and 1040 ps at ss, so the strobe lags its data by 1.9 UI at tt |
+| slicer | Clock to output at most 200 ps at ss, 5 mV resolved within 250 ps | 320 ps at ss, some 5 mV decisions wrong at 1.2 V common mode at every corner, 18 mV of kickback |
 | deser | d[7:0] shows a group for at least 4 ns after wclk | The lower group is held about 2.7 ns, the upper one until the next burst |
 | deser | Seamless bursts | The thermometer count saturates and clears only when open_d falls, so the second burst of a seamless pair is not captured (read from the netlist, not simulated) |
-| lane | About one CPU second per bit, blocks bench 3 minutes a corner | About 4.5 CPU s per bit carried at tt (1.7 s per UI simulated, with 100 s of netlist set-up a run); the blocks bench takes about 12 minutes a corner |
-| far-end driver | On-resistance within about 15 % | +16.8 % and -16.0 % over corners |
+| lane | About one CPU second per bit, blocks bench 3 minutes a corner | 4.5 CPU s per bit carried at tt (1.6 s per UI simulated, with about 100 s of netlist set-up a run); the blocks bench takes about 12 minutes a corner |
+| far-end driver | On-resistance within about 15 % | 39.9 ohm at tt, 46.7 ohm at ss (+16.8 %), 33.5 ohm at ff (-16.0 %) |
 
 The design failures met on the way, each with its cause and fix, are in `doc/failures.md`, and
 the design review table is `doc/design_review.rst`.

@@ -1,6 +1,9 @@
 # Design failures
 
 Each entry is a failure met while building the IP, with its cause and the fix that was taken.
+Figures are from the schematic, from the block's own bench (`bench/NAME_*.sp` through
+`bench/NAME.py`) at the corner named, unless the entry names another run. Figures of a circuit
+before its fix come from the runs made while it was designed, which the benches no longer repeat.
 
 ## Bias and termination
 
@@ -80,8 +83,8 @@ plus one segment for codes 12 to 15, with values fitted on the tt AC bench.
 Fix: 56 fF of MIM on each output.
 
 **Compression at 1 GHz.** The degeneration capacitors short the degeneration at high frequency, so
-a 1:1 level shift compressed 1.25 dB at 300 mV. Fix, partly: the 0.44 shift gives 0.98 dB at tt and
-1.02 dB at ss, which is still over the plan's 1 dB at ss.
+a 1:1 level shift compressed 1.25 dB at 300 mV. Fix, partly: the 0.44 shift gives 1.01 dB at tt and
+1.02 dB at ss at 1 GHz in the blocks bench of CI, still over the plan's 1 dB.
 
 ## Strobe receiver and gate
 
@@ -117,8 +120,8 @@ gave a closed state at -1 V with the gate open from time zero. Fix: high_po for 
 **Timestep too small at a PWL corner.** Fix: a maximum step of 20 ps in the gate deck.
 
 **First strobe edges after the static preamble.** The fixed peaking holds the shift of the first
-data edges to 7 ps at tt but 43 ps at ss and 18 ps at ff, against 15 ps in the plan. More peaking
-mends ss and over-equalises tt and ff. Open.
+data edges to 8 ps at tt but 42 ps at ss and 20 ps at ff (blocks bench in CI), against 15 ps in the
+plan. More peaking mends ss and over-equalises tt and ff. Open.
 
 ## Strobe delay
 
@@ -143,24 +146,26 @@ full inverter driving the split.
 move at ss, and while they move no pass gate is fully on, so the tree holds its level and a low
 half-period is dropped. Codes change only while the gate is closed, which covers it.
 
-**Insertion delay.** Code 0 is 783 ps at tt and 1037 ps at ss, far above the 150 ps for gate, wire
-and tap 0 that the plan assumed. The strobe then lags its data by more than a UI at code 0, and
-the lane's slip is 2 at tt. Open: a shorter fixed path is needed for margin at ss.
+**Insertion delay.** Code 0 is 783 ps at tt and 1040 ps at ss (blocks bench in CI), far above the
+150 ps for gate, wire and tap 0 that the plan assumed. The strobe then lags its data by more than a
+UI at code 0, and the lane's slip is 2 at tt. Open: a shorter fixed path is needed for margin at
+ss.
 
 ## Lane
 
-**Lane run time.** With eight whole delay lines on the strobe wire, the lane took minutes to set
-up and several seconds a UI. Fix: the seven other lines are represented by their input inverter
-and wire. The lane still spends about 100 s setting up its 1,700 kit transistors before the
-operating point, most of it in the deser (800) and strobe_dly (400).
+**Lane run time.** With eight whole delay lines on the strobe wire, a 3 ns run of the lane deck at
+tt did not finish set-up in two minutes. Fix: the seven other lines are represented by their input
+inverter and wire. A 3 ns run of the lane deck at tt with `rusage` still spent about 100 s setting
+up its 1,700 kit transistors before the operating point, most of it in the deser (800) and
+strobe_dly (400).
 
 **First strobe edges lost at ss.** After the 2 tCK static preamble the pads' difference sits about
 400 mV below zero and decays only with the route's slow tail, so at ss the toggling preamble's two
-edges never cross zero at the pad and dqs_rx passes 16 edges. The strobe lags its data by 1.22 ns
-at code 0 there and needs a slip of 2, which the lost edges no longer give, so the lane samples a
-UI early. Raising dqs_rx's peaking (degeneration of 7.4 and 9.9 kohm in place of 4.9 kohm) did
-not bring the edges back in a one-burst run at ss. Open: the strobe path needs a shorter insertion,
-or the receiver must restore the baseline after the static preamble.
+edges never cross zero at the pad and dqs_rx passes 16 edges (bench `lane` at ss in CI). The strobe
+lags its data by 1.22 ns at code 0 there and needs a slip of 2, which the lost edges no longer
+give, so the lane samples a UI early. Raising dqs_rx's peaking (degeneration of 7.4 and 9.9 kohm in
+place of 4.9 kohm) did not bring the edges back in a one-burst run at ss. Open: the strobe path
+needs a shorter insertion, or the receiver must restore the baseline after the static preamble.
 
 ## Slicer and deserialiser
 
@@ -172,7 +177,7 @@ buffer the nodes.
 input pair, so the output nodes began the next evaluation up to 360 mV apart. Fix: 2 um precharge
 devices and equalisers.
 
-**Slicer still too slow and too coarse.** Clock to output is about 250 ps at tt and 324 ps at ss
+**Slicer still too slow and too coarse.** Clock to output is 320 ps at ss (blocks bench in CI)
 against 200 ps, some 5 mV decisions at 1.2 V common mode come out wrong, and the kickback is 18 mV.
 Open: the slicer needs a preamplifier or a double-tail latch.
 
