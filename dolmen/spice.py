@@ -17,6 +17,19 @@ CORNERS = {
     "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low", vddq=1.26),
 }
 
+# Crossed corners, run outside CI: slow and cold, fast and hot at low supply, and the passives
+# against the transistors
+CROSSED = {
+    "ss_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high", vddq=1.14),
+    "ff_hot": dict(process="ff", vdd=1.71, temp=105, res="low", cap="low", vddq=1.14),
+    "ss_rclow": dict(process="ss", vdd=1.71, temp=105, res="low", cap="low", vddq=1.14),
+    "ff_rchigh": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high", vddq=1.26),
+}
+CORNERS.update(CROSSED)
+
+# The kit's own start-up settings, as signoff gives ngspice
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -91,6 +104,18 @@ def prepare(run_dir, corner=None, params=None, cells=None, files=None):
     return run_dir
 
 
+def spice_environment(run_dir):
+    """Environment for ngspice with the kit's start-up settings.
+
+    Under signoff SPICE_USERINIT_DIR already names its own start-up file, which is kept.
+    """
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        (Path(run_dir) / ".spiceinit").write_text(SPICEINIT)
+        env["SPICE_USERINIT_DIR"] = str(Path(run_dir).resolve())
+    return env
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
@@ -108,7 +133,7 @@ def run_deck(deck, run_dir, corner=None, params=None, timeout=1800, expect=(), c
     log = run_dir / (deck.stem + ".log")
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True,
-                                text=True, timeout=timeout)
+                                text=True, timeout=timeout, env=spice_environment(run_dir))
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"{deck.name}: ngspice timed out after {timeout} s") from exc
     log.write_text(result.stdout + result.stderr)
