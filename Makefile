@@ -56,6 +56,8 @@ generate:
 	python3 tools/deser_gen.py
 	python3 tools/deser_tran_gen.py
 	python3 tools/r2_gen.py
+	$(PYTHON) tests/cases/make_eye_cases.py
+	$(PYTHON) tests/cases/make_channel_cases.py
 
 clean:
 	rm -rf build

@@ -69,7 +69,7 @@ def lane_setup(corner, root, standins=(), known=None):
 
 def run_lane(corner, folder, bursts, params, standins=()):
     """One transient of the lane through the route, and its waveforms."""
-    schedule = lane_io.schedule(bursts)
+    schedule = lane_io.schedule(bursts, vdd=spice.CORNERS[corner]["vdd"])
     cells = standin.cells(standins, spice.BLOCKS) if standins else None
     run = dict(params)
     run.update(tstop=f"{schedule.stop:.4g}")
@@ -86,7 +86,7 @@ def run_lane(corner, folder, bursts, params, standins=()):
     return schedule, waves
 
 
-def strobe_lag(sched, waves):
+def strobe_lag(sched, waves, vdd):
     """Lag of each strobe edge at the slicers behind the start of the bit it carries.
 
     A burst brings 18 edges. Where the first ones after the static preamble are lost on the
@@ -95,7 +95,7 @@ def strobe_lag(sched, waves):
     """
     delay = lane_io.data_delay(sched, waves)
     lags, missing = [], 0
-    for burst, edges in zip(sched.bursts, lane_io.burst_edges(sched, waves)):
+    for burst, edges in zip(sched.bursts, lane_io.burst_edges(sched, waves, vdd)):
         if not 16 <= len(edges) <= 18:
             raise RuntimeError(f"burst at {burst.data_start * 1e9:.1f} ns has {len(edges)} "
                                "strobe edges at the slicers, not 16 to 18")
@@ -112,7 +112,7 @@ def choose_delay(corner, root, setup, standins=()):
     """
     sched, waves = run_lane(corner, root / "scan0", 1, dict(setup_params(setup), delay_code=0,
                                                               skip=2), standins)
-    _, lag, missing = strobe_lag(sched, waves)
+    _, lag, missing = strobe_lag(sched, waves, spice.CORNERS[corner]["vdd"])
     if missing:
         log(f"the first {missing} strobe edges after the static preamble are lost at {corner}, "
             f"so the slip is at most {2 - missing}")
@@ -145,13 +145,13 @@ def setup_params(setup):
 def lane_figures(schedule, waves, skip, vdd, vddq):
     """Bits, eye and energy of one lane run."""
     figures = {}
-    check = lane_io.check_bits(schedule, waves)
+    check = lane_io.check_bits(schedule, waves, vdd)
     figures["errors"] = check.errors
     figures["bits_checked"] = check.bits
     for position, count in enumerate(check.errors_by_position):
         figures[f"errors_bit{position}"] = count
 
-    instants, expected, positions = lane_io.sampling_instants(schedule, waves, skip)
+    instants, expected, positions = lane_io.sampling_instants(schedule, waves, skip, vdd)
     result = eye.measure_eye(waves.time, waves.diff, instants, expected, positions)
     figures["eye_height_mv"] = result.height * 1e3
     figures["eye_width_ui"] = result.width / UI
@@ -182,7 +182,7 @@ def blocks_bench(corner):
     setup["ctle_code"] = choose_ctle(figures, setup["route_loss_db"])
     schedule, waves = run_lane(corner, root / "lag", 1, dict(setup_params(setup), delay_code=0,
                                                              skip=2))
-    delay, lag, missing = strobe_lag(schedule, waves)
+    delay, lag, missing = strobe_lag(schedule, waves, spice.CORNERS[corner]["vdd"])
     emit({"dq_path_delay_ps": delay * 1e12, "strobe_lag_ps": lag * 1e12,
           "strobe_lag_ui": lag / UI, "strobe_edges_lost": missing})
 

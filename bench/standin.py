@@ -9,9 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # Logic is built of B-sources driving small RC nodes, because XSPICE's
-# flip-flops here take the data of the clock event before the edge.
-HIGH = 1.8
-THRESHOLD = 0.9
+# flip-flops here take the data of the clock event before the edge. Levels follow the
+# corner's vdd.
+HIGH = "vdd"
+THRESHOLD = "(vdd/2)"
 
 
 def logic(name, expression, out):
@@ -73,9 +74,9 @@ bn outn vss v = 1.35 - 0.5 * v(yo)
     "dqs_rx": """
 .subckt dqs_rx dqs_t dqs_c vdd vss nb pd dqs dqs_b pre
 bd d vss v = v(dqs_t) - v(dqs_c)
-bq q vss v = 0.9 * (1 + tanh((v(d) - 0.05) / 0.02))
-bqb qb vss v = 0.9 * (1 - tanh((v(d) - 0.05) / 0.02))
-bp p vss v = 0.9 * (1 + tanh((-0.15 - v(d)) / 0.02))
+bq q vss v = (vdd/2) * (1 + tanh((v(d) - 0.05) / 0.02))
+bqb qb vss v = (vdd/2) * (1 - tanh((v(d) - 0.05) / 0.02))
+bp p vss v = (vdd/2) * (1 + tanh((-0.15 - v(d)) / 0.02))
 rq q dqs 500
 rqb qb dqs_b 500
 rp p pre 500
@@ -87,20 +88,20 @@ cp pre vss 20f
     # Opens on 1 ns of pre with arm high, closes on 0.7 ns of strobe low with arm low
     "dqs_gate": """
 .subckt dqs_gate dqs dqs_b pre arm clr vdd vss strobe strobe_b open
-btimer vss tpre i = v(pre) > 0.9 ? 0.9m : -v(tpre) / 50
+btimer vss tpre i = v(pre) > (vdd/2) ? 0.9m : -v(tpre) / 50
 ctpre tpre vss 1p
 rtpre tpre vss 1meg
-btlow vss tlow i = v(dqs) < 0.9 ? 1.3m : -v(tlow) / 50
+btlow vss tlow i = v(dqs) < (vdd/2) ? 1.3m : -v(tlow) / 50
 ctlow tlow vss 1p
 rtlow tlow vss 1meg
-bset set vss v = (v(arm) > 0.9 && v(tpre) > 0.9) ? 1.8 : 0
-brst rst vss v = ((v(arm) < 0.9 && v(tlow) > 0.9) || v(clr) > 0.9) ? 1.8 : 0
-bstate vss st i = v(set) > 0.9 ? (1.8 - v(st)) * 1m : (v(rst) > 0.9 ? -v(st) * 1m : 0)
+bset set vss v = (v(arm) > (vdd/2) && v(tpre) > (vdd/2)) ? vdd : 0
+brst rst vss v = ((v(arm) < (vdd/2) && v(tlow) > (vdd/2)) || v(clr) > (vdd/2)) ? vdd : 0
+bstate vss st i = v(set) > (vdd/2) ? (vdd - v(st)) * 1m : (v(rst) > (vdd/2) ? -v(st) * 1m : 0)
 cst st vss 10f
 rst_leak st vss 100meg
-bstrobe sr vss v = (v(st) > 0.9 && v(dqs) > 0.9) ? 1.8 : 0
-bstrobe_b sbr vss v = (v(st) > 0.9 && v(dqs) > 0.9) ? 0 : 1.8
-bopen or vss v = v(st) > 0.9 ? 1.8 : 0
+bstrobe sr vss v = (v(st) > (vdd/2) && v(dqs) > (vdd/2)) ? vdd : 0
+bstrobe_b sbr vss v = (v(st) > (vdd/2) && v(dqs) > (vdd/2)) ? 0 : vdd
+bopen or vss v = v(st) > (vdd/2) ? vdd : 0
 rstrobe sr strobe 200
 rstrobe_b sbr strobe_b 200
 ropen or open 200
@@ -124,8 +125,8 @@ bin a vss v = v(in)
 rin a a1 50
 tline a1 vss a2 vss z0=50 td={{sb_delay}}
 rload a2 vss 50
-bck ck0 vss v = v(a2) > 0.45 ? 1.8 : 0
-bckb ckb0 vss v = v(a2) > 0.45 ? 0 : 1.8
+bck ck0 vss v = v(a2) > (vdd/4) ? vdd : 0
+bckb ckb0 vss v = v(a2) > (vdd/4) ? 0 : vdd
 rck ck0 ck 200
 rckb ckb0 ckb 200
 cck ck vss 20f
@@ -134,11 +135,11 @@ bopen o vss v = v(open)
 ropen o o1 50
 topen o1 vss o2 vss z0=50 td={{sb_delay}}
 ropenload o2 vss 50
-bo2 o2b vss v = v(o2) > 0.45 ? 1.8 : 0
+bo2 o2b vss v = v(o2) > (vdd/4) ? vdd : 0
 ropen2 o2b o3 50
 topen2 o3 vss o4 vss z0=50 td=500p
 ropenload2 o4 vss 50
-bopd od vss v = (v(o2) > 0.45 || v(o4) > 0.45) ? 1.8 : 0
+bopd od vss v = (v(o2) > (vdd/4) || v(o4) > (vdd/4)) ? vdd : 0
 ropd od open_d 200
 copd open_d vss 20f
 .ends strobe_dly
@@ -147,9 +148,9 @@ copd open_d vss 20f
 
 SLICER = """
 .subckt slicer inp inn clk vdd vss q qb
-bdecide dec vss v = v(inp) > v(inn) ? 1.8 : 0
-""" + flop("q", "dec", "clk", "qs") + """bq qo vss v = v(qs) > 0.9 ? 1.8 : 0
-bqb qbo vss v = v(qs) > 0.9 ? 0 : 1.8
+bdecide dec vss v = v(inp) > v(inn) ? vdd : 0
+""" + flop("q", "dec", "clk", "qs") + """bq qo vss v = v(qs) > (vdd/2) ? vdd : 0
+bqb qbo vss v = v(qs) > (vdd/2) ? 0 : vdd
 rq qo q 200
 rqb qbo qb 200
 cq q vss 10f

@@ -56,15 +56,15 @@ class BitErrors:
 def read_columns(path, names=None):
     """Read a table of numbers (CSV with a header, or ngspice wrdata) into columns.
 
-    Without a header line the columns are named by `names`. Every row must be
-    whole and every value finite.
+    Without a header line the columns are named by `names`. Lines that begin with
+    # are comments. Every row must be whole and every value finite.
     """
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise ValueError(f"cannot read waveform file {path}: {error}") from error
-    lines = [line for line in text.splitlines() if line.strip()]
+    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
         raise ValueError(f"{path} is empty")
 

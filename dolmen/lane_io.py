@@ -41,8 +41,8 @@ class BitCheck:
     received: list
 
 
-def schedule(bursts, **options):
-    return stimulus.read_schedule(bursts, **options)
+def schedule(bursts, *, vdd, **options):
+    return stimulus.read_schedule(bursts, vdd=vdd, **options)
 
 
 def stimulus_text(sched):
@@ -71,16 +71,33 @@ def crossings(time, wave, level):
     return eye.rising_crossings(time, wave, level)
 
 
+def logic_crossings(waves, name, vdd):
+    """Rising crossings of a full-swing node at half the corner's vdd.
+
+    A node whose rails do not match vdd fails, so a run read with another corner's
+    supply, or with VDDQ in place of VDD, is not measured.
+    """
+    vdd = stimulus.logic_high(vdd)
+    if isinstance(vdd, str):
+        raise ValueError(f"threshold of {name} needs the supply in volts, not {vdd!r}")
+    wave = waves[name]
+    low, high = float(np.min(wave)), float(np.max(wave))
+    if low > 0.15 * vdd or not 0.85 * vdd < high < 1.15 * vdd:
+        raise ValueError(f"{name} runs from {low:.3f} to {high:.3f} V, not from 0 to the "
+                         f"{vdd:.3f} V supply")
+    return crossings(waves.time, wave, vdd / 2)
+
+
 def burst_windows(sched):
     return [(burst.data_start - WINDOW_BEFORE,
              burst.data_start + stimulus.BURST_LENGTH * UI + WINDOW_AFTER)
             for burst in sched.bursts]
 
 
-def burst_edges(sched, waves, vdd=1.8):
+def burst_edges(sched, waves, vdd):
     """Rising edges of ck and ckb at the slicers, sorted, for each burst."""
-    edges = np.sort(np.concatenate([crossings(waves.time, waves["ck"], vdd / 2),
-                                    crossings(waves.time, waves["ckb"], vdd / 2)]))
+    edges = np.sort(np.concatenate([logic_crossings(waves, "ck", vdd),
+                                    logic_crossings(waves, "ckb", vdd)]))
     return [edges[(edges >= start) & (edges < stop)] for start, stop in burst_windows(sched)]
 
 
@@ -109,9 +126,9 @@ def data_delay(sched, waves, search=(0.0, 2e-9), step=2e-12):
     return float(trials[np.argmax(means)])
 
 
-def check_bits(sched, waves, vdd=1.8):
+def check_bits(sched, waves, vdd):
     """Words at the deser's outputs on each rise of wclk, against the bits sent."""
-    rises = crossings(waves.time, waves["wclk"], vdd / 2)
+    rises = logic_crossings(waves, "wclk", vdd)
     errors_by_position = [0] * stimulus.BURST_LENGTH
     received = []
     errors = 0
@@ -137,17 +154,29 @@ def check_bits(sched, waves, vdd=1.8):
                     received=received)
 
 
-def sampling_instants(sched, waves, skip, vdd=1.8):
+def sampling_instants(sched, waves, skip, vdd):
     """Slicer sampling instants with the bit that each one takes, for a skip count.
 
-    The skip counts the edges that reach the slicers, as the deser does.
+    The skip counts the edges that reach the slicers, as the deser does, and
+    edge skip + k samples bit k of the burst.
     """
+    if isinstance(skip, bool) or int(skip) != skip or skip < 0:
+        raise ValueError(f"skip {skip!r} is not a count of edges")
+    skip = int(skip)
+    ck = logic_crossings(waves, "ck", vdd)
     instants, expected, positions = [], [], []
     for burst, edges in zip(sched.bursts, burst_edges(sched, waves, vdd)):
         if len(edges) < skip + stimulus.BURST_LENGTH or len(edges) > 18:
             raise ValueError(f"burst at {burst.data_start * 1e9:.1f} ns has {len(edges)} "
                              f"sampling edges, too few for a skip of {skip} or more than 18")
         chosen = edges[skip:skip + stimulus.BURST_LENGTH]
+
+        # Refuse a lost or doubled edge inside the burst, which would move every later bit
+        on_ck = np.isin(chosen, ck)
+        if np.any(on_ck[1:] == on_ck[:-1]):
+            first = int(np.flatnonzero(on_ck[1:] == on_ck[:-1])[0])
+            raise ValueError(f"burst at {burst.data_start * 1e9:.1f} ns: sampling edges {first} and "
+                             f"{first + 1} both come from {'ck' if on_ck[first] else 'ckb'}")
         instants.extend(chosen)
         expected.extend(int(bit) for bit in burst.bits)
         positions.extend(range(stimulus.BURST_LENGTH))

@@ -72,6 +72,18 @@ def pwl_text(name, node, times, levels, per_line=6):
     return "\n".join(lines)
 
 
+def logic_high(vdd):
+    """Check the level that the driver and logic sources swing to."""
+    if isinstance(vdd, str):
+        if not (vdd.startswith("{") and vdd.endswith("}") and len(vdd) > 2):
+            raise ValueError(f"supply {vdd!r} is neither a number nor a deck expression in braces")
+        return vdd
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float, np.floating, np.integer)) \
+            or not np.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"supply {vdd!r} is not a positive number of volts")
+    return float(vdd)
+
+
 def _pwl_points(name, steps, initial, high, edge):
     """Turn a list of (time, logic level) steps into PWL corners.
 
@@ -95,13 +107,16 @@ def _pwl_points(name, steps, initial, high, edge):
 def read_schedule(bursts=8, seamless=1, gap_tck=14, first_bit=0, seed=PRBS7_SEED,
                   start=6e-9, edge=50e-12, dq_delay=0.0, tail=3e-9, arm_lead=2e-9,
                   arm_fall_bit=12, clear_delay=8e-9, clear_width=1e-9, reset_width=1e-9,
-                  logic_edge=50e-12, vdd=1.8):
+                  logic_edge=50e-12, *, vdd):
     """Schedule of PRBS7 read bursts with the driver and gate-logic PWL sources.
 
     Times are simulation times. Strobe edges and bit starts are the 50 % points
     at the far-end driver's input, DQ later by dq_delay. Driver inputs are high
-    where the pin is pulled low, so an undriven pin sits at VDDQ.
+    where the pin is pulled low, so an undriven pin sits at VDDQ. Every source
+    swings from 0 to vdd, the corner's core supply in volts or a deck expression
+    in braces such as "{vdd}".
     """
+    vdd = logic_high(vdd)
     if bursts < 1 or seamless < 1:
         raise ValueError(f"need at least one burst in groups of at least one, got {bursts}, {seamless}")
     if gap_tck < MIN_GAP_TCK:
@@ -185,4 +200,6 @@ def read_schedule(bursts=8, seamless=1, gap_tck=14, first_bit=0, seed=PRBS7_SEED
 
 def simulated_time(bursts=8, **options):
     """Transient stop time for a schedule of `bursts` bursts."""
+    # The levels do not move the stop time, so the deck's own supply stands in
+    options.setdefault("vdd", "{vdd}")
     return read_schedule(bursts, **options).stop

@@ -1,5 +1,8 @@
 """Eye measurement on waveforms with known answers."""
 
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +23,7 @@ def load(name):
 
 
 def test_case_a():
+    print("case a")
     time, voltage, instants, bits, positions = load("a")
     eye = measure_eye(time, voltage, instants, bits, positions)
 
@@ -45,6 +49,7 @@ def test_case_a():
 
 
 def test_case_b_is_a_reversed():
+    print("case b is a reversed")
     time, voltage, instants, bits, positions = load("b")
     eye = measure_eye(time, voltage, instants, bits, positions)
     assert eye.min_one == pytest.approx(0.12, abs=VOLT)
@@ -60,6 +65,7 @@ def test_case_b_is_a_reversed():
 
 
 def test_widest_of_three_spans():
+    print("widest of three spans")
     time, voltage, instants, bits, positions = load("c")
     eye = measure_eye(time, voltage, instants, bits, positions)
     assert eye.height == pytest.approx(0.27, abs=VOLT)
@@ -70,7 +76,21 @@ def test_widest_of_three_spans():
     assert eye.sampling_offset == pytest.approx(-33.75 * PS, abs=TIME)
 
 
+@pytest.mark.parametrize("name,span", [("d", (-260.0, 30.0)), ("e", (-140.0, 208.888889))])
+def test_wider_of_two_spans_in_either_order(name, span):
+    print(f"case {name}: one dip cuts the eye in two")
+    time, voltage, instants, bits, positions = load(name)
+    eye = measure_eye(time, voltage, instants, bits, positions)
+    assert eye.height == pytest.approx(0.27, abs=VOLT)
+
+    # Case d is open from -260 to 30 and 50 to 208.9 ps, case e from -260 to -160 and -140 to 208.9 ps
+    assert eye.span == pytest.approx((span[0] * PS, span[1] * PS), abs=TIME)
+    assert eye.width == pytest.approx((span[1] - span[0]) * PS, abs=TIME)
+    assert eye.sampling_offset == pytest.approx((span[0] + span[1]) / 2 * PS, abs=TIME)
+
+
 def test_wrong_clock_closes_the_eye():
+    print("wrong clock closes the eye")
     time, voltage, instants, bits, positions = load("a")
     eye = measure_eye(time, voltage, instants + 500 * PS, bits)
     assert eye.height == pytest.approx(-0.4, abs=VOLT)
@@ -83,6 +103,7 @@ def test_wrong_clock_closes_the_eye():
 
 
 def test_swapped_sign_closes_the_eye():
+    print("swapped sign closes the eye")
     time, voltage, instants, bits, positions = load("a")
     eye = measure_eye(time, -voltage, instants, bits, positions)
     assert eye.height == pytest.approx(-0.4, abs=VOLT)
@@ -93,6 +114,7 @@ def test_swapped_sign_closes_the_eye():
 
 
 def test_clock_crossings():
+    print("clock crossings")
     clock = read_columns(CASES / "eye_clock.csv", ["time", "ck", "ckb"])
     ck = rising_crossings(clock["time"], clock["ck"], 0.9)
     ckb = rising_crossings(clock["time"], clock["ckb"], 0.9)
@@ -106,6 +128,7 @@ def test_clock_crossings():
 
 
 def test_bit_errors_by_position():
+    print("bit errors by position")
     sent = np.tile([1, 0, 0, 1], 8)
     decided = sent.copy()
     decided[[3, 19, 20]] ^= 1
@@ -121,6 +144,7 @@ def test_bit_errors_by_position():
 
 
 def test_garbled_files_fail():
+    print("missing, NaN, truncated and unsorted files, and a missing column")
     with pytest.raises(ValueError):
         read_columns(CASES / "eye_missing.csv", ["time", "v"])
     with pytest.raises(ValueError):
@@ -160,5 +184,42 @@ def garbled(name):
                                   "unsorted_instants", "no_instants", "ones_only", "not_bits",
                                   "past_the_end", "too_few_samples"])
 def test_garbled_arrays_fail(name):
+    print("garbled arrays fail")
     with pytest.raises(ValueError):
         measure_eye(*garbled(name))
+
+
+# Case files and their generators
+
+GENERATORS = sorted(path.name for path in CASES.glob("make_*.py"))
+CASE_FILES = sorted(path.name for path in CASES.iterdir() if path.is_file() and path.suffix != ".py")
+
+
+def named_generator(name):
+    head = (CASES / name).read_text().splitlines()[:3]
+    found = [line.split("Written by tests/cases/")[1].split()[0] for line in head
+             if "Written by tests/cases/" in line]
+    return found[0] if found else None
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(
+        reason="the CTLE's case files carry no note of a committed generator", strict=False))
+    if name.startswith("ctle_") else name for name in CASE_FILES])
+def test_case_file_names_its_generator(name):
+    print(f"{name} names its generator")
+    generator = named_generator(name)
+    assert generator in GENERATORS, f"{name} names no generator in tests/cases"
+
+
+@pytest.mark.parametrize("generator", GENERATORS)
+def test_generator_writes_the_committed_cases(tmp_path, generator):
+    print(f"running {generator} in a scratch folder")
+    shutil.copy(CASES / generator, tmp_path / generator)
+    subprocess.run([sys.executable, str(tmp_path / generator)], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=120)
+    written = sorted(path.name for path in tmp_path.iterdir() if path.name != generator)
+    assert written, f"{generator} wrote nothing"
+    for name in written:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+        assert named_generator(name) == generator, name

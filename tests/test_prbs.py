@@ -16,11 +16,13 @@ FIRST_BITS_01 = bits_of("10000001 00000110 00010100")
 
 
 def test_first_bits_from_seed():
+    print("first bits from seed")
     assert np.array_equal(prbs7(40), FIRST_BITS_7F)
     assert np.array_equal(prbs7(24, seed=0x01), FIRST_BITS_01)
 
 
 def test_period_is_127():
+    print("period is 127")
     bits = prbs7(3 * PRBS7_PERIOD)
     assert np.array_equal(bits[:PRBS7_PERIOD], bits[PRBS7_PERIOD:2 * PRBS7_PERIOD])
     assert np.array_equal(bits[:PRBS7_PERIOD], bits[2 * PRBS7_PERIOD:])
@@ -31,18 +33,21 @@ def test_period_is_127():
 
 
 def test_bad_seed_is_refused():
+    print("bad seed is refused")
     for seed in (0, 0x80, -1):
         with pytest.raises(ValueError):
             prbs7(16, seed=seed)
 
 
 def test_free_running_checker_is_clean_on_prbs():
+    print("free running checker is clean on prbs")
     result = check_free_running(prbs7(128, seed=0x35)[5:])
     assert result.checked == 116
     assert result.errors == 0
 
 
 def test_free_running_checker_catches_an_error():
+    print("free running checker catches an error")
     received = prbs7(128).copy()
     received[40] ^= 1
     result = check_free_running(received)
@@ -51,6 +56,7 @@ def test_free_running_checker_catches_an_error():
 
 
 def test_free_running_checker_refuses_garbage():
+    print("free running checker refuses garbage")
     with pytest.raises(ValueError):
         check_free_running([])
     with pytest.raises(ValueError):
@@ -62,6 +68,7 @@ def test_free_running_checker_refuses_garbage():
 
 
 def test_aligned_comparison_finds_the_shift():
+    print("aligned comparison finds the shift")
     stream = prbs7(64)
     assert aligned_errors(stream[16:32], stream, 16) == {-1: 7, 0: 0, 1: 7}
     assert aligned_errors(stream[17:33], stream, 16) == {-1: 8, 0: 7, 1: 0}
@@ -72,6 +79,7 @@ def test_aligned_comparison_finds_the_shift():
 
 
 def test_aligned_comparison_needs_the_neighbouring_bits():
+    print("aligned comparison needs the neighbouring bits")
     stream = prbs7(32)
     with pytest.raises(ValueError):
         aligned_errors(stream[:16], stream, 0)

@@ -1,13 +1,16 @@
 """Read-burst stimulus timing."""
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from dolmen import lane_io, spice
 from dolmen.prbs import prbs7
 from dolmen.stimulus import read_schedule, simulated_time
 
+ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
 HIGH = 1.8
 
@@ -29,10 +32,11 @@ def level(schedule, signal, time_ns):
 
 @pytest.fixture(scope="module")
 def schedule():
-    return read_schedule()
+    return read_schedule(vdd=HIGH)
 
 
 def test_bits_run_on_across_bursts(schedule):
+    print("bits run on across bursts")
     assert np.array_equal(schedule.bits, prbs7(128))
     for k, burst in enumerate(schedule.bursts):
         assert burst.first_bit == 16 * k
@@ -41,6 +45,7 @@ def test_bits_run_on_across_bursts(schedule):
 
 
 def test_strobe_edges_of_the_first_burst(schedule):
+    print("strobe edges of the first burst")
     burst = schedule.bursts[0]
     assert burst.data_start == pytest.approx(9 * NS, abs=1e-15)
     expected = np.concatenate(([8.0, 8.5], 9.0 + 0.5 * np.arange(16))) * NS
@@ -52,6 +57,7 @@ def test_strobe_edges_of_the_first_burst(schedule):
 
 
 def test_driver_levels_through_one_burst(schedule):
+    print("driver levels through one burst")
     checks = {
         5.5: (0, 0, 0),        # idle
         7.0: (HIGH, 0, 0),     # static preamble
@@ -76,16 +82,18 @@ def test_driver_levels_through_one_burst(schedule):
 
 
 def test_edges_are_centred_on_their_times(schedule):
+    print("edges are centred on their times")
     assert level(schedule, "dqs_t", 9.0) == pytest.approx(0.9)
     assert level(schedule, "dqs_t", 8.974) == pytest.approx(HIGH)
     assert level(schedule, "dqs_t", 9.026) == pytest.approx(0)
 
-    slow = read_schedule(bursts=1, edge=100e-12)
+    slow = read_schedule(bursts=1, edge=100e-12, vdd=HIGH)
     assert level(slow, "dqs_t", 8.96) == pytest.approx(1.62)
     assert level(slow, "dqs_c", 8.96) == pytest.approx(0.18)
 
 
 def test_gap_between_bursts(schedule):
+    print("gap between bursts")
     assert schedule.bursts[1].data_start == pytest.approx(31 * NS, abs=1e-15)
     assert level(schedule, "dqs_t", 27.9) == 0
     assert level(schedule, "dqs_t", 28.1) == pytest.approx(HIGH)
@@ -96,6 +104,7 @@ def test_gap_between_bursts(schedule):
 
 
 def test_arm_and_clear(schedule):
+    print("arm and clear")
     assert schedule.arm[0] == pytest.approx((4 * NS, 15 * NS), abs=1e-15)
     assert schedule.clear[0] == pytest.approx((0, 1 * NS), abs=1e-15)
     assert schedule.clear[1] == pytest.approx((23 * NS, 24 * NS), abs=1e-15)
@@ -112,7 +121,8 @@ def test_arm_and_clear(schedule):
 
 
 def test_seamless_group_keeps_toggling():
-    schedule = read_schedule(bursts=2, seamless=2)
+    print("seamless group keeps toggling")
+    schedule = read_schedule(bursts=2, seamless=2, vdd=HIGH)
     first, second = schedule.bursts
     assert second.data_start == pytest.approx(17 * NS, abs=1e-15)
     assert len(first.edges) == 18 and len(second.edges) == 16
@@ -124,7 +134,8 @@ def test_seamless_group_keeps_toggling():
 
 
 def test_dq_delay_moves_data_only():
-    schedule = read_schedule(bursts=1, dq_delay=100e-12)
+    print("dq delay moves data only")
+    schedule = read_schedule(bursts=1, dq_delay=100e-12, vdd=HIGH)
     assert schedule.bursts[0].bit_starts[7] == pytest.approx(12.6 * NS, abs=1e-15)
     assert schedule.bursts[0].edges[9] == pytest.approx(12.5 * NS, abs=1e-15)
     assert level(schedule, "dq", 12.6) == pytest.approx(0.9)
@@ -132,23 +143,66 @@ def test_dq_delay_moves_data_only():
 
 
 def test_timing_rules_are_enforced():
+    print("timing rules are enforced")
     with pytest.raises(ValueError):
-        read_schedule(gap_tck=7)
+        read_schedule(gap_tck=7, vdd=HIGH)
     with pytest.raises(ValueError):
-        read_schedule(gap_tck=8)
+        read_schedule(gap_tck=8, vdd=HIGH)
     with pytest.raises(ValueError):
-        read_schedule(start=4e-9)
+        read_schedule(start=4e-9, vdd=HIGH)
     with pytest.raises(ValueError):
-        read_schedule(edge=600e-12)
+        read_schedule(edge=600e-12, vdd=HIGH)
     with pytest.raises(ValueError):
-        read_schedule(arm_fall_bit=16)
+        read_schedule(arm_fall_bit=16, vdd=HIGH)
 
-    short = read_schedule(gap_tck=8, clear_delay=1e-9, clear_width=1e-9)
+    short = read_schedule(gap_tck=8, clear_delay=1e-9, clear_width=1e-9, vdd=HIGH)
     assert short.stop == pytest.approx(132.5 * NS, abs=1e-15)
 
 
 def test_sources_name_their_nodes(schedule):
+    print("sources name their nodes")
     text = schedule.sources({"dq": "dq_drive"})
     assert "Vdq dq_drive 0 PWL(" in text
     assert "Vdqs_c dqs_c_in 0 PWL(" in text
     assert "{vdd}" in read_schedule(bursts=1, vdd="{vdd}").source("arm")
+
+
+def test_every_source_swings_the_corner_supply():
+    print("every source swings the corner supply")
+    for corner, supplies in sorted(spice.CORNERS.items()):
+        print(f"source levels at {corner}, vdd {supplies['vdd']} V")
+        text = lane_io.stimulus_text(lane_io.schedule(1, vdd=supplies["vdd"]))
+        sources = [parse_pwl(block) for block in re.split(r"\n(?=V)", text.strip())]
+        assert len(sources) == 5
+        for _, levels in sources:
+            assert set(np.round(levels, 9)) == {0.0, supplies["vdd"]}
+
+
+def test_sources_drive_the_lane_bench_nodes():
+    print("stimulus nodes against bench/lane_tb.sp")
+    deck = (ROOT / "bench" / "lane_tb.sp").read_text().splitlines()
+    text = lane_io.stimulus_text(lane_io.schedule(1, vdd=1.71))
+    driven = {line.split()[1] for line in text.splitlines() if line.startswith("V")}
+    assert driven == {"drv_dq", "drv_dqs_t", "drv_dqs_c", "arm_src", "clr_src"}
+    assert ".include stim.spice" in deck
+
+    # The far-end drivers run from the deck's vdd, which the PWL must match
+    assert "vvdd_drv vdd_drv 0 {vdd}" in deck
+    for signal in ["dq", "dqs_t", "dqs_c"]:
+        assert f"xdrv_{signal} pad_{signal}_far drv_{signal} vdd_drv 0 pod_driver" in deck
+    assert "rarm arm_src arm 1k" in deck and "rclr clr_src clr 1k" in deck
+
+
+def test_supply_is_required():
+    print("no default supply")
+    with pytest.raises(TypeError):
+        read_schedule(bursts=1)
+    with pytest.raises(TypeError):
+        lane_io.schedule(1)
+
+
+@pytest.mark.parametrize("vdd", [0, -1.8, float("nan"), float("inf"), None, True, "vdd", "{}", "1.8"])
+def test_bad_supply_is_refused(vdd):
+    print("bad supply is refused")
+    with pytest.raises(ValueError):
+        read_schedule(bursts=1, vdd=vdd)

@@ -1,4 +1,5 @@
 * 6 dB route pulse, AC and transient
+* Written by tests/cases/make_channel_cases.py
 .include ../../channel/route.sp
 
 * Drive one UI through a matched source

@@ -20,10 +20,15 @@ POSITIONS = [0, 0, 1, 2, 1, 2, 3, 3]
 # Case c is case a with a dip in one 1 and a spike in the next 0, which cut its eye in three
 GLITCHES_C = [(2830, 0.2), (2850, -0.2), (2870, 0.2), (3130, -0.2), (3145, 0.2), (3160, -0.2)]
 
+# Cases d and e cut case a's eye in two with one dip, the wider part first in d and last in e
+GLITCHES_D = [(2800, 0.2), (2820, -0.2), (2840, 0.2)]
+GLITCHES_E = [(2610, 0.2), (2630, -0.2), (2650, 0.2)]
+NOTE = "# Written by tests/cases/make_eye_cases.py"
+
 
 def write(name, header, columns):
     table = np.column_stack(columns)
-    lines = [",".join(header)] + [",".join(f"{value:.12e}" for value in row) for row in table]
+    lines = [NOTE, ",".join(header)] + [",".join(f"{value:.12e}" for value in row) for row in table]
     (HERE / name).write_text("\n".join(lines) + "\n")
     print(f"wrote {name} ({len(table)} rows)", file=sys.stderr)
 
@@ -80,16 +85,16 @@ def garbled_cases(times, values):
     # Put a NaN in the middle
     nan_rows = list(rows)
     nan_rows[100] = nan_rows[100].split(",")[0] + ",nan"
-    (HERE / "eye_nan.csv").write_text("time,v\n" + "\n".join(nan_rows) + "\n")
+    (HERE / "eye_nan.csv").write_text(f"{NOTE}\ntime,v\n" + "\n".join(nan_rows) + "\n")
 
     # Cut the voltage column one row short
     (HERE / "eye_truncated.csv").write_text(
-        "time,v\n" + "\n".join(rows[:-1]) + "\n" + rows[-1].split(",")[0] + ",\n")
+        f"{NOTE}\ntime,v\n" + "\n".join(rows[:-1]) + "\n" + rows[-1].split(",")[0] + ",\n")
 
     # Swap two rows
     swapped = list(rows)
     swapped[200], swapped[201] = swapped[201], swapped[200]
-    (HERE / "eye_unsorted.csv").write_text("time,v\n" + "\n".join(swapped) + "\n")
+    (HERE / "eye_unsorted.csv").write_text(f"{NOTE}\ntime,v\n" + "\n".join(swapped) + "\n")
     print("wrote eye_nan.csv, eye_truncated.csv, eye_unsorted.csv", file=sys.stderr)
 
 
@@ -97,5 +102,7 @@ if __name__ == "__main__":
     wave_a = nrz_case("a", LEVELS_A, 3)
     nrz_case("b", LEVELS_B, 5)
     nrz_case("c", LEVELS_A, 9, GLITCHES_C)
+    nrz_case("d", LEVELS_A, 13, GLITCHES_D)
+    nrz_case("e", LEVELS_A, 17, GLITCHES_E)
     clock_case()
     garbled_cases(*wave_a)
