@@ -29,6 +29,19 @@ more than the 200 fF of pad and ESD that the route model allows for. It stays op
 
 ## Lane bench
 
+**Tests that could not fail.** `pytest.approx` keeps an absolute tolerance of 1e-12, so checks of
+femtofarads and picoseconds passed almost any value, and the channel fit's bar sat at its own
+result (0.3 dB against 0.282 dB). Fix: `abs=0` on small quantities, and bars from a reasoned
+tolerance (half a CTLE code step).
+
+**Termination power did not depend on the window.** With constant currents the energy test's VDDQ
+power came out the same for any window. Fix: current pulses across the window's ends, with the
+window typed into the test.
+
+**Thresholds at 0.9 V at every corner (L8).** The lane's Python sliced ck, ckb and wclk at 0.9 V
+and its stimulus swung 1.8 V against a 1.71 V supply at ss. Fix: every call takes the corner's
+vdd, and a clock whose rails do not match it fails.
+
 **XSPICE flip-flops one event late.** In this ngspice, a `d_dff` or `d_dlatch` fed from an
 `adc_bridge` took the data of the event before the clock edge, so the first edge after a data
 change was missed and the behavioural slicer and deserialiser lagged by one bit. Fix: the
@@ -53,9 +66,26 @@ values of the ladder, then set the T line to the group delay.
 **DC resistance driven up by the fit.** Left free, it went to 0.45 ohm/mm to stand in for the
 missing low-frequency skin effect. Fix: hold it at 0.3 ohm/mm and add a 10 MHz skin corner.
 
+**Far-end driver lost the 1 GHz preamble at ss (L1).** The 3.9 um predriver NMOS let the gate of the
+W=400 pull-down fall so slowly that the pull-down released about 0.5 ns after its input, and the
+first toggling preamble high reached only -68 mV at the ss pad. Its bench measured edges on a 2 ns
+pulse, so nothing showed it. Fix: three poly legs of 0.2, 0.3 and 0.5 of the conductance whose
+gates move in 40 to 61 ps, with the pin's edge set by a stagger of taps instead of a slow gate. A
+lone 500 ps pulse now keeps its width within 23 ps at every corner, crossed ones too (channel
+bench, `bench/pod_pulse.sp`).
+
+**Staircase edge read as a 2 us rise.** Gate kickback through Cgd put 10 to 20 mV steps on the
+falling edge, and `rise=1` caught one of them. Fix: each edge is timed inside its own half of the
+edge deck.
+
+**Driver's legs switched off together.** The NOR and NAND that select the legs had unequal rise
+and fall times, so legs 2 and 1 released at once and the rising edge lost its stagger. Fix: both
+select paths sized to about 75 ps in each direction.
+
 **Driver on-resistance spread.** With a W=200 NMOS it was +18 % and -17 % over corners, because
 the poly's corners add to the NMOS's. Fix, partly: W=400, about 2 ohm. The poly's own spread of
-about 15 % remains (+16.8 % and -16.0 %).
+about 15 % remains. With the three-leg driver it is +17.6 % at ss and -16.5 % at ff (channel bench),
+and the high-poly resistor alone moves +15.1 % and -14.3 %, so it stays open.
 
 ## ESD
 
