@@ -58,6 +58,7 @@ generate:
 	python3 tools/r2_gen.py
 	$(PYTHON) tests/cases/make_eye_cases.py
 	$(PYTHON) tests/cases/make_channel_cases.py
+	$(PYTHON) tests/cases/make_ctle_cases.py
 
 clean:
 	rm -rf build

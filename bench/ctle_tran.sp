@@ -1,4 +1,4 @@
-CTLE compression and common mode
+CTLE pin current, compression and common mode
 
 .include corner.spice
 .include cells.spice
@@ -43,6 +43,15 @@ Cwn outn 0 10f
 
 .control
 set num_threads=1
+
+* Sweep DQ over its range and take the worst current into each pin
+dc Vin 0.57 1.26 0.01
+let dq_ua = abs(i(Vin))*1e6
+let vref_ua = abs(i(Vvref))*1e6
+meas dc pin_dq max dq_ua
+meas dc pin_vref max vref_ua
+echo "ctle_pin_dq_ua = $&pin_dq"
+echo "ctle_pin_vref_ua = $&pin_vref"
 
 * Measure bias point with the input at Vref
 op

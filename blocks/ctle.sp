@@ -2,66 +2,82 @@
 
 .subckt ctle in vref outp outn vdd vss nb c0 c1 c2 c3
 
-* Input level shift
-* Lift both gates toward vdd. With the gate at the pad's 0.57 V low (ss), a source
-* follower would leave the tail no room.
-XRupp vdd gp vss sky130_fd_pr__res_high_po_0p69 l=4.66 $ passes 0.44 of the swing, gate near 1.4 V at tt
-XRdnp in gp vss sky130_fd_pr__res_high_po_0p69 l=6.23 $ with the upper leg, 1.5 kohm to the gate
-XRupn vdd gn vss sky130_fd_pr__res_high_po_0p69 l=4.66 $ passes 0.44 of the swing, gate near 1.4 V at tt
-XRdnn vref gn vss sky130_fd_pr__res_high_po_0p69 l=6.23 $ with the upper leg, 1.5 kohm to the gate
+* Follower bias
+XMpb pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit, about 20 uA
+XMpd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide lvt diode, a low overdrive for sources left with 0.2 V at the DQ high
+XMcp gp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=43.16 ps=43.16 $ five units, 0.1 mA into the DQ follower
+XMcn gn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=43.16 ps=43.16 $ matched to XMcp
+
+* Input followers
+* The pins see only gates, so sixteen CTLEs leave Vref where the pad sets it. Each
+* follower has its own n-well tied to its source: without the body effect the lift
+* stays near 0.4 V, which keeps the DQ high clear of the current source at ss.
+XMfp vss in gp gp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6 $ wide for a low lift at 0.1 mA
+XMfn vss vref gn gn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6 $ matched to XMfp, the whole load on Vref
 
 * Input pair and loads
-XMinp outn gp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ wide lvt, gm near 2.8 mS at 0.2 mA with Vgs near 0.75 V
-XMinn outp gn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matched to XMinp
-XRlp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=8.27 $ 0.2 mA gives about 0.45 V of drop, common mode near 1.35 V
-XRln vdd outn vss sky130_fd_pr__res_high_po_1p41 l=8.27 $ matched to XRlp
-XClp outp vss sky130_fd_pr__cap_mim_m3_1 w=5.27 l=5.27 $ tops up the slicer load to put the output pole near 1 GHz
-XCln outn vss sky130_fd_pr__cap_mim_m3_1 w=5.27 l=5.27 $ matched to XClp
+XMinp outn gp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16 $ 1/gm near 370 ohm, part of the degeneration
+XMinn outp gn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16 $ matched to XMinp
+XRlp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=5.49 $ 1.54 kohm, about 0.46 V of drop at 0.3 mA
+XRln vdd outn vss sky130_fd_pr__res_high_po_1p41 l=5.49 $ matched to XRlp
+XClp outp vss sky130_fd_pr__cap_mim_m3_1 w=5.86 l=5.86 $ 72 fF, with the slicers puts the output pole near 0.8 GHz
+XCln outn vss sky130_fd_pr__cap_mim_m3_1 w=5.86 l=5.86 $ matched to XClp
 
-* Tails
-XMtp sp nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 5 unit mirror devices, half the tail
-XMtn sn nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matched to XMtp
-XRtp sp vss vss sky130_fd_pr__res_high_po_0p69 l=12.99 $ half the tail, so the load drop follows the resistor corner
-XRtn sn vss vss sky130_fd_pr__res_high_po_0p69 l=12.99 $ matched to XRtp
+* Tail reference
+* Take the tail current from vdd through a poly resistor of the load's kind, so the
+* load drop follows vdd and not the bias's temperature drift: the output common mode
+* then stays inside 1.2 to 1.5 V at every corner. The follower bias gates it, so the
+* bias's power-down turns the tails off as well.
+XMen pr pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=43.16 ps=43.16 $ five times the reference current, so it drops only tens of mV
+XRref pr nr vss sky130_fd_pr__res_high_po_0p35 l=63 $ about 63 kohm, 15 uA at tt
+XMr nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one tail unit
+XMtp sp nr vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64 $ twenty units, 0.3 mA
+XMtn sn nr vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64 $ matched to XMtp
 
-* Degeneration resistor chain
-XRbase sp r1 vss sky130_fd_pr__res_high_po_5p73 l=2.5 $ code 0 degeneration less the switches' on-resistance
-XRseg0 r1 r2 vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ step of c0, from the code fit
-XMsseg0 r1 c0b r2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 25 ohm on, small against the segments
-XRseg1 r2 r3 vss sky130_fd_pr__res_high_po_5p73 l=4.31 $ step of c1, from the code fit
-XMsseg1 r2 c1b r3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 25 ohm on, small against the segments
-XRseg2 r3 r4 vss sky130_fd_pr__res_high_po_5p73 l=7.27 $ step of c2, from the code fit
-XMsseg2 r3 c2b r4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 25 ohm on, small against the segments
-XRseg3 r4 r5 vss sky130_fd_pr__res_high_po_1p41 l=4.57 $ step of c3, from the code fit
-XMsseg3 r4 c3b r5 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 25 ohm on, small against the segments
-XRseg23 r5 sn vss sky130_fd_pr__res_high_po_1p41 l=3.38 $ extra step for codes 12 to 15, which need more than the sum, from the code fit
-XMsseg23 r5 nand23 sn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 25 ohm on, small against the segments
+* Degeneration string
+* Each segment is in while its bit is high, so the resistance rises with the code.
+XRbase sp r1 vss sky130_fd_pr__res_high_po_1p41 l=6.36 $ 1.74 kohm, code 0 less the shorted switches
+XRseg0 r1 r2 vss sky130_fd_pr__res_high_po_5p73 l=4.73 $ c0 step, 340 ohm
+XMseg0 r1 c0b r2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16 $ about 80 ohm on, in the code fit
+XRseg1 r2 r3 vss sky130_fd_pr__res_high_po_5p73 l=9.75 $ c1 step, 625 ohm
+XMseg1 r2 c1b r3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16 $ about 80 ohm on, in the code fit
+XRseg2 r3 r4 vss sky130_fd_pr__res_high_po_1p41 l=3.14 $ c2 step, 1.0 kohm
+XMseg2 r3 c2b r4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16 $ about 80 ohm on, in the code fit
+XRseg3 r4 r5 vss sky130_fd_pr__res_high_po_1p41 l=8.26 $ c3 step, 2.2 kohm
+XMseg3 r4 c3b r5 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16 $ about 80 ohm on, in the code fit
+XRseg23 r5 sn vss sky130_fd_pr__res_high_po_1p41 l=2.23 $ 790 ohm for codes 12 to 15, where the table's steps grow
+XMseg23 r5 nand23 sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16 $ about 80 ohm on, in the code fit
 
-* Peaking capacitors
-XChp sp vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12 $ sets Z1 of the top code
-XChn sn vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12 $ sets Z1 of the top code
-XCk2p sp k2p sky130_fd_pr__cap_mim_m3_1 w=8.91 l=8.91 $ lowers Z1 while c2 is low
-XMk2p k2p c2b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bottom-plate switch, about 200 ohm on, which the code fit includes
-XCk2n sn k2n sky130_fd_pr__cap_mim_m3_1 w=8.91 l=8.91 $ lowers Z1 while c2 is low
-XMk2n k2n c2b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bottom-plate switch, about 200 ohm on, which the code fit includes
-XCk3p sp k3p sky130_fd_pr__cap_mim_m3_1 w=14.16 l=14.16 $ lowers Z1 while c3 is low
-XMk3p k3p c3b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bottom-plate switch, about 200 ohm on, which the code fit includes
-XCk3n sn k3n sky130_fd_pr__cap_mim_m3_1 w=14.16 l=14.16 $ lowers Z1 while c3 is low
-XMk3n k3n c3b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bottom-plate switch, about 200 ohm on, which the code fit includes
+* Peaking capacitor banks
+* Each side's bank goes to vss through a bottom-plate switch, so no switch floats.
+XCk0p sp k0p sky130_fd_pr__cap_mim_m3_1 w=2.11 l=2.11 $ c0 step, 10 fF a side
+XMk0p k0p c0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its off capacitance is in the fit
+XCk0n sn k0n sky130_fd_pr__cap_mim_m3_1 w=2.11 l=2.11 $ matched to XCk0p
+XMk0n k0n c0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMk0p
+XCk1p sp k1p sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65 $ c1 step, 16 fF a side
+XMk1p k1p c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its off capacitance is in the fit
+XCk1n sn k1n sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65 $ matched to XCk1p
+XMk1n k1n c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMk1p
+XCk2p sp k2p sky130_fd_pr__cap_mim_m3_1 w=3.61 l=3.61 $ c2 step, 28 fF a side
+XMk2p k2p c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps its RC under 20 ps
+XCk2n sn k2n sky130_fd_pr__cap_mim_m3_1 w=3.61 l=3.61 $ matched to XCk2p
+XMk2n k2n c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMk2p
+XCk3p sp k3p sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18 $ c3 step, 57 fF a side
+XMk3p k3p c3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps its RC under 20 ps
+XCk3n sn k3n sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18 $ matched to XCk3p
+XMk3n k3n c3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMk3p
 
-* Shelf branches
-XRfap sp farp vss sky130_fd_pr__res_high_po_0p35 l=13.59 $ shelf for codes 4 and up
-XCfap farp facp sky130_fd_pr__cap_mim_m3_1 w=11.39 l=11.39 $ shelf corner near 42 MHz with its resistor
-XMfap facp or23 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with tens of kilohms, so its size hardly matters
-XRfan sn farn vss sky130_fd_pr__res_high_po_0p35 l=13.59 $ shelf for codes 4 and up
-XCfan farn facn sky130_fd_pr__cap_mim_m3_1 w=11.39 l=11.39 $ shelf corner near 42 MHz with its resistor
-XMfan facn or23 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with tens of kilohms, so its size hardly matters
-XRfbp sp fbrp vss sky130_fd_pr__res_high_po_0p35 l=45.39 $ more shelf for codes 8 and up
-XCfbp fbrp fbcp sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4 $ shelf corner near 42 MHz with its resistor
-XMfbp fbcp c3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with tens of kilohms, so its size hardly matters
-XRfbn sn fbrn vss sky130_fd_pr__res_high_po_0p35 l=45.39 $ more shelf for codes 8 and up
-XCfbn fbrn fbcn sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4 $ shelf corner near 42 MHz with its resistor
-XMfbn fbcn c3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with tens of kilohms, so its size hardly matters
+* Mid-band branch
+XRmp sp mp vss sky130_fd_pr__res_high_po_1p41 l=3.88 $ 1.17 kohm a side, bypasses the string from about 770 MHz
+XCmp mp vss sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ 176 fF a side
+XRmn sn mn vss sky130_fd_pr__res_high_po_1p41 l=3.88 $ matched to XRmp
+XCmn mn vss sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ matched to XCmp
+
+* Shelf branch
+XRhp sp hp vss sky130_fd_pr__res_high_po_0p35 l=20.57 $ 21 kohm a side, shelf corner near 45 MHz
+XChp hp vss sky130_fd_pr__cap_mim_m3_1 w=8.99 l=8.99 $ 167 fF a side
+XRhn sn hn vss sky130_fd_pr__res_high_po_0p35 l=20.57 $ matched to XRhp
+XChn hn vss sky130_fd_pr__cap_mim_m3_1 w=8.99 l=8.99 $ matched to XChp
 
 * Code decoding
 XMi0n c0b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
@@ -76,40 +92,37 @@ XMa23na nand23 c2 nand23_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as
 XMa23nb nand23_x c3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair, twice minimum
 XMa23pa nand23 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter PMOS
 XMa23pb nand23 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter PMOS
-XMo23na or23 c2b or23_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair, twice minimum
-XMo23nb or23_x c3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair, twice minimum
-XMo23pa or23 c2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter PMOS
-XMo23pb or23 c3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter PMOS
 
 * Wire load
-Cw_nand23_x nand23_x vss 1.4f
-Cw_c0b c0b vss 1.6f
-Cw_c1b c1b vss 1.6f
-Cw_c2b c2b vss 2.4f
-Cw_c3b c3b vss 2.4f
-Cw_facn facn vss 1.4f
-Cw_facp facp vss 1.4f
-Cw_farn farn vss 1.4f
-Cw_farp farp vss 1.4f
-Cw_fbcn fbcn vss 1.4f
-Cw_fbcp fbcp vss 1.4f
-Cw_fbrn fbrn vss 1.4f
-Cw_fbrp fbrp vss 1.4f
-Cw_gn gn vss 1.6f
-Cw_gp gp vss 1.6f
-Cw_k2n k2n vss 1.4f
-Cw_k2p k2p vss 1.4f
-Cw_k3n k3n vss 1.4f
-Cw_k3p k3p vss 1.4f
-Cw_nand23 nand23 vss 1.8f
-Cw_or23 or23 vss 2.0f
-Cw_or23_x or23_x vss 1.4f
+Cw_pb pb vss 2.2f
+Cw_gp gp vss 1.8f
+Cw_gn gn vss 1.8f
+Cw_nr nr vss 2.0f
+Cw_pr pr vss 1.6f
+Cw_sp sp vss 2.8f
+Cw_sn sn vss 3.0f
 Cw_r1 r1 vss 1.6f
 Cw_r2 r2 vss 1.8f
 Cw_r3 r3 vss 1.8f
 Cw_r4 r4 vss 1.8f
 Cw_r5 r5 vss 1.8f
-Cw_sn sn vss 3.0f
-Cw_sp sp vss 2.8f
+Cw_k0p k0p vss 1.4f
+Cw_k0n k0n vss 1.4f
+Cw_k1p k1p vss 1.4f
+Cw_k1n k1n vss 1.4f
+Cw_k2p k2p vss 1.4f
+Cw_k2n k2n vss 1.4f
+Cw_k3p k3p vss 1.4f
+Cw_k3n k3n vss 1.4f
+Cw_mp mp vss 1.4f
+Cw_mn mn vss 1.4f
+Cw_hp hp vss 1.4f
+Cw_hn hn vss 1.4f
+Cw_c0b c0b vss 1.6f
+Cw_c1b c1b vss 1.6f
+Cw_c2b c2b vss 1.6f
+Cw_c3b c3b vss 1.6f
+Cw_nand23 nand23 vss 1.8f
+Cw_nand23_x nand23_x vss 1.4f
 
 .ends ctle

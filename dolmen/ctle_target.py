@@ -76,32 +76,54 @@ def check_grid(freq, gain_db, band):
 
 
 def fit(code, freq_hz, values, band=FIT_BAND_HZ):
-    """Compare a measured response of one code with its target.
+    """Compare a measured response of one code with its target, gain included.
 
-    The flat gain of the real stage is removed first: the offset is the mid-range of the
-    difference in dB over the band, the constant that makes the worst error smallest.
-    The error is measured on a 200-point logarithmic grid so that it does not depend on
-    the simulator's frequency points.
+    The error is the largest difference in dB over the band, with no flat gain taken out: a
+    stage that is right only up to a gain is wrong by that gain. It is measured on a
+    200-point logarithmic grid so that it does not depend on the simulator's frequency points.
     """
     freq = np.asarray(freq_hz, dtype=float)
     gain_db = magnitude_db(values)
     check_grid(freq, gain_db, band)
     grid = np.logspace(np.log10(band[0]), np.log10(band[1]), 200)
     measured = np.interp(np.log10(grid), np.log10(freq), gain_db)
-    difference = measured - magnitude_db(response(code, grid))
-    offset = 0.5 * (difference.max() + difference.min())
-    error = difference - offset
-    return dict(error_db=float(np.max(np.abs(error))), offset_db=float(offset),
-                peaking_db=peaking_of(freq, values), worst_hz=float(grid[np.argmax(np.abs(error))]))
+    error = measured - magnitude_db(response(code, grid))
+    worst_at = int(np.argmax(np.abs(error)))
+    peaking = peaking_of(freq, values)
+    target_peaking = peaking_of(grid, response(code, grid))
+    return dict(error_db=float(abs(error[worst_at])), signed_error_db=float(error[worst_at]),
+                worst_hz=float(grid[worst_at]), peaking_db=peaking, target_peaking_db=target_peaking,
+                peaking_error_db=peaking - target_peaking)
+
+
+def group_delay_ps(freq_hz, values, at_hz=P1_HZ):
+    """Group delay (ps) of a complex response at one frequency, from its unwrapped phase."""
+    freq = np.asarray(freq_hz, dtype=float)
+    values = np.asarray(values)
+    if not np.iscomplexobj(values):
+        raise ValueError("a group delay needs the complex response")
+    check_grid(freq, magnitude_db(values), (at_hz, at_hz))
+    phase = np.unwrap(np.angle(values))
+    delay = -np.gradient(phase, 2 * np.pi * freq)
+    return float(np.interp(np.log10(at_hz), np.log10(freq), delay) * 1e12)
+
+
+def rising(peaks):
+    """True when the peaking rises strictly from each code to the next."""
+    peaks = [peaks[code] for code in sorted(peaks)]
+    return bool(len(peaks) > 1 and np.all(np.diff(peaks) > 0))
 
 
 def load_response(path):
-    """Read an ngspice wrdata file of frequency, real part and imaginary part."""
+    """Read an ngspice wrdata file of frequency, real part and imaginary part.
+
+    Lines that begin with # are comments.
+    """
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
-            if not fields or (number == 1 and fields[0] == "frequency"):
+            if not fields or fields[0].startswith("#") or (not rows and fields[0] == "frequency"):
                 continue
             try:
                 values = [float(field) for field in fields]

@@ -44,20 +44,30 @@ def test_peaking_rises_with_code():
     assert np.all(np.diff(peaks) > 0.1)
 
 
-def test_fit_of_target_is_zero_after_flat_gain():
-    print("target against itself with 3 dB of flat gain")
-    result = target.fit(9, FREQ, target.response(9, FREQ) * 10 ** (3 / 20))
+def test_fit_of_target_is_zero():
+    print("target against itself")
+    result = target.fit(9, FREQ, target.response(9, FREQ))
     assert result["error_db"] < 0.01
-    assert result["offset_db"] == pytest.approx(3, abs=0.01)
+    assert abs(result["peaking_error_db"]) < 0.01
+
+
+def test_flat_gain_is_an_error():
+    print("target with 3 dB of flat gain, right only up to a gain")
+    for sign in (1, -1):
+        result = target.fit(9, FREQ, target.response(9, FREQ) * 10 ** (sign * 3 / 20))
+        assert result["error_db"] == pytest.approx(3, abs=0.01)
+        assert result["signed_error_db"] == pytest.approx(3 * sign, abs=0.01)
+        assert abs(result["peaking_error_db"]) < 0.01
 
 
 def test_fit_of_known_step():
-    print("a 1 dB step above 100 MHz gives 0.5 dB after the offset")
+    print("a 1 dB step above 100 MHz gives 1 dB")
     for sign in (1, -1):
         step = np.where(FREQ > 1e8, sign * 1.0, 0.0)
         result = target.fit(4, FREQ, np.abs(target.response(4, FREQ)) * 10 ** (step / 20))
-        assert result["error_db"] == pytest.approx(0.5, abs=0.02)
-        assert result["offset_db"] == pytest.approx(0.5 * sign, abs=0.02)
+        assert result["error_db"] == pytest.approx(1.0, abs=0.01)
+        assert result["worst_hz"] > 1e8
+        assert result["peaking_error_db"] == pytest.approx(sign * 1.0, abs=0.01)
 
 
 def test_fit_catches_doubled_zero():
@@ -68,7 +78,43 @@ def test_fit_catches_doubled_zero():
     perturbed = target.response(15, FREQ) * (s + z1) / (s + z1 / 2)
     result = target.fit(15, FREQ, perturbed)
     assert result["error_db"] > 2.0
-    assert result["peaking_db"] < target.peaking_of(FREQ, target.response(15, FREQ)) - 2.0
+    assert result["peaking_error_db"] < -2.0
+
+
+def test_group_delay_of_known_response():
+    print("100 ps of pure delay, then one pole at 1 GHz")
+    s = 2j * np.pi * FREQ
+    delayed = np.exp(-s * 100e-12)
+    assert target.group_delay_ps(FREQ, delayed) == pytest.approx(100, abs=0.5)
+    pole = 2 * np.pi * 1e9
+    assert target.group_delay_ps(FREQ, pole / (s + pole)) == pytest.approx(1e12 / pole / 2, rel=0.01)
+    with pytest.raises(ValueError):
+        target.group_delay_ps(FREQ, np.abs(delayed))
+
+
+def test_rising_peaks():
+    print("rising peaking, a flat step and a fall")
+    assert target.rising({0: 0.1, 1: 0.2, 2: 0.5})
+    assert not target.rising({0: 0.1, 1: 0.1, 2: 0.5})
+    assert not target.rising({0: 0.3, 1: 0.2})
+    assert not target.rising({0: 0.3})
+
+
+def test_pole_zero_fit_recovers_corners():
+    print("code 9 with Z1 20 % up, P2 10 % down, 0.8 of gain and 80 ps of delay")
+    s = 2j * np.pi * FREQ
+    expected = dict(target.poles_zeros(9))
+    expected["z1_hz"] *= 1.2
+    expected["p2_hz"] *= 0.9
+    w = {name: 2 * np.pi * value for name, value in expected.items() if name.endswith("_hz")}
+    shape = (s + w["z1_hz"]) * (s + w["zlf_hz"]) / ((s + w["p1_hz"]) * (s + w["p2_hz"]) * (s + w["plf_hz"]))
+    dc = w["z1_hz"] * w["zlf_hz"] / (w["p1_hz"] * w["p2_hz"] * w["plf_hz"])
+    measured = 0.8 * shape / dc * np.exp(-s * 80e-12)
+    corners = target.fit_poles_zeros(9, FREQ, measured)
+    for name in ("z1_hz", "p1_hz", "p2_hz", "zlf_hz", "plf_hz"):
+        assert corners[name] == pytest.approx(expected[name], rel=0.01), name
+    assert corners["delay_ps"] == pytest.approx(80, abs=0.5)
+    assert corners["dc_gain"] == pytest.approx(0.8, rel=0.01)
 
 
 def test_magnitude_and_complex_agree():
@@ -85,18 +131,24 @@ def test_worst_code_in_both_orders():
         target.worst({})
 
 
-def test_load_response_file():
-    print("wrdata case file with 1.7 of flat gain")
+def test_load_response_files():
+    print("wrdata case files: the exact target, then the target with 1.7 of flat gain")
+    freq, values = target.load_response(CASES / "ctle_code15_exact.txt")
+    assert target.fit(15, freq, values)["error_db"] < 0.01
     freq, values = target.load_response(CASES / "ctle_code15_ideal.txt")
     result = target.fit(15, freq, values)
-    assert result["error_db"] < 0.01
-    assert result["offset_db"] == pytest.approx(20 * np.log10(1.7), abs=0.01)
+    assert result["error_db"] == pytest.approx(20 * np.log10(1.7), abs=0.01)
+    assert result["error_db"] > 1.0
 
 
-@pytest.mark.parametrize("name", ["ctle_garbled.txt", "ctle_short_band.txt", "ctle_missing.txt"])
-def test_bad_response_files_fail(name):
+@pytest.mark.parametrize("name, error, message", [
+    ("ctle_garbled.txt", ValueError, "not a number"),
+    ("ctle_short_band.txt", ValueError, "not 1e\\+06 to 2e\\+09 Hz"),
+    ("ctle_missing.txt", OSError, "ctle_missing"),
+])
+def test_bad_response_files_fail(name, error, message):
     print(f"bad input {name}")
-    with pytest.raises((ValueError, OSError)):
+    with pytest.raises(error, match=message):
         freq, values = target.load_response(CASES / name)
         target.fit(15, freq, values)
 

@@ -202,10 +202,7 @@ def named_generator(name):
     return found[0] if found else None
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(
-        reason="the CTLE's case files carry no note of a committed generator", strict=False))
-    if name.startswith("ctle_") else name for name in CASE_FILES])
+@pytest.mark.parametrize("name", CASE_FILES)
 def test_case_file_names_its_generator(name):
     print(f"{name} names its generator")
     generator = named_generator(name)
