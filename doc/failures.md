@@ -116,6 +116,34 @@ Fix: 56 fF of MIM on each output.
 a 1:1 level shift compressed 1.25 dB at 300 mV. Fix, partly: the 0.44 shift gives 1.01 dB at tt and
 1.02 dB at ss at 1 GHz in the blocks bench of CI, still over the plan's 1 dB.
 
+**Pin current from the level shift (L3).** The resistive level shift put about 6 kohm from vdd on
+each input, so each pin drew 0.15 mA and sixteen CTLEs would move the shared Vref by 120 mV. Fix:
+lvt PMOS source followers, each in its own n-well tied to its source, lift DQ and Vref by about
+0.4 V onto the pair, so both pins see only gates.
+
+**Output common mode from tails mirrored off nb.** Without the level shift's divider it came out at
+0.96 V at ss and 1.41 V at ff. Fix: the tails take their reference from vdd through a high_po
+resistor into a local diode, gated by the follower bias, so power-down still turns them off. It is
+1.26 to 1.43 V at all seven corners.
+
+**Follower sources out of room at the DQ high.** Standard-Vt current sources stopped the follower
+near 1.1 V at ss. Fix: a wide lvt diode and sources. Wider sources again slowed the follower by
+1.2 dB at 2 GHz, so they stay at w=40.
+
+**Codes off the target once the free gain was gone (L11).** Binary-weighted segments left 0.8 dB of
+error, and the first build was 1.25 dB high at 2 GHz. Fix: one segment for c2 and c3 together,
+bit-switched capacitors to vss and a fixed RC branch near 770 MHz, fitted on a port model of the
+core and corrected three times on the tt AC bench. The worst curve error at tt is 0.76 dB and the
+worst peaking error 0.40 dB, with peaking rising at every code.
+
+**Low codes at ss below 0 dB.** At ss the RC corner moves every pole down by about 25 %, so codes 0
+to 2 peak at -1.40, -0.81 and -0.21 dB. The rule is judged at tt, where it holds, and training picks
+a higher code at ss. Open.
+
+**Short-band case never reached its check.** `ctle_short_band.txt` carried the garbled row, so its
+test passed on a parse error. Fix: every CTLE case file is written by `make_ctle_cases.py`, and the
+tests match each error's message.
+
 ## Strobe receiver and gate
 
 **Duty-cycle distortion from one comparator.** A single five-transistor comparator gave 40 to
