@@ -1,0 +1,397 @@
+// Logic bench around the model
+
+`timescale 1ps/1fs
+
+module logic_tb;
+
+  localparam int CLOCK_PS = 8000;
+  localparam int BUDGET_GATE = 200;
+  localparam int BUDGET_CTLE = 748;
+  localparam int BUDGET_DESKEW = 704;
+  localparam int CHECK_LENGTH = 16;
+
+  localparam logic [7:0] CTRL = 8'h00, STATUS = 8'h04, TIMEOUT_GATE = 8'h08;
+  localparam logic [7:0] WC_GATE = 8'h14, CTLE_CODES = 8'h20, ARM_DELAY = 8'h24;
+  localparam logic [7:0] CHECK_BURSTS = 8'h28, DQ_CODES = 8'h40, ERRORS = 8'h80;
+  localparam logic [7:0] BITS_CHECKED = 8'hc0;
+  localparam logic [31:0] TERM = 32'(dolmen_params::TERM_CODE) << 8;
+
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic              psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]        paddr = '0;
+  logic [31:0]       pwdata = '0;
+  logic [31:0]       prdata;
+  logic              pready, pslverr;
+  logic              rd;
+  logic [15:0]       rd_word;
+  logic [1:0]        arm, clr, open;
+  logic [1:0][3:0]   ctle_code;
+  logic [15:0][6:0]  dly_code;
+  logic [15:0][1:0]  skip;
+  logic [15:0][7:0]  d;
+  logic [15:0]       half, wclk;
+  logic [3:0]        term_code;
+  logic              pd;
+  logic [15:0][15:0] rdata;
+  logic              rvalid, irq;
+
+  always #(CLOCK_PS / 2) clk = ~clk;
+
+  dolmen_rd u_rd (.*);
+
+  // Give the model's read clock a phase, which moves the bursts against the arm's grid as a
+  // longer flight time would
+  int   model_phase_ps = 0;
+  logic model_clk = 1'b0;
+
+  always @(clk)
+    if (model_phase_ps == 0) model_clk = clk;
+    else
+      fork
+        automatic logic level = clk;
+        begin
+          #(model_phase_ps);
+          model_clk = level;
+        end
+      join_none
+
+  dolmen_model u_model (
+    .clk(model_clk), .rd, .rd_word, .arm, .clr, .ctle_code, .dly_code, .skip, .term_code, .pd, .open, .d,
+    .half, .wclk
+  );
+
+  // Count clr pulses
+  int clr_pulses = 0;
+  always @(posedge clr[0] or posedge clr[1]) clr_pulses++;
+
+  int failures = 0;
+
+  // APB3 access
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    @(posedge clk);
+    #1;
+    psel = 1'b1;
+    pwrite = 1'b1;
+    paddr = address;
+    pwdata = data;
+    @(posedge clk);
+    #1;
+    penable = 1'b1;
+    @(posedge clk);
+    #1;
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+    @(posedge clk);
+    #1;
+    psel = 1'b1;
+    pwrite = 1'b0;
+    paddr = address;
+    @(posedge clk);
+    #1;
+    penable = 1'b1;
+    @(posedge clk);
+    data = prdata;
+    #1;
+    psel = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  // Run a request and wait until the logic is idle again
+  task automatic run(input logic [31:0] control, input int limit, output logic [31:0] status);
+    int waited;
+    apb_write(CTRL, control);
+    repeat (4) @(posedge clk);
+    waited = 0;
+    do begin
+      repeat (16) @(posedge clk);
+      waited += 16;
+      apb_read(STATUS, status);
+    end while (status[0] && waited < limit);
+    if (status[0]) $display("bench: still busy after %0d word clocks", waited);
+  endtask
+
+  typedef struct {
+    bit done;
+    bit timed_out;
+    int stage;
+    int word_clocks [3];
+  } training_t;
+
+  task automatic train(input logic [31:0] control, output training_t result);
+    logic [31:0] status, value;
+    run(control | TERM, 6000, status);
+    result.done = status[1];
+    result.timed_out = status[2];
+    result.stage = int'(status[5:4]);
+    for (int s = 0; s < 3; s++) begin
+      apb_read(WC_GATE + 8'(4 * s), value);
+      result.word_clocks[s] = int'(value[15:0]);
+    end
+    $display("bench: training done %0d, time-out %0d in stage %0d, word clocks %0d %0d %0d",
+             result.done, result.timed_out, result.stage, result.word_clocks[0],
+             result.word_clocks[1], result.word_clocks[2]);
+  endtask
+
+  typedef struct {
+    bit done;
+    int bits;
+    int errors [16];
+    int total;
+    int clears;
+  } check_t;
+
+  task automatic check(input int bursts, input logic [31:0] mode, output check_t result);
+    logic [31:0] status, value;
+    int clears_before;
+    apb_write(CHECK_BURSTS, 32'(bursts));
+    clears_before = clr_pulses;
+    run(32'h4 | mode | TERM, 8 * bursts + 200, status);
+    result.clears = clr_pulses - clears_before;
+    result.done = status[7];
+    apb_read(BITS_CHECKED, value);
+    result.bits = int'(value[15:0]);
+    result.total = 0;
+    for (int i = 0; i < 16; i++) begin
+      apb_read(ERRORS + 8'(4 * i), value);
+      result.errors[i] = int'(value[15:0]);
+      result.total += result.errors[i];
+    end
+    $display("bench: check of %0d bursts: done %0d, %0d bits per DQ, %0d errors, %0d clr pulses",
+             bursts, result.done, result.bits, result.total, result.clears);
+  endtask
+
+  function automatic int full_bits(input int bursts);
+    return 16 * bursts - 7;
+  endfunction
+
+  function automatic bit clean(input check_t result, input int bursts);
+    return result.done && result.bits == full_bits(bursts) && result.total == 0;
+  endfunction
+
+  task automatic verdict(input string name, input bit pass, input string detail);
+    $display("CASE %s %s %s", name, pass ? "PASS" : "FAIL", detail);
+    if (!pass) failures++;
+  endtask
+
+  task automatic show_codes();
+    logic [31:0] value;
+    apb_read(CTLE_CODES, value);
+    $display("bench: CTLE codes %0d %0d", value[3:0], value[7:4]);
+    apb_read(ARM_DELAY, value);
+    $display("bench: arm delays %0d %0d", value[7:0], value[15:8]);
+    for (int i = 0; i < 16; i++) begin
+      apb_read(DQ_CODES + 8'(4 * i), value);
+      $display("bench: DQ %0d delay code %0d skip %0d", i, value[6:0], value[9:8]);
+    end
+  endtask
+
+  function automatic bit in_first_run(input logic [11:0] steps, input int step);
+    int first;
+    first = 0;
+    while (first < 12 && !steps[first]) first++;
+    if (step < first || step > 11) return 1'b0;
+    for (int k = first; k <= step; k++)
+      if (!steps[k]) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  // Cases
+  logic [11:0] sweep [2];
+  string name;
+  training_t training, again;
+  check_t result, shifted;
+  logic [31:0] value;
+  int arm_trained [2];
+
+  initial begin
+    if (!$value$plusargs("case=%s", name)) name = "good";
+    $display("bench: case %s", name);
+    repeat (5) @(posedge clk);
+    #1 rst_n = 1'b1;
+    repeat (10) @(posedge clk);
+
+    case (name)
+      "good": begin
+        int total;
+        train(32'h1, training);
+        show_codes();
+        check(CHECK_LENGTH, 32'h0, result);
+        verdict("good", training.done && !training.timed_out && clean(result, CHECK_LENGTH),
+                $sformatf("6 dB route, skews over 1 UI: %0d errors in %0d bits per DQ",
+                          result.total, result.bits));
+        total = training.word_clocks[0] + training.word_clocks[1] + training.word_clocks[2];
+        $display("wc_gate = %0d", training.word_clocks[0]);
+        $display("wc_ctle = %0d", training.word_clocks[1]);
+        $display("wc_deskew = %0d", training.word_clocks[2]);
+        $display("train_word_clocks = %0d", total);
+        $display("check_bits = %0d", result.bits);
+        $display("check_errors = %0d", result.total);
+
+        // Compare stage lengths with their budgets and time-outs
+        begin
+          bit in_budget;
+          int budget [3];
+          string detail;
+          in_budget = training.done;
+          budget = '{BUDGET_GATE, BUDGET_CTLE, BUDGET_DESKEW};
+          detail = "";
+          for (int s = 0; s < 3; s++) begin
+            apb_read(TIMEOUT_GATE + 8'(4 * s), value);
+            detail = {detail, $sformatf("%0d/%0d/%0d ", training.word_clocks[s], budget[s],
+                                        value[15:0])};
+            if (training.word_clocks[s] > budget[s] || training.word_clocks[s] >= value[15:0])
+              in_budget = 1'b0;
+          end
+          verdict("R4", in_budget, {"word clocks/budget/time-out per stage: ", detail});
+        end
+
+        verdict("S2", clean(result, CHECK_LENGTH) && result.clears == 0,
+                $sformatf("%0d bursts 3 word clocks apart (16 tCK from data end to data start), %0d errors, %0d clr pulses",
+                          CHECK_LENGTH, result.total, result.clears));
+
+        // Shift every skew by 0.4 UI, then re-centre
+        for (int i = 0; i < 16; i++)
+          u_model.delay_dq[i] = u_model.delay_dq[i] - int'(0.4 * 32);
+        check(CHECK_LENGTH, 32'h0, shifted);
+        train(32'h2, again);
+        show_codes();
+        check(CHECK_LENGTH, 32'h0, result);
+        verdict("C4", again.done && !again.timed_out && clean(result, CHECK_LENGTH),
+                $sformatf("0.4 UI shift: %0d errors before, %0d after the re-centre in %0d word clocks",
+                          shifted.total, result.total, again.word_clocks[2]));
+
+        // Bursts at the minimum gap at the arm steps next to the trained one. A step that opened
+        // the gate in the sweep must carry every burst, and the others are only printed.
+        begin
+          bit pass, opening;
+          string detail, tag;
+          pass = 1'b1;
+          detail = "";
+          apb_read(ARM_DELAY, value);
+          arm_trained[0] = int'(value[7:0]);
+          arm_trained[1] = int'(value[15:8]);
+          sweep[0] = u_rd.u_seq.g_byte[0].sweep_pass;
+          sweep[1] = u_rd.u_seq.g_byte[1].sweep_pass;
+          $display("bench: gate sweep opened at steps %b and %b", sweep[0], sweep[1]);
+          apb_write(CTRL, 32'h8 | TERM);
+          for (int step = -1; step <= 1; step++) begin
+            opening = in_first_run(sweep[0], arm_trained[0] + step)
+                      && in_first_run(sweep[1], arm_trained[1] + step);
+            apb_write(ARM_DELAY, {16'd0, 8'(arm_trained[1] + step), 8'(arm_trained[0] + step)});
+            repeat (60) @(posedge clk);
+            check(CHECK_LENGTH, 32'h8, result);
+            if (opening) tag = " (opening)";
+            else tag = "";
+            detail = {detail, $sformatf("delays %0d/%0d%s: %0d bits %0d errors; ",
+                                        arm_trained[0] + step, arm_trained[1] + step, tag,
+                                        result.bits, result.total)};
+            if (opening && !clean(result, CHECK_LENGTH)) pass = 1'b0;
+          end
+          verdict("C1_steps", pass, detail);
+        end
+      end
+
+      // Delay the read clock by 0 to 7 ns, which puts the bursts at each phase of the arm's
+      // 4 ns grid twice, and train and check at the minimum gap each time
+      "c1": begin
+        bit pass;
+        string detail;
+        pass = 1'b1;
+        detail = "";
+        for (int shift = 0; shift < 8; shift++) begin
+          model_phase_ps = 1000 * shift;
+          repeat (20) @(posedge clk);
+          train(32'h1, training);
+          check(CHECK_LENGTH, 32'h0, result);
+          apb_read(ARM_DELAY, value);
+          detail = {detail, $sformatf("%0d ns: arm %0d/%0d, %0d errors in %0d bits; ", shift,
+                                      value[7:0], value[15:8], result.total, result.bits)};
+          $display("bench: read clock %0d ns late, sweep opened at %b and %b", shift,
+                   u_rd.u_seq.g_byte[0].sweep_pass, u_rd.u_seq.g_byte[1].sweep_pass);
+          if (!training.done || !clean(result, CHECK_LENGTH)) pass = 1'b0;
+        end
+        verdict("C1", pass, detail);
+      end
+
+      "c2": begin
+        train(32'h1, training);
+        train(32'h1, again);
+        check(CHECK_LENGTH, 32'h0, result);
+        verdict("C2", again.done && clean(result, CHECK_LENGTH),
+                $sformatf("byte 1 missed a burst: first training done %0d time-out %0d stage %0d, then done %0d, %0d errors in %0d bits",
+                          training.done, training.timed_out, training.stage, again.done,
+                          result.total, result.bits));
+      end
+
+      "c3_dq": begin
+        train(32'h1, training);
+        verdict("C3_dq", training.timed_out && !training.done,
+                $sformatf("DQ 3 alone on the 25 dB route: time-out %0d in stage %0d",
+                          training.timed_out, training.stage));
+        $display("dq25_timeout = %0d", training.timed_out && !training.done);
+        $display("dq25_timeout_stage = %0d", training.stage);
+      end
+
+      "c3_all": begin
+        train(32'h1, training);
+        verdict("C3_all", training.timed_out && !training.done,
+                $sformatf("every line on the 25 dB route: time-out %0d in stage %0d",
+                          training.timed_out, training.stage));
+        $display("all25_timeout = %0d", training.timed_out && !training.done);
+        $display("all25_timeout_stage = %0d", training.stage);
+      end
+
+      "no_preamble": begin
+        train(32'h1, training);
+        verdict("no_preamble", training.timed_out && training.stage == 1,
+                $sformatf("preamble missing after good bursts: time-out %0d in stage %0d",
+                          training.timed_out, training.stage));
+        $display("no_preamble_timeout = %0d", training.timed_out && training.stage == 1);
+      end
+
+      "no_preamble_byte": begin
+        train(32'h1, training);
+        verdict("no_preamble_byte", training.timed_out && training.stage == 1,
+                $sformatf("byte 1 preamble missing after good bursts: time-out %0d in stage %0d",
+                          training.timed_out, training.stage));
+        $display("byte_no_preamble_timeout = %0d", training.timed_out && training.stage == 1);
+      end
+
+      "all_dq25": begin
+        train(32'h1, training);
+        verdict("cannot_succeed_dq", training.timed_out && !training.done,
+                $sformatf("every DQ on the 25 dB route: time-out %0d in stage %0d",
+                          training.timed_out, training.stage));
+      end
+
+      "no_dqs": begin
+        train(32'h1, training);
+        verdict("cannot_succeed_dqs", training.timed_out && training.stage == 1,
+                $sformatf("no DQS at all: time-out %0d in stage %0d", training.timed_out,
+                          training.stage));
+      end
+
+      default: begin
+        $display("bench: no case %s", name);
+        failures++;
+      end
+    endcase
+
+    $display("case_failures = %0d", failures);
+    $finish;
+  end
+
+  // Guard against a hang
+  initial begin
+    #(64'd200_000_000);
+    $display("bench: simulation guard reached");
+    $display("case_failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule
