@@ -256,3 +256,24 @@ decoded one-level skip select.
 24 s for one. Fix: one skip a deck.
 
 **A node named vdd hides a `.csparam` of the same name.** Fix: another name for the supply node.
+
+## Logic
+
+**False gate openings in the arm sweep.** An arm step that rises after the preamble has begun opens
+the gate on the postamble's 1 ns low. Fix: the sweep takes the first run of steps that open, and the
+gate stage confirms the chosen step with four reads that must all open.
+
+**CTLE choice stuck at code 0.** The coarse-tap eye widths tie across many codes, and the first
+maximum won. Fix: a tie goes to the code with the widest eye summed over the byte.
+
+**Bench initialisers ran once.** Initialisers on declarations inside a static initial block ran only
+at time zero, so the arm-step case wrote only step 0. Fix: ordinary assignments.
+
+**Icarus and packed arrays.** Icarus rejects procedural writes to variable-indexed multi-dimensional
+packed arrays. Fix: per-DQ state in generate blocks.
+
+**Stages over the plan's budget (R4).** Reads go out on the 125 MHz clock, at least 3 word clocks
+apart, where the plan's budget counts 2.75 (a burst and the 14 tCK gap). The CTLE stage takes 830
+word clocks against 748 and the deskew 782 against 704 (logic bench), while the whole training,
+1,748, stays under the 4,000 of the specification and every stage ends before its time-out. Open:
+reads placed to the tCK within the word clock would meet the plan.
