@@ -18,16 +18,17 @@ DEFAULT_PARAMS = "model/params/tt.svh"
 # Skews spread over 1 UI, from 0.5 UI ahead of the strobe to 0.5 UI behind it
 SKEWS = [f"+skew_dq{i}={-0.5 + i / 15:.4f}" for i in range(16)]
 
-# Model runs: plusargs and the cases each must print. Training takes reads 0 to 11 for the gate
-# sweep and 12 to 15 to confirm it, so read 13 follows a good burst and read 20 lies in the CTLE scan.
+# Model runs: plusargs and the cases each must print. Training takes reads 0 to 23 for the gate
+# sweep (a pair per arm step) and 24 to 27 to confirm it, so read 25 follows a good burst and read
+# 36 lies in the CTLE scan.
 RUNS = {
     "c1": (SKEWS, ["C1"]),
     "good": (SKEWS, ["good", "R4", "S2", "C4", "C1_steps"]),
-    "c2": (SKEWS + ["+miss_bursts1=100000"], ["C2"]),
+    "c2": (SKEWS + ["+miss_bursts1=1000000000"], ["C2"]),
     "c3_dq": (SKEWS + ["+route_dq3=25"], ["C3_dq"]),
     "c3_all": (SKEWS + ["+route=25"], ["C3_all"]),
-    "no_preamble": (SKEWS + ["+no_preamble0=13", "+no_preamble1=13"], ["no_preamble"]),
-    "no_preamble_byte": (SKEWS + ["+no_preamble1=13"], ["no_preamble_byte"]),
+    "no_preamble": (SKEWS + ["+no_preamble0=25", "+no_preamble1=25"], ["no_preamble"]),
+    "no_preamble_byte": (SKEWS + ["+no_preamble1=25"], ["no_preamble_byte"]),
     "all_dq25": (SKEWS + [f"+route_dq{i}=25" for i in range(16)], ["cannot_succeed_dq"]),
     "no_dqs": (SKEWS + ["+miss_bursts0=ffffffffffffffff", "+miss_bursts1=ffffffffffffffff"],
                ["cannot_succeed_dqs"]),

@@ -7,6 +7,7 @@ module dolmen_gate_ctl #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       rd,
+  input  logic [2:0] rd_phase,
   input  logic [7:0] delay,
   input  logic       clear,
   input  logic       open_async,
@@ -14,43 +15,56 @@ module dolmen_gate_ctl #(
   output logic       clr,
   output logic       open_sync,
   output logic       load,
+  output logic       load_rise,
   output logic       result_valid,
   output logic       result_open
 );
 
   localparam int MAX_STEP = 2 * HISTORY - 12;
 
-  logic [HISTORY-1:0] reads;
   logic [6:0]         step;
-  logic [5:0]         whole;
-  logic               arm_rise, arm_fall;
+  logic [7:0]         slot;
+  logic [5:0]         lead;
+  logic [HISTORY-1:0] on_rise, on_fall;
+  logic               arm_fall, arm_start, open_rise;
   logic [5:0]         armed;
   logic [1:0]         open_meta;
   logic               open_last;
-  logic               window_open;
+  logic               seen_first, seen_both;
 
-  assign step  = (delay > 8'(MAX_STEP)) ? 7'(MAX_STEP) : delay[6:0];
-  assign whole = step[6:1];
+  // Place the read on the grid. A read at tCK 4 to 7 of its word clock arrives half a word
+  // clock later, so its arm leaves one step later.
+  assign step = (delay > 8'(MAX_STEP)) ? 7'(MAX_STEP) : delay[6:0];
+  assign slot = {1'b0, step} + 8'(rd_phase[2]);
+  assign lead = 6'(slot[7:1]) + 6'd1;
 
-  // Keep rd history on clk
+  // Schedule each arm when its read goes out. A delay that changes later leaves the reads in
+  // flight alone, which the gate sweep relies on.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reads <= '0;
-    else reads <= {reads[HISTORY-2:0], rd};
+    if (!rst_n) begin
+      on_rise <= '0;
+      on_fall <= '0;
+    end else begin
+      on_rise <= (on_rise >> 1) | (HISTORY'(rd && !slot[0]) << lead);
+      on_fall <= (on_fall >> 1) | (HISTORY'(rd && slot[0]) << lead);
+      if (clear) begin
+        on_rise[0] <= 1'b0;
+        on_fall[0] <= 1'b0;
+      end
+    end
 
-  // Arm for one word clock, a half step later on the falling edge for odd delays
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) arm_rise <= 1'b0;
-    else arm_rise <= reads[whole] & ~clear;
-
+  // Arm for one word clock, from the falling edge for odd slots
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) arm_fall <= 1'b0;
-    else arm_fall <= arm_rise;
+    else arm_fall <= on_fall[0];
 
-  assign arm = step[0] ? arm_fall : arm_rise;
+  assign arm       = on_rise[0] | arm_fall;
+  assign arm_start = on_rise[0] | on_fall[0];
 
-  // Load the next read's codes one clock edge before its arm rises. The codes leave on the
-  // falling edge for even delays, so they always change half a word clock ahead of arm.
-  assign load = step[0] ? reads[whole] : (whole == 6'd0) ? rd : reads[whole - 6'd1];
+  // Load the next read's codes one clock edge before they must change, half a word clock
+  // ahead of arm. Odd slots take them from the rising edge, even slots from the falling edge.
+  assign load      = on_fall[1] | on_rise[2] | (rd && !slot[0] && lead == 6'd1);
+  assign load_rise = on_fall[1];
 
   // Clear at reset and on request
   always_ff @(posedge clk or negedge rst_n)
@@ -68,22 +82,25 @@ module dolmen_gate_ctl #(
     end
 
   assign open_sync = open_meta[1];
+  assign open_rise = open_meta[1] & ~open_last;
 
-  // Attribute each opening to the read whose arm window it fell in
+  // Attribute each opening to the read whose arm window it fell in. The window is carried down
+  // a pipeline, because reads two word clocks apart have overlapping windows.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) armed <= '0;
-    else armed <= {armed[4:0], arm_rise};
+    else armed <= {armed[4:0], arm_start};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      window_open  <= 1'b0;
+      seen_first   <= 1'b0;
+      seen_both    <= 1'b0;
       result_valid <= 1'b0;
       result_open  <= 1'b0;
     end else begin
+      seen_first   <= armed[SYNC_LAG] & open_rise;
+      seen_both    <= seen_first | (armed[SYNC_LAG+1] & open_rise);
       result_valid <= armed[SYNC_LAG+2];
-      if (armed[SYNC_LAG+2]) result_open <= window_open | (open_meta[1] & ~open_last);
-      if (armed[SYNC_LAG+2]) window_open <= 1'b0;
-      else if (|armed[SYNC_LAG+1:SYNC_LAG] && open_meta[1] && !open_last) window_open <= 1'b1;
+      if (armed[SYNC_LAG+2]) result_open <= seen_both;
     end
 
 endmodule

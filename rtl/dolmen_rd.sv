@@ -13,6 +13,7 @@ module dolmen_rd (
   output logic              pslverr,
   output logic              rd,
   output logic [15:0]       rd_word,
+  output logic [2:0]        rd_phase,
   output logic [1:0]        arm,
   output logic [1:0]        clr,
   input  logic [1:0]        open,
@@ -29,17 +30,18 @@ module dolmen_rd (
   output logic              irq
 );
 
-  // Stage lengths in word clocks and their time-outs
-  localparam int START_CLOCKS = 6;
+  // Stage lengths in word clocks and their time-outs. Reads at the minimum gap are 22 tCK
+  // apart, 2.75 word clocks.
+  localparam int START_CLOCKS = 2;
   localparam int DRAIN_CLOCKS = 16;
   localparam int SWEEP_STEPS = 12;
   localparam int SWEEP_SPACING = 8;
   localparam int CONFIRM_READS = 4;
-  localparam int SPACING = 3;
+  localparam int READ_TCK = 22;
   localparam int LEN_GATE = 2 * START_CLOCKS + SWEEP_STEPS * SWEEP_SPACING
-                            + CONFIRM_READS * SPACING + 2 * DRAIN_CLOCKS;
-  localparam int LEN_CTLE = START_CLOCKS + 16 * 17 * SPACING + DRAIN_CLOCKS;
-  localparam int LEN_DESKEW = START_CLOCKS + 2 * 128 * SPACING + DRAIN_CLOCKS;
+                            + (CONFIRM_READS * READ_TCK + 7) / 8 + 2 * DRAIN_CLOCKS;
+  localparam int LEN_CTLE = START_CLOCKS + (16 * 17 * READ_TCK + 7) / 8 + DRAIN_CLOCKS;
+  localparam int LEN_DESKEW = START_CLOCKS + (2 * 128 * READ_TCK + 7) / 8 + DRAIN_CLOCKS;
 
   // Synchronise the reset release
   logic [1:0] reset_meta;
@@ -101,13 +103,14 @@ module dolmen_rd (
   // Gate control per byte
   logic              seq_rd, clear;
   logic [1:0][7:0]   arm_delay;
-  logic [1:0]        load, gate_valid, gate_open, open_sync;
+  logic [1:0]        load, load_rise, gate_valid, gate_open, open_sync;
 
   for (genvar b = 0; b < 2; b++) begin : g_byte
     dolmen_gate_ctl u_gate (
       .clk         (clk),
       .rst_n       (reset_n),
       .rd          (seq_rd),
+      .rd_phase    (rd_phase),
       .delay       (arm_delay[b]),
       .clear       (clear),
       .open_async  (open[b]),
@@ -115,6 +118,7 @@ module dolmen_rd (
       .clr         (clr[b]),
       .open_sync   (open_sync[b]),
       .load        (load[b]),
+      .load_rise   (load_rise[b]),
       .result_valid(gate_valid[b]),
       .result_open (gate_open[b])
     );
@@ -160,7 +164,7 @@ module dolmen_rd (
     .SWEEP_STEPS  (SWEEP_STEPS),
     .SWEEP_SPACING(SWEEP_SPACING),
     .CONFIRM_READS(CONFIRM_READS),
-    .SPACING      (SPACING)
+    .READ_TCK     (READ_TCK)
   ) u_seq (
     .clk          (clk),
     .rst_n        (reset_n),
@@ -175,12 +179,14 @@ module dolmen_rd (
     .timeout_limit(timeout_limit),
     .check_bursts (check_bursts),
     .rd           (seq_rd),
+    .rd_phase     (rd_phase),
     .clear        (clear),
     .flush        (flush),
     .restart      (restart),
     .free_run     (free_run),
     .arm_delay    (arm_delay),
     .load         (load),
+    .load_rise    (load_rise),
     .gate_valid   (gate_valid),
     .gate_open    (gate_open),
     .open_sync    (open_sync),

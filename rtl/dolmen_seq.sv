@@ -1,12 +1,12 @@
 // Training sequencer
 
 module dolmen_seq #(
-  parameter int START_CLOCKS = 6,
+  parameter int START_CLOCKS = 2,
   parameter int DRAIN_CLOCKS = 16,
   parameter int SWEEP_STEPS = 12,
   parameter int SWEEP_SPACING = 8,
   parameter int CONFIRM_READS = 4,
-  parameter int SPACING = 3,
+  parameter int READ_TCK = 22,
   parameter int CTLE_CODES = 16,
   parameter int CTLE_TAPS = 16,
   parameter int DELAY_CODES = 128
@@ -26,12 +26,14 @@ module dolmen_seq #(
   input  logic [15:0]       check_bursts,
 
   output logic              rd,
+  output logic [2:0]        rd_phase,
   output logic              clear,
   output logic              flush,
   output logic              restart,
   output logic              free_run,
   output logic [1:0][7:0]   arm_delay,
   input  logic [1:0]        load,
+  input  logic [1:0]        load_rise,
   input  logic [1:0]        gate_valid,
   input  logic [1:0]        gate_open,
   input  logic [1:0]        open_sync,
@@ -67,6 +69,8 @@ module dolmen_seq #(
   phase_t      phase;
   logic [1:0]  stage;
   logic [15:0] clocks, wait_clocks, reads, results, reads_wanted, limit;
+  logic [2:0]  next_phase;
+  logic [6:0]  gap, ahead;
   logic [3:0]  start_count;
   logic        counting, taking, phase_complete, out_of_time, stage_failed, scan_result;
   logic [1:0]  results_in, missed, found_gate, found_ctle;
@@ -76,7 +80,7 @@ module dolmen_seq #(
   // Reads per phase
   always_comb
     case (phase)
-      SWEEP:   reads_wanted = 16'(SWEEP_STEPS);
+      SWEEP:   reads_wanted = 16'(2 * SWEEP_STEPS);
       CONFIRM: reads_wanted = 16'(CONFIRM_READS);
       CTLE:    reads_wanted = 16'(CTLE_CODES * SLOTS);
       DESKEW:  reads_wanted = 16'(2 * DELAY_CODES);
@@ -88,7 +92,8 @@ module dolmen_seq #(
       STAGE_GATE:   limit = timeout_limit[0];
       STAGE_CTLE:   limit = timeout_limit[1];
       STAGE_DESKEW: limit = timeout_limit[2];
-      default:      limit = 16'(SPACING) * check_bursts + 16'(START_CLOCKS + 4 * DRAIN_CLOCKS);
+      default:      limit = 16'((READ_TCK + 7) / 8) * check_bursts
+                            + 16'(START_CLOCKS + 4 * DRAIN_CLOCKS);
     endcase
 
   assign counting    = state == ISSUE || state == DRAIN;
@@ -104,7 +109,7 @@ module dolmen_seq #(
   always_comb
     case (phase)
       SWEEP:   phase_complete = &results_in;
-      CONFIRM: phase_complete = &results_in && (results == reads_wanted || !confirm_ok);
+      CONFIRM: phase_complete = &results_in && (results >= reads_wanted || !confirm_ok);
       default: phase_complete = results == reads_wanted;
     endcase
 
@@ -142,7 +147,9 @@ module dolmen_seq #(
       reads         <= '0;
       results       <= '0;
       start_count   <= '0;
+      next_phase    <= '0;
       rd            <= 1'b0;
+      rd_phase      <= '0;
       clear         <= 1'b0;
       flush         <= 1'b0;
       restart       <= 1'b0;
@@ -198,31 +205,33 @@ module dolmen_seq #(
           end
         end
 
-        // Clear the gates at a stage start, then empty the FIFOs and restart the pattern
+        // Clear the gates at a stage start, empty the FIFOs and restart the pattern. The first
+        // read may follow at once: its words cannot reach the FIFOs within five word clocks.
         START: begin
           start_count <= start_count + 4'd1;
           reads       <= '0;
           results     <= '0;
           wait_clocks <= '0;
+          next_phase  <= '0;
           free_run    <= phase == CHECK;
           if (start_count < 4'd2 && phase != CONFIRM && phase != CHECK) clear <= 1'b1;
-          if (start_count == 4'(START_CLOCKS - 2)) begin
+          if (start_count == 4'd0) begin
             flush   <= 1'b1;
             restart <= 1'b1;
           end
           if (start_count == 4'(START_CLOCKS - 1)) state <= ISSUE;
         end
 
-        ISSUE: begin
-          wait_clocks <= wait_clocks + 16'd1;
+        // Issue reads on the tCK, each at its phase within the word clock
+        ISSUE:
           if (wait_clocks == 16'd0) begin
-            rd    <= 1'b1;
-            reads <= reads + 16'd1;
-          end
-          if (wait_clocks == 16'((phase == SWEEP) ? SWEEP_SPACING - 1 : SPACING - 1))
-            wait_clocks <= '0;
-          if (wait_clocks == 16'd0 && reads + 16'd1 >= reads_wanted) state <= DRAIN;
-        end
+            rd          <= 1'b1;
+            rd_phase    <= next_phase;
+            reads       <= reads + 16'd1;
+            next_phase  <= ahead[2:0];
+            wait_clocks <= 16'(ahead[6:3]) - 16'd1;
+            if (reads + 16'd1 >= reads_wanted) state <= DRAIN;
+          end else wait_clocks <= wait_clocks - 16'd1;
 
         DRAIN:
           if (phase_complete) begin
@@ -293,11 +302,16 @@ module dolmen_seq #(
       end
     end
 
-  // Sweep arm steps in turn, one per read
+  // Space reads 22 tCK apart. The sweep sends each arm step a pair, at tCK 0 and 6, because
+  // reads at the minimum gap arrive at both halves of the arm's grid.
+  assign gap   = (phase == SWEEP && reads[0]) ? 7'(8 * SWEEP_SPACING - READ_TCK) : 7'(READ_TCK);
+  assign ahead = gap + 7'(next_phase);
+
+  // Sweep arm steps in turn, one pair of reads per step
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) arm_delay <= '0;
     else if (state == START) arm_delay <= (phase == SWEEP) ? '0 : reg_arm;
-    else if (state == ISSUE && phase == SWEEP && wait_clocks == 16'd0) arm_delay <= {2{reads[7:0]}};
+    else if (state == ISSUE && phase == SWEEP && wait_clocks == 16'd0) arm_delay <= {2{reads[8:1]}};
 
   // Idle long enough that no burst can be in flight
   logic [7:0] idle_count;
@@ -426,6 +440,7 @@ module dolmen_seq #(
   for (genvar b = 0; b < 2; b++) begin : g_byte
     logic [15:0]            gate_count;
     logic [SWEEP_STEPS-1:0] sweep_pass;
+    logic                   pair_open;
     logic [8:0]             pick;
     logic [4:0]             worst, worst_best;
     logic [7:0]             total, total_best;
@@ -439,17 +454,22 @@ module dolmen_seq #(
     // Gate results arrive in read order
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
-        gate_count <= '0;
+        gate_count  <= '0;
         sweep_pass  <= '0;
+        pair_open   <= 1'b0;
         missed_read <= 1'b0;
       end else if (state == START) begin
         gate_count  <= '0;
         if (phase == SWEEP) sweep_pass <= '0;
+        pair_open   <= 1'b0;
         missed_read <= 1'b0;
       end else if (gate_valid[b] && taking) begin
         gate_count <= gate_count + 16'd1;
-        if (phase == SWEEP && gate_count < 16'(SWEEP_STEPS))
-          sweep_pass <= sweep_pass | (SWEEP_STEPS'(gate_open[b]) << gate_count[3:0]);
+        if (phase == SWEEP && gate_count < 16'(2 * SWEEP_STEPS)) begin
+          if (!gate_count[0]) pair_open <= gate_open[b];
+          else if (pair_open && gate_open[b])
+            sweep_pass <= sweep_pass | (SWEEP_STEPS'(1) << gate_count[4:1]);
+        end
         if (phase == CONFIRM && !gate_open[b]) missed_read <= 1'b1;
       end
 
@@ -507,6 +527,7 @@ module dolmen_seq #(
       end
 
     logic [3:0]      ctle_rise, ctle_fall;
+    logic            from_rise;
     logic [7:0][6:0] dly_rise, dly_fall;
     logic [7:0][1:0] skip_rise, skip_fall;
 
@@ -535,23 +556,26 @@ module dolmen_seq #(
           skip_rise[k] <= reg_skip[I];
         end
 
-      assign dly_code[I] = arm_delay[b][0] ? dly_rise[k] : dly_fall[k];
-      assign skip[I]     = arm_delay[b][0] ? skip_rise[k] : skip_fall[k];
+      assign dly_code[I] = from_rise ? dly_rise[k] : dly_fall[k];
+      assign skip[I]     = from_rise ? skip_rise[k] : skip_fall[k];
     end
 
-    // Codes for even arm delays leave half a word clock later, still ahead of arm
+    // Codes for arms on the rising edge leave half a word clock later, still ahead of arm.
+    // Switch copies half a clock before the load, while both still hold the same codes.
     always_ff @(negedge clk or negedge rst_n)
       if (!rst_n) begin
         ctle_fall <= 4'd8;
         dly_fall  <= '0;
         skip_fall <= {8{2'd1}};
+        from_rise <= 1'b0;
       end else begin
         ctle_fall <= ctle_rise;
         dly_fall  <= dly_rise;
         skip_fall <= skip_rise;
+        if (load[b]) from_rise <= load_rise[b];
       end
 
-    assign ctle_code[b] = arm_delay[b][0] ? ctle_rise : ctle_fall;
+    assign ctle_code[b] = from_rise ? ctle_rise : ctle_fall;
   end
 
 endmodule

@@ -16,6 +16,7 @@ module fifo_tb;
   logic              pready, pslverr;
   logic              rd;
   logic [15:0]       rd_word;
+  logic [2:0]        rd_phase;
   logic [1:0]        arm, clr;
   logic [1:0]        open = '0;
   logic [1:0][3:0]   ctle_code;

@@ -25,6 +25,7 @@ module logic_tb;
   logic              pready, pslverr;
   logic              rd;
   logic [15:0]       rd_word;
+  logic [2:0]        rd_phase;
   logic [1:0]        arm, clr, open;
   logic [1:0][3:0]   ctle_code;
   logic [15:0][6:0]  dly_code;
@@ -57,7 +58,7 @@ module logic_tb;
       join_none
 
   dolmen_model u_model (
-    .clk(model_clk), .rd, .rd_word, .arm, .clr, .ctle_code, .dly_code, .skip, .term_code, .pd, .open, .d,
+    .clk(model_clk), .rd, .rd_word, .rd_phase, .arm, .clr, .ctle_code, .dly_code, .skip, .term_code, .pd, .open, .d,
     .half, .wclk
   );
 
@@ -251,7 +252,7 @@ module logic_tb;
         end
 
         verdict("S2", clean(result, CHECK_LENGTH) && result.clears == 0,
-                $sformatf("%0d bursts 3 word clocks apart (16 tCK from data end to data start), %0d errors, %0d clr pulses",
+                $sformatf("%0d bursts 22 tCK apart (14 tCK from data end to data start), %0d errors, %0d clr pulses",
                           CHECK_LENGTH, result.total, result.clears));
 
         // Shift every skew by 0.4 UI, then re-centre

@@ -13,6 +13,7 @@ module reset_tb;
   logic              pready, pslverr;
   logic              rd;
   logic [15:0]       rd_word;
+  logic [2:0]        rd_phase;
   logic [1:0]        arm, clr;
   logic [1:0]        open = 2'b00;
   logic [1:0][3:0]   ctle_code;
@@ -31,10 +32,10 @@ module reset_tb;
   dolmen_rd u_rd (.*);
 
   // Every output bit in one vector
-  localparam int WIDTH = 32 + 1 + 1 + 1 + 16 + 2 + 2 + 8 + 112 + 32 + 4 + 1 + 256 + 1 + 1;
+  localparam int WIDTH = 32 + 1 + 1 + 1 + 16 + 3 + 2 + 2 + 8 + 112 + 32 + 4 + 1 + 256 + 1 + 1;
   logic [WIDTH-1:0] outputs;
 
-  assign outputs = {prdata, pready, pslverr, rd, rd_word, arm, clr, ctle_code, dly_code, skip,
+  assign outputs = {prdata, pready, pslverr, rd, rd_word, rd_phase, arm, clr, ctle_code, dly_code, skip,
                     term_code, pd, rdata, rvalid, irq};
 
   function automatic int unknown_bits(input logic [WIDTH-1:0] value);
