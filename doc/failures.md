@@ -272,8 +272,11 @@ at time zero, so the arm-step case wrote only step 0. Fix: ordinary assignments.
 **Icarus and packed arrays.** Icarus rejects procedural writes to variable-indexed multi-dimensional
 packed arrays. Fix: per-DQ state in generate blocks.
 
-**Stages over the plan's budget (R4).** Reads go out on the 125 MHz clock, at least 3 word clocks
-apart, where the plan's budget counts 2.75 (a burst and the 14 tCK gap). The CTLE stage takes 830
-word clocks against 748 and the deskew 782 against 704 (logic bench), while the whole training,
-1,748, stays under the 4,000 of the specification and every stage ends before its time-out. Open:
-reads placed to the tCK within the word clock would meet the plan.
+**Stages over the plan's budget (R4).** Reads went out on the 125 MHz clock at least 3 word clocks
+apart, where the plan's budget counts 2.75 (a burst and the 14 tCK gap): the CTLE stage took 830
+word clocks against 748 and the deskew 782 against 704 (logic bench, model at tt). Fix, partly: each
+read carries its tCK within the word clock (rd_phase), the scans place reads 22 tCK apart, arm is
+timed from the read's arrival, and the arm sweep tests each step at tCK 0 and 6. The CTLE stage
+now takes 758 and the deskew 714. Open: the budget counts 2.75 word clocks for every burst, the
+last one included, which leaves nothing for the stage's start or the 10 clocks of the last read's
+return. Seamless scan pairs would meet it, but the deser does not count on through a seamless burst.
