@@ -86,7 +86,7 @@ rclr clr_src clr 1k
 cclr clr 0 20f
 
 xlane dq dqs_t dqs_c vref arm clr pd t0 t1 t2 t3 c0 c1 c2 c3 d0 d1 d2 d3 d4 d5 d6 s0 s1
-+ q0 q1 q2 q3 q4 q5 q6 q7 wclk vdd vddq 0 vdd_other dq_lane
++ q0 q1 q2 q3 q4 q5 q6 q7 half wclk vdd vddq 0 vdd_other dq_lane
 
 * deser outputs into gear-like loads
 cq0 q0 0 5f
@@ -97,6 +97,7 @@ cq4 q4 0 5f
 cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
+chalf half 0 5f
 cwclk wclk 0 20f
 
 .options klu
@@ -108,7 +109,7 @@ set wr_vecnames
 option numdgt=7
 tran $&tstep_v $&tstop_v 0 $&tmax_v
 rusage totiter traniter tranpoints trancuts
-wrdata lane.dat v(xlane.outp) v(xlane.outn) v(xlane.ck) v(xlane.ckb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(wclk) i(vvdd) i(vvddq) v(dq) v(dqs_t) v(dqs_c) v(xlane.open) v(xlane.open_d) v(xlane.qr) v(xlane.qf)
+wrdata lane.dat v(vref) v(xlane.outp) v(xlane.outn) v(xlane.ck) v(xlane.ckb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(half) v(wclk) i(vvdd) i(vvddq) v(dq) v(dqs_t) v(dqs_c) v(xlane.open) v(xlane.open_d) v(xlane.qr) v(xlane.qf)
 echo "lane_tstop = $&tstop_v"
 .endc
 .end

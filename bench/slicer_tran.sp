@@ -85,8 +85,8 @@ tran 1p 12.6n 0 2p
 let hv = vdd/2
 
 * clock-to-q and resolution on every toggle of slicer r
-* A cycle whose output is not right by the end of evaluation, or did not move, is
-* given a full clock period of delay, so it can never pass as fast.
+* A cycle whose output is not right by the end of evaluation, or did not move, has no
+* clock-to-output. It is listed and counted, and the clock-to-output figures are left out.
 compose inst values 3 6 8 11 12 5 9 10
 compose expq values 0 0 1 0 1 1 0 1
 compose small values 1 1 1 1 1 0 0 0
@@ -101,6 +101,9 @@ let xqb = abs(bqb[1,$&nm1] - bqb[0,$&nm2]) gt 0.5
 let worst5 = 0
 let worst300 = 0
 let resolved = 1
+let missing = 0
+let missing5 = 0
+let missing300 = 0
 let i = 0
 while i < length(inst)
   let tsearch = inst[i]*1n - 0.2n
@@ -114,7 +117,12 @@ while i < length(inst)
   let right = (expq[i] eq 1) * (qend gt hv) + (expq[i] eq 0) * (qend lt hv)
   let mq = xq * (t1 gt tc) * (t1 lt tend)
   let mqb = xqb * (t1 gt tc) * (t1 lt tend)
-  let delay = 1n
+  let tn = inst[i]
+  if small[i] eq 1
+    if ok eq 0
+      let resolved = 0
+    end
+  end
   if right * (vecmax(mq) gt 0) * (vecmax(mqb) gt 0)
     let tq = vecmin(t1 * mq + (1 - mq) * 1)
     let tqb = vecmin(t1 * mqb + (1 - mqb) * 1)
@@ -122,25 +130,29 @@ while i < length(inst)
     if tqb gt tq
       let delay = tqb - tc
     end
-  end
-  let tn = inst[i]
-  let dps = delay * 1e12
-  if ok
-    echo "cycle at $&tn ns: clock to output $&dps ps"
-  else
-    echo "cycle at $&tn ns: wrong or late, clock to output $&dps ps"
+    let dps = delay * 1e12
+    if ok
+      echo "cycle at $&tn ns: clock to output $&dps ps"
+    else
+      echo "cycle at $&tn ns: late, clock to output $&dps ps"
+    end
     if small[i] eq 1
-      let resolved = 0
-    end
-  end
-  if small[i] eq 1
-    if delay gt worst5
-      let worst5 = delay
+      if delay gt worst5
+        let worst5 = delay
+      end
+    else
+      if delay gt worst300
+        let worst300 = delay
+      end
     end
   else
-    if delay gt worst300
-      let worst300 = delay
+    let missing = missing + 1
+    if small[i] eq 1
+      let missing5 = missing5 + 1
+    else
+      let missing300 = missing300 + 1
     end
+    echo "cycle at $&tn ns: no output edge"
   end
   let i = i + 1
 end
@@ -163,10 +175,17 @@ let cclk = qclk / vdd * 1e15
 meas tran iavg avg i(vdds) from=2n to=12n
 let idd = -iavg * 1e6
 
-let cq5 = worst5 * 1e12
-let cq300 = worst300 * 1e12
-echo "slicer_clk_to_q_ps = $&cq5"
-echo "slicer_clk_to_q_300mv_ps = $&cq300"
+echo "slicer_missing_edges = $&missing"
+echo "slicer_missing_edges_5mv = $&missing5"
+echo "slicer_missing_edges_300mv = $&missing300"
+if missing5 eq 0
+  let cq5 = worst5 * 1e12
+  echo "slicer_clk_to_q_ps = $&cq5"
+end
+if missing300 eq 0
+  let cq300 = worst300 * 1e12
+  echo "slicer_clk_to_q_300mv_ps = $&cq300"
+end
 echo "slicer_resolve_5mv = $&resolved"
 echo "slicer_kickback_mv = $&kick"
 echo "slicer_kickback_cm_mv = $&kickcm"

@@ -2,7 +2,7 @@
 
 .subckt dq_lane dq dqs_t dqs_c vref arm clr pd
 + t0 t1 t2 t3 c0 c1 c2 c3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 s0 s1
-+ q0 q1 q2 q3 q4 q5 q6 q7 wclk vdd vddq vss vdd_other
++ q0 q1 q2 q3 q4 q5 q6 q7 half wclk vdd vddq vss vdd_other
 
 * pads
 xesd_dq dq vddq vss esd
@@ -15,6 +15,23 @@ xterm_dqs_c dqs_c vddq vdd vss t0 t1 t2 t3 term
 * data path
 xbias vdd vss pd nb bias
 xctle dq vref outp outn vdd vss nb c0 c1 c2 c3 ctle
+
+* Vref inputs of the fifteen other CTLEs on the shared pin
+xvref1 vref nb vss vdd_other lane_vref_load
+xvref2 vref nb vss vdd_other lane_vref_load
+xvref3 vref nb vss vdd_other lane_vref_load
+xvref4 vref nb vss vdd_other lane_vref_load
+xvref5 vref nb vss vdd_other lane_vref_load
+xvref6 vref nb vss vdd_other lane_vref_load
+xvref7 vref nb vss vdd_other lane_vref_load
+xvref8 vref nb vss vdd_other lane_vref_load
+xvref9 vref nb vss vdd_other lane_vref_load
+xvref10 vref nb vss vdd_other lane_vref_load
+xvref11 vref nb vss vdd_other lane_vref_load
+xvref12 vref nb vss vdd_other lane_vref_load
+xvref13 vref nb vss vdd_other lane_vref_load
+xvref14 vref nb vss vdd_other lane_vref_load
+xvref15 vref nb vss vdd_other lane_vref_load
 xslicer_r outp outn ck vdd vss qr qrb slicer
 xslicer_f outp outn ckb vdd vss qf qfb slicer
 
@@ -40,7 +57,7 @@ xload7 strobe vss vdd_other lane_strobe_branch
 
 * per-bit delay and deserialiser
 xstrobe_dly strobe_end0 open_end0 ck ckb open_d vdd vss dl0 dl1 dl2 dl3 dl4 dl5 dl6 strobe_dly
-xdeser qr qf ck ckb open_d s0 s1 q0 q1 q2 q3 q4 q5 q6 q7 wclk vdd vss deser
+xdeser qr qf ck ckb open_d s0 s1 q0 q1 q2 q3 q4 q5 q6 q7 half wclk vdd vss deser
 
 * wire loads
 cw_outp outp vss 3f
@@ -69,3 +86,19 @@ xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38
 xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as the fine stage's input
 cm m vss 12f
 .ends lane_strobe_branch
+
+* Vref input of another DQ's CTLE
+* The follower, its current source and bias, as in ctle, with the pair's gate on the follower's
+* source. The pair's drain goes to the supply and its source to one bias unit, which keeps the gate
+* in saturation as in the CTLE without the rest of that stage.
+.subckt lane_vref_load vref nb vss vdd
+xpb pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMpb
+xpd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMpd
+xcn gn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=43.16 ps=43.16 $ as XMcn
+xfn vss vref gn gn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6 $ as XMfn
+xin vdd gn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16 $ as XMinn
+xtail sn nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit
+cw_pb pb vss 2.2f
+cw_gn gn vss 1.8f
+cw_sn sn vss 1.4f
+.ends lane_vref_load

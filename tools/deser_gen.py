@@ -23,11 +23,11 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd
 .ends deser_inv
 
 * Two-input NAND
-.subckt deser_nand2 a b y vdd vss
-xna y a m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of two, twice the unit width
-xnb m b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xna
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit pull-up
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpa
+.subckt deser_nand2 a b y vdd vss wn=1 wp=1
+xna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ stack of two, 1 um where not sized
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xna
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ 1 um where not sized
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xpa
 Cw_m m vss 1.4f
 .ends deser_nand2
 
@@ -109,14 +109,10 @@ def section(title, note=None):
     sections.append((len(inst), title, note))
 
 section("input buffers")
-add("xbck", "deser_inv", ["ck", "ckn"])
-add("xbckb", "deser_inv", ["ckb", "ckbn"])
-add("xbck2", "deser_inv", ["ckn", "cka"], "wn=1 wp=2", "drives the skip flops")
-add("xbckb2", "deser_inv", ["ckbn", "ckba"], "wn=1 wp=2", "as xbck2")
 add("xbs0", "deser_inv", ["s0", "s0b"], "wn=1 wp=2", "eight pass gates")
 add("xbs1", "deser_inv", ["s1", "s1b"])
-add("xbopen", "deser_inv", ["open_d", "openn"], "wn=1 wp=2", "drives the select latch and xbopen2")
-add("xbopen2", "deser_inv", ["openn", "ob"], "wn=1 wp=2", "select latch and reset")
+add("xbopen", "deser_inv", ["open_d", "openn"], "wn=2 wp=4", "drives xbopen2 and the reset release")
+add("xbopen2", "deser_inv", ["openn", "ob"], "wn=2 wp=4", "skip start, delay copy and the wide reset NOR")
 
 section("phase select",
         "Swap the two strobe phases for an odd skip, so counted edge 0 always clocks t0 on phase a.\n"
@@ -135,18 +131,21 @@ section("reset",
         "Close the enables on a copy of open_d delayed by four gates, so the last hold latch\n"
         "stays open for the last bit although open_d falls only 0.5 tCK after its edge. Raise\n"
         "the reset after both copies fall, so the enables are shut before the thermometer clears\n"
-        "in any order, and release it as soon as open_d rises.")
+        "in any order. Release it from the first open_d buffers, two and three gates in, because\n"
+        "the skip flop takes its first strobe edge only 0.5 ns after open_d rises at ss.")
 add("xod1", "deser_inv", ["ob", "od1"])
 add("xod2", "deser_inv", ["od1", "od2"])
 add("xod3", "deser_inv", ["od2", "od3"], "wn=1 wp=2", "fans out to xod4")
 add("xod4", "deser_inv", ["od3", "obd"], "wn=3 wp=6", "sixteen enable gates")
-add("xrn", "deser_nor2", ["ob", "obd", "rn"], "wn=1 wp=3", "drives xrb")
-add("xrb", "deser_inv", ["rn", "rstb"], "wn=3 wp=6", "nineteen reset NAND gates")
-add("xr", "deser_inv", ["rstb", "rst"], "wn=3 wp=6", "nineteen reset NOR gates")
+add("xod5", "deser_inv", ["obd", "obdn"])
+add("xrst", "deser_nor2", ["ob", "obd", "rst"], "wn=3 wp=9", "nineteen reset NOR gates")
+add("xrstb", "deser_nand2", ["openn", "obdn", "rstb"], "wn=3 wp=6", "twenty-one reset NAND gates")
 
-section("skip flops")
-add("xsk1", "deser_dff", ["ob", "cka", "ckba", "rst", "rstb", "sk1", "sk1b"])
-add("xsk2", "deser_dff", ["sk1", "ckba", "cka", "rst", "rstb", "sk2", "sk2b"])
+section("skip flops",
+        "Clock them from ck and ckb without buffers, because a skip flop has only half a\n"
+        "period to reach t0, which samples on the buffered phases.")
+add("xsk1", "deser_dff", ["ob", "ck", "ckb", "rst", "rstb", "sk1", "sk1b"])
+add("xsk2", "deser_dff", ["sk1", "ckb", "ck", "rst", "rstb", "sk2", "sk2b"])
 
 section("skip select",
         "Pass the start to t0 through a single gate: skip flop to t0 has only half a period at ss.\n"
@@ -187,12 +186,24 @@ for n in range(16):
     add(f"xf{n}", "deser_inv", [f"enb{n}", f"en{n}"])
     add(f"xh{n}", "deser_latch", ["qe" if n % 2 == 0 else "qo", f"en{n}", f"enb{n}", f"bb{n}"])
 
+def chain(prefix, src, out, stages):
+    """Inverter chain of long-channel stages, odd stages giving the complement."""
+    for k in range(stages):
+        a = src if k == 0 else f"{prefix}{k}"
+        y = out if k == stages - 1 else f"{prefix}{k+1}"
+        add(f"x{prefix}{k}", "deser_inv", [a, y], "wn=0.5 wp=1 l=0.25", "long channel, about 60 ps a stage at tt")
+
+
 section("group select",
-        "Switch d to the upper group at counted edge 13, well before open_d can fall, and hold\n"
-        "the select through the reset, so the upper group stays on d until the next burst.")
-add("xsl", "deser_latch", ["t13b", "ob", "openn", "selx"])
-add("xsl1", "deser_inv", ["selx", "selb"], "wn=1 wp=2", "eight output muxes")
+        "Show the upper group from a replica delay after counted edge 15 until open_d rises\n"
+        "for the next burst. The reset joins t15 ahead of the delay, so it holds the select\n"
+        "through the gap and sets it at power-up, but can never move it early at skip 2.")
+add("xsu", "deser_nand2", ["t15b", "rstb", "u15"])
+chain("ru", "u15", "t15db", 11)
+add("xsl", "deser_inv", ["t15db", "selq"], "wn=0.5 wp=1", "as a chain stage")
+add("xsl1", "deser_inv", ["selq", "selb"], "wn=1 wp=2", "eight output muxes and half")
 add("xsl2", "deser_inv", ["selb", "sel"], "wn=1 wp=2", "as xsl1")
+add("xhalf", "deser_inv", ["selb", "half"], "wn=1 wp=2", "drives the gear input and wire, in step with d")
 
 section("outputs")
 for k in range(8):
@@ -201,20 +212,21 @@ for k in range(8):
     add(f"xo{k}", "deser_inv", [f"on{k}", f"d{k}"], "wn=1 wp=2", "drives the gear input and wire")
 
 section("word clock",
-        "Delay t7 and t15 by a replica of the enable gate, hold latch and output mux, with about\n"
-        "300 ps to spare, so wclk rises once the group is on d. Seven stages of 0.25 um devices\n"
-        "give the delay with few transistors and track process like those paths.")
-for g, src in (("a", "t7"), ("b", "t15")):
-    for k in range(7):
-        a = src if k == 0 else f"r{g}{k}"
-        y = f"{src}db" if k == 6 else f"r{g}{k+1}"
-        add(f"xr{g}{k}", "deser_inv", [a, y], "wn=0.5 wp=1 l=0.25", "long channel, about 60 ps a stage at tt")
+        "Hold wclk low from counted edge 3 until t7 has passed a replica of the enable gate,\n"
+        "hold latch and output mux, and from counted edge 11 until the select has passed a\n"
+        "replica of the output mux. The select path has four gates more than the t7 path,\n"
+        "which keeps the lower group on d past 4 ns. The second low phase ends on the select\n"
+        "and not on t11, because at skip 2 the reset clears t11 before the upper group\n"
+        "reaches d.")
+chain("rl", "t7", "t7db", 9)
+chain("rs", "sel", "seldb", 5)
+add("xm", "deser_nand2", ["t11b", "rstb", "m"])
 add("xwa", "deser_nand2", ["t3", "t7db", "wa"])
-add("xwb", "deser_nand2", ["t11", "t15db", "wb"])
+add("xwb", "deser_nand2", ["m", "seldb", "wb"])
 add("xwc", "deser_nand2", ["wa", "wb", "wcn"])
-add("xw", "deser_inv", ["wcn", "wclk"], "wn=1 wp=2", "drives the gear clock and wire")
+add("xw", "deser_inv", ["wcn", "wclk"], "wn=2 wp=4", "about 20 fF of gear clock tree and wire")
 
-portlist = ["qr", "qf", "ck", "ckb", "open_d", "s0", "s1"] + [f"d{k}" for k in range(8)] + ["wclk", "vdd", "vss"]
+portlist = ["qr", "qf", "ck", "ckb", "open_d", "s0", "s1"] + [f"d{k}" for k in range(8)] + ["half", "wclk", "vdd", "vss"]
 
 count = defaultdict(int)
 for name, sub, nets, params, why in inst:

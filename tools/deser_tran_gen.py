@@ -6,11 +6,19 @@ from deck_parts import CONTROL_START, prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 
+TCK = 1.0                            # ns
+GAP = 14 * TCK                       # data end to data start, the minimum between bursts
+OPEN_LEAD = 0.5                      # open_d rise ahead of the first edge, as the gate opens at ss
+OPEN_TRAIL = 0.5                     # open_d fall after the last edge
+SLICER_LAG = 0.345                   # ns, so decisions land 220 to 280 ps after their clock at the deser
 
-starts = [3.0, 19.0]                 # first edge (edge -2) of each burst, ns
+# First edge (edge -2) of each burst, so that bit 15 of the first ends GAP before bit 0 of the second
+first = 3.0
+starts = [first, first + 8.75 + GAP - 0.75]
 p1 = prbs7(18)
 patterns = [p1, [1 - b for b in p1]]
-tstop = 30.0
+tstop = starts[-1] + 14.0
+
 
 def pwl(points, name, pos, neg="0"):
     text = f"{name} {pos} {neg} pwl(0 {{{points[0][1]}}}"
@@ -21,8 +29,10 @@ def pwl(points, name, pos, neg="0"):
     lines[-1] += ")"
     return "\n".join(lines)
 
+
 def level(b):
     return "vdd" if b else "0"
+
 
 # window and open
 win = [(0, "0")]
@@ -31,15 +41,16 @@ opn = [(0, "0")]
 for t in starts:
     win += [(t - 0.26, "0"), (t - 0.24, "vdd"), (t + 8.74, "vdd"), (t + 8.76, "0")]
     winb += [(t - 0.26, "vdd"), (t - 0.24, "0"), (t + 8.74, "0"), (t + 8.76, "vdd")]
-    opn += [(t - 1.02, "0"), (t - 0.98, "vdd"), (t + 8.98, "vdd"), (t + 9.02, "0")]
+    opn += [(t - OPEN_LEAD - 0.02, "0"), (t - OPEN_LEAD + 0.02, "vdd"),
+            (t + 8.5 + OPEN_TRAIL - 0.02, "vdd"), (t + 8.5 + OPEN_TRAIL + 0.02, "0")]
 
-# slicer stand-ins, changing about 150 ps after their own edges
+# slicer stand-ins, each changing once per edge of its own clock
 qr = [(0, "0")]
 qf = [(0, "0")]
 lr, lf = 0, 0
 for t, pat in zip(starts, patterns):
     for e in range(-2, 16):
-        te = t + 0.5 * (e + 2) + 0.17
+        te = t + 0.5 * (e + 2) + SLICER_LAG
         b = pat[e + 2]
         if e % 2 == 0:
             qr += [(te - 0.01, level(lr)), (te + 0.01, level(b))]
@@ -60,7 +71,7 @@ deck = f"""* Deserialiser transient at one skip
 .include corner.spice
 .include cells.spice
 
-.param tstop={tstop}n
+.param tstop={tstop:g}n
 .param skip=2
 .include params.spice
 
@@ -73,30 +84,36 @@ vddd vddd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 
 * strobe
-* Gate a free-running 1 GHz clock with a window, as the strobe gate does, and
-* split it into ck and ckb through NAND and NOR with an inverter each.
-vp p 0 pulse(0 {{vdd}} 0.99n 20p 20p 0.48n 1n)
-vpb pb 0 pulse({{vdd}} 0 0.99n 20p 20p 0.48n 1n)
+* Gate a free-running 1 GHz clock with a window, as the strobe gate does, and split it
+* into ck and ckb through two stages each, sized as the strobe delay's output split.
+vp ps 0 pulse(0 {{vdd}} 0.99n 20p 20p 0.48n 1n)
+vpb pbs 0 pulse({{vdd}} 0 0.99n 20p 20p 0.48n 1n)
+rp ps p 50
+rpb pbs pb 50
 {pwl(win, "vwin", "win")}
 {pwl(winb, "vwinb", "winb")}
-xgn p win ckn vddb 0 bench_nand2
-xgo pb winb ckbn vddb 0 bench_nor2
-xgck ckn ck vddb 0 bench_inv wn=2 wp=4
-xgckb ckbn ckb vddb 0 bench_inv wn=2 wp=4
+xgck pb winb ckg vddb 0 bench_nor2
+xgckb p win ckbg vddb 0 bench_nand2
+xsck ckg ckp vddb 0 bench_inv wn=0.84 wp=1.9
+xsckb ckbg ckbp vddb 0 bench_inv wn=0.84 wp=1.9
+xdck ckp ck vddb 0 bench_inv wn=2 wp=4.6
+xdckb ckbp ckb vddb 0 bench_inv wn=2 wp=4.6
 
-* slicer clock loads and wire
-cck ck 0 18f
-cckb ckb 0 18f
+* slicer clock inputs and wire
+cck ck 0 20f
+cckb ckb 0 20f
 
-* open_d
+* open_d, driven as the strobe delay's fall stretcher drives it
 {pwl(opn, "vopen", "opens")}
 ropen opens open0 50
 xo1 open0 open1 vddb 0 bench_inv wn=1 wp=2
-xo2 open1 open_d vddb 0 bench_inv wn=1 wp=2
+xo2 open1 open_d vddb 0 bench_inv wn=0.7 wp=1.6
+copen open_d 0 2f
 
 * slicer outputs
-* Each value is the slicer's decision at its own edge: the first burst carries a PRBS7
-* run and the second its complement, so every hold latch is rewritten.
+* Each value is the slicer's decision at its own edge, late by the slicer's 250 ps
+* resolution limit. The first burst carries a PRBS7 run and the second its complement,
+* so every hold latch is rewritten.
 {pwl(qr, "vqr", "qrs")}
 {pwl(qf, "vqf", "qfs")}
 rqr qrs qr0 50
@@ -111,13 +128,14 @@ cqf qf 0 2f
 * deserialiser at one skip
 vs0 s0 0 {{vdd*(skip-2*floor(skip/2))}}
 vs1 s1 0 {{vdd*floor(skip/2)}}
-xd qr qf ck ckb open_d s0 s1 o0 o1 o2 o3 o4 o5 o6 o7 w vddd 0 deser
+xd qr qf ck ckb open_d s0 s1 o0 o1 o2 o3 o4 o5 o6 o7 half w vddd 0 deser
 
-* gear inputs and wire
+* gear inputs, clock tree and wire
 """
 for j in range(8):
     deck += f"co{j} o{j} 0 5f\n"
-deck += "cw w 0 10f\n"
+deck += "chalf half 0 5f\n"
+deck += "cw w 0 20f\n"
 
 deck += """
 .subckt bench_inv a y vdd vss wn=1 wp=2
@@ -144,69 +162,142 @@ deck += CONTROL_START
 deck += "compose expall values " + " ".join(str(b) for s in range(3) for b in exp[s]) + "\n"
 
 deck += """
+* time each stand-in decision from its own clock edge at the deser
+let lagmin = 1
+let lagmax = 0
+"""
+for data, clock in (("qr", "ck"), ("qf", "ckb")):
+    deck += f"""let bc = v({clock}) gt hv
+let rc = (bc[1,$&nm1] - bc[0,$&nm2]) gt 0.5
+let bq = v({data}) gt hv
+let xq = abs(bq[1,$&nm1] - bq[0,$&nm2]) gt 0.5
+let nq = floor(mean(xq) * length(xq) + 0.5)
+let i = 1
+while i le nq
+  meas tran tq when v({data})=$&hv cross=$&i
+  let kc = floor(mean(rc * (t1 lt tq)) * length(rc) + 0.5)
+  if kc lt 1
+    echo "error: {data} changes before any edge of {clock}"
+  else
+    meas tran tc when v({clock})=$&hv rise=$&kc
+    let lag = tq - tc
+    if lag lt lagmin
+      let lagmin = lag
+    end
+    if lag gt lagmax
+      let lagmax = lag
+    end
+  end
+  let i = i + 1
+end
+"""
+deck += """let lagminps = lagmin * 1e12
+let lagmaxps = lagmax * 1e12
+echo "deser_stand_in_lag_min_ps_s$&skip = $&lagminps"
+echo "deser_stand_in_lag_max_ps_s$&skip = $&lagmaxps"
+"""
+
+deck += """
 let setup = 1
 let hold = 1
+let nsetup = 0
+let nhold = 0
 let wrong = 0
+let t0 = time[0,$&nm2]
 
-* count word clock pulses
+* count word clock rises
 let b = v(w) gt hv
 let r = (b[1,$&nm1] - b[0,$&nm2]) gt 0.5
 let pulses = floor(mean(r) * length(r) + 0.5)
 let perburst = pulses / 2
 
-* check each group at its word clock and time the outputs against it
+* A missing or extra word clock leaves the groups without a clock to check them on.
+if pulses ne 4
+  echo "error: $&pulses word clock rises where two bursts give four"
+else
+
+* check each group and half at its word clock and time them against it
+let tprev = 0
 let k = 1
 while k le 4
-  if k gt pulses
-    let wrong = wrong + 8
-    echo "no word clock $&k"
-  else
-    meas tran tw when v(w)=$&hv rise=$&k
-    let j = 0
-    while j lt 8
-      meas tran dv find v(o$&j) at=$&tw
+  meas tran tw when v(w)=$&hv rise=$&k
+  let tnext = tstop
+  if k lt 4
+    let kn = k + 1
+    meas tran tn when v(w)=$&hv rise=$&kn
+    let tnext = tn
+  end
+  let atw = floor(mean(time le tw) * length(time) + 0.5) - 1
+  let gsetup = 1
+  let ghold = 1
+  let j = 0
+  while j le 8
+    if j lt 8
+      let sig = v(o$&j)
       let idx = skip * 32 + (k - 1) * 8 + j
       let want = expall[idx]
-      let got = dv gt hv
-      if got ne want
-        let wrong = wrong + 1
-        echo "word clock $&k bit $&j: got $&got"
-      end
-      let c = v(o$&j) gt hv
-      let x = abs(c[1,$&nm1] - c[0,$&nm2]) gt 0.5
-      let before = x * (t1 lt tw) * (t1 gt (tw - 3.5n))
-      let tl = vecmax(t1 * before)
-      if tl gt 0
-        if (tw - tl) lt setup
-          let setup = tw - tl
-        end
-      else
-        if 3.5n lt setup
-          let setup = 3.5n
-        end
-      end
-      * A group that nothing replaces before the run ends has no hold to measure.
-      let after = x * (t1 gt tw)
-      if vecmax(after) gt 0
-        let tf = vecmin(t1 * after + (1 - after) * tstop)
-        if (tf - tw) lt hold
-          let hold = tf - tw
-        end
-      end
-      let j = j + 1
+    else
+      let sig = v(half)
+      let want = k - 1 - 2 * floor((k - 1) / 2)
     end
-    let twn = tw * 1e9
-    echo "word clock $&k at $&twn ns"
+    let got = sig[$&atw] gt hv
+    if got ne want
+      let wrong = wrong + 1
+      echo "word clock $&k output $&j: got $&got"
+    end
+
+    * last change before the word clock and first after it
+    let c = sig gt hv
+    let x = abs(c[1,$&nm1] - c[0,$&nm2]) gt 0.5
+    let before = x * (t1 gt tprev) * (t1 le tw)
+    if vecmax(before) gt 0
+      let tl = vecmax(t1 * before)
+      let nsetup = nsetup + 1
+      if (tw - tl) lt gsetup
+        let gsetup = tw - tl
+      end
+    end
+    let after = x * (t0 gt tw) * (t0 lt tnext)
+    if vecmax(after) gt 0
+      let tf = vecmin(t0 * after + (1 - after) * tstop)
+      let nhold = nhold + 1
+      if (tf - tw) lt ghold
+        let ghold = tf - tw
+      end
+    end
+    let j = j + 1
   end
+  let twn = tw * 1e9
+  echo "word clock $&k at $&twn ns"
+  if gsetup lt 1
+    let gsetupps = gsetup * 1e12
+    echo "  worst setup $&gsetupps ps"
+  end
+  if ghold lt 1
+    let gholdps = ghold * 1e12
+    echo "  worst hold $&gholdps ps"
+  end
+  if gsetup lt setup
+    let setup = gsetup
+  end
+  if ghold lt hold
+    let hold = ghold
+  end
+  let tprev = tw
   let k = k + 1
 end
 
-let setupps = setup * 1e12
-let holdps = hold * 1e12
-echo "deser_bits_wrong_s$&skip = $&wrong"
-echo "deser_wclk_pulses_s$&skip = $&perburst"
-echo "deser_setup_ps_s$&skip = $&setupps"
-echo "deser_hold_ps_s$&skip = $&holdps"
+if nsetup * nhold eq 0
+  echo "error: no output changed next to a word clock, so setup and hold have no edge"
+else
+  let setupps = setup * 1e12
+  let holdps = hold * 1e12
+  echo "deser_bits_wrong_s$&skip = $&wrong"
+  echo "deser_wclk_pulses_s$&skip = $&perburst"
+  echo "deser_setup_ps_s$&skip = $&setupps"
+  echo "deser_hold_ps_s$&skip = $&holdps"
+end
+end
 .endc
 .end
 """
