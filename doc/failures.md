@@ -255,6 +255,23 @@ decoded one-level skip select.
 **Set-up time of three deser copies.** Three copies in one netlist took 158 s to set up, against
 24 s for one. Fix: one skip a deck.
 
+**Lower group held only 2.7 ns.** The group select switched at counted edge 13. Fix: it switches
+from t15 through a replica delay longer than wclk's t7 path, and half is the buffered select, so
+d[7:0] and half hold at least 4177 ps after wclk (deser bench at ff).
+
+**Reset could switch groups early.** With the select formed as delayed t15 or reset, at skip 2 the
+reset came about 0.6 ns after the last edge and beat the replica delay. Fix: the reset joins t15
+ahead of the delay.
+
+**First counted edge lost at ss_cold, skip 1.** The skip flop, clocked through two inverters, reached
+t0 too late within half a period, so the deser acted as skip 3 and 17 bits came out wrong. Fix: the
+skip flops are clocked from ck and ckb directly, and the reset is released from the first open_d
+buffers.
+
+**Slicer printed 1000 ps for a missing edge (L7).** Fix: a cycle with no right output edge is
+counted in slicer_missing_edges, which a row holds at zero, and its clock-to-output is left out.
+The 5 mV cycles still fail at every corner (L5), so that row is open.
+
 **A node named vdd hides a `.csparam` of the same name.** Fix: another name for the supply node.
 
 ## Logic
