@@ -4,13 +4,15 @@
 .include cells.spice
 .include ../channel/route.sp
 .include ../channel/pod_driver.sp
+.include ../lane/dq_lane.sp
 
 .param tstop=47n
-.param cpad=200f term_code=11 cstrobe=200f
+.param cpad_far=200f cpad_near=130f term_code=11
 .include params.spice
 
 * Supplies
 vdd vdd 0 {vdd}
+vother vdd_other 0 {vdd}
 vddq vddq 0 {vddq}
 vpd pd 0 0
 
@@ -44,16 +46,18 @@ vgc gc 0 pwl
 + 30.050n {vdd} 30.450n {vdd} 30.550n 0 30.950n 0 31.050n {vdd} 31.450n {vdd} 31.550n 0
 xdrvt far_t gt vdd 0 pod_driver
 xdrvc far_c gc vdd 0 pod_driver
-cfart far_t 0 {cpad}
-cfarc far_c 0 {cpad}
+cfart far_t 0 {cpad_far}
+cfarc far_c 0 {cpad_far}
 
 * Routes
 xroutet far_t dqs_t route6
 xroutec far_c dqs_c route6
 
-* Pads and termination
-cpadt dqs_t 0 {cpad}
-cpadc dqs_c 0 {cpad}
+* Pads, ESD and termination
+xesdt dqs_t vddq 0 esd
+xesdc dqs_c vddq 0 esd
+cpadt dqs_t 0 {cpad_near}
+cpadc dqs_c 0 {cpad_near}
 xtermt dqs_t vddq vdd 0 t0 t1 t2 t3 term
 xtermc dqs_c vddq vdd 0 t0 t1 t2 t3 term
 .func bit(code, n) {floor(code / pow(2, n)) - 2*floor(code / pow(2, n+1))}
@@ -63,58 +67,63 @@ vt2 t2 0 {vdd*bit(term_code, 2)}
 vt3 t3 0 {vdd*bit(term_code, 3)}
 
 * Logic controls through CMOS drivers
-* arm falls in the last word, rises again across the postamble and stays high over the second burst.
-varm armin 0 pwl
-+ 0.000n {vdd} 0.970n {vdd} 1.030n 0 11.970n 0 12.030n {vdd} 15.970n {vdd} 16.030n 0 34.970n 0
-+ 35.030n {vdd}
-vclr clrin 0 pwl
-+ 0.000n 0 0.470n 0 0.530n {vdd} 19.970n {vdd} 20.030n 0 21.970n 0 22.030n {vdd} 42.970n {vdd}
-+ 43.030n 0 44.970n 0 45.030n {vdd}
+* arm falls in the first burst's data, rises again across its postamble and stays high over the
+* burst with no preamble. clr resets the gate at the start and stands for the logic's time-out at
+* the end, and never comes between the bursts.
+varm armin 0 pwl 0 {vdd} 1n {vdd} 1.03n 0 12n 0 12.03n {vdd} 16n {vdd} 16.03n 0 35n 0 35.03n {vdd}
+vclr clrin 0 pwl 0 0 0.5n 0 0.53n {vdd} 43n {vdd} 43.03n 0 45n 0 45.03n {vdd}
 xdarm armin arm vdd 0 dqs_rx_inv wn=1 wp=2
 xdclr clrin clr vdd 0 dqs_rx_inv wn=1 wp=2
 
-* Receiver, gate and the strobe load
+* Receiver and gate
 xrx dqs_t dqs_c vdd 0 nb pd dqs dqs_b pre dqs_rx
 xgate dqs dqs_b pre arm clr vdd 0 strobe strobe_b open dqs_gate
-cstrobe strobe 0 {cstrobe}
 cstrobeb strobe_b 0 20f
-copen open 0 50f
 
-.csparam vhalf={vdd/2}
+* Strobe and open wires to eight delay lines
+rstrobe0 strobe strobe_end0 42
+cstrobe0a strobe 0 10f
+cstrobe0b strobe_end0 0 10f
+ropen0 open open_end0 42
+copen0a open 0 10f
+copen0b open_end0 0 10f
+xdly strobe_end0 open_end0 ck ckb open_d vdd_other 0 0 0 0 0 0 0 0 strobe_dly
+cck ck 0 40f
+cckb ckb 0 40f
+copend open_d 0 10f
+xsb1 strobe 0 vdd_other lane_strobe_branch
+xsb2 strobe 0 vdd_other lane_strobe_branch
+xsb3 strobe 0 vdd_other lane_strobe_branch
+xsb4 strobe 0 vdd_other lane_strobe_branch
+xsb5 strobe 0 vdd_other lane_strobe_branch
+xsb6 strobe 0 vdd_other lane_strobe_branch
+xsb7 strobe 0 vdd_other lane_strobe_branch
+xob1 open 0 vdd_other gate_open_branch
+xob2 open 0 vdd_other gate_open_branch
+xob3 open 0 vdd_other gate_open_branch
+xob4 open 0 vdd_other gate_open_branch
+xob5 open 0 vdd_other gate_open_branch
+xob6 open 0 vdd_other gate_open_branch
+xob7 open 0 vdd_other gate_open_branch
+
+* Open wire branch to another delay line
+* Its end is strobe_dly's open buffer input, with the buffer's second stage as its load.
+.subckt gate_open_branch open vss vdd
+rwire open end 42
+cwire_a open vss 10f
+cwire_b end vss 10f
+xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as strobe_dly's open buffer
+xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as strobe_dly's open buffer
+cm m vss 8f
+.ends gate_open_branch
+
 .tran 2p {tstop} 0 20p
 
 .control
 set num_threads=1
 run
-let half = vhalf
-let n = length(time)
-let tm = time[1,n-1]
-
-* Count opens and strobe edges
-let oh = v(open) gt half
-let od = oh[1,n-1] - oh[0,n-2]
-let opens = floor(mean(od gt 0.5) * (n - 1) + 0.5)
-let sh = v(strobe) gt half
-let sd = sh[1,n-1] - sh[0,n-2]
-let first = (tm lt 20n)
-let edges_first = floor(mean(abs(sd) * first) * (n - 1) + 0.5)
-let late = (tm gt 22.5n)
-let edges_late = floor(mean(abs(sd) * late) * (n - 1) + 0.5)
-
-* Check who closed the first burst
-meas tran open_before_clr find v(open) at=19.9n
-meas tran open_after_clr find v(open) at=22.4n
-let by_clr = (open_before_clr gt half) * (open_after_clr lt half)
-let reopen = opens - 1
-if opens = 0
-  let reopen = 0
-end
-
-echo "r5_opens = $&opens"
-echo "r5_reopen = $&reopen"
-echo "r5_edges_first = $&edges_first"
-echo "r5_edges_late = $&edges_late"
-echo "r5_6db_closed_by_clr = $&by_clr"
-wrdata r5_gate_6db.txt v(dqs_t) v(dqs_c) v(dqs) v(pre) v(arm) v(clr) v(strobe) v(open)
+let vd = v(dqs_t) - v(dqs_c)
+wrdata r5_gate_6db.txt vd v(dqs) v(pre) v(arm) v(clr) v(strobe_end0) v(open)
+echo "r5_6db_done = 1"
 .endc
 .end

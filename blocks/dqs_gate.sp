@@ -78,7 +78,7 @@ Xipre pre preb vdd vss dqs_gate_inv wn=1 wp=2 $ starts the timer
 Xbpre preb prebuf vdd vss dqs_gate_inv wn=1 wp=2 $ charges the timer
 
 * Time the low of the strobe
-XRtmr prebuf tnode vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2 $ about 9 kohm
+XRtmr prebuf tnode vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, high_po because the xhigh_po body term overflows at the ff operating point
 XCtmr tnode vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, with the logic opens 1 ns after pre at tt
 XMtdis tnode preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the timer within 50 ps of pre falling
 Xtm1 tnode tmb vdd vss dqs_gate_inv wn=0.5 wp=1 $ slow input, kept small
@@ -126,6 +126,8 @@ Xog closed openg vdd vss dqs_gate_inv wn=4 wp=8 $ drives the strobe gate and the
 Xcg openg closedg vdd vss dqs_gate_inv wn=2 wp=4 $ drives the strobe_b gate
 
 * Count falling edges of dqs while open, Johnson counter of eight states
+* closed holds every stage in reset, so each close clears the count and no clr is needed
+* between bursts.
 Xj0 j3b dqs_b closed openg j0 j0b vdd vss dqs_gate_dff $ all stages clocked together, one clock-to-q of settling
 Xj1 j0 dqs_b closed openg j1 j1b vdd vss dqs_gate_dff $ shift stage
 Xj2 j1 dqs_b closed openg j2 j2b vdd vss dqs_gate_dff $ shift stage
@@ -140,10 +142,11 @@ Xfk2 due dqs closed openg kill killb vdd vss dqs_gate_dff $ holds the close from
 
 * Pass the strobe while open
 Xsa dqs openg sn vdd vss dqs_gate_nand2 wn=3 wp=8 $ fan-out of four to the driver
-Xsd sn strobe vdd vss dqs_gate_inv wn=14 wp=24 $ drives eight delay lines and 800 um of wire
+Xsd sn strobe vdd vss dqs_gate_inv wn=13 wp=30 $ drives eight delay lines and 800 um of wire, wide PMOS for equal edges
 Xsb dqs_b closedg sbn vdd vss dqs_gate_nor2 wn=1 wp=2 $ light, strobe_b carries only its wire
 Xsbd sbn strobe_b vdd vss dqs_gate_inv wn=2 wp=4 $ light, as sb
-Xob closed open vdd vss dqs_gate_inv wn=2 wp=4 $ drives the delay-line copies
+Xob1 openg openb vdd vss dqs_gate_inv wn=1.5 wp=3 $ light load on openg
+Xob2 openb open vdd vss dqs_gate_inv wn=6 wp=12 $ drives the open wire, eight branches of 100 um, about 220 fF
 
 * Wire loads
 Cw_armb armb vss 1.8f
@@ -152,7 +155,7 @@ Cw_prebuf prebuf vss 1.8f
 Cw_tnode tnode vss 2f
 Cw_tmb tmb vss 1.8f
 Cw_tmr tmr vss 1.8f
-Cw_closed closed vss 5.2f
+Cw_closed closed vss 4.8f
 Cw_cln cln vss 2f
 Cw_openi openi vss 2.4f
 Cw_clnb clnb vss 1.8f
@@ -174,7 +177,7 @@ Cw_kill kill vss 1.8f
 Cw_killn killn vss 1.8f
 Cw_oclr oclr vss 1.8f
 Cw_openbq openbq vss 1.8f
-Cw_openg openg vss 4.6f
+Cw_openg openg vss 5f
 Cw_closedg closedg vss 1.8f
 Cw_j3b j3b vss 1.8f
 Cw_j0 j0 vss 1.8f
@@ -191,4 +194,5 @@ Cw_dueb dueb vss 1.4f
 Cw_killb killb vss 1.4f
 Cw_sn sn vss 1.8f
 Cw_sbn sbn vss 1.8f
+Cw_openb openb vss 1.8f
 .ends dqs_gate
