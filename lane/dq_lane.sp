@@ -54,6 +54,13 @@ xload4 strobe vss vdd_other lane_strobe_branch
 xload5 strobe vss vdd_other lane_strobe_branch
 xload6 strobe vss vdd_other lane_strobe_branch
 xload7 strobe vss vdd_other lane_strobe_branch
+xopen1 open vss vdd_other lane_open_branch
+xopen2 open vss vdd_other lane_open_branch
+xopen3 open vss vdd_other lane_open_branch
+xopen4 open vss vdd_other lane_open_branch
+xopen5 open vss vdd_other lane_open_branch
+xopen6 open vss vdd_other lane_open_branch
+xopen7 open vss vdd_other lane_open_branch
 
 * per-bit delay and deserialiser
 xstrobe_dly strobe_end0 open_end0 ck ckb open_d vdd vss dl0 dl1 dl2 dl3 dl4 dl5 dl6 strobe_dly
@@ -86,6 +93,17 @@ xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38
 xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as the fine stage's input
 cm m vss 12f
 .ends lane_strobe_branch
+
+* Open wire to another delay line
+* Its wire and the input stage of strobe_dly's open buffer.
+.subckt lane_open_branch open vss vdd
+rwire open end 42
+cwire_a open vss 10f
+cwire_b end vss 10f
+xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as strobe_dly's open buffer
+xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as strobe_dly's open buffer
+cm m vss 8f
+.ends lane_open_branch
 
 * Vref input of another DQ's CTLE
 * The follower, its current source and bias, as in ctle, with the pair's gate on the follower's

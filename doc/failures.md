@@ -177,9 +177,39 @@ gave a closed state at -1 V with the gate open from time zero. Fix: high_po for 
 
 **Timestep too small at a PWL corner.** Fix: a maximum step of 20 ps in the gate deck.
 
-**First strobe edges after the static preamble.** The fixed peaking holds the shift of the first
-data edges to 8 ps at tt but 42 ps at ss and 20 ps at ff (blocks bench in CI), against 15 ps in the
-plan. More peaking mends ss and over-equalises tt and ff. Open.
+**First strobe edges after the static preamble.** The first lane's fixed peaking held the shift of
+the first data edges to 8 ps at tt but 42 ps at ss, and its degeneration peaked 16.6 dB at 1 GHz,
+so the first preamble rise came about 72 ps early. Fix: 0.75 kohm with 510 fF of degeneration,
+about 6 dB. The data-edge shift is now 3.5, 1.9 and 5.5 ps at tt, ss and ff (dqs_rx bench).
+
+**Duty cycle trimmed by unequal loads (L4).** The comparators' loads were l=4.3 against 3.5, a
+standing offset against the first high after the preamble. Fix: mirror-image halves with equal
+1.4 kohm loads, each output one inverter from the opposite comparator, and a cross-coupled pair
+across the outputs.
+
+**Current fight in power-down.** With both outputs parked low the cross-coupled pair drew 650 uA.
+Fix: a PMOS header on the pair's pull-ups, cut in power-down. A 0.42 um device discharging 88 tail
+units left 571 uA for 3 to 5 ns at ss_rclow; a 2 um device leaves 5 uA.
+
+**xhigh_po overflow at ff.** The body term of the gate's timer resistor and of the receiver's pre
+divider overflowed at the ff operating point, and the run failed. Fix: high_po.
+
+**pre too slow for the faster receiver.** At ss pre came 0.70 ns after the pad reached -150 mV,
+60 ps before the first dqs rise. Fix: 8 bias units and a threshold near -0.087 VDDQ, 0.51 ns.
+
+**open too weak for eight branches (L8).** With the whole open wire as its load, the old 2/4
+inverter gave 1.54 tCK from pre to open at ss. Fix: a two-stage driver and a 6 kohm timer, 1.39 tCK.
+
+**Duty cycle against the corner.** The fast comparator edge races the cross-coupled pair, so rises
+come early at hot ss and late at cold ff: 14.5 and 20.7 ps at ff, 10 to 38 ps at the crossed
+corners (dqs_rx bench), against 10 ps. Open: it needs a conversion to CMOS whose edges do not
+follow the PMOS to NMOS strength.
+
+**Gate reopens on a burst with no preamble at ff (R5).** pre flags each data low for 0.43 to
+0.47 ns at ff, and the gate's timer fires in about 0.35 ns, so on the 6 dB route the gate opens on
+the burst with no preamble and passes 14 of its edges until clr (`make r5` at ff). At tt it holds.
+Open: the timer must hold at least 0.7 tCK at ff while the gate still opens before the first rise
+at ss.
 
 ## Strobe delay
 
