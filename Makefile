@@ -6,8 +6,8 @@ BENCH = $(PYTHON) bench/run.py
 DECK = $(PYTHON) -m dolmen.spice
 
 .PHONY: setup lane blocks test signoff pending clean \
-	channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser \
-	r2 r5 r6 standin-lane generate
+	channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser strobe_chain \
+	r2 r5 r6 generate
 
 setup: .venv/ready
 
@@ -19,9 +19,6 @@ setup: .venv/ready
 # lane at one corner, with its eye plot
 lane: setup
 	$(BENCH) lane --corner $(CORNER) --plot doc/plots/eye_$(CORNER).png
-
-standin-lane: setup
-	$(BENCH) lane --corner $(CORNER) --standin all --bursts 2
 
 blocks: setup
 	$(BENCH) blocks --corner $(CORNER)
@@ -36,7 +33,7 @@ pending:
 	@cat signoff/pending
 
 # one target per block bench
-channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser: setup
+channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser strobe_chain: setup
 	$(BENCH) block $@ --corner $(CORNER)
 
 # design-review decks

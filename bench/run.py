@@ -6,6 +6,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,12 +14,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import standin, strobe_dly  # noqa: E402
-from dolmen import eye, lane_io, spice  # noqa: E402
+from dolmen import eye, lane_io, model_fit, spice, train  # noqa: E402
 
 BLOCK_BENCHES = ["channel", "esd", "term", "bias", "ctle", "dqs_rx", "dqs_gate", "strobe_dly",
-                 "slicer", "deser"]
+                 "slicer", "deser", "strobe_chain"]
 UI = 500e-12
+PAD_AND_ESD = 200e-15
+# The lane's DQ sits on its strobe with no route skew; the other fifteen spread over 1 UI
+LANE_DQ = 7
+WORKERS = 2
 
 
 def log(text):
@@ -44,39 +48,53 @@ def measure_block(name, corner, root):
     return figures
 
 
-def lane_setup(corner, root, standins=(), known=None):
-    """Codes and pad loads that the lane takes from its own short block runs.
+def measure_blocks(corner, root, drift=True):
+    """Block benches at one corner, two at a time, each ngspice on one thread.
 
-    Figures that the caller has measured at this corner already are taken from known.
+    Without drift the strobe chain skips its supply and temperature runs at tt.
     """
-    known = known or {}
+    def one(name):
+        if name == "strobe_chain" and not drift:
+            log(f"{name} at {corner}, without the drift runs")
+            return importlib.import_module("bench.strobe_chain").measure(
+                corner, root / name, drift=False)
+        return measure_block(name, corner, root)
 
-    def block(name, key, at=corner):
-        return known if at == corner and key in known else measure_block(name, at, root)
-
-    term = {"term_code": 8, "term_ohm": 40.0} if "term" in standins else \
-        block("term", "term_code")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(one, BLOCK_BENCHES))
+    figures = {}
+    for result in results:
+        figures.update(result)
 
     # The near-end pad takes 200 fF less the ESD's capacitance at tt, at every corner
-    esd = {"esd_cap_ff": 100.0} if "esd" in standins else block("esd", "esd_cap_ff", "tt")
-    cpad_near = 200e-15 - esd["esd_cap_ff"] * 1e-15
-    if cpad_near <= 0:
+    esd = figures if corner == "tt" else measure_block("esd", "tt", root / "esd_tt")
+    figures["pad_esd_cap_tt_ff"] = esd["esd_cap_ff"]
+    if PAD_AND_ESD - esd["esd_cap_ff"] * 1e-15 <= 0:
         raise RuntimeError("the ESD's capacitance exceeds the 200 fF of pad and ESD")
-    route = block("channel", "route_loss_db")
-    return {"term_code": int(term["term_code"]), "cpad_near": cpad_near,
-            "term_ohm": term["term_ohm"], "route_loss_db": route["route_loss_db"]}
+    return figures
 
 
-def run_lane(corner, folder, bursts, params, standins=()):
+def chain_folder(corner, root):
+    return root / "strobe_chain" / f"strobe_chain_{corner}"
+
+
+def fit_model(corner, root, figures):
+    """Model parameters fitted from the block benches at this corner, as an .svh file."""
+    pulse = model_fit.run_route_pulses(corner, root / "model_pulse", figures["term_code"],
+                                       PAD_AND_ESD - figures["pad_esd_cap_tt_ff"] * 1e-15)
+    params = model_fit.fit(corner, root, pulse, figures=figures, chain=chain_folder(corner, root))
+    return model_fit.write_params(params, root / "model_params" / f"{corner}.svh",
+                                  f"bench/run.py at {corner}")
+
+
+def run_lane(corner, folder, bursts, params):
     """One transient of the lane through the route, and its waveforms."""
     schedule = lane_io.schedule(bursts, vdd=spice.CORNERS[corner]["vdd"])
-    cells = standin.cells(standins, spice.BLOCKS) if standins else None
     run = dict(params)
     run.update(tstop=f"{schedule.stop:.4g}")
-    log(f"lane at {corner}: {bursts} bursts, {schedule.stop * 1e9:.0f} ns, "
-        f"codes {params}" + (f", stand-ins {','.join(standins)}" if standins else ""))
+    log(f"lane at {corner}: {bursts} bursts, {schedule.stop * 1e9:.0f} ns, codes {params}")
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run_deck(ROOT / "bench" / "lane_tb.sp", folder, corner, run, cells=cells,
+    spice.run_deck(ROOT / "bench" / "lane_tb.sp", folder, corner, run,
                    files={"stim.spice": lane_io.stimulus_text(schedule)}, expect=["lane_tstop"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     bits = bursts * 16
@@ -86,64 +104,8 @@ def run_lane(corner, folder, bursts, params, standins=()):
     return schedule, waves
 
 
-def strobe_lag(sched, waves, vdd):
-    """Lag of each strobe edge at the slicers behind the start of the bit it carries.
-
-    A burst brings 18 edges. Where the first ones after the static preamble are lost on the
-    route, the edges seen are taken as the last of the 18, and the count of lost ones is
-    returned too.
-    """
-    delay = lane_io.data_delay(sched, waves)
-    lags, missing = [], 0
-    for burst, edges in zip(sched.bursts, lane_io.burst_edges(sched, waves, vdd)):
-        if not 16 <= len(edges) <= 18:
-            raise RuntimeError(f"burst at {burst.data_start * 1e9:.1f} ns has {len(edges)} "
-                               "strobe edges at the slicers, not 16 to 18")
-        missing = max(missing, 18 - len(edges))
-        lags.extend(edges[-16:] - (np.asarray(burst.bit_starts) + delay))
-    return delay, float(np.mean(lags)), missing
-
-
-def choose_delay(corner, root, setup, standins=()):
-    """Short scan: delay code and slip that centre the strobe on the data eye.
-
-    One burst through the lane at code 0 gives the strobe's lag behind the data, and the strobe
-    delay bench gives the delay of every code against code 0.
-    """
-    sched, waves = run_lane(corner, root / "scan0", 1, dict(setup_params(setup), delay_code=0,
-                                                              skip=2), standins)
-    _, lag, missing = strobe_lag(sched, waves, spice.CORNERS[corner]["vdd"])
-    if missing:
-        log(f"the first {missing} strobe edges after the static preamble are lost at {corner}, "
-            f"so the slip is at most {2 - missing}")
-    if "strobe_dly" in standins:
-        table = [standin.STROBE_STEP_PS * code for code in range(128)]
-    else:
-        log(f"strobe_dly code table at {corner}")
-        table = strobe_dly.sweep(corner, root / "strobe_dly")[1]
-    added = np.array(table) - table[0]
-
-    # Pick the smallest slip that needs a non-negative added delay
-    late = lag - UI / 2
-    slip = int(np.clip(np.ceil(late / UI), 0, 2 - missing))
-    needed = slip * UI - late
-    code = int(np.argmin(np.abs(added * 1e-12 - needed)))
-    if needed < 0:
-        log(f"the strobe is {-needed * 1e12:.0f} ps late at the largest slip left, so code 0 "
-            "samples off the eye's centre")
-    log(f"scan at {corner}: strobe lags the data by {lag * 1e12:.0f} ps at code 0; slip {slip}, "
-        f"{needed * 1e12:.0f} ps to add, code {code} adds {added[code]:.0f} ps")
-    return {"delay_code": code, "skip": 2 - slip - missing, "slip": slip, "lag_ps": lag * 1e12,
-            "added_ps": added[code], "needed_ps": needed * 1e12, "lost_edges": missing}
-
-
-def setup_params(setup):
-    return {"term_code": setup["term_code"], "cpad_near": f"{setup['cpad_near']:.4g}",
-            "ctle_code": setup["ctle_code"]}
-
-
 def lane_figures(schedule, waves, skip, vdd, vddq):
-    """Bits, eye and energy of one lane run."""
+    """Bits, eye, Vref and energy of one lane run."""
     figures = {}
     check = lane_io.check_bits(schedule, waves, vdd)
     figures["errors"] = check.errors
@@ -158,11 +120,21 @@ def lane_figures(schedule, waves, skip, vdd, vddq):
     if result.sampling_offset is None:
         log("the eye is closed, so it has no centre and no sampling offset")
     else:
-        figures["scan_sample_offset_ps"] = result.sampling_offset * 1e12
+        # Positive where the trained instant lies after the eye's centre
+        figures["sample_offset_signed_ps"] = result.sampling_offset * 1e12
+        figures["sample_offset_ps"] = abs(result.sampling_offset) * 1e12
     figures["eye_centre_offset_mv"] = result.centre_offset * 1e3
     for position, height in sorted(result.height_by_position.items()):
         if height is not None:
             figures[f"eye_height_bit{position}_mv"] = height * 1e3
+
+    # Vref pin against its source, with sixteen CTLEs on it
+    vref = waves["v(vref)"]
+    shift = 0.0
+    for start, stop in lane_io.burst_windows(schedule):
+        span = (waves.time >= start) & (waves.time <= stop)
+        shift = max(shift, float(np.max(np.abs(vref[span] - 0.75 * vddq))))
+    figures["vref_shift_mv"] = shift * 1e3
 
     energy, term_power = lane_io.energy(schedule, waves, vdd, vddq)
     figures["energy_pj_per_bit"] = energy * 1e12
@@ -172,52 +144,55 @@ def lane_figures(schedule, waves, skip, vdd, vddq):
 
 def blocks_bench(corner):
     root = run_root(corner)
-    figures = {}
-    for name in BLOCK_BENCHES:
-        figures.update(measure_block(name, corner, root))
+    figures = measure_blocks(corner, root)
     emit(figures)
 
-    # Strobe-to-data lag at code 0, from one burst through the lane
-    setup = lane_setup(corner, root, known=figures)
-    setup["ctle_code"] = choose_ctle(figures, setup["route_loss_db"])
-    schedule, waves = run_lane(corner, root / "lag", 1, dict(setup_params(setup), delay_code=0,
-                                                             skip=2))
-    delay, lag, missing = strobe_lag(schedule, waves, spice.CORNERS[corner]["vdd"])
-    emit({"dq_path_delay_ps": delay * 1e12, "strobe_lag_ps": lag * 1e12,
-          "strobe_lag_ui": lag / UI, "strobe_edges_lost": missing})
+    # Fit the model and train all sixteen bits on it
+    log(f"model fit and training at {corner}")
+    result = train.blocks_model(corner, root, figures, chain=chain_folder(corner, root),
+                                esd_cap_ff=figures["pad_esd_cap_tt_ff"])
+    emit(result)
 
 
-def choose_ctle(figures, route_loss_db):
-    """CTLE code whose peaking is nearest the route's loss plus 0.5 dB of pads at 1 GHz."""
-    missing = [code for code in range(16) if f"ctle_peak_code{code}_db" not in figures]
-    if missing:
-        raise RuntimeError(f"the CTLE bench gave no peaking for codes {missing}")
-    peaks = {code: figures[f"ctle_peak_code{code}_db"] for code in range(16)}
-    return min(peaks, key=lambda code: abs(peaks[code] - route_loss_db - 0.5))
-
-
-def lane_bench(corner, standins=(), bursts=8, plot=None):
+def lane_bench(corner, bursts=8, plot=None):
     root = run_root(corner)
     vdd = spice.CORNERS[corner]["vdd"]
     vddq = spice.CORNERS[corner]["vddq"]
-    setup = lane_setup(corner, root, standins)
-    ctle = measure_block("ctle", corner, root) if "ctle" not in standins else {}
-    setup["ctle_code"] = choose_ctle(ctle, setup["route_loss_db"]) if ctle else 8
-    emit({"term_code": setup["term_code"], "ctle_code": setup["ctle_code"]})
+    figures = measure_blocks(corner, root, drift=False)
 
-    choice = choose_delay(corner, root, setup, standins)
-    emit({"delay_code": choice["delay_code"], "slip": choice["slip"],
-          "strobe_lag_ps": choice["lag_ps"], "scan_added_ps": choice["added_ps"],
-          "scan_needed_ps": choice["needed_ps"], "strobe_edges_lost": choice["lost_edges"]})
+    # Train on the model fitted at this corner, with the lane's DQ on its strobe
+    svh = fit_model(corner, root, figures)
+    skews = train.spread(-0.5, 0.5)
+    skews[LANE_DQ] = 0.0
+    trained = train.train(svh, root / "model_train", skews, name="lane_train")
+    if trained["train_done"] != 1 or trained["train_timeout"] != 0:
+        raise RuntimeError(f"training on the model at {corner} did not end done")
+    codes = {"term_code": int(figures["term_code"]),
+             "ctle_code": int(trained[f"train_ctle_code_byte{LANE_DQ // 8}"]),
+             "delay_code": int(trained[f"train_delay_code_dq{LANE_DQ}"]),
+             "skip": int(trained[f"train_skip_dq{LANE_DQ}"])}
+    emit(dict(codes, slip=2 - codes["skip"], train_word_clocks=trained["train_word_clocks"],
+              train_bits_locked=trained["train_bits_locked"]))
 
-    params = dict(setup_params(setup), delay_code=choice["delay_code"], skip=choice["skip"])
-    schedule, waves = run_lane(corner, root / "prbs", bursts, params, standins)
-    figures, result = lane_figures(schedule, waves, choice["skip"], vdd, vddq)
-    figures["cpu_s_per_bit"] = waves.cpu_seconds / figures["bits_checked"]
-    emit(figures)
+    # Run the transistor lane on the trained codes
+    params = dict(codes, cpad_near=f"{PAD_AND_ESD - figures['pad_esd_cap_tt_ff'] * 1e-15:.4g}")
+    schedule, waves = run_lane(corner, root / "prbs", bursts, params)
+    lane, result = lane_figures(schedule, waves, codes["skip"], vdd, vddq)
+    lane["cpu_s_per_bit"] = waves.cpu_seconds / lane["bits_checked"]
+
+    # Compare the model's eye on the same codes and pattern
+    modelled = train.model_eye(svh, {"ctle": codes["ctle_code"], "delay": codes["delay_code"],
+                                     "skip": codes["skip"]}, bursts, root / "model_eye")
+    lane["model_eye_height_mv"] = modelled.height * 1e3
+    if lane["eye_height_mv"] <= 0:
+        log("the transistor eye is closed, so the model has no height to be compared with")
+    else:
+        lane["model_eye_error_pct"] = (abs(modelled.height * 1e3 - lane["eye_height_mv"])
+                                       / lane["eye_height_mv"] * 100)
+    emit(lane)
     if plot:
         lane_io.plot_eye(waves, result, schedule, plot, f"DQ lane at {corner}, schematic, "
-                         f"{int(figures['bits_checked'])} bits")
+                         f"{int(lane['bits_checked'])} bits, trained codes")
         log(f"eye plot written to {plot}")
 
 
@@ -226,8 +201,6 @@ def main(argv=None):
     parser.add_argument("bench", choices=["blocks", "lane", "block"])
     parser.add_argument("block", nargs="?", choices=BLOCK_BENCHES, help="block, for bench block")
     parser.add_argument("--corner", default=spice.current_corner(), choices=sorted(spice.CORNERS))
-    parser.add_argument("--standin", action="append", default=[],
-                        help="block to replace by its behavioural stand-in (lane only)")
     parser.add_argument("--bursts", type=int, default=8)
     parser.add_argument("--plot", help="write the eye plot to this PNG (lane only)")
     args = parser.parse_args(argv)
@@ -238,8 +211,7 @@ def main(argv=None):
     elif args.bench == "blocks":
         blocks_bench(args.corner)
     else:
-        standins = spice.BLOCKS if args.standin == ["all"] else args.standin
-        lane_bench(args.corner, standins, args.bursts, args.plot)
+        lane_bench(args.corner, args.bursts, args.plot)
 
 
 if __name__ == "__main__":
