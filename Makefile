@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH = $(PYTHON) bench/run.py
 DECK = $(PYTHON) -m dolmen.spice
 
-.PHONY: setup lane blocks test signoff pending clean \
+.PHONY: setup lane blocks params logic test signoff pending clean \
 	channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser strobe_chain \
 	r2 r5 r6 generate
 
@@ -22,6 +22,14 @@ lane: setup
 
 blocks: setup
 	$(BENCH) blocks --corner $(CORNER)
+
+# model parameters fitted by the blocks bench at CORNER
+params: blocks
+	cp build/run/bench_$(CORNER)/model_params/$(CORNER).svh model/params/$(CORNER).svh
+
+# logic bench with the model at tt
+logic: setup
+	$(PYTHON) bench/logic.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests

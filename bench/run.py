@@ -49,10 +49,19 @@ def measure_block(name, corner, root):
 
 
 def measure_blocks(corner, root, drift=True):
-    """Block benches at one corner, two at a time, each ngspice on one thread.
+    """Block benches at one corner, and the route pulses that the model's fit takes.
 
+    The termination and the ESD at tt go first, because the pulses need the termination code
+    and the pad's capacitance. The rest run beside the pulses, each ngspice on one thread.
     Without drift the strobe chain skips its supply and temperature runs at tt.
     """
+    figures = measure_block("term", corner, root)
+    esd = measure_block("esd", "tt", root / ("esd" if corner == "tt" else "esd_tt"))
+    figures["pad_esd_cap_tt_ff"] = esd["esd_cap_ff"]
+    cpad_near = PAD_AND_ESD - esd["esd_cap_ff"] * 1e-15
+    if cpad_near <= 0:
+        raise RuntimeError("the ESD's capacitance exceeds the 200 fF of pad and ESD")
+
     def one(name):
         if name == "strobe_chain" and not drift:
             log(f"{name} at {corner}, without the drift runs")
@@ -60,31 +69,26 @@ def measure_blocks(corner, root, drift=True):
                 corner, root / name, drift=False)
         return measure_block(name, corner, root)
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(one, BLOCK_BENCHES))
-    figures = {}
+    with ThreadPoolExecutor(max_workers=WORKERS + 1) as pool:
+        pulse = pool.submit(model_fit.run_route_pulses, corner, root / "model_pulse",
+                            figures["term_code"], cpad_near)
+        names = [name for name in BLOCK_BENCHES if name != "term"]
+        results = list(pool.map(one, names))
+        pulse_folder = pulse.result()
     for result in results:
         figures.update(result)
-
-    # The near-end pad takes 200 fF less the ESD's capacitance at tt, at every corner
-    esd = figures if corner == "tt" else measure_block("esd", "tt", root / "esd_tt")
-    figures["pad_esd_cap_tt_ff"] = esd["esd_cap_ff"]
-    if PAD_AND_ESD - esd["esd_cap_ff"] * 1e-15 <= 0:
-        raise RuntimeError("the ESD's capacitance exceeds the 200 fF of pad and ESD")
-    return figures
+    return figures, pulse_folder
 
 
 def chain_folder(corner, root):
     return root / "strobe_chain" / f"strobe_chain_{corner}"
 
 
-def fit_model(corner, root, figures):
+def fit_model(corner, root, figures, pulse):
     """Model parameters fitted from the block benches at this corner, as an .svh file."""
-    pulse = model_fit.run_route_pulses(corner, root / "model_pulse", figures["term_code"],
-                                       PAD_AND_ESD - figures["pad_esd_cap_tt_ff"] * 1e-15)
     params = model_fit.fit(corner, root, pulse, figures=figures, chain=chain_folder(corner, root))
     return model_fit.write_params(params, root / "model_params" / f"{corner}.svh",
-                                  f"bench/run.py at {corner}")
+                                  f"bench/run.py lane --corner {corner}")
 
 
 def run_lane(corner, folder, bursts, params):
@@ -144,13 +148,13 @@ def lane_figures(schedule, waves, skip, vdd, vddq):
 
 def blocks_bench(corner):
     root = run_root(corner)
-    figures = measure_blocks(corner, root)
+    figures, pulse = measure_blocks(corner, root)
     emit(figures)
 
     # Fit the model and train all sixteen bits on it
     log(f"model fit and training at {corner}")
     result = train.blocks_model(corner, root, figures, chain=chain_folder(corner, root),
-                                esd_cap_ff=figures["pad_esd_cap_tt_ff"])
+                                esd_cap_ff=figures["pad_esd_cap_tt_ff"], pulse=pulse)
     emit(result)
 
 
@@ -158,10 +162,10 @@ def lane_bench(corner, bursts=8, plot=None):
     root = run_root(corner)
     vdd = spice.CORNERS[corner]["vdd"]
     vddq = spice.CORNERS[corner]["vddq"]
-    figures = measure_blocks(corner, root, drift=False)
+    figures, pulse = measure_blocks(corner, root, drift=False)
 
     # Train on the model fitted at this corner, with the lane's DQ on its strobe
-    svh = fit_model(corner, root, figures)
+    svh = fit_model(corner, root, figures, pulse)
     skews = train.spread(-0.5, 0.5)
     skews[LANE_DQ] = 0.0
     trained = train.train(svh, root / "model_train", skews, name="lane_train")

@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand, and a
-second reading of the plan and the specification added the cases S1 to S5. Each finding below has
+The plan was reviewed before design work by working concrete cases through it by reading and
+arithmetic, and a second reading of the plan and the specification added the cases S1 to S5. The
+first lane was then reviewed by reading its netlists and benches and by short runs (L1 to L12), and
+the plan's changes once more by reading and arithmetic (C1 to C5). Each finding below has
 the case that fails, its severity, the fix taken into the plan and the test or run that covers
 it. The last column says plainly whether that test or run exists yet. Figures in the failing cases
 come from that reading and its arithmetic, not from simulation. Simulated figures are in the README,
@@ -146,4 +148,155 @@ Cases of the second reading
      - The deser's input is the skip count s = 2 - j, named so in the ports' description, the
        bench and the lane.
      - The deser bench at s = 0, 1 and 2, every bit checked.
+     - Yes.
+
+Findings of the review of the first lane
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 24 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - The far-end driver's 3.9 um predriver cannot turn the W=400 pull-down over at 1 GHz at ss, so
+       the toggling preamble's edges never reach the pad. Its bench timed edges on a 2 ns pulse.
+     - Blocks prbs_errors and the eye rows at ss
+     - Three staggered poly legs whose gates move in 40 to 61 ps.
+     - The channel bench drives a lone 500 ps pulse into the 6 dB route at every corner; the
+       project's rows driver_pulse_swing (at least 90 %) and driver_pulse_width (within 50 ps).
+     - Yes.
+   * - L2
+     - The strobe lags its data by 1.91, 2.44 and 1.43 UI at code 0, most of it in about 13 gates of
+       strobe_dly's code 0 path, so a DQ ahead of its strobe at ss needs a slip of 3.
+     - Blocks training_skew and prbs_errors at ss
+     - A code 0 path of a few gates, so the lag at code 0 is at most 1.5 UI at every corner.
+     - The strobe chain bench in the blocks bench prints the lag at each corner, and at tt its shift
+       for VDD +-5 % and for 25 to 105 C.
+     - Yes.
+   * - L3
+     - A resistive level shift puts 6 kohm from VDD on each CTLE input, so sixteen CTLEs draw
+       2.4 mA from one Vref pin and move it by 120 mV.
+     - Fails in silicon while every row passes
+     - PMOS source followers feed the pair, so each pin sees only a gate.
+     - The CTLE bench prints ctle_pin_ua at every corner. The lane hangs fifteen more CTLE inputs on
+       Vref and prints vref_shift_mv.
+     - Yes.
+   * - L4
+     - dqs_rx trims duty cycle with unequal loads, a standing offset against the first high after
+       the preamble.
+     - Erodes strobe margin
+     - Symmetric halves, duty cycle by design.
+     - The dqs_rx bench prints duty-cycle distortion, edge shift and the edges that reach the gate
+       at every corner.
+     - Yes.
+   * - L5
+     - The slicer's pair drains are not precharged, and the two slicers kick back into each other.
+     - Erodes the eye
+     - Precharge every internal node and neutralise the kickback. Later work.
+     - A slicer bench of alternating 5 mV inputs with the other slicer deciding beside it.
+     - No. The slicer bench counts the cycles without a right output edge in
+       slicer_missing_edges, which stays open.
+   * - L6
+     - The strobe delay bench simulated 24 of the 128 codes and interpolated the rest.
+     - A met row that was not measured
+     - Every code simulated at each corner.
+     - The strobe delay bench in the blocks bench.
+     - Yes.
+   * - L7
+     - The slicer deck printed 1000 ps when it found no output edge.
+     - A failed measure reported as a figure
+     - A missing edge is never a number. It is counted and fails a row, and its clock-to-output is
+       left out.
+     - The slicer bench and the row slicer_edges.
+     - Yes.
+   * - L8
+     - The code table was taken with no deser load on ck and ckb, the lane's open wire carried one
+       branch of eight, and stimulus and thresholds were those of 1.8 V at every corner.
+     - Code table and gate timing off their silicon values
+     - Every bench loads its block with the next stage and runs from the corner's supplies.
+     - The block benches, the lane, and the lane tests that refuse a clock whose rails differ from
+       the corner's vdd.
+     - Yes.
+   * - L9
+     - The eye at tt was 147 mV and 0.49 UI, mostly from L1, with the CTLE code picked from its
+       peaking.
+     - Blocks eye_width at ss
+     - Mend L1, and let training pick the CTLE code on the eye.
+     - The lane at every corner on trained codes.
+     - Yes.
+   * - L10
+     - The lane's bit-to-edge mapping was untested, the energy test took its window from the code
+       under test, one test could not fail and one bar sat at its own result.
+     - Measurement errors pass CI
+     - Known-answer tests, each with a case that must fail, and the window typed in.
+     - tests/test_lane_io.py, tests/test_channel.py, tests/test_eye.py.
+     - Yes.
+   * - L11
+     - The CTLE's codes did not follow the target, and the fit figure took a free gain.
+     - Training finds a lumpy optimum, ctle_gain has little margin
+     - Peaking within 1 dB of the target's at every code at tt, rising with the code, judged with no
+       free gain.
+     - The CTLE bench prints peaking against target per code at every corner.
+     - Yes.
+   * - L12
+     - The project's runner started ngspice without the kit's start-up settings, so make targets
+       and the sign-off simulated the models differently.
+     - The README's main command and its results disagree
+     - Every run writes the kit's start-up file and points ngspice at it.
+     - tests/test_spice.py. ``make lane`` at tt against the sign-off's lane at tt.
+     - Yes.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 24 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - C1
+     - A clr pulse per burst does not fit the 14 tCK gap at every phase of the arm grid.
+     - Loses every later burst at some read latencies
+     - The gate clears its own count when it closes, and clr is raised only at reset, at each
+       stage start and at a time-out.
+     - The logic bench with bursts at the minimum gap at every arm step of one word clock. The
+       dqs_gate bench with two bursts at the minimum gap and no clr between them.
+     - Yes.
+   * - C2
+     - A word that reaches one byte's FIFOs and not the other's pairs burst n with burst n+1 from
+       then on.
+     - Fails every later word of a byte
+     - All sixteen FIFOs are emptied at each stage start and at a time-out, and an overflow is
+       flagged.
+     - The logic bench case where one byte misses a burst, then training and a clean check.
+     - Yes.
+   * - C3
+     - The CTLE and deskew stages are scans of fixed length, so a closed DQ route ends training
+       with no eye and no time-out.
+     - The 25 dB route is not reported
+     - A stage that finds no eye on some bit or byte ends as a time-out with the stage reported.
+     - The logic bench's 25 dB cases, the DQ alone and every line.
+     - Yes.
+   * - C4
+     - The unmatched insertion drifts after training, against 130 ps per side and no row.
+     - Fails in silicon as it warms
+     - The deskew stage can be started alone from a register to re-centre.
+     - The blocks bench prints the lag's shift, and the logic bench runs a re-centre.
+     - Yes.
+   * - C5
+     - A strobe at the late end of its byte leaves a bit 1 UI ahead, which needs slip 2 at code 0.
+     - Margin of zero at ss
+     - The model trains that case too and prints it.
+     - The blocks bench at ss with every bit 0 to 1 UI ahead of its strobe.
      - Yes.

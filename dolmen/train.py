@@ -318,12 +318,13 @@ def eye_columns(path, count):
     return None, np.array(rows)
 
 
-def blocks_model(corner, root, figures, chain=None, esd_cap_ff=None):
+def blocks_model(corner, root, figures, chain=None, esd_cap_ff=None, pulse=None):
     """Fit the model from a blocks run at one corner, then train on it.
 
     figures are the block benches' figures at this corner (the ESD's capacitance at tt may be
-    given apart), root the blocks run folder, and chain the strobe chain bench's figures where
-    it ran. Returns the fit's and the training's figures.
+    given apart), root the blocks run folder, chain the strobe chain bench's run folder where it
+    ran, and pulse the route pulse folder where it ran already. Returns the fit's and the
+    training's figures.
     """
     from dolmen import model_fit
 
@@ -331,11 +332,12 @@ def blocks_model(corner, root, figures, chain=None, esd_cap_ff=None):
     cap = figures.get("esd_cap_ff") if esd_cap_ff is None else esd_cap_ff
     if cap is None:
         raise KeyError("the ESD's capacitance at tt is needed for the pad")
-    pulse = model_fit.run_route_pulses(corner, root / "model_pulse", figures["term_code"],
-                                       200e-15 - cap * 1e-15)
+    if pulse is None:
+        pulse = model_fit.run_route_pulses(corner, root / "model_pulse", figures["term_code"],
+                                           200e-15 - cap * 1e-15)
     params = model_fit.fit(corner, root, pulse, figures=figures, chain=chain)
     svh = model_fit.write_params(params, root / "model_params" / f"{corner}.svh",
-                                 f"dolmen.train.blocks_model at {corner}")
+                                 f"make params CORNER={corner}, from bench/run.py blocks --corner {corner}")
     folder = root / "model_train"
     executable, build_cpu = build(svh, folder)
     result = {"model_build_cpu_s": build_cpu, "model_dq_trim_ps": params["dq_trim_ps"],
