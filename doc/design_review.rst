@@ -33,7 +33,8 @@ Findings of the first review
      - The blocks bench prints the strobe-to-data lag at each corner. The lane finds the slip and
        code by a short scan and runs at every corner. Model training with -0.5, 0 and +0.5 UI of
        skew.
-     - Lag and lane: yes. Model training: no, the model is not built yet.
+     - Yes. Training in the model at every corner, with DQ 0 to 4 at -0.5 UI, 5 to 10 at 0 and 11
+       to 15 at +0.5 UI, bits 0 and 15 checked (blocks bench).
    * - R2
      - The deser's counter was released by open delayed by a fixed 2 ns, which loses the first edges
        at short codes or cuts the last at long ones.
@@ -47,16 +48,18 @@ Findings of the first review
      - The deser word was whole for only about 0.4 ns and nothing timed the gear against it.
      - Fails in silicon with no row seeing it
      - Sixteen hold latches, one per bit, so d[7:0] holds for about 4 ns after each wclk rise.
-     - The deser bench prints setup and hold of d[7:0] to wclk. The flow's input delays are not
-       built yet.
-     - Deser bench: yes. Flow: no.
+     - The deser bench prints setup and hold of d[7:0] and half to wclk. The flow's input delays
+       are not built yet.
+     - Deser bench: yes, at least 4177 ps of hold. Flow: no.
    * - R4
      - The CTLE-code stage scans 256 settings with about 6 word clocks of checker latency each and
        overruns its time-out.
      - Blocks training_time
-     - Pipelined scans with tagged results, stages budgeted at 200, 600 and 600 word clocks.
-     - The logic bench and the model print word clocks per stage.
-     - No, the logic is not built yet.
+     - Pipelined scans with tagged results, reads placed to the tCK 22 tCK apart, each stage's
+       time-out 1.25 times its computed length, stages budgeted at 200, 748 and 704 word clocks.
+     - The logic bench's case R4 and the model print word clocks per stage.
+     - Yes. The case R4 fails: the CTLE and deskew stages take 758 and 714 word clocks, over the
+       plan's 748 and 704, and under their time-outs (see the design failures).
    * - R5
      - The postamble holds the strobe low for about 1.1 ns, so an armed gate reopens into the idle,
        and on the 25 dB route the gate never closes.
@@ -65,7 +68,9 @@ Findings of the first review
        clr input closes it and clears its count.
      - ``make r5``: dqs_gate through the 6 and 25 dB routes with arm high across a postamble, then
        a burst with no preamble. The logic's missing-preamble case.
-     - Gate bench: see the README. Logic case: no.
+     - Yes. The logic's missing-preamble case ends in the gate stage's time-out. ``make r5`` at ff
+       shows the gate opening on a burst with no preamble, which stays open (see the design
+       failures).
    * - R6
      - A delay code changed during a burst catches a strobe edge between taps and a runt moves the
        deser's count.
@@ -74,7 +79,7 @@ Findings of the first review
        discarded.
      - ``make r6``: strobe_dly switching between codes 63 and 64 during a burst, edges counted in
        and out. An assertion in the model.
-     - Bench: yes. Model assertion: no.
+     - Yes. The model stops on a delay code moved inside a burst.
    * - R7
      - The lane runs with codes trained on the model, whose timing error had no budget.
      - Can block prbs_errors at ss
@@ -82,8 +87,7 @@ Findings of the first review
        phase too, and the row sample_offset holds the trained instant within 60 ps of the eye's
        centre.
      - The row sample_offset at every corner, and a planted 10 % error in the model's delay table.
-     - No, the model is not built yet. The lane prints the scanned code's offset as
-       scan_sample_offset_ps.
+     - The row sample_offset: yes. The planted 10 % error comes with the faults, later.
    * - R8
      - The DQS route has no equaliser, so the first strobe edges after the static preamble are
        early or late.
@@ -115,19 +119,18 @@ Cases of the second reading
      - The gear's phase is reset by open_d, which can fall before the burst's second wclk has
        crossed the clock tree at ss, so the second half of the word is taken as a first half.
      - Loses words in silicon with every row passing
-     - The gear takes its phase from which half the deser shows, not from open_d. The rule is in
-       the logic's description in the README.
+     - The gear takes its phase from the deser's half, not from open_d.
      - A logic bench case with the second wclk after open_d falls.
-     - No, the logic is not built yet.
+     - Yes.
    * - S2
      - A clr of one 125 MHz clock, raised one word clock after arm falls, covers the next burst's
        preamble at the 8 tCK minimum gap.
      - Loses the second of two close bursts
-     - clr is a short pulse ending at least 4 tCK before the next static preamble, and bursts that
-       are not seamless are at least 14 tCK apart (data end to data start) until the logic sets
-       clr sooner. The lane and gate benches use 14 tCK.
-     - The logic bench at the minimum gap.
-     - No, the logic is not built yet.
+     - Bursts that are not seamless are at least 14 tCK apart (data end to data start), and since
+       C1 the gate clears its own count, so clr is raised only at reset, at a stage start and at a
+       time-out.
+     - The logic bench at the minimum gap, with no clr between bursts.
+     - Yes.
    * - S3
      - After seamless bursts the gate has no correct closing edge, so it stays open into the idle.
      - False words from noise edges
@@ -140,7 +143,7 @@ Cases of the second reading
      - Mixes bursts in silicon
      - All sixteen FIFOs are read together, only when none is empty.
      - A logic bench case with wclk pulses on both sides of the read clock edge.
-     - No, the logic is not built yet.
+     - Yes.
    * - S5
      - The slip has two definitions that agree only at 1, so a DQ with j = 0 would start two bits
        early.
