@@ -63,10 +63,11 @@ def measure(corner, run_root):
     figures["ctle_fit_max_db"] = worst_error
     figures["ctle_peak_error_max_db"] = ctle_target.worst(peak_errors)[1]
     figures["ctle_monotonic"] = 1.0 if ctle_target.rising(peaks) else 0.0
-    figures["ctle_top_gain_db"] = figures["ctle_peak_code15_db"]
+    # The row holds the top-code gain of the extracted CTLE, so the schematic's goes apart
+    figures["ctle_top_gain_schematic_db"] = figures["ctle_peak_code15_db"]
     log(f"worst curve error {worst_error:.2f} dB at code {worst_code}, worst peaking error "
         f"{figures['ctle_peak_error_max_db']:.2f} dB, rising {figures['ctle_monotonic']:.0f}, "
-        f"top-code gain {figures['ctle_top_gain_db']:.2f} dB")
+        f"top-code gain {figures['ctle_top_gain_schematic_db']:.2f} dB on the schematic")
 
     # Run pin current, compression, supply current and common mode
     log(f"pin current, compression and common mode at {corner}")
