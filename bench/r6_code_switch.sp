@@ -3,7 +3,7 @@
 .include cells.spice
 .param tswitch=5.23n
 .param tstop=14n
-.param cwire_ck=10f
+.param cwire_ck=5f
 .param cbranch=27f
 .include params.spice
 .csparam vdd_cs={vdd}
@@ -36,18 +36,37 @@ xb5 sw d5 vdrv 0 strobe_dly_bench_inverter
 xb6a sw swb vdrv 0 strobe_dly_bench_inverter
 xb6 swb d6 vdrv 0 strobe_dly_bench_inverter
 
-* open held high through the burst
-vopen open 0 {vdd}
+* open held high through the burst, from an inverter pair
+vopen open_src 0 {vdd}
+xdrv_open open_src open_near vdrv 0 strobe_dly_bench_driver
+copen_a open_near 0 10f
+ropen open_near open 42
+copen_b open 0 10f
 
-* device under test and its slicer loads
+* device under test
 xdut in open ck ckb open_d vdd 0 d0 d1 d2 d3 d4 d5 d6 strobe_dly
+
+* next stage: two slicers and the deser, with wire
 vinp inp 0 1.35
 vinn inn 0 1.30
+vs0 s0 0 0
+vs1 s1 0 {vdd}
 xslicer_r inp inn ck vdrv 0 qr qrb slicer
 xslicer_f inp inn ckb vdrv 0 qf qfb slicer
+xdeser qr qf ck ckb open_d s0 s1 o0 o1 o2 o3 o4 o5 o6 o7 half wclk vdrv 0 deser
 cwire_ck ck 0 {cwire_ck}
 cwire_ckb ckb 0 {cwire_ck}
-cload_open_d open_d 0 5f
+cwire_open_d open_d 0 2f
+co0 o0 0 5f
+co1 o1 0 5f
+co2 o2 0 5f
+co3 o3 0 5f
+co4 o4 0 5f
+co5 o5 0 5f
+co6 o6 0 5f
+co7 o7 0 5f
+chalf half 0 5f
+cwclk wclk 0 10f
 
 .subckt strobe_dly_bench_driver a y vdd vss
 xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -20,7 +20,8 @@ BLOCK_BENCHES = ["channel", "esd", "term", "bias", "ctle", "dqs_rx", "dqs_gate",
                  "slicer", "deser", "strobe_chain"]
 UI = 500e-12
 PAD_AND_ESD = 200e-15
-# The lane's DQ sits on its strobe with no route skew; the other fifteen spread over 1 UI
+# The lane's DQ and its strobe take equal routes, so the lane bench trains every DQ of the
+# model at no skew and takes DQ 7's codes; training over 1 UI of skew is the blocks bench's
 LANE_DQ = 7
 WORKERS = 2
 
@@ -164,11 +165,9 @@ def lane_bench(corner, bursts=8, plot=None):
     vddq = spice.CORNERS[corner]["vddq"]
     figures, pulse = measure_blocks(corner, root, drift=False)
 
-    # Train on the model fitted at this corner, with the lane's DQ on its strobe
+    # Train on the model fitted at this corner
     svh = fit_model(corner, root, figures, pulse)
-    skews = train.spread(-0.5, 0.5)
-    skews[LANE_DQ] = 0.0
-    trained = train.train(svh, root / "model_train", skews, name="lane_train")
+    trained = train.train(svh, root / "model_train", [0.0] * 16, name="lane_train")
     if trained["train_done"] != 1 or trained["train_timeout"] != 0:
         raise RuntimeError(f"training on the model at {corner} did not end done")
     codes = {"term_code": int(figures["term_code"]),

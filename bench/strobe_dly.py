@@ -2,6 +2,7 @@
 
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,13 +12,13 @@ if str(ROOT) not in sys.path:
 from dolmen.spice import run_deck  # noqa: E402
 
 DECK = ROOT / "bench" / "strobe_dly_sweep.sp"
-COARSE = [8 * coarse for coarse in range(16)]
-FINE = list(range(1, 8))
-CODES = COARSE + FINE + [127]
+CODES = list(range(128))
+# Runs side by side, each one ngspice on one thread
+PARTS = [(0, 63), (64, 127)]
 PER_CODE = ["delay_ps", "ckb_rise_ps", "dcd_pair_ps", "dcd_ck_ps", "open_d_rise_ps",
             "open_d_extra_fall_ps", "idd_ma", "cin_ff"]
 
-# Simulated time per code, scaled from tt
+# Simulated time per code, scaled from tt; the crossed corners take the slow one's
 SCALE = {"tt": 1.0, "ss": 1.4, "ff": 0.75}
 
 
@@ -25,47 +26,35 @@ def log(message):
     print(f"[strobe_dly] {message}", file=sys.stderr, flush=True)
 
 
-def code_table(coarse_delay, fine_offset_low, fine_offset_high):
-    """Delay of every code from coarse delays at fine 0 and fine offsets at two coarse codes.
-
-    The fine offsets are interpolated linearly in the coarse code between the two coarse codes
-    where they were measured.
-    """
-    table = []
-    for code in range(128):
-        coarse, fine = divmod(code, 8)
-        weight = coarse / 15
-        offset = (1 - weight) * fine_offset_low[fine] + weight * fine_offset_high[fine]
-        table.append(coarse_delay[coarse] + offset)
-    return table
-
-
 def steps(table):
     return [table[code + 1] - table[code] for code in range(len(table) - 1)]
 
 
 def sweep(corner, run_root):
-    """Figures of each simulated code, and the delay of every code derived from them.
+    """Figures of every one of the 128 codes, and the table of their delays.
 
-    One ngspice run sets each code in turn, static during its transient: the 16 coarse codes at
-    fine 0, the fine codes 1 to 7 at coarse 0, and code 127 (fine 7 at coarse 15). The fine
-    offsets at coarse 15 are those at coarse 0 scaled to the span of code 127 over code 120, and
-    every step between successive codes is derived from these.
+    Each code is set in turn, static during its own transient from idle. The codes are split
+    over two runs side by side.
     """
-    log(f"{corner}: {len(CODES)} codes in one run")
-    expect = [f"{name}_c{code}" for code in CODES for name in PER_CODE]
-    printed = run_deck(DECK, Path(run_root) / f"strobe_dly_sweep_{corner}", corner,
-                       {"dscale": SCALE[corner]}, timeout=900, expect=expect)
-    results = {code: {name: printed[f"{name}_c{code}"] for name in PER_CODE} for code in CODES}
+    def part(bounds):
+        first, last = bounds
+        log(f"{corner}: codes {first} to {last}")
+        expect = [f"{name}_c{code}" for code in range(first, last + 1) for name in PER_CODE]
+        return run_deck(DECK, Path(run_root) / f"strobe_dly_sweep_{corner}_{first}", corner,
+                        {"dscale": SCALE.get(corner, SCALE["ss"]), "code_first": first, "code_last": last},
+                        timeout=3600, expect=expect)
 
-    coarse_delay = [results[code]["delay_ps"] for code in COARSE]
-    fine_low = [0.0] + [results[code]["delay_ps"] - results[0]["delay_ps"] for code in FINE]
-    span_low = fine_low[7]
-    span_high = results[127]["delay_ps"] - results[120]["delay_ps"]
-    if span_low <= 0:
-        raise RuntimeError(f"strobe_dly: fine span at coarse 0 is {span_low:.1f} ps at {corner}")
-    fine_high = [offset * span_high / span_low for offset in fine_low]
-    return results, code_table(coarse_delay, fine_low, fine_high)
+    with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
+        printed = {}
+        for result in pool.map(part, PARTS):
+            printed.update(result)
+    results = {code: {name: printed[f"{name}_c{code}"] for name in PER_CODE} for code in CODES}
+    table = [results[code]["delay_ps"] for code in CODES]
+    folder = Path(run_root)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "strobe_dly_codes.txt").write_text(
+        "# code delay_ps\n" + "".join(f"{code} {delay:.3f}\n" for code, delay in enumerate(table)))
+    return results, table
 
 
 def measure(corner, run_root):
@@ -73,7 +62,7 @@ def measure(corner, run_root):
     started = time.time()
     results, table = sweep(corner, run_root)
     code_steps = steps(table)
-    coarse_delay = [results[code]["delay_ps"] for code in COARSE]
+    coarse_delay = [results[8 * coarse]["delay_ps"] for coarse in range(16)]
 
     figures = {
         "delay_code0_ps": results[0]["delay_ps"],

@@ -2,6 +2,7 @@
 .include corner.spice
 .include cells.spice
 .param dscale=1
+.param code_first=0 code_last=127
 .param topen_fall=0.6n
 .param cwire_ck=10f
 .param cload_open_d=5f
@@ -9,6 +10,8 @@
 .include params.spice
 .csparam vdd_cs={vdd}
 .csparam dscale_cs={dscale}
+.csparam code_first_cs={code_first}
+.csparam code_last_cs={code_last}
 
 * supplies
 vblock vdd 0 {vdd}
@@ -66,9 +69,9 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 
 set num_threads=1
 
 * Run each code from idle, code bits static during the run
-* Codes: the 16 coarse codes at fine 0, fine 1 to 7 at coarse 0, and 127.
-foreach code 0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 1 2 3 4 5 6 7 127
-  let c = $code
+* Codes code_first to code_last, every one of them
+let c = code_first_cs
+while c <= code_last_cs
   let v0 = vdd_cs*(floor(c/1) - 2*floor(c/2))
   let v1 = vdd_cs*(floor(c/2) - 2*floor(c/4))
   let v2 = vdd_cs*(floor(c/4) - 2*floor(c/8))
@@ -117,15 +120,16 @@ foreach code 0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 1 2 3 4 5 6 7 127
   let t_c_end = t_in_rise + 0.25n
   meas tran q_in integ i(vin_meter) from=$&t_c_start to=$&t_c_end
   let cin = q_in/vdd_cs*1e15
-  echo "delay_ps_c$code = $&delay"
-  echo "ckb_rise_ps_c$code = $&ckb_rise"
-  echo "dcd_pair_ps_c$code = $&dcd_pair"
-  echo "dcd_ck_ps_c$code = $&dcd_ck"
-  echo "open_d_rise_ps_c$code = $&open_d_rise"
-  echo "open_d_extra_fall_ps_c$code = $&open_d_extra"
-  echo "idd_ma_c$code = $&idd"
-  echo "cin_ff_c$code = $&cin"
+  echo "delay_ps_c$&c = $&delay"
+  echo "ckb_rise_ps_c$&c = $&ckb_rise"
+  echo "dcd_pair_ps_c$&c = $&dcd_pair"
+  echo "dcd_ck_ps_c$&c = $&dcd_ck"
+  echo "open_d_rise_ps_c$&c = $&open_d_rise"
+  echo "open_d_extra_fall_ps_c$&c = $&open_d_extra"
+  echo "idd_ma_c$&c = $&idd"
+  echo "cin_ff_c$&c = $&cin"
   destroy all
+  let c = c + 1
 end
 .endc
 .end

@@ -140,10 +140,11 @@ cqr qr 0 2f
 cqf qf 0 2f
 
 * deserialiser and its gear inputs
-xd qr qf ck ckb open_d s0 s1 o0 o1 o2 o3 o4 o5 o6 o7 w vblk 0 deser
+xd qr qf ck ckb open_d s0 s1 o0 o1 o2 o3 o4 o5 o6 o7 half w vblk 0 deser
 """
 for j in range(8):
     deck += f"co{j} o{j} 0 5f\n"
+deck += "chalf half 0 5f\n"
 deck += "cw w 0 10f\n"
 deck += """
 .subckt r2_driver a y vdd vss

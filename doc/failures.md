@@ -234,10 +234,24 @@ full inverter driving the split.
 move at ss, and while they move no pass gate is fully on, so the tree holds its level and a low
 half-period is dropped. Codes change only while the gate is closed, which covers it.
 
-**Insertion delay.** Code 0 is 783 ps at tt and 1040 ps at ss (blocks bench in CI), far above the
-150 ps for gate, wire and tap 0 that the plan assumed. The strobe then lags its data by more than a
-UI at code 0, and the lane's slip is 2 at tt. Open: a shorter fixed path is needed for margin at
-ss.
+**Insertion delay (L2).** Code 0 is 783 ps at tt and 1040 ps at ss, far above the 150 ps for gate,
+wire and tap 0 that the plan assumed, so the strobe lags its data by 1.9 UI at tt and 2.4 UI at ss
+at code 0, over the 1.5 UI that lets a bit 0.5 UI ahead of its strobe find a slip.
+
+Attempt 1 drove a sixteen-cell NAND turn-back line straight from the strobe wire, so code 0 passes
+four gates. The lag at code 0 came down to 1.03 UI at tt and 1.35 UI at ss (strobe chain bench,
+one burst), and to 1.47 UI at ss once two inverters carried the fine stage's load. It was not
+kept, because of three faults seen in its sweeps at ss: a 240 ps tap needs a fine node whose slew
+exceeds half a period, so ckb lost edges at fine codes 5 to 7, and with the load split over two
+inverter nodes the first edge after idle still vanished at code 127 after 32 NANDs; the duty-cycle
+distortion was 55 ps at fine 0 and 77 ps at code 127, because the slow strobe wire drives the first
+NAND straight and its threshold moves with the corner; and the 128-code sweep with the deser's
+clock inputs as load cost 26 CPU minutes a corner at tt and ss and 64 at ff, which CI cannot carry.
+Open: the turn-back line needs a buffered input with its threshold at mid-rail, a fine stage that
+spans a tap with both edges driven alike, and a sweep in one transient.
+
+**Interpolated code table (L6).** The bench simulated 24 of the 128 codes and interpolated the
+rest. Fix: every code is simulated at each corner, in two runs side by side.
 
 ## Lane
 
