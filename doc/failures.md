@@ -341,3 +341,28 @@ timed from the read's arrival, and the arm sweep tests each step at tCK 0 and 6.
 now takes 758 and the deskew 714. Open: the budget counts 2.75 word clocks for every burst, the
 last one included, which leaves nothing for the stage's start or the 10 clocks of the last read's
 return. Seamless scan pairs would meet it, but the deser does not count on through a seamless burst.
+
+## Model
+
+**The model's eye was closed.** The far-end driver's source is open while it is off, so lone
+pulses added up to a long run 28 % short of the real level. Fix: the pulse response keeps the lone
+pulse's main lobe, and past 1.5 UI after its peak its tail comes from the long step's difference
+over one UI.
+
+**CTLE output too large at idle.** The model gave 202 mV where the transistors gave 143 mV, because
+the stage compresses large inputs. Fix: a tanh limit at the CTLE's input, fitted to one burst of
+the strobe chain bench.
+
+**A training run cost 33 CPU s.** Modulo indexing sat inside the route's per-sample loop. Fix: a
+bit-vector history with mask indexing, 9.4 CPU s.
+
+**DQS crossing paired with the wrong edge.** The fit paired the model's and the transistors' DQS
+pad crossings one UI apart. Fix: crossings are paired in order.
+
+**DQ lead past dqs_rx's delay.** The DQ lines looked further ahead than the strobe path's first
+block delays. Fix: the strobe lines carry the same look-ahead, and the strobe path's remainder
+gives it back.
+
+**Strobe chain bench took the CTLE's crossing before the pad's.** The CTLE's peaking moves its
+output's zero crossing up to 3 ps ahead of the pad's. Fix: the search starts half a UI before the
+pad crossing.
