@@ -156,6 +156,13 @@ def blocks_bench(corner):
     log(f"model fit and training at {corner}")
     result = train.blocks_model(corner, root, figures, chain=chain_folder(corner, root),
                                 esd_cap_ff=figures["pad_esd_cap_tt_ff"], pulse=pulse)
+
+    # A training that ended in a time-out has no training time
+    if result["train_done"] != 1:
+        log(f"training at {corner} ended in a time-out at stage "
+            f"{result['train_timeout_stage']:.0f} after {result['train_word_clocks']:.0f} word "
+            "clocks, so it gives no training time")
+        result["train_timeout_word_clocks"] = result.pop("train_word_clocks")
     emit(result)
 
 
