@@ -42,13 +42,13 @@ Corners are tt (1.8 V, 25 C, VDDQ 1.2 V), ss (1.71 V, 105 C, R and C high, VDDQ 
 
 | Figure | tt | ss | ff | Specification | Run | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, bits checked | 0 of 128 | 0 of 128 | still running when written | 0 at every corner, at least 127 bits | lane | schematic |
-| Eye height at the slicer input | 241 mV | 156 mV | still running when written | at least 80 mV at ss (extracted CTLE) | lane | schematic |
-| Eye width at the slicer input | 0.85 UI | 0.62 UI | still running when written | at least 0.5 UI at ss (extracted CTLE) | lane | schematic |
-| Trained sampling instant from the eye's centre | +8.4 ps | -59.8 ps | still running when written | at most 60 ps | lane | schematic, codes from the model |
-| Model's eye height, and its error against the transistors | 236 mV, 2.1 % | 164 mV, 5.2 % | still running when written | within 20 % | lane | model |
-| Energy from VDD, termination power from VDDQ | 8.6 pJ/bit, 15.0 mW | 7.4 pJ/bit, 12.6 mW | still running when written | at most 14 pJ/bit at tt | lane | schematic |
-| Vref shift with sixteen CTLEs on the pin | 0.03 mV | 0.02 mV | still running when written | | lane | schematic |
+| PRBS7 errors, bits checked | 0 of 128 | 0 of 128 | 0 of 128 | 0 at every corner, at least 127 bits | lane | schematic |
+| Eye height at the slicer input | 241 mV | 156 mV | 287 mV | at least 80 mV at ss (extracted CTLE) | lane | schematic |
+| Eye width at the slicer input | 0.85 UI | 0.62 UI | 0.95 UI | at least 0.5 UI at ss (extracted CTLE) | lane | schematic |
+| Trained sampling instant from the eye's centre | +8.4 ps | -59.8 ps | -3.7 ps | at most 60 ps | lane | schematic, codes from the model |
+| Model's eye height, and its error against the transistors | 236 mV, 2.1 % | 164 mV, 5.2 % | 273 mV, 4.9 % | within 20 % | lane | model |
+| Energy from VDD, termination power from VDDQ | 8.6 pJ/bit, 15.0 mW | 7.4 pJ/bit, 12.6 mW | 9.5 pJ/bit, 17.7 mW | at most 14 pJ/bit at tt | lane | schematic |
+| Vref shift with sixteen CTLEs on the pin | 0.03 mV | 0.02 mV | 0.05 mV | | lane | schematic |
 | Trained codes for the lane's DQ: CTLE, delay, slip | 3, 28, 2 | 0, 9, 2 | 3, 60, 2 | | lane | model |
 | Training over 1 UI of skew: word clocks, bits locked | 1,602, 16 of 16 | time-out in the CTLE stage after 888, 0 | 1,602, 16 of 16 | under 4,000, all 16 | `python -m dolmen.train --case all` on the lane bench's fitted parameters | model |
 | Strobe lag behind the data at code 0 | 1.98 UI | 2.54 UI | 1.58 UI | (plan: at most 1.5 UI) | strobe chain in lane | schematic |
