@@ -4,7 +4,7 @@
 .param tswitch=5.23n
 .param tstop=14n
 .param cwire_ck=5f
-.param cbranch=27f
+.param cbranch=32f
 .include params.spice
 .csparam vdd_cs={vdd}
 .csparam tstop_cs={tstop}

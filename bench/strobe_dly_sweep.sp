@@ -6,7 +6,7 @@
 .param topen_fall=0.6n
 .param cwire_ck=10f
 .param cload_open_d=5f
-.param cbranch=27f
+.param cbranch=32f
 .include params.spice
 .csparam vdd_cs={vdd}
 .csparam dscale_cs={dscale}
@@ -56,6 +56,25 @@ xslicer_r inp inn ck vdrv 0 qr qrb slicer
 xslicer_f inp inn ckb vdrv 0 qf qfb slicer
 cwire_ck ck 0 {cwire_ck}
 cwire_ckb ckb 0 {cwire_ck}
+
+* deser clock inputs, as in deser at skip 0: phase pass gates, the phase buffers' first
+* inverters with their next stage, and the two skip flops, held in reset
+vds0 dsk0 0 0
+vds0b dsk0b 0 {vdd}
+xdpa0 ck dpamux dsk0b dsk0 vdrv 0 deser_tg wn=1 wp=2
+xdpa1 ckb dpamux dsk0 dsk0b vdrv 0 deser_tg wn=1 wp=2
+xdpb0 ckb dpbmux dsk0b dsk0 vdrv 0 deser_tg wn=1 wp=2
+xdpb1 ck dpbmux dsk0 dsk0b vdrv 0 deser_tg wn=1 wp=2
+xdpa1b dpamux dpa1 vdrv 0 deser_inv wn=2 wp=4
+xdpa dpa1 dpa vdrv 0 deser_inv wn=8 wp=16
+xdpb1b dpbmux dpb1 vdrv 0 deser_inv wn=2 wp=4
+xdpb dpb1 dpb vdrv 0 deser_inv wn=8 wp=16
+vdrst drst 0 {vdd}
+vdrstb drstb 0 0
+xdsk1 0 ck ckb drst drstb dsk1 dsk1b vdrv 0 deser_dff
+xdsk2 dsk1 ckb ck drst drstb dsk2 dsk2b vdrv 0 deser_dff
+cdpa dpa 0 100f
+cdpb dpb 0 100f
 cload_open_d open_d 0 {cload_open_d}
 
 .subckt strobe_dly_bench_driver a y vdd vss
@@ -88,7 +107,7 @@ while c <= code_last_cs
   alter vd6 dc = $&v6
 
   * Simulate past the second ck and ckb edges and the fall of open_d, a period more at 127
-  let tstop = (2.5 + 1.15*dscale_cs*(0.75 + 0.1*(c/8 + 1)))*1e-9
+  let tstop = (1.95 + 1.15*dscale_cs*(0.35 + 0.125*c/8))*1e-9
   if c = 127
     let tstop = tstop + 1e-9
   end

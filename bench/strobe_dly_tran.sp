@@ -6,7 +6,7 @@
 .param topen_fall=0.6n
 .param cwire_ck=10f
 .param cload_open_d=5f
-.param cbranch=27f
+.param cbranch=32f
 .include params.spice
 .csparam vdd_cs={vdd}
 .csparam tstop_cs={tstop}

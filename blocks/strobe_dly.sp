@@ -1,261 +1,236 @@
 * Per-bit strobe delay
 
-* Tap buffer
-.subckt strobe_dly_buf a y vdd vss
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with xn2, about 67 ps a tap at ff
-xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ equal rise and fall at tt
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xn1
-xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ as xp1
-Cw_m m vss 1.8f
-.ends strobe_dly_buf
+* Two-input NAND of the delay line
+* Two stacks in opposite order give both inputs the same edges. The return nand takes passing
+* edges on one input and the turning edge on the other, and a stack that favoured one input
+* gave even and odd coarse codes about 50 ps apart in duty cycle.
+.subckt strobe_dly_nand a b y vdd vss wn=0.84 wp=2
+xna1 y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ twice minimum, so wire load does not set the tap; about 120 ps a tap at tt
+xnb1 m1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xna1
+xnb2 y b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xna1, inputs swapped
+xna2 m2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xna1, inputs swapped
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ pull-up of one input as strong as the stacks
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xpa
+Cw_m1 m1 vss 1.4f
+Cw_m2 m2 vss 1.4f
+.ends strobe_dly_nand
 
-* Tap buffer with its own tap output
-* The output inverter keeps the multiplexer's load off the chain, which would otherwise
-* depend on the code. Gate loads on m copy it, so that rise and fall delays cancel over the pair.
-.subckt strobe_dly_tap a y o vdd vss
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with xn2, about 67 ps a tap at ff
-xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ equal rise and fall at tt
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xn1
-xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ as xp1
-xn3 o y vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ small load on the chain, same as the next stage of the pick
-xp3 o y vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ ratio as in the chain
-xdn vss m vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ gate load, copy of xn3
-xdp vdd m vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ gate load, copy of xp3
-Cw_m m vss 2.2f
-.ends strobe_dly_tap
+* Turn-back cell, one coarse tap
+* With s high the edge goes on to the next cell and comes back through c; with s low it turns
+* here through b and c, and the next cells see a static high. Every tap adds the forward and
+* the return nand, one rise and one fall, so the pair cancels in duty cycle.
+.subckt strobe_dly_cell f fn r rn s sb vdd vss
+xa f s fn vdd vss strobe_dly_nand
+xb f sb t vdd vss strobe_dly_nand
+xc rn t r vdd vss strobe_dly_nand
+Cw_t t vss 1.8f
+.ends strobe_dly_cell
 
-* Switched load, one unit
-* The switch sits at the bottom plate, so its gate sees the whole supply. A gate capacitor tracks
-* the taps' gate loads over corners. A MIM capacitor moves about 30 % the other way and was dropped.
-.subckt strobe_dly_unit n f vss
-xc c n c vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ gate capacitor, eight steps 0.8 tap at ss and 1.05 at ff
-xs c f vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few ps of time constant with the cap
-Cw_c c vss 1.6f
-.ends strobe_dly_unit
+* First turn-back cell
+* Its return nand drives the clock split and half of the fine load, so it is twice as wide.
+.subckt strobe_dly_cell_first f fn r rn s sb vdd vss
+xa f s fn vdd vss strobe_dly_nand
+xb f sb t vdd vss strobe_dly_nand
+xc rn t r vdd vss strobe_dly_nand wn=1.68 wp=4
+Cw_t t vss 1.8f
+.ends strobe_dly_cell_first
 
-* Fine stage
-* Equal loads sit on both nodes because a gate capacitor loads a node more above threshold, so
-* the extra delay differs between edges at one node and cancels over the pair.
-.subckt strobe_dly_fine a y vdd vss f0 f1 f2
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1.4 times a tap inverter, sets the step with the unit
-xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ ratio as in the taps
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as xn1
-xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xp1
+* Sixteen-tap turn-back line
+* Cell k turns the edge back when the coarse code is k, so code 0 passes two nands.
+.subckt strobe_dly_line a x s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss
+xc0 a f1 x r1 s0 sb0 vdd vss strobe_dly_cell_first
+xc1 f1 f2 r1 r2 s1 sb1 vdd vss strobe_dly_cell
+xc2 f2 f3 r2 r3 s2 sb2 vdd vss strobe_dly_cell
+xc3 f3 f4 r3 r4 s3 sb3 vdd vss strobe_dly_cell
+xc4 f4 f5 r4 r5 s4 sb4 vdd vss strobe_dly_cell
+xc5 f5 f6 r5 r6 s5 sb5 vdd vss strobe_dly_cell
+xc6 f6 f7 r6 r7 s6 sb6 vdd vss strobe_dly_cell
+xc7 f7 f8 r7 r8 s7 sb7 vdd vss strobe_dly_cell
+xc8 f8 f9 r8 r9 s8 sb8 vdd vss strobe_dly_cell
+xc9 f9 f10 r9 r10 s9 sb9 vdd vss strobe_dly_cell
+xc10 f10 f11 r10 r11 s10 sb10 vdd vss strobe_dly_cell
+xc11 f11 f12 r11 r12 s11 sb11 vdd vss strobe_dly_cell
+xc12 f12 f13 r12 r13 s12 sb12 vdd vss strobe_dly_cell
+xc13 f13 f14 r13 r14 s13 sb13 vdd vss strobe_dly_cell
+xc14 f14 f15 r14 r15 s14 sb14 vdd vss strobe_dly_cell
+xc15 f15 f16 r15 vdd s15 sb15 vdd vss strobe_dly_cell
 
-* loads on m
-xm0 m f0 vss strobe_dly_unit
-xm1a m f1 vss strobe_dly_unit
-xm1b m f1 vss strobe_dly_unit
-xm2a m f2 vss strobe_dly_unit
-xm2b m f2 vss strobe_dly_unit
-xm2c m f2 vss strobe_dly_unit
-xm2d m f2 vss strobe_dly_unit
+* Load the last forward output as the others are loaded
+xdan spare f16 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30 $ copy of two nand inputs
+xdap spare f16 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of two nand inputs
 
-* loads on y
-xy0 y f0 vss strobe_dly_unit
-xy1a y f1 vss strobe_dly_unit
-xy1b y f1 vss strobe_dly_unit
-xy2a y f2 vss strobe_dly_unit
-xy2b y f2 vss strobe_dly_unit
-xy2c y f2 vss strobe_dly_unit
-xy2d y f2 vss strobe_dly_unit
+Cw_f1 f1 vss 2.6f
+Cw_f2 f2 vss 2.6f
+Cw_f3 f3 vss 2.6f
+Cw_f4 f4 vss 2.6f
+Cw_f5 f5 vss 2.6f
+Cw_f6 f6 vss 2.6f
+Cw_f7 f7 vss 2.6f
+Cw_f8 f8 vss 2.6f
+Cw_f9 f9 vss 2.6f
+Cw_f10 f10 vss 2.6f
+Cw_f11 f11 vss 2.6f
+Cw_f12 f12 vss 2.6f
+Cw_f13 f13 vss 2.6f
+Cw_f14 f14 vss 2.6f
+Cw_f15 f15 vss 2.6f
+Cw_f16 f16 vss 1.8f
+Cw_r1 r1 vss 2.6f
+Cw_r2 r2 vss 2.6f
+Cw_r3 r3 vss 2.6f
+Cw_r4 r4 vss 2.6f
+Cw_r5 r5 vss 2.6f
+Cw_r6 r6 vss 2.6f
+Cw_r7 r7 vss 2.6f
+Cw_r8 r8 vss 2.6f
+Cw_r9 r9 vss 2.6f
+Cw_r10 r10 vss 2.6f
+Cw_r11 r11 vss 2.6f
+Cw_r12 r12 vss 2.6f
+Cw_r13 r13 vss 2.6f
+Cw_r14 r14 vss 2.6f
+Cw_r15 r15 vss 2.6f
+Cw_spare spare vss 1.4f
+.ends strobe_dly_line
 
-Cw_m m vss 3.2f
-.ends strobe_dly_fine
+* Static inverter
+.subckt strobe_dly_inv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
+.ends strobe_dly_inv
 
-* Four-way pass-gate pick
-.subckt strobe_dly_pick a0 a1 a2 a3 x e0 e0b e1 e1b e2 e2b e3 e3b vdd vss
-xn0 a0 e0 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small load on the tap
-xp0 a0 e0b x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as wide as a tap pfet over nfet, for even rise and fall
-xn1 a1 e1 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xn0
-xp1 a1 e1b x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp0
-xn2 a2 e2 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xn0
-xp2 a2 e2b x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp0
-xn3 a3 e3 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xn0
-xp3 a3 e3b x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp0
-.ends strobe_dly_pick
-
-* Two-bit one-hot decoder with complements
-.subckt strobe_dly_decode a b e0 e0b e1 e1b e2 e2b e3 e3b vdd vss
-xan ab a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-xap ab a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
-xbn bb b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-xbp bb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
-xdec0 a b e0 e0b vdd vss strobe_dly_nor
-xdec1 ab b e1 e1b vdd vss strobe_dly_nor
-xdec2 a bb e2 e2b vdd vss strobe_dly_nor
-xdec3 ab bb e3 e3b vdd vss strobe_dly_nor
-Cw_ab ab vss 2.2f
-Cw_bb bb vss 2.2f
-.ends strobe_dly_decode
-
-* Select line driver, nor and its complement
-.subckt strobe_dly_nor a b y yb vdd vss
+* Static nor and nand of two code bits
+.subckt strobe_dly_nor2 a b y vdd vss
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, stacked pull-up
 xpb y b m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, stacked pull-up
-xin yb y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-xip yb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
 Cw_m m vss 1.4f
-.ends strobe_dly_nor
+.ends strobe_dly_nor2
 
-* Sixteen-way tap multiplexer
-* The output is the pass-gate node of the last level, inverted against the inputs.
-.subckt strobe_dly_select t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 x
-+ e0 e0b e1 e1b e2 e2b e3 e3b h0 h0b h1 h1b h2 h2b h3 h3b vdd vss
-xa t0 t1 t2 t3 xa e0 e0b e1 e1b e2 e2b e3 e3b vdd vss strobe_dly_pick
-xb t4 t5 t6 t7 xb e0 e0b e1 e1b e2 e2b e3 e3b vdd vss strobe_dly_pick
-xc t8 t9 t10 t11 xc e0 e0b e1 e1b e2 e2b e3 e3b vdd vss strobe_dly_pick
-xd t12 t13 t14 t15 xd e0 e0b e1 e1b e2 e2b e3 e3b vdd vss strobe_dly_pick
-xia_n ya xa vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ copy of the tap output inverter, so the two levels cancel in duty cycle
-xia_p ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as the nfet
-xib_n yb xb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ copy of the tap output inverter, so the two levels cancel in duty cycle
-xib_p yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as the nfet
-xic_n yc xc vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ copy of the tap output inverter, so the two levels cancel in duty cycle
-xic_p yc xc vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as the nfet
-xid_n yd xd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ copy of the tap output inverter, so the two levels cancel in duty cycle
-xid_p yd xd vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as the nfet
-xe ya yb yc yd x h0 h0b h1 h1b h2 h2b h3 h3b vdd vss strobe_dly_pick
-Cw_xa xa vss 3.0f
-Cw_xb xb vss 3.0f
-Cw_xc xc vss 3.0f
-Cw_xd xd vss 3.0f
-Cw_ya ya vss 1.8f
-Cw_yb yb vss 1.8f
-Cw_yc yc vss 1.8f
-Cw_yd yd vss 1.8f
-.ends strobe_dly_select
+.subckt strobe_dly_nand2 a b y vdd vss
+xna y a m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Cw_m m vss 1.4f
+.ends strobe_dly_nand2
 
-* Tap line, sixteen taps
-.subckt strobe_dly_line a x e0 e0b e1 e1b e2 e2b e3 e3b h0 h0b h1 h1b h2 h2b h3 h3b vdd vss
-xc0 a t0 o0 vdd vss strobe_dly_tap
-xc1 t0 t1 o1 vdd vss strobe_dly_tap
-xc2 t1 t2 o2 vdd vss strobe_dly_tap
-xc3 t2 t3 o3 vdd vss strobe_dly_tap
-xc4 t3 t4 o4 vdd vss strobe_dly_tap
-xc5 t4 t5 o5 vdd vss strobe_dly_tap
-xc6 t5 t6 o6 vdd vss strobe_dly_tap
-xc7 t6 t7 o7 vdd vss strobe_dly_tap
-xc8 t7 t8 o8 vdd vss strobe_dly_tap
-xc9 t8 t9 o9 vdd vss strobe_dly_tap
-xc10 t9 t10 o10 vdd vss strobe_dly_tap
-xc11 t10 t11 o11 vdd vss strobe_dly_tap
-xc12 t11 t12 o12 vdd vss strobe_dly_tap
-xc13 t12 t13 o13 vdd vss strobe_dly_tap
-xc14 t13 t14 o14 vdd vss strobe_dly_tap
-xc15 t14 t15 o15 vdd vss strobe_dly_tap
+* Turn-back select of one cell, s and its complement
+* sb = not(a1 and a2 or b), so s is high where the coarse code passes the cell.
+.subckt strobe_dly_pass a1 a2 b s sb vdd vss
+xna1 sb a1 m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xna2 m a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xnb sb b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xpb n b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, stacked pull-up
+xpa1 sb a1 n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, stacked pull-up
+xpa2 sb a2 n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, stacked pull-up
+xi sb s vdd vss strobe_dly_inv
+Cw_m m vss 1.4f
+Cw_n n vss 1.8f
+.ends strobe_dly_pass
 
-* Load the last tap as the others are loaded
-xdn spare t15 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a tap input
-xdp spare t15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ copy of a tap input
+* Coarse code to turn-back selects
+* Cell 4h + l is passed when the upper pair d6 d5 exceeds h, or equals it while the lower
+* pair d4 d3 exceeds l. An input tied high or low drops a term that the row does not have.
+.subckt strobe_dly_decode d3 d4 d5 d6 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss
+xlo_or d3 d4 lo_nor vdd vss strobe_dly_nor2
+xlo_ori lo_nor lo_gt0 vdd vss strobe_dly_inv
+xlo_and d3 d4 lo_nand vdd vss strobe_dly_nand2
+xlo_andi lo_nand lo_gt2 vdd vss strobe_dly_inv
+xhi_or d5 d6 hi_nor vdd vss strobe_dly_nor2
+xhi_ori hi_nor hi_gt0 vdd vss strobe_dly_inv
+xhi_and d5 d6 hi_nand vdd vss strobe_dly_nand2
+xhi_andi hi_nand hi_gt2 vdd vss strobe_dly_inv
 
-xsel o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 x
-+ e0 e0b e1 e1b e2 e2b e3 e3b h0 h0b h1 h1b h2 h2b h3 h3b vdd vss strobe_dly_select
+* upper pair 0
+xp0 vdd lo_gt0 hi_gt0 s0 sb0 vdd vss strobe_dly_pass
+xp1 vdd d4 hi_gt0 s1 sb1 vdd vss strobe_dly_pass
+xp2 vdd lo_gt2 hi_gt0 s2 sb2 vdd vss strobe_dly_pass
+xp3 vss vss hi_gt0 s3 sb3 vdd vss strobe_dly_pass
 
-Cw_t0 t0 vss 2.2f
-Cw_t1 t1 vss 2.2f
-Cw_t2 t2 vss 2.2f
-Cw_t3 t3 vss 2.2f
-Cw_t4 t4 vss 2.2f
-Cw_t5 t5 vss 2.2f
-Cw_t6 t6 vss 2.2f
-Cw_t7 t7 vss 2.2f
-Cw_t8 t8 vss 2.2f
-Cw_t9 t9 vss 2.2f
-Cw_t10 t10 vss 2.2f
-Cw_t11 t11 vss 2.2f
-Cw_t12 t12 vss 2.2f
-Cw_t13 t13 vss 2.2f
-Cw_t14 t14 vss 2.2f
-Cw_t15 t15 vss 2.2f
-Cw_o0 o0 vss 1.8f
-Cw_o1 o1 vss 1.8f
-Cw_o2 o2 vss 1.8f
-Cw_o3 o3 vss 1.8f
-Cw_o4 o4 vss 1.8f
-Cw_o5 o5 vss 1.8f
-Cw_o6 o6 vss 1.8f
-Cw_o7 o7 vss 1.8f
-Cw_o8 o8 vss 1.8f
-Cw_o9 o9 vss 1.8f
-Cw_o10 o10 vss 1.8f
-Cw_o11 o11 vss 1.8f
-Cw_o12 o12 vss 1.8f
-Cw_o13 o13 vss 1.8f
-Cw_o14 o14 vss 1.8f
-Cw_o15 o15 vss 1.8f
-Cw_spare spare vss 1.4f
-.ends strobe_dly_line
+* upper pair 1
+xp4 hi_gt0 lo_gt0 d6 s4 sb4 vdd vss strobe_dly_pass
+xp5 hi_gt0 d4 d6 s5 sb5 vdd vss strobe_dly_pass
+xp6 hi_gt0 lo_gt2 d6 s6 sb6 vdd vss strobe_dly_pass
+xp7 vss vss d6 s7 sb7 vdd vss strobe_dly_pass
 
-* Copy of the tap line for open
-* Plain buffers serve here, because open has no duty cycle to keep.
-.subckt strobe_dly_open_line a x e0 e0b e1 e1b e2 e2b e3 e3b h0 h0b h1 h1b h2 h2b h3 h3b vdd vss
-xb0 a t0 vdd vss strobe_dly_buf
-xb1 t0 t1 vdd vss strobe_dly_buf
-xb2 t1 t2 vdd vss strobe_dly_buf
-xb3 t2 t3 vdd vss strobe_dly_buf
-xb4 t3 t4 vdd vss strobe_dly_buf
-xb5 t4 t5 vdd vss strobe_dly_buf
-xb6 t5 t6 vdd vss strobe_dly_buf
-xb7 t6 t7 vdd vss strobe_dly_buf
-xb8 t7 t8 vdd vss strobe_dly_buf
-xb9 t8 t9 vdd vss strobe_dly_buf
-xb10 t9 t10 vdd vss strobe_dly_buf
-xb11 t10 t11 vdd vss strobe_dly_buf
-xb12 t11 t12 vdd vss strobe_dly_buf
-xb13 t12 t13 vdd vss strobe_dly_buf
-xb14 t13 t14 vdd vss strobe_dly_buf
-xb15 t14 t15 vdd vss strobe_dly_buf
+* upper pair 2
+xp8 d6 lo_gt0 hi_gt2 s8 sb8 vdd vss strobe_dly_pass
+xp9 d6 d4 hi_gt2 s9 sb9 vdd vss strobe_dly_pass
+xp10 d6 lo_gt2 hi_gt2 s10 sb10 vdd vss strobe_dly_pass
+xp11 vss vss hi_gt2 s11 sb11 vdd vss strobe_dly_pass
 
-xsel t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 x
-+ e0 e0b e1 e1b e2 e2b e3 e3b h0 h0b h1 h1b h2 h2b h3 h3b vdd vss strobe_dly_select
+* upper pair 3
+xp12 hi_gt2 lo_gt0 vss s12 sb12 vdd vss strobe_dly_pass
+xp13 hi_gt2 d4 vss s13 sb13 vdd vss strobe_dly_pass
+xp14 hi_gt2 lo_gt2 vss s14 sb14 vdd vss strobe_dly_pass
+xp15 vss vss vss s15 sb15 vdd vss strobe_dly_pass
 
-Cw_t0 t0 vss 2.2f
-Cw_t1 t1 vss 2.2f
-Cw_t2 t2 vss 2.2f
-Cw_t3 t3 vss 2.2f
-Cw_t4 t4 vss 2.2f
-Cw_t5 t5 vss 2.2f
-Cw_t6 t6 vss 2.2f
-Cw_t7 t7 vss 2.2f
-Cw_t8 t8 vss 2.2f
-Cw_t9 t9 vss 2.2f
-Cw_t10 t10 vss 2.2f
-Cw_t11 t11 vss 2.2f
-Cw_t12 t12 vss 2.2f
-Cw_t13 t13 vss 2.2f
-Cw_t14 t14 vss 2.2f
-Cw_t15 t15 vss 1.8f
-.ends strobe_dly_open_line
+Cw_lo_nor lo_nor vss 1.8f
+Cw_lo_nand lo_nand vss 1.8f
+Cw_hi_nor hi_nor vss 1.8f
+Cw_hi_nand hi_nand vss 1.8f
+Cw_lo_gt0 lo_gt0 vss 3.0f
+Cw_lo_gt2 lo_gt2 vss 3.0f
+Cw_hi_gt0 hi_gt0 vss 3.4f
+Cw_hi_gt2 hi_gt2 vss 3.4f
+.ends strobe_dly_decode
+
+
+
+* Switched load, one binary unit
+* A transmission gate joins the node to an nfet and a pfet gate capacitor, so the load is about
+* even over the swing and the added delay is the same on both edges. Switched off, the node sees
+* only the gate's junctions: a switch at the far plate would let the plate follow the node and
+* clamp on its junction, which loads the node at every code.
+.subckt strobe_dly_unit n f fb vdd vss ws=1 wc=0.9 lc=0.5
+xtn n f c vss sky130_fd_pr__nfet_01v8 w={ws} l={0.15} ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)} $ on-resistance well under the driver's, so the step tracks the taps over corners
+xtp n fb c vdd sky130_fd_pr__pfet_01v8 w={2.2*ws} l={0.15} ad={0.29*2.2*ws} as={0.29*2.2*ws} pd={2*(2.2*ws+0.29)} ps={2*(2.2*ws+0.29)} $ as strong as xtn
+xcn vss c vss vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)} $ gate capacitor
+xcp vdd c vdd vdd sky130_fd_pr__pfet_01v8 w={wc} l={lc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)} $ same area as xcn
+Cw_c c vss 1.8f
+.ends strobe_dly_unit
+
+* Fine switch gate drive
+.subckt strobe_dly_gate_drive a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switch gates against the node's coupling
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=5.18 ps=5.18 $ as strong as xn
+.ends strobe_dly_gate_drive
+
+* Fine load on one node
+* Binary units, half of each fine bit; the other half sits on the line's output.
+.subckt strobe_dly_bank n fd0 fb0 fd1 fb1 fd2 fb2 vdd vss wcu=0.9
+xu0 n fd0 fb0 vdd vss strobe_dly_unit ws=0.42 wc=0.42 lc={wcu/3} $ at minimum width, so a shorter gate
+xu1 n fd1 fb1 vdd vss strobe_dly_unit ws=0.74 wc={max(0.42, 0.74*wcu)} lc={0.37*wcu/max(0.42, 0.74*wcu)} $ gate area 0.37 wcu
+xu2 n fd2 fb2 vdd vss strobe_dly_unit ws=1.68 wc={max(0.42, 1.68*wcu)} lc={0.84*wcu/max(0.42, 1.68*wcu)} $ gate area 0.84 wcu
+.ends strobe_dly_bank
 
 * Complementary clock split
-* An always-on pass gate stands in for the inverter of the other branch, so each output is two
-* stages from r. The branch sizes give the least spread of ck to ckb skew over tt, ss and ff.
-.subckt strobe_dly_split a ck ckb vdd vss
-xn0 r a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both branches
-xp0 r a vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ ratio as in the taps
-xn1 p r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized with the pass gate for skew
-xp1 p r vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ ratio as in the taps
-xtn r vdd q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay close to xn1
-xtp r vss q vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ always on, ratio as in the taps
+* An always-on pass gate stands in for the inverter of the other branch, so y and yb are each
+* two stages from a. The drivers carry a slicer clock, the deser's clock inputs and wire, about
+* 45 fF; yb's is wider because the pass gate's slow ramp delays it more when the fine load is on.
+.subckt strobe_dly_split a y yb vdd vss
+xn1 p a vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ threshold above mid-rail: on a slow rising input this branch otherwise runs early
+xp1 p a vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ with xn1, centres ck against ckb over the fine codes
+xtn a vdd q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always on, delay close to xn1
+xtp a vss q vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ always on, ratio as xp1
 
 * output drivers
-xon1 ckb p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ wider than xon2, trims ck to ckb skew toward zero over corners
-xop1 ckb p vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ ratio as xon1
-xon2 ck q vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ slicer clock and wire, about 20 fF
-xop2 ck q vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ ratio as in the taps
+xon1 y p vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ slicer and deser clock load
+xop1 y p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio as xp1
+xon2 yb q vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ trims y to yb skew toward zero over the fine codes
+xop2 yb q vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ ratio as xon2
 
-Cw_r r vss 2.2f
 Cw_p p vss 1.8f
 Cw_q q vss 1.8f
 .ends strobe_dly_split
 
 * Fall stretcher
-* The input is inverted. The falling edge of y waits for the delayed copy, the rising edge does not.
-.subckt strobe_dly_stretch ab y vdd vss
-xn0 a ab vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ restores the pass-gate node
-xp0 a ab vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ restores the pass-gate node
+* The rising edge of y follows a at once, the falling edge waits for the delayed copy.
+.subckt strobe_dly_stretch a y vdd vss
 xn1 d1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, the two stages hold the fall about 500 ps at tt
 xp1 d1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
 xn2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xn1
@@ -269,7 +244,6 @@ xpb nor d2 pm vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98
 xon y nor vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ drives the deser input
 xop y nor vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ drives the deser input
 
-Cw_a a vss 2.2f
 Cw_d1 d1 vss 1.8f
 Cw_d2 d2 vss 1.8f
 Cw_pm pm vss 1.4f
@@ -278,39 +252,77 @@ Cw_nor nor vss 2.0f
 
 .subckt strobe_dly in open ck ckb open_d vdd vss d0 d1 d2 d3 d4 d5 d6
 
-* tap select lines
-xdec_lo d3 d4 e0 e0b e1 e1b e2 e2b e3 e3b vdd vss strobe_dly_decode
-xdec_hi d5 d6 h0 h0b h1 h1b h2 h2b h3 h3b vdd vss strobe_dly_decode
+* turn-back selects
+xdec d3 d4 d5 d6 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_decode
+
+* fine bit drives
+xi0 d0 fb0 vdd vss strobe_dly_gate_drive
+xi1 d1 fb1 vdd vss strobe_dly_gate_drive
+xi2 d2 fb2 vdd vss strobe_dly_gate_drive
+xj0 fb0 fd0 vdd vss strobe_dly_gate_drive
+xj1 fb1 fd1 vdd vss strobe_dly_gate_drive
+xj2 fb2 fd2 vdd vss strobe_dly_gate_drive
 
 * strobe path
-xfine in f vdd vss d0 d1 d2 strobe_dly_fine
-xline f sel e0 e0b e1 e1b e2 e2b e3 e3b h0 h0b h1 h1b h2 h2b h3 h3b vdd vss strobe_dly_line
-xsplit sel ck ckb vdd vss strobe_dly_split
+* One inverter takes the slow strobe wire at mid-rail. Its output and the line's output carry
+* the fine loads, so the fine code adds no stage.
+xin_n f in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the first cell and half the fine load
+xin_p f in vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ ratio as in the line, threshold near mid-rail
+xbank_f f fd0 fb0 fd1 fb1 fd2 fb2 vdd vss strobe_dly_bank
+xline f sel s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_line
+xbank_sel sel fd0 fb0 fd1 fb1 fd2 fb2 vdd vss strobe_dly_bank
+
+* The path so far inverts, so the split's two-inverter branch gives ckb
+xsplit sel ckb ck vdd vss strobe_dly_split
 
 * open path
-* A plain buffer stands in for the fine stage, so open_d keeps the coarse code's delay.
-xfront open of vdd vss strobe_dly_buf
-xoline of osel e0 e0b e1 e1b e2 e2b e3 e3b h0 h0b h1 h1b h2 h2b h3 h3b vdd vss strobe_dly_open_line
+* The open wire drives its line copy straight, one inverter ahead of the strobe, so open_d
+* rises before the first counted strobe edge. Open has no duty cycle to keep.
+xoline open osel s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_line
 xstretch osel open_d vdd vss strobe_dly_stretch
 
-Cw_e0 e0 vss 3.6f
-Cw_e0b e0b vss 3.0f
-Cw_e1 e1 vss 3.6f
-Cw_e1b e1b vss 3.0f
-Cw_e2 e2 vss 3.6f
-Cw_e2b e2b vss 3.0f
-Cw_e3 e3 vss 3.6f
-Cw_e3b e3b vss 3.0f
-Cw_h0 h0 vss 2.4f
-Cw_h0b h0b vss 1.8f
-Cw_h1 h1 vss 2.4f
-Cw_h1b h1b vss 1.8f
-Cw_h2 h2 vss 2.4f
-Cw_h2b h2b vss 1.8f
-Cw_h3 h3 vss 2.4f
-Cw_h3b h3b vss 1.8f
+Cw_s0 s0 vss 3.0f
+Cw_s1 s1 vss 3.0f
+Cw_s2 s2 vss 3.0f
+Cw_s3 s3 vss 3.0f
+Cw_s4 s4 vss 3.0f
+Cw_s5 s5 vss 3.0f
+Cw_s6 s6 vss 3.0f
+Cw_s7 s7 vss 3.0f
+Cw_s8 s8 vss 3.0f
+Cw_s9 s9 vss 3.0f
+Cw_s10 s10 vss 3.0f
+Cw_s11 s11 vss 3.0f
+Cw_s12 s12 vss 3.0f
+Cw_s13 s13 vss 3.0f
+Cw_s14 s14 vss 3.0f
+Cw_s15 s15 vss 3.0f
+Cw_sb0 sb0 vss 3.6f
+Cw_sb1 sb1 vss 3.6f
+Cw_sb2 sb2 vss 3.6f
+Cw_sb3 sb3 vss 3.6f
+Cw_sb4 sb4 vss 3.6f
+Cw_sb5 sb5 vss 3.6f
+Cw_sb6 sb6 vss 3.6f
+Cw_sb7 sb7 vss 3.6f
+Cw_sb8 sb8 vss 3.6f
+Cw_sb9 sb9 vss 3.6f
+Cw_sb10 sb10 vss 3.6f
+Cw_sb11 sb11 vss 3.6f
+Cw_sb12 sb12 vss 3.6f
+Cw_sb13 sb13 vss 3.6f
+Cw_sb14 sb14 vss 3.6f
+Cw_sb15 sb15 vss 3.6f
 Cw_f f vss 3.2f
-Cw_of of vss 1.8f
-Cw_sel sel vss 3.0f
-Cw_osel osel vss 3.0f
+Cw_fb0 fb0 vss 3.0f
+Cw_fb1 fb1 vss 3.0f
+Cw_fb2 fb2 vss 3.0f
+Cw_fd0 fd0 vss 2.6f
+Cw_fd1 fd1 vss 2.6f
+Cw_fd2 fd2 vss 2.6f
+Cw_sel sel vss 1.8f
+Cw_osel osel vss 2.4f
 .ends strobe_dly

@@ -81,27 +81,28 @@ cw_nb nb vss 3f
 .ends dq_lane
 
 * Other seven delay lines seen from the strobe wire
-* Each is its wire and the first inverter of a delay line's fine stage, sized as in strobe_dly,
-* with the next gate as its load. The rest of each line is left out to keep the lane's run time
-* down. Their supply is apart, because their power belongs to the other seven DQs.
+* Each is its wire and the input inverter of a delay line, sized as in strobe_dly, with the
+* first cell's nands and the off fine units as its load. The rest of each line is left out to
+* keep the lane's run time down. Their supply is apart, because their power belongs to the
+* other seven DQs.
 .subckt lane_strobe_branch strobe vss vdd
 rwire strobe end 42
 cwire_a strobe vss 10f
 cwire_b end vss 10f
-xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as the fine stage's input
-xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as the fine stage's input
-cm m vss 12f
+xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as strobe_dly's input inverter
+xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as strobe_dly's input inverter
+cm m vss 18f
 .ends lane_strobe_branch
 
 * Open wire to another delay line
-* Its wire and the input stage of strobe_dly's open buffer.
+* Its wire and the first cell's two nand inputs of strobe_dly's open line, as one gate.
 .subckt lane_open_branch open vss vdd
 rwire open end 42
 cwire_a open vss 10f
 cwire_b end vss 10f
-xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as strobe_dly's open buffer
-xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ as strobe_dly's open buffer
-cm m vss 4f
+xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30 $ four stack inputs of the first cell
+xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two pull-ups of the first cell
+cm m vss 6f
 .ends lane_open_branch
 
 * Vref input of another DQ's CTLE
