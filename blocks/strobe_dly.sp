@@ -37,6 +37,7 @@ Cw_t t vss 1.8f
 
 * Sixteen-tap turn-back line
 * Cell k turns the edge back when the coarse code is k, so code 0 passes two nands.
+* The line does not invert.
 .subckt strobe_dly_line a x s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss
 xc0 a f1 x r1 s0 sb0 vdd vss strobe_dly_cell_first
@@ -178,8 +179,6 @@ Cw_lo_gt2 lo_gt2 vss 3.0f
 Cw_hi_gt0 hi_gt0 vss 3.4f
 Cw_hi_gt2 hi_gt2 vss 3.4f
 .ends strobe_dly_decode
-
-
 
 * Switched load, one binary unit
 * A transmission gate joins the node to an nfet and a pfet gate capacitor, so the load is about

@@ -210,7 +210,7 @@ chain's timing) and writes them as `CORNER.svh`. The copies in `model/params/` a
 | ctle | in vref outp outn vdd vss nb c0 c1 c2 c3 | lvt PMOS followers on DQ and Vref, lvt pair with split tails, switched RC degeneration, mid-band and shelf branches, poly loads |
 | dqs_rx | dqs_t dqs_c vdd vss nb pd dqs dqs_b pre | Peaked lvt pair of about 6 dB, two mirror-image comparators, one inverter per output with a cross-coupled pair, a separate comparator for pre |
 | dqs_gate | dqs dqs_b pre arm clr vdd vss strobe strobe_b open | RC timer, ready latch, Johnson counter of falling edges held in reset while closed |
-| strobe_dly | in open ck ckb open_d vdd vss d0 ... d6 | Sixteen-cell NAND turn-back line fed from the strobe wire, switched-capacitor fine steps, ck and ckb split, open_d through a copy of the line with a fall stretcher |
+| strobe_dly | in open ck ckb open_d vdd vss d0 ... d6 | An input inverter at mid-rail, a sixteen-cell NAND turn-back line (code 0 passes two nands), fine steps as switched gate capacitors on the inverter's and the line's outputs, ck and ckb split, open_d through a copy of the line with a fall stretcher |
 | slicer | inp inn clk vdd vss q qb | StrongARM with an lvt input pair and a NAND latch behind inverters |
 | deser | qr qf ck ckb open_d s0 s1 d0 ... d7 half wclk vdd vss | Thermometer of counted edges, sixteen hold latches, group select through a replica delay, half, replica-delayed wclk |
 
@@ -232,8 +232,8 @@ corners named. They are schematic runs.
 | `bench/r5_gate_6db.sp` | tt | One opening, 18 edges, none from the burst with no preamble, and the gate closes by itself |
 | `bench/r5_gate_6db.sp` | ff | Fails: the gate reopens on the burst with no preamble, because pre flags each data low for 0.43 to 0.47 ns and the timer fires in about 0.35 ns, and passes 14 of its edges until clr |
 | `bench/r5_gate_25db.sp` | tt, ff | The gate opens once and passes no edge of the first burst, and only the time-out's clr closes it |
-| `bench/r6_code_switch.sp` | ss | 9 strobe periods in, 8 out: a whole period is lost while the select lines move, and no runt appears |
-| `bench/r2_dly_deser.sp` | ss, ff | Not rerun since the deser gained half; the first lane's runs gave 32 of 32 bits right at codes 0 and 127 |
+| `bench/r6_code_switch.sp` | ss | 9 strobe periods in, 9 out on ck and on ckb, no runt: the turn-back line keeps its edge while the selects move |
+| `bench/r2_dly_deser.sp` | ss, ff | 0 bits wrong at codes 0 and 127, two wclk pulses each; d[7:0] set up 314 to 598 ps before wclk and held 4197 to 4335 ps after it |
 
 ## Crossed corners
 

@@ -232,7 +232,8 @@ full inverter driving the split.
 
 **Whole strobe period lost on a code change (R6).** The one-hot select lines take about 300 ps to
 move at ss, and while they move no pass gate is fully on, so the tree holds its level and a low
-half-period is dropped. Codes change only while the gate is closed, which covers it.
+half-period is dropped. Codes change only while the gate is closed, which covers it. With the turn-back
+line of attempt 2 below no period is lost (`make r6` at ss: 9 in, 9 out, no runt).
 
 **Insertion delay (L2).** Code 0 is 783 ps at tt and 1040 ps at ss, far above the 150 ps for gate,
 wire and tap 0 that the plan assumed, so the strobe lags its data by 1.9 UI at tt and 2.4 UI at ss
@@ -249,6 +250,34 @@ NAND straight and its threshold moves with the corner; and the 128-code sweep wi
 clock inputs as load cost 26 CPU minutes a corner at tt and ss and 64 at ff, which CI cannot carry.
 Open: the turn-back line needs a buffered input with its threshold at mid-rail, a fine stage that
 spans a tap with both edges driven alike, and a sweep in one transient.
+
+Attempt 2, kept, mends those faults on the same line. One inverter at mid-rail takes the strobe
+wire. It and the line's output each carry half of the fine load, as transmission gates to N and P
+gate capacitors, which leave only junctions on the node when they are off. The nands are twice
+minimum, so a tap is 121 ps at tt and 160 ps at ss, and half a tap on a node keeps its slew well
+inside a half period. Code 0 is 318, 420 and 242 ps at tt, ss and ff, and every one of the 128 codes
+is monotonic at each corner (strobe_dly bench). A sweep in one transient was weighed and not built:
+each code still needs its delay and a period of quiet, so it would save only the operating points.
+
+**Minimum-width nands.** With minimum nands and a load copy on each return node, the wire
+capacitors set the delay and a tap was 170 ps at tt, more than a fine stage can span. Fix: nands
+twice minimum with no load copy, 121 ps a tap.
+
+**Fine load off the line's output.** The first cut's gate capacitors with their switch at the far
+plate loaded both fine inverters at every code, 213 ps at code 0 at tt. Fix: transmission-gate
+units, and no fine inverters of their own.
+
+**ck against ckb grows with the fine code.** The split's inverter branch and its pass-gate branch
+take a slow edge apart, so with half the fine load on the node that feeds them ckb rose 26 ps ahead
+of ck at fine code 7 at ss. A restoring inverter after the line, or a second fine inverter at the
+input, cost 50 to 100 ps at code 0; fine loads on the two branches parted by 27 ps at ss. Fix: the
+inverter branch's threshold sits above mid-rail, which centres the skew over the fine codes, +11 to
+-16 ps at ss and +15 to -3 ps at tt, just over the plan's 15 ps.
+
+**Sweep run time.** The new line has about twice the devices of the first cut, and the per-code
+windows still followed the first cut's delays, so a corner took about 50 CPU minutes. Fix: windows
+fitted to the new code 0 and tap. Each ngspice run holds about 0.9 GB, so the sweep stays at two
+runs side by side.
 
 **Interpolated code table (L6).** The bench simulated 24 of the 128 codes and interpolated the
 rest. Fix: every code is simulated at each corner, in two runs side by side.
