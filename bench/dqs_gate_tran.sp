@@ -88,14 +88,14 @@ xob6 open 0 vdd_other gate_open_branch
 xob7 open 0 vdd_other gate_open_branch
 
 * Open wire branch to another delay line
-* Its end is strobe_dly's open buffer input, with the buffer's second stage as its load.
+* Its end is the first cell's two nand inputs of strobe_dly's open line, as one gate.
 .subckt gate_open_branch open vss vdd
 rwire open end 42
 cwire_a open vss 10f
 cwire_b end vss 10f
-xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as strobe_dly's open buffer
-xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as strobe_dly's open buffer
-cm m vss 8f
+xn1 m end vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30 $ four stack inputs of the first cell
+xp1 m end vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two pull-ups of the first cell
+cm m vss 6f
 .ends gate_open_branch
 
 .csparam tstart={tstart} tstop={tstop}
