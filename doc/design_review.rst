@@ -181,9 +181,12 @@ Findings of the review of the first lane
      - A code 0 path of a few gates, so the lag at code 0 is at most 1.5 UI at every corner.
      - The strobe chain bench in the blocks bench prints the lag at each corner, and at tt its shift
        for VDD +-5 % and for 25 to 105 C. Model training with bits 0.5 UI ahead and behind.
-     - The bench: yes. The fix: no. The lag is 1.98, 2.54 and 1.58 UI, and training over 1 UI of
-       skew ends in a time-out at ss. A NAND turn-back line (attempt 1 in the design failures)
-       brought the lag within 1.5 UI but lost edges at ss.
+     - Yes. strobe_dly is a NAND turn-back line behind one input inverter, so code 0 passes four
+       gates and the split (318, 420 and 242 ps at tt, ss and ff). The lag at code 0 is 0.95, 1.24
+       and 0.73 UI at tt, ss and ff, and at most 1.30 UI at the crossed corners (strobe chain
+       bench, outside CI). At tt it moves by -41 and +47 ps for VDD +5 % and -5 %, and by -11 ps
+       from 25 to 105 C (blocks bench at tt, outside CI). At ss the model trains all 16 bits over 1 UI of
+       skew, with R1 and C5 clean.
    * - L3
      - A resistive level shift puts 6 kohm from VDD on each CTLE input, so sixteen CTLEs draw
        2.4 mA from one Vref pin and move it by 120 mV.
@@ -227,8 +230,8 @@ Findings of the review of the first lane
      - Every bench loads its block with the next stage and runs from the corner's supplies.
      - The block benches, the lane, and the lane tests that refuse a clock whose rails differ from
        the corner's vdd.
-     - Yes, except the strobe delay's sweep, whose ck and ckb still carry wire and branch
-       capacitors only; the deser's and slicers' clock inputs load it in the strobe chain bench.
+     - Yes. The strobe delay's sweep loads ck and ckb with the two slicers, the deser's phase
+       pass gates and buffers and its two skip flops, and wire.
    * - L9
      - The eye at tt was 147 mV and 0.49 UI, mostly from L1, with the CTLE code picked from its
        peaking.

@@ -200,10 +200,29 @@ divider overflowed at the ff operating point, and the run failed. Fix: high_po.
 **open too weak for eight branches (L8).** With the whole open wire as its load, the old 2/4
 inverter gave 1.54 tCK from pre to open at ss. Fix: a two-stage driver and a 6 kohm timer, 1.39 tCK.
 
-**Duty cycle against the corner.** The fast comparator edge races the cross-coupled pair, so rises
-come early at hot ss and late at cold ff: 14.5 and 20.7 ps at ff, 10 to 38 ps at the crossed
-corners (dqs_rx bench), against 10 ps. Open: it needs a conversion to CMOS whose edges do not
-follow the PMOS to NMOS strength.
+**Comparators in triode at ss_cold.** The constant-gm bias gives 12.4 uA a unit at ss_cold against
+19 uA at ss, the first stage's outputs sat at 1.50 V, and the standard PMOS mirror needed 1.24 V of
+source-gate voltage, so the comparator pairs had 50 mV across them, oa swung only 0.35 to 1.3 V and
+the delay was 366 ps (dqs_rx bench). Fix: lvt mirrors (9/0.35) and 2 kohm loads, 191 ps.
+
+**Output pair fought the drivers at ss_cold.** The drivers' 7.5 um PMOS against the cross-coupled
+pair's 1.8 um NMOS was nearly balanced at ss_cold, and the output stage took 180 ps after the
+comparators. Without the pair the duty-cycle distortion reached 49 ps at ss_rclow and 62 ps at
+ff_hot. Fix: a weak pair, an lvt NMOS follower from each output's own comparator, and lvt
+pull-ups, all on the header cut in power-down; a two-stage output gave 346 ps and was dropped.
+
+**Peaking lost with higher loads.** 2.5 kohm loads on 9 um comparator gates put the output pole
+near 1 GHz and cut the peaking to 2.3 dB, and a zero near 140 MHz let the data edges after the
+preamble move by 14.7 ps at ss_cold. Fix: 5 um comparator inputs, 2 kohm loads, and the zero kept
+near 400 MHz.
+
+**Duty cycle against the corner.** The pull-up to pull-down strength ratio moves with temperature,
+so rises come late at cold and falls late at hot: 20.0 and 21.9 ps at ss_cold, 12.4 and 15.7 ps at
+ff_rchigh, at most 8.7 ps at the other five corners (dqs_rx bench), against 10 ps. Across ss_cold and
+ff_hot the spread stayed at 28 to 33 ps in every sizing tried; a resistor under the driver NMOS
+moved only the balance point. Open: a conversion to CMOS whose edges do not follow the PMOS to NMOS
+strength, or a gate that times on the rising edges of both dqs and dqs_b, which lie within 2 ps of
+each other at every corner.
 
 **Gate reopens on a burst with no preamble at ff (R5).** pre flags each data low for 0.43 to
 0.47 ns at ff, and the gate's timer fires in about 0.35 ns, so on the 6 dB route the gate opens on
@@ -295,8 +314,10 @@ strobe_dly (400).
 edges never cross zero at the pad and dqs_rx passes 16 edges (bench `lane` at ss in CI). The strobe
 lags its data by 1.22 ns at code 0 there and needs a slip of 2, which the lost edges no longer
 give, so the lane samples a UI early. Raising dqs_rx's peaking (degeneration of 7.4 and 9.9 kohm in
-place of 4.9 kohm) did not bring the edges back in a one-burst run at ss. Open: the strobe path
-needs a shorter insertion, or the receiver must restore the baseline after the static preamble.
+place of 4.9 kohm) did not bring the edges back in a one-burst run at ss. Fix: the driver's
+repair (L1) brought the edges back: all 18 reach the slicers at ss (strobe chain bench, none
+lost). The turn-back strobe delay (L2) then shortened the lag to 1.24 UI at ss, within the reach
+of a slip of 2.
 
 ## Slicer and deserialiser
 
