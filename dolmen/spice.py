@@ -1,10 +1,15 @@
 """ngspice runner for the project's decks."""
 
 import argparse
+import contextlib
+import fcntl
+import math
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,6 +130,93 @@ def parse_figures(text):
     return figures
 
 
+def memory_slots():
+    """Gigabytes that ngspice runs may hold at once, 70 % of the machine's memory."""
+    if os.environ.get("DOLMEN_SPICE_SLOTS"):
+        return max(1, int(os.environ["DOLMEN_SPICE_SLOTS"]))
+    match = re.search(r"^MemTotal:\s+(\d+) kB", Path("/proc/meminfo").read_text(), re.M)
+    if not match:
+        raise SpiceError("/proc/meminfo gives no MemTotal")
+    return max(1, int(int(match.group(1)) / 2**20 * 0.7))
+
+
+@contextlib.contextmanager
+def memory_held(weight):
+    """Hold weight one-gigabyte slots, shared by every run on this machine, while ngspice runs.
+
+    Each kit device costs ngspice about 1 MB, and CI runs six benches at once, each with several
+    decks, which ran the machine out of memory. A gate lock makes one run at a time collect its
+    slots, so a heavy deck is not starved by light ones. A killed run's locks fall with it.
+    """
+    folder = Path(tempfile.gettempdir()) / "dolmen-spice-slots"
+    folder.mkdir(parents=True, exist_ok=True)
+    total = memory_slots()
+    weight = min(weight, total)
+    held = {}
+    try:
+        with open(folder / "gate", "a") as gate:
+            fcntl.flock(gate, fcntl.LOCK_EX)
+            while len(held) < weight:
+                for slot in range(total):
+                    if slot in held:
+                        continue
+                    handle = open(folder / f"slot{slot}", "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    held[slot] = handle
+                    if len(held) == weight:
+                        break
+                if len(held) < weight:
+                    time.sleep(0.5)
+        yield
+    finally:
+        for handle in held.values():
+            handle.close()
+
+
+def netlist_text(path, run_dir, depth=0):
+    """A netlist with its continuation lines joined and the project's includes read in.
+
+    The kit's own files, named by absolute paths, are left out.
+    """
+    path = Path(path)
+    text = re.sub(r"\n\+", " ", path.read_text())
+    parts = [text]
+    for name in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I):
+        name = name.strip("'\"")
+        if Path(name).is_absolute() or depth > 4:
+            continue
+        for folder in (path.parent, Path(run_dir)):
+            if (folder / name).is_file():
+                parts.append(netlist_text(folder / name, run_dir, depth + 1))
+                break
+    return "\n".join(parts)
+
+
+def deck_weight(deck, run_dir):
+    """Slots for a deck: the kit devices that it instantiates, in thousands, at least one."""
+    text = netlist_text(deck, run_dir)
+    bodies = {match.group(1).lower(): match.group(2) for match in
+              re.finditer(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)}
+    top = re.sub(r"^\.subckt\b.*?^\.ends[^\n]*", "", text, flags=re.M | re.S | re.I)
+
+    def devices(body, seen):
+        total = 0
+        for line in re.findall(r"^x\S*\s[^\n]*", body, re.M | re.I):
+            words = [word for word in line.split("$")[0].split() if "=" not in word]
+            model = next((word.lower() for word in reversed(words[1:])), "")
+            if model.startswith("sky130_fd_pr__"):
+                total += 1
+            elif model in bodies and model not in seen:
+                total += devices(bodies[model], seen | {model})
+        return total
+
+    return max(1, math.ceil(devices(top, frozenset()) / 1000))
+
+
 def run_deck(deck, run_dir, corner=None, params=None, timeout=1800, expect=(), cells=None,
              files=None):
     """Run one deck in its own folder and return the figures that it printed."""
@@ -132,8 +224,10 @@ def run_deck(deck, run_dir, corner=None, params=None, timeout=1800, expect=(), c
     run_dir = prepare(run_dir, corner, params, cells, files)
     log = run_dir / (deck.stem + ".log")
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True,
-                                text=True, timeout=timeout, env=spice_environment(run_dir))
+        with memory_held(deck_weight(deck, run_dir)):
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
+                                    capture_output=True, text=True, timeout=timeout,
+                                    env=spice_environment(run_dir))
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"{deck.name}: ngspice timed out after {timeout} s") from exc
     log.write_text(result.stdout + result.stderr)

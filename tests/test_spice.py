@@ -215,3 +215,40 @@ def test_figures_are_parsed_strictly():
     print("figure lines")
     text = "a = 1.5\nb = -2e-3\nc = nan\nd = 4 ps\n e=7 \nnote: f = 3 V\n"
     assert spice.parse_figures(text) == {"a": 1.5, "b": -2e-3, "e": 7.0}
+
+
+# Memory slots
+
+CELLS = """.subckt inv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ pull-down
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ pull-up
+.ends inv
+.subckt pair a y vdd
++ vss
+x1 a m vdd vss inv
+x2 m y vdd
++ vss inv
+.ends pair
+"""
+
+
+def weight_of(tmp_path, instances):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    deck = tmp_path / "deck.sp"
+    lines = [f"xp{k} in out{k} vdd 0 pair" for k in range(instances)]
+    deck.write_text("* weight\n.include cells.spice\n" + "\n".join(lines) + "\n.end\n")
+    return spice.deck_weight(deck, tmp_path)
+
+
+def test_deck_weight_counts_nested_kit_devices(tmp_path):
+    # 251 pairs hold 1,004 kit devices, one over a thousand
+    assert weight_of(tmp_path, 250) == 1
+    assert weight_of(tmp_path, 251) == 2
+
+
+def test_memory_held_takes_no_more_than_the_machine_has(tmp_path, monkeypatch):
+    monkeypatch.setenv("DOLMEN_SPICE_SLOTS", "2")
+    monkeypatch.setattr(spice.tempfile, "gettempdir", lambda: str(tmp_path))
+    with spice.memory_held(5):
+        held = sorted(path.name for path in (tmp_path / "dolmen-spice-slots").iterdir())
+    assert held == ["gate", "slot0", "slot1"]
