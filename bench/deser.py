@@ -36,7 +36,7 @@ def measure(corner, run_root):
         log(f"{corner}: skip {skip}")
         names = [f"{name}_s{skip}" for name in PER_SKIP]
         printed = run_deck(DECK, Path(run_root) / f"deser_tran_{corner}_s{skip}", corner,
-                           {"skip": skip}, timeout=1800, expect=names)
+                           {"skip": skip}, timeout=3000, expect=names)
         runs[skip] = {name: printed[f"{name}_s{skip}"] for name in PER_SKIP}
         run = runs[skip]
         log(f"{corner}: skip {skip}: {run['deser_bits_wrong']:.0f} bits wrong, "

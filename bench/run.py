@@ -100,7 +100,8 @@ def run_lane(corner, folder, bursts, params):
     log(f"lane at {corner}: {bursts} bursts, {schedule.stop * 1e9:.0f} ns, codes {params}")
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run_deck(ROOT / "bench" / "lane_tb.sp", folder, corner, run,
-                   files={"stim.spice": lane_io.stimulus_text(schedule)}, expect=["lane_tstop"])
+                   files={"stim.spice": lane_io.stimulus_text(schedule)}, expect=["lane_tstop"],
+                   timeout=4800)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     bits = bursts * 16
     log(f"lane done in {cpu:.0f} CPU s, {cpu / bits:.2f} s per bit carried")

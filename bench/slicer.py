@@ -38,7 +38,7 @@ def measure(corner, run_root):
         started = time.time()
         log(f"{corner}: input common mode {vcm} V")
         folder = Path(run_root) / f"slicer_tran_{corner}_cm{int(vcm * 1000)}"
-        printed = run_deck(DECK, folder, corner, {"vcm": vcm}, timeout=600,
+        printed = run_deck(DECK, folder, corner, {"vcm": vcm}, timeout=1200,
                            expect=others + ["slicer_missing_edges", "slicer_missing_edges_5mv",
                                             "slicer_missing_edges_300mv"])
         log(f"{corner}: {vcm} V: " + ", ".join(f"{name} {printed[name]:.4g}" for name in others)

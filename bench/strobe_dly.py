@@ -43,7 +43,7 @@ def sweep(corner, run_root):
         expect = [f"{name}_c{code}" for code in range(first, last + 1) for name in PER_CODE]
         return run_deck(DECK, Path(run_root) / f"strobe_dly_sweep_{corner}_{first}", corner,
                         {"dscale": SCALE.get(corner, SCALE["ss"]), "code_first": first, "code_last": last},
-                        timeout=3600, expect=expect)
+                        timeout=5400, expect=expect)
 
     with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
         printed = {}

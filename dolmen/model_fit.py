@@ -221,7 +221,7 @@ def run_route_pulses(corner, folder, term_code, cpad_near):
         log(f"route {name} at {corner}, termination code {term_code}")
         spice.run_deck(PULSE_DECK, folder / name, corner,
                        {"term_code": int(term_code), "cpad_near": f"{cpad_near:.4g}",
-                        "width": width}, timeout=1200, expect=["route_pulse_idle_v"])
+                        "width": width}, timeout=2400, expect=["route_pulse_idle_v"])
     return folder
 
 

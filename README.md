@@ -31,12 +31,15 @@ far-end POD driver -- 200 fF -- route (6, 8 or 25 dB) -- pad, ESD
 ## Results
 
 All figures come from the schematic, with estimated wire loads and no extraction, or from the
-real-number model where the Source column says so. The lane and logic figures
-come from one run of `.ci/run` on a clean clone (bench `lane` is `bench/run.py lane`, bench `logic`
-is `bench/logic.py`). Its blocks bench was stopped part-way to leave the cores to the lane bench, so
-the block figures come from the block benches run outside CI at each corner, on the same netlists,
-and the training figures from `python -m dolmen.train --case all` on the parameters that the lane
-bench fitted at each corner, which is the blocks bench's own path. The Run column names each.
+real-number model where the Source column says so. The Run column names each run. The tt and ff
+columns come from one clean-clone run of `.ci/run` on the circuits of this commit (bench `lane` is
+`bench/run.py lane`, bench `blocks` is `bench/run.py blocks`, bench `logic` is `bench/logic.py`).
+In that run the blocks bench at tt and ss and the lane bench at ss failed when the machine ran out
+of memory: ngspice holds about 1 MB per kit device, and six benches at once, each with its strobe
+chain and two delay sweeps, asked for more than the machine's 23 GB. `dolmen/spice.py` now holds
+every ngspice run to a share of the memory. The ss lane figures come from `bench/run.py lane
+--corner ss` run alone on the same circuits, and the other tt and ss figures from the benches named,
+run alone. No clean-clone run with the memory hold in place is recorded here yet.
 Corners are tt (1.8 V, 25 C, VDDQ 1.2 V), ss (1.71 V, 105 C, R and C high, VDDQ 1.14 V) and ff
 (1.89 V, -40 C, R and C low, VDDQ 1.26 V).
 
@@ -291,7 +294,7 @@ crossed corner is named.
 | logic | CTLE stage 748 and deskew 704 word clocks | 758 and 714 (logic bench, case R4), under their time-outs of 958 and 903 |
 | term | 200 fF of pad and ESD at the pad | The termination adds 181 fF (term in the lane bench) at tt on top of the ESD's 70 fF |
 | far-end driver | On-resistance within about 15 % | 47.0 ohm at ss (+17.6 %), 33.3 ohm at ff (-16.5 %), the high-poly resistor's own spread |
-| lane | About one CPU second per bit, CI within 30 minutes | See the lane's CPU time per bit in the results; a clean-clone CI run takes more than an hour on 8 cores, most of it in the 128-code strobe delay sweeps and the lane transients |
+| lane | About one CPU second per bit, CI within 30 minutes | The lane costs 11 CPU s per bit at tt (lane, CI). The clean-clone CI run of these circuits took more than 95 minutes on 8 cores, mostly in the twelve 128-code strobe delay sweep runs of about 25 CPU minutes each and in the lane transients, since the blocks and lane benches each simulate every block at their corner |
 
 The design failures met on the way, each with its cause and fix, are in `doc/failures.md`, and
 the design review table is `doc/design_review.rst`.

@@ -303,6 +303,18 @@ rest. Fix: every code is simulated at each corner, in two runs side by side.
 
 ## Lane
 
+**CI out of memory.** ngspice holds about 1 MB per kit device: 2.1 GB for the strobe chain deck and
+0.9 GB for each strobe delay sweep run. Six benches at once asked for more than the machine's 23 GB,
+and the kernel stopped three strobe chain runs, so the blocks bench at tt and ss and the lane bench at
+ss failed in a clean-clone run. Fix: `run_deck` takes one-gigabyte slots, as many as the deck's kit
+devices in thousands, from a pool of 70 % of the memory shared by every run on the machine, and
+waits until they are free.
+
+**Lane transient past its guard at ff.** With six benches at once, the ff lane's 175 ns transient
+ran past its 30-minute time-out in the same clean-clone run. Fix: time-outs as guards only, well
+over a run's time under load (lane 80, strobe delay sweep 90, deser 50 minutes), and bench limits
+of 110 and 118 minutes. Open: CI's run time (see the README's open items).
+
 **Lane run time.** With eight whole delay lines on the strobe wire, a 3 ns run of the lane deck at
 tt did not finish set-up in two minutes. Fix: the seven other lines are represented by their input
 inverter and wire. A 3 ns run of the lane deck at tt with `rusage` still spent about 100 s setting
