@@ -184,8 +184,9 @@ Findings of the review of the first lane
      - Yes. strobe_dly is a NAND turn-back line behind one input inverter, so code 0 passes four
        gates and the split (318, 420 and 242 ps at tt, ss and ff). The lag at code 0 is 0.95, 1.24
        and 0.73 UI at tt, ss and ff, and at most 1.30 UI at the crossed corners (strobe chain
-       bench, outside CI). At tt it moves by -41 and +47 ps for VDD +5 % and -5 %, and by -11 ps
-       from 25 to 105 C (blocks bench at tt, outside CI). At ss the model trains all 16 bits over 1 UI of
+       bench, outside CI). At tt it moves by -38 and +52 ps for VDD +5 % and -5 % (blocks bench at
+       tt, outside CI), and by -11 ps from 25 to 105 C (the same bench with dqs_rx before its
+       repair at the crossed corners). At ss the model trains all 16 bits over 1 UI of
        skew, with R1 and C5 clean.
    * - L3
      - A resistive level shift puts 6 kohm from VDD on each CTLE input, so sixteen CTLEs draw
