@@ -6,7 +6,6 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +13,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dolmen import eye, lane_io, model_fit, spice, train  # noqa: E402
+from bench import strobe_chain  # noqa: E402
+from dolmen import eye, lane_io, model_fit, shared, spice, train  # noqa: E402
 
 BLOCK_BENCHES = ["channel", "esd", "term", "bias", "ctle", "dqs_rx", "dqs_gate", "strobe_dly",
                  "slicer", "deser", "strobe_chain"]
+# The shorter block benches, longest first, after the sweep, the route pulses and the chain
+LONGEST_FIRST = ["deser", "dqs_gate", "dqs_rx", "ctle", "channel", "slicer", "bias", "esd"]
 UI = 500e-12
 PAD_AND_ESD = 200e-15
 # The lane's DQ and its strobe take equal routes, so the lane bench trains every DQ of the
@@ -40,10 +42,10 @@ def run_root(corner):
     return Path(folder) if folder else ROOT / "build" / "run" / f"bench_{corner}"
 
 
-def measure_block(name, corner, root):
+def measure_block(name, corner, root, folder=None):
     log(f"{name} at {corner}")
     module = importlib.import_module(f"bench.{name}")
-    figures = module.measure(corner, root / name)
+    figures = module.measure(corner, root / (folder or name))
     if not figures:
         raise RuntimeError(f"bench {name} gave no figures at {corner}")
     return figures
@@ -53,32 +55,58 @@ def measure_blocks(corner, root, drift=True):
     """Block benches at one corner, and the route pulses that the model's fit takes.
 
     The termination and the ESD at tt go first, because the pulses need the termination code
-    and the pad's capacitance. The rest run beside the pulses, each ngspice on one thread.
-    Without drift the strobe chain skips its supply and temperature runs at tt.
+    and the pad's capacitance. The rest run side by side, the longest first, each ngspice on
+    one thread. Under signoff the blocks and lane benches share these runs (dolmen.shared).
+    Without drift the strobe chain's supply and temperature runs at tt are left out; they are
+    the blocks bench's alone.
     """
-    figures = measure_block("term", corner, root)
-    esd = measure_block("esd", "tt", root / ("esd" if corner == "tt" else "esd_tt"))
-    figures["pad_esd_cap_tt_ff"] = esd["esd_cap_ff"]
-    cpad_near = PAD_AND_ESD - esd["esd_cap_ff"] * 1e-15
+    runs = shared.Runs(root, WORKERS + 1)
+
+    def block(name, at=corner):
+        return lambda folder: measure_block(name, at, folder.parent, folder.name)
+
+    esd_folder = "esd" if corner == "tt" else "esd_tt"
+    first = runs.run_all([("term", "term", block("term")),
+                          ("esd_tt", esd_folder, block("esd", "tt"))])
+    figures = dict(first["term"])
+    figures["pad_esd_cap_tt_ff"] = first["esd_tt"]["esd_cap_ff"]
+    cpad_near = PAD_AND_ESD - first["esd_tt"]["esd_cap_ff"] * 1e-15
     if cpad_near <= 0:
         raise RuntimeError("the ESD's capacitance exceeds the 200 fF of pad and ESD")
 
-    def one(name):
-        if name == "strobe_chain" and not drift:
-            log(f"{name} at {corner}, without the drift runs")
-            return importlib.import_module("bench.strobe_chain").measure(
-                corner, root / name, drift=False)
-        return measure_block(name, corner, root)
+    def pulse(name):
+        def run(folder):
+            model_fit.run_route_pulse(corner, folder, name, figures["term_code"], cpad_near)
+            return {}
+        return run
 
-    with ThreadPoolExecutor(max_workers=WORKERS + 1) as pool:
-        pulse = pool.submit(model_fit.run_route_pulses, corner, root / "model_pulse",
-                            figures["term_code"], cpad_near)
-        names = [name for name in BLOCK_BENCHES if name != "term"]
-        results = list(pool.map(one, names))
-        pulse_folder = pulse.result()
-    for result in results:
-        figures.update(result)
-    return figures, pulse_folder
+    def chain(folder):
+        log(f"strobe_chain at {corner}")
+        return strobe_chain.measure_code0(corner, folder)
+
+    def chain_drift(folder):
+        log(f"strobe_chain drift runs at {corner}")
+        return strobe_chain.measure_drift(corner, folder, workers=len(strobe_chain.DRIFT))
+
+    units = [("strobe_dly", "strobe_dly", block("strobe_dly")),
+             ("route_step", "model_pulse/step", pulse("step")),
+             ("route_pulse", "model_pulse/pulse", pulse("pulse")),
+             ("strobe_chain", "strobe_chain", chain)]
+    if drift and corner == "tt":
+        units.append(("strobe_chain_drift", "strobe_chain_drift", chain_drift, False))
+    units += [(name, name, block(name)) for name in LONGEST_FIRST]
+    if corner == "tt":
+        units = [unit for unit in units if unit[0] != "esd"]
+    results = runs.run_all(units)
+    for name, result in results.items():
+        if name == "strobe_chain_drift":
+            for run, lag in result.items():
+                figures[f"strobe_lag_shift_{run}_ps"] = lag - results["strobe_chain"]["strobe_lag_ps"]
+        else:
+            figures.update(result)
+    if corner == "tt":
+        figures.update(first["esd_tt"])
+    return figures, root / "model_pulse"
 
 
 def chain_folder(corner, root):

@@ -153,43 +153,60 @@ def run_chain(corner, folder, params, temp=None):
     return chain_figures(sched, t, waves, vdd)
 
 
-def measure(corner, run_root, drift=None, workers=2):
-    """Strobe insertion, DQ path delay and lag at code 0, and at tt the lag's drift."""
-    started = time.time()
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+def chain_params(corner, run_root):
+    """Codes and pad capacitance of the chain runs at one corner."""
     run_root = Path(run_root)
-    drift = corner == "tt" if drift is None else drift
-
-    log(f"termination code and pad capacitance at {corner}")
     term_code = int(term.measure(corner, run_root / "term")["term_code"])
     cpad_near = PAD_NEAR_FF - esd.measure("tt", run_root / "esd")["esd_cap_ff"]
     if cpad_near <= 0:
         raise RuntimeError("the ESD's capacitance exceeds the 200 fF of pad and ESD")
-    params = {"term_code": term_code, "ctle_code": CTLE_CODE, "delay_code": 0, "skip": 2,
-              "cpad_near": f"{cpad_near:.4g}f"}
-    log(f"{corner}: one burst from the pads, term code {term_code}, CTLE code {CTLE_CODE}")
+    return {"term_code": term_code, "ctle_code": CTLE_CODE, "delay_code": 0, "skip": 2,
+            "cpad_near": f"{cpad_near:.4g}f"}
+
+
+def measure(corner, run_root, drift=None, workers=2):
+    """Strobe insertion, DQ path delay and lag at code 0, and at tt the lag's drift."""
+    drift = corner == "tt" if drift is None else drift
+    figures = measure_code0(corner, run_root)
+    if drift:
+        for name, lag in measure_drift(corner, run_root, workers).items():
+            shift = lag - figures["strobe_lag_ps"]
+            figures[f"strobe_lag_shift_{name}_ps"] = shift
+            log(f"{corner}: {name} moves the lag by {shift:+.1f} ps")
+    return figures
+
+
+def measure_code0(corner, run_root):
+    """Strobe insertion, DQ path delay and lag at code 0, from one burst at the pads."""
+    started = time.time()
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    run_root = Path(run_root)
+    log(f"termination code and pad capacitance at {corner}")
+    params = chain_params(corner, run_root)
+    log(f"{corner}: one burst from the pads, term code {params['term_code']}, CTLE code {CTLE_CODE}")
     figures = run_chain(corner, run_root / f"strobe_chain_{corner}", dict(params))
     log(f"{corner}: lag {figures['strobe_lag_ps']:.0f} ps ({figures['strobe_lag_ui']:.2f} UI), "
         f"insertion {figures['strobe_insertion_ps']:.0f} ps, DQ path {figures['dq_path_delay_ps']:.0f} ps")
-
-    if drift:
-        def one(name):
-            setting = dict(DRIFT[name])
-            temp = setting.pop("temp", None)
-            log(f"{corner}: drift run {name}")
-            return name, run_chain(corner, run_root / f"strobe_chain_{corner}_{name}",
-                                   dict(params, **setting), temp)
-
-        # Two runs at a time, each ngspice on one thread
-        with ThreadPoolExecutor(max_workers=workers) as pool:
-            for name, shifted in pool.map(one, DRIFT):
-                shift = shifted["strobe_lag_ps"] - figures["strobe_lag_ps"]
-                figures[f"strobe_lag_shift_{name}_ps"] = shift
-                log(f"{corner}: {name} moves the lag by {shift:+.1f} ps")
-
     figures["strobe_chain_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
     log(f"{corner}: done in {time.time() - started:.0f} s")
     return figures
+
+
+def measure_drift(corner, run_root, workers=2):
+    """The lag at VDD 5 % up and down and at 105 C, in ps, by the name of each run."""
+    run_root = Path(run_root)
+    params = chain_params(corner, run_root)
+
+    def one(name):
+        setting = dict(DRIFT[name])
+        temp = setting.pop("temp", None)
+        log(f"{corner}: drift run {name}")
+        return name, run_chain(corner, run_root / f"strobe_chain_{corner}_{name}",
+                               dict(params, **setting), temp)
+
+    # A few runs at a time, each ngspice on one thread
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return {name: shifted["strobe_lag_ps"] for name, shifted in pool.map(one, DRIFT)}
 
 
 if __name__ == "__main__":

@@ -214,14 +214,22 @@ def fit_ctle(folder, tolerance_db=1.0, tolerance_deg=10.0):
 
 # Routes
 
+PULSE_WIDTHS = {"pulse": "500p", "step": "30n"}
+
+
+def run_route_pulse(corner, folder, name, term_code, cpad_near):
+    """The lone-UI pulse or the long step (name) through each route, in one run folder."""
+    log(f"route {name} at {corner}, termination code {term_code}")
+    spice.run_deck(PULSE_DECK, folder, corner,
+                   {"term_code": int(term_code), "cpad_near": f"{cpad_near:.4g}",
+                    "width": PULSE_WIDTHS[name]}, timeout=2400, expect=["route_pulse_idle_v"])
+
+
 def run_route_pulses(corner, folder, term_code, cpad_near):
     """Lone-UI pulse and long step through each route, written to two run folders."""
     folder = Path(folder)
-    for name, width in (("pulse", "500p"), ("step", "30n")):
-        log(f"route {name} at {corner}, termination code {term_code}")
-        spice.run_deck(PULSE_DECK, folder / name, corner,
-                       {"term_code": int(term_code), "cpad_near": f"{cpad_near:.4g}",
-                        "width": width}, timeout=2400, expect=["route_pulse_idle_v"])
+    for name in PULSE_WIDTHS:
+        run_route_pulse(corner, folder / name, name, term_code, cpad_near)
     return folder
 
 

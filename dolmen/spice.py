@@ -217,20 +217,48 @@ def deck_weight(deck, run_dir):
     return max(1, math.ceil(devices(top, frozenset()) / 1000))
 
 
+def run_timed(command, cwd, timeout, env):
+    """Run a command to its end and return its completed process and its own CPU seconds.
+
+    The CPU time is the child's alone, from wait4, so runs on other threads do not count.
+    None in place of the process means that the time-out stopped it.
+    """
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err, text=True, env=env)
+        deadline = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                return None, 0.0
+            time.sleep(0.2)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        result = subprocess.CompletedProcess(command, process.returncode, out.read(), err.read())
+    return result, usage.ru_utime + usage.ru_stime
+
+
 def run_deck(deck, run_dir, corner=None, params=None, timeout=1800, expect=(), cells=None,
              files=None):
     """Run one deck in its own folder and return the figures that it printed."""
     deck = Path(deck).resolve()
     run_dir = prepare(run_dir, corner, params, cells, files)
     log = run_dir / (deck.stem + ".log")
-    try:
-        with memory_held(deck_weight(deck, run_dir)):
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
-                                    capture_output=True, text=True, timeout=timeout,
-                                    env=spice_environment(run_dir))
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{deck.name}: ngspice timed out after {timeout} s") from exc
+    weight = deck_weight(deck, run_dir)
+    with memory_held(weight):
+        started = time.monotonic()
+        result, cpu = run_timed(["ngspice", "-b", str(deck)], run_dir, timeout,
+                                spice_environment(run_dir))
+        wall = time.monotonic() - started
+    if result is None:
+        raise SpiceError(f"{deck.name}: ngspice timed out after {timeout} s")
     log.write_text(result.stdout + result.stderr)
+    print(f"[{time.strftime('%H:%M:%S')}] {deck.name} in {run_dir.name}: {wall:.0f} s, "
+          f"{cpu:.0f} CPU s, {weight} GB slots", file=sys.stderr, flush=True)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"\berror\b|could not find|timestep too small|no such vector",
                            line, re.I) and "errors = " not in line]

@@ -107,14 +107,15 @@ def _pwl_points(name, steps, initial, high, edge):
 def read_schedule(bursts=8, seamless=1, gap_tck=14, first_bit=0, seed=PRBS7_SEED,
                   start=6e-9, edge=50e-12, dq_delay=0.0, tail=3e-9, arm_lead=2e-9,
                   arm_fall_bit=12, clear_delay=8e-9, clear_width=1e-9, reset_width=1e-9,
-                  logic_edge=50e-12, *, vdd):
+                  logic_edge=50e-12, clear_each=True, *, vdd):
     """Schedule of PRBS7 read bursts with the driver and gate-logic PWL sources.
 
     Times are simulation times. Strobe edges and bit starts are the 50 % points
     at the far-end driver's input, DQ later by dq_delay. Driver inputs are high
     where the pin is pulled low, so an undriven pin sits at VDDQ. Every source
     swings from 0 to vdd, the corner's core supply in volts or a deck expression
-    in braces such as "{vdd}".
+    in braces such as "{vdd}". With clear_each the gate's clr pulses after every burst;
+    without it clr is high only at reset, as the logic keeps it while reads go on.
     """
     vdd = logic_high(vdd)
     if bursts < 1 or seamless < 1:
@@ -177,8 +178,9 @@ def read_schedule(bursts=8, seamless=1, gap_tck=14, first_bit=0, seed=PRBS7_SEED
                              f"{CLEAR_CLEARANCE_TCK} tCK before the preamble at {preamble * 1e9:.3f} ns")
         arm.append((arm_rise, arm_fall))
         arm_steps += [(arm_rise, 1), (arm_fall, 0)]
-        clear.append((arm_fall + clear_delay, arm_fall + clear_delay + clear_width))
-        clear_steps += [(clear[-1][0], 1), (clear[-1][1], 0)]
+        if clear_each:
+            clear.append((arm_fall + clear_delay, arm_fall + clear_delay + clear_width))
+            clear_steps += [(clear[-1][0], 1), (clear[-1][1], 0)]
 
         if number + 1 < len(groups):
             preamble = data_end + gap_tck * TCK - PREAMBLE_TCK * TCK
