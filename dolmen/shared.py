@@ -48,7 +48,10 @@ def sources_key():
     digest = hashlib.sha256()
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
         path = os.environ.get(name)
-        digest.update(Path(path).read_bytes() if path and Path(path).is_file() else b"-")
+        text = Path(path).read_text() if path and Path(path).is_file() else "-"
+        # Comment lines, such as the bench's name at the top, do not change a simulation
+        digest.update("\n".join(line for line in text.splitlines()
+                                 if not line.lstrip().startswith("*")).encode())
     for folder in ("bench", "dolmen", "channel", "model", "lane"):
         for path in sorted((ROOT / folder).glob("*")):
             if path.is_file() and path.suffix in (".py", ".sp", ".sv", ".svh"):

@@ -45,10 +45,11 @@ def bench_process(env, log_path, result_path):
     Path(result_path).write_text(json.dumps(results))
 
 
-def run_two(tmp_path, lane_netlist="* cells\n"):
+def run_two(tmp_path, lane_netlist="* The cells of bench lane\n.subckt a\n.ends\n"):
     log_path = tmp_path / "computed.txt"
     processes = []
-    for bench, netlist in (("blocks", "* cells\n"), ("lane", lane_netlist)):
+    for bench, netlist in (("blocks", "* The cells of bench blocks\n.subckt a\n.ends\n"),
+                           ("lane", lane_netlist)):
         env = signoff_env(tmp_path, bench, netlist)
         process = multiprocessing.get_context("spawn").Process(
             target=bench_process, args=(env, log_path, tmp_path / f"{bench}.json"))
@@ -80,7 +81,7 @@ def test_each_unit_runs_once_and_both_benches_read_it(tmp_path):
 
 def test_other_netlists_are_not_shared(tmp_path):
     print("the lane bench sees another netlist, so each bench runs its own units")
-    computed, results = run_two(tmp_path, lane_netlist="* other cells\n")
+    computed, results = run_two(tmp_path, lane_netlist="* The cells of bench lane\n.subckt b\n.ends\n")
     assert sorted(computed) == sorted([name, bench] for name, _ in UNITS for bench in ("blocks", "lane"))
     # Whichever bench came second kept to its own runs: each folder holds its own bench's run
     for bench in ("blocks", "lane"):
