@@ -41,6 +41,8 @@ Xslf outp outn clk vdd 0 qf qfb slicer
 Cwp outp 0 10f
 Cwn outn 0 10f
 
+.options klu
+
 .control
 set num_threads=1
 

@@ -101,6 +101,8 @@ cm m vss 6f
 .csparam tstart={tstart} tstop={tstop}
 .tran 2p {tstop} 0 20p
 
+.options klu
+
 .control
 set num_threads=1
 run

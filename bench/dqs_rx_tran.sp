@@ -68,6 +68,8 @@ copen open 0 {copen}
 .csparam tstart={tstart} tck={tck} tburst={tburst} tpd={tpd} tstop={tstop}
 .tran 2p {tstop} 0 20p
 
+.options klu
+
 .control
 set num_threads=1
 run

@@ -80,6 +80,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends strobe_dly_bench_inverter
 
+.options klu
+
 .control
 set num_threads=1
 tran 2p $&tstop_cs

@@ -26,6 +26,8 @@ PAD_AND_ESD = 200e-15
 # model at no skew and takes DQ 7's codes; training over 1 UI of skew is the blocks bench's
 LANE_DQ = 7
 WORKERS = 2
+# Niceness by corner under signoff, the slow corner's chain first
+CORNER_NICE = {"ss": 0, "tt": 4, "ff": 8}
 
 
 def log(text):
@@ -235,6 +237,16 @@ def lane_bench(corner, bursts=8, plot=None):
         log(f"eye plot written to {plot}")
 
 
+def yield_to_slow_corner(corner):
+    """Lower this bench's priority under signoff by its corner.
+
+    All corners run at once, and the slow corner's sweep, fit and lane transient are the
+    longest chain, so the others give way to it on a busy machine.
+    """
+    if os.environ.get("SIGNOFF_CORNER") and corner in CORNER_NICE:
+        os.nice(CORNER_NICE[corner])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Dolmen-Read blocks and lane benches.")
     parser.add_argument("bench", choices=["blocks", "lane", "block"])
@@ -243,6 +255,7 @@ def main(argv=None):
     parser.add_argument("--bursts", type=int, default=8)
     parser.add_argument("--plot", help="write the eye plot to this PNG (lane only)")
     args = parser.parse_args(argv)
+    yield_to_slow_corner(args.corner)
     if args.bench == "block":
         if not args.block:
             parser.error("bench block needs a block name")

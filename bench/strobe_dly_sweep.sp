@@ -84,6 +84,8 @@ xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.
 xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
 .ends strobe_dly_bench_driver
 
+.options klu
+
 .control
 set num_threads=1
 

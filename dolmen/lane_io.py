@@ -42,9 +42,8 @@ class BitCheck:
 
 
 def schedule(bursts, *, vdd, **options):
-    """The lane's reads: bursts at the minimum gap, and clr high only at reset, as the logic
-    reads once it is trained."""
-    options.setdefault("gap_tck", stimulus.MIN_GAP_TCK)
+    """The lane's reads: bursts at the plan's minimum gap of 14 tCK, and clr high only at reset,
+    as the logic keeps it once trained."""
     options.setdefault("clear_each", False)
     return stimulus.read_schedule(bursts, vdd=vdd, **options)
 

@@ -141,10 +141,9 @@ def test_burst_edges_known_answer(corner, lost):
     assert [len(edges) for edges in found] == [18 - lost] * 2
     assert edges_match(found, expected)
 
-    # The toggling preamble starts at 8 and 24 ns (bursts at the minimum gap of 8 tCK), and
-    # the lag is 1.37 ns
+    # The toggling preamble starts at 8 and 30 ns, and the lag is 1.37 ns
     first = [edges[0] - lost * UI for edges in found]
-    assert first == pytest.approx([9.37e-9, 25.37e-9], rel=0, abs=EDGE_TOLERANCE)
+    assert first == pytest.approx([9.37e-9, 31.37e-9], rel=0, abs=EDGE_TOLERANCE)
 
 
 def test_burst_edges_catch_a_shifted_strobe():
@@ -198,8 +197,8 @@ def test_sampling_instants_known_answer(corner, lost, slip):
     instants, expected, positions = lane_io.sampling_instants(sched, waves, skip, vdd)
     assert instants_match(sched, instants, expected, positions)
 
-    # Bit 0 of each burst starts at 9 and 25 ns and reaches the slicers 0.62 ns later
-    assert instants[[0, 16]] == pytest.approx([9.87e-9, 25.87e-9], rel=0, abs=EDGE_TOLERANCE)
+    # Bit 0 of each burst starts at 9 and 31 ns and reaches the slicers 0.62 ns later
+    assert instants[[0, 16]] == pytest.approx([9.87e-9, 31.87e-9], rel=0, abs=EDGE_TOLERANCE)
 
     # Folded on those instants the eye opens by the whole swing
     result = eye.measure_eye(waves.time, waves.diff, instants, expected, positions)
@@ -355,17 +354,16 @@ def energy_waves(sched, shift=0.0):
     waves = make_waves(sched, sent_words(sched), group_rises(sched))
     time = waves.time - shift
     ivdd = np.full(time.shape, -1e-3)
-    for start, stop in [(35.75e-9, 36.25e-9), (28e-9, 29e-9), (20.1e-9, 20.4e-9), (40e-9, 42e-9)]:
+    for start, stop in [(19.75e-9, 20.25e-9), (22e-9, 24e-9), (30e-9, 31e-9)]:
         ivdd[(time >= start) & (time < stop)] -= 8e-3
     ivddq = np.full(time.shape, -10e-3)
-    ivddq[(time >= 4.25e-9) & (time < 4.75e-9)] -= 20e-3
+    ivddq[(time >= 26.25e-9) & (time < 26.75e-9)] -= 20e-3
     return lane_io.Waves(time=waves.time, columns=dict(waves.columns, ivdd=ivdd, ivddq=ivddq))
 
 
-# Two bursts at the minimum gap have windows of 4.5 to 20 ns and 20.5 to 36 ns, 31 ns in all.
-# VDD carries 1 mA throughout and 8 mA more for 0.25 ns and 1 ns inside them (and for 0.3 ns
-# between them and 2 ns after them), 41 pC at 1.8 V over 32 bits. VDDQ carries 10 mA and
-# 20 mA more for 0.25 ns of the 31 ns, at 1.2 V. A window end may miss one
+# Two bursts have windows of 4.5 to 20 ns and 26.5 to 42 ns, 31 ns in all. VDD carries 1 mA
+# throughout and 8 mA more for 0.25 ns and 1 ns inside them, 41 pC at 1.8 V over 32 bits. VDDQ
+# carries 10 mA and 20 mA more for 0.25 ns of the 31 ns, at 1.2 V. A window end may miss one
 # 5 ps sample, 45 fC or 0.1 %, while a window one UI off moves either figure by over 1.5 %.
 ENERGY_PER_BIT = 1.8 * 41e-12 / 32
 TERM_POWER = 1.2 * (10e-3 + 20e-3 * 0.25 / 31)

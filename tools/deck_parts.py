@@ -1,6 +1,8 @@
 """Pieces shared by the deser's deck generators."""
 
-CONTROL_START = """.control
+CONTROL_START = """.options klu
+
+.control
 set num_threads=1
 tran 2p $&tstop 0 10p
 let hv = vdd / 2

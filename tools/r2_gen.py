@@ -59,7 +59,7 @@ deck = f"""* Strobe delay feeding the deserialiser
 .param code=0
 .param skip=0
 .param tstop=32n
-.param cbranch=27f
+.param cbranch=32f
 .include params.spice
 
 .csparam vdd={{vdd}}
