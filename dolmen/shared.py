@@ -1,16 +1,4 @@
-"""Block runs that the blocks and lane benches share within one sign-off run.
-
-Under signoff both benches run at once at each corner, and the lane bench needs every block
-figure and run folder that the blocks bench makes (for the model's fit). Each run is kept
-once, in the blocks bench's own run folder at that corner, which signoff empties at the start
-of every run, so nothing is carried from one sign-off run to the next. Whichever bench takes a
-run's lock first simulates it; the other waits, reads the same figures and links the same
-folder into its own. A run is shared only when both benches see the same netlist, corner
-header and bench sources; otherwise each bench simulates its own.
-
-Outside signoff (make lane, make blocks) there is nothing to share, and every run is the
-bench's own.
-"""
+"""Block runs shared by the blocks and lane benches."""
 
 import fcntl
 import hashlib
@@ -61,7 +49,14 @@ def sources_key():
 
 
 class Runs:
-    """Shared block runs, each computed once by whichever bench comes first.
+    """Block runs, each simulated once by whichever bench takes it first.
+
+    Under signoff both benches run at once at every corner, and the lane bench needs every
+    block figure and run folder that the blocks bench makes, for the model's fit. The runs are
+    kept in the blocks bench's own run folder, which signoff empties at the start of each run,
+    so nothing is carried from one sign-off run to the next. A bench that sees another netlist,
+    corner header or bench source than the first keeps to its own runs, and outside signoff
+    every run is the bench's own.
 
     A unit is a name, a folder name and a function that simulates into a folder and returns
     figures, and may add False where the run is this bench's alone. run_all() takes the units in order on a few threads; a unit that the other bench

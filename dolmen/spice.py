@@ -130,47 +130,76 @@ def parse_figures(text):
     return figures
 
 
+# ngspice holds about 1 MB per kit device and 100 MB besides; memory is counted in slots of
+# a quarter gigabyte, from 75 % of the machine's
+SLOT_MB = 256
+MB_PER_DEVICE = 1.0
+BASE_MB = 100
+MEMORY_SHARE = 0.75
+# Slots that a run at lowered priority leaves free for the runs at normal priority
+RESERVE_SLOTS = 16
+
+
 def memory_slots():
-    """Gigabytes that ngspice runs may hold at once, 70 % of the machine's memory."""
+    """Slots that ngspice runs may hold at once."""
     if os.environ.get("DOLMEN_SPICE_SLOTS"):
         return max(1, int(os.environ["DOLMEN_SPICE_SLOTS"]))
     match = re.search(r"^MemTotal:\s+(\d+) kB", Path("/proc/meminfo").read_text(), re.M)
     if not match:
         raise SpiceError("/proc/meminfo gives no MemTotal")
-    return max(1, int(int(match.group(1)) / 2**20 * 0.7))
+    return max(1, int(int(match.group(1)) / 1024 * MEMORY_SHARE / SLOT_MB))
+
+
+def _take_free(folder, total, wanted, held):
+    """Lock free slots into held until it holds wanted, and return how many it holds."""
+    for slot in range(total):
+        if len(held) >= wanted:
+            break
+        if slot in held:
+            continue
+        handle = open(folder / f"slot{slot}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        held[slot] = handle
+    return len(held)
 
 
 @contextlib.contextmanager
 def memory_held(weight):
-    """Hold weight one-gigabyte slots, shared by every run on this machine, while ngspice runs.
+    """Hold weight slots, shared by every run on this machine, while ngspice runs.
 
-    Each kit device costs ngspice about 1 MB, and CI runs six benches at once, each with several
-    decks, which ran the machine out of memory. A gate lock makes one run at a time collect its
-    slots, so a heavy deck is not starved by light ones. A killed run's locks fall with it.
+    CI runs six benches at once, each with several decks, which ran the machine out of memory.
+    A run at normal priority takes the gate lock and collects its slots there, so a heavy deck
+    is not starved by light ones. A run at lowered priority (the tt and ff benches under
+    signoff) never waits inside the gate, and takes its slots only while the reserve stays
+    free besides, so the slow corner's runs are not held up behind theirs. A killed run's locks
+    fall with it.
     """
     folder = Path(tempfile.gettempdir()) / "dolmen-spice-slots"
     folder.mkdir(parents=True, exist_ok=True)
     total = memory_slots()
     weight = min(weight, total)
+    reserve = min(RESERVE_SLOTS, total - weight) if os.nice(0) > 0 else 0
     held = {}
     try:
-        with open(folder / "gate", "a") as gate:
-            fcntl.flock(gate, fcntl.LOCK_EX)
-            while len(held) < weight:
-                for slot in range(total):
-                    if slot in held:
-                        continue
-                    handle = open(folder / f"slot{slot}", "a")
-                    try:
-                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                    except BlockingIOError:
-                        handle.close()
-                        continue
-                    held[slot] = handle
-                    if len(held) == weight:
-                        break
-                if len(held) < weight:
-                    time.sleep(0.5)
+        while True:
+            with open(folder / "gate", "a") as gate:
+                fcntl.flock(gate, fcntl.LOCK_EX)
+                if reserve == 0:
+                    while _take_free(folder, total, weight, held) < weight:
+                        time.sleep(0.5)
+                    break
+                if _take_free(folder, total, weight + reserve, held) >= weight + reserve:
+                    for slot in sorted(held)[weight:]:
+                        held.pop(slot).close()
+                    break
+                for handle in held.values():
+                    handle.close()
+                held.clear()
+            time.sleep(1.0)
         yield
     finally:
         for handle in held.values():
@@ -197,7 +226,7 @@ def netlist_text(path, run_dir, depth=0):
 
 
 def deck_weight(deck, run_dir):
-    """Slots for a deck: the kit devices that it instantiates, in thousands, at least one."""
+    """Slots for a deck, from the kit devices that it instantiates."""
     text = netlist_text(deck, run_dir)
     bodies = {match.group(1).lower(): match.group(2) for match in
               re.finditer(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)}
@@ -214,7 +243,7 @@ def deck_weight(deck, run_dir):
                 total += devices(bodies[model], seen | {model})
         return total
 
-    return max(1, math.ceil(devices(top, frozenset()) / 1000))
+    return max(1, math.ceil((BASE_MB + MB_PER_DEVICE * devices(top, frozenset())) / SLOT_MB))
 
 
 def run_timed(command, cwd, timeout, env):
@@ -258,7 +287,7 @@ def run_deck(deck, run_dir, corner=None, params=None, timeout=1800, expect=(), c
         raise SpiceError(f"{deck.name}: ngspice timed out after {timeout} s")
     log.write_text(result.stdout + result.stderr)
     print(f"[{time.strftime('%H:%M:%S')}] {deck.name} in {run_dir.name}: {wall:.0f} s, "
-          f"{cpu:.0f} CPU s, {weight} GB slots", file=sys.stderr, flush=True)
+          f"{cpu:.0f} CPU s, {weight * SLOT_MB / 1024:.2f} GB held", file=sys.stderr, flush=True)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"\berror\b|could not find|timestep too small|no such vector",
                            line, re.I) and "errors = " not in line]

@@ -241,14 +241,62 @@ def weight_of(tmp_path, instances):
 
 
 def test_deck_weight_counts_nested_kit_devices(tmp_path):
-    # 251 pairs hold 1,004 kit devices, one over a thousand
-    assert weight_of(tmp_path, 250) == 1
-    assert weight_of(tmp_path, 251) == 2
+    print("slots of a quarter gigabyte for 100 MB and 1 MB per kit device")
+    # 39 pairs hold 156 kit devices, 256 MB in all; 40 pairs hold 160, four over
+    assert weight_of(tmp_path, 39) == 1
+    assert weight_of(tmp_path, 40) == 2
+    assert weight_of(tmp_path, 575) == 10
 
 
 def test_memory_held_takes_no_more_than_the_machine_has(tmp_path, monkeypatch):
+    print("a run that asks for more slots than there are takes them all")
     monkeypatch.setenv("DOLMEN_SPICE_SLOTS", "2")
     monkeypatch.setattr(spice.tempfile, "gettempdir", lambda: str(tmp_path))
     with spice.memory_held(5):
         held = sorted(path.name for path in (tmp_path / "dolmen-spice-slots").iterdir())
     assert held == ["gate", "slot0", "slot1"]
+
+
+def hold_in_child(tmp_path, weight, nice, started, release):
+    """Hold slots in another process at a niceness, until release is set."""
+    os.nice(nice)
+    spice.tempfile.gettempdir = lambda: str(tmp_path)
+    with spice.memory_held(weight):
+        started.set()
+        release.wait(30)
+
+
+def test_a_niced_run_leaves_the_reserve_free(tmp_path, monkeypatch):
+    print("a niced run waits while taking its slots would leave less than the reserve")
+    import multiprocessing
+    monkeypatch.setenv("DOLMEN_SPICE_SLOTS", "20")
+    monkeypatch.setattr(spice, "RESERVE_SLOTS", 16)
+    context = multiprocessing.get_context("fork")
+    release = context.Event()
+    first, second = context.Event(), context.Event()
+
+    # Two slots taken at normal priority leave 18, enough for a niced run of 2 and the reserve
+    holder = context.Process(target=hold_in_child, args=(tmp_path, 2, 0, first, release))
+    holder.start()
+    assert first.wait(20)
+    niced = context.Process(target=hold_in_child, args=(tmp_path, 2, 5, second, release))
+    niced.start()
+    assert second.wait(20)
+    release.set()
+    holder.join(20)
+    niced.join(20)
+
+    # Four taken leave 16, so a niced run of 2 must wait until they are given back
+    release.clear()
+    first.clear()
+    second.clear()
+    holder = context.Process(target=hold_in_child, args=(tmp_path, 4, 0, first, release))
+    holder.start()
+    assert first.wait(20)
+    niced = context.Process(target=hold_in_child, args=(tmp_path, 2, 5, second, release))
+    niced.start()
+    assert not second.wait(3)
+    release.set()
+    holder.join(20)
+    assert second.wait(20)
+    niced.join(20)

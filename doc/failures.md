@@ -315,6 +315,30 @@ ran past its 30-minute time-out in the same clean-clone run. Fix: time-outs as g
 over a run's time under load (lane 80, strobe delay sweep 90, deser 50 minutes), and bench limits
 of 110 and 118 minutes. Open: CI's run time (see the README's open items).
 
+**CI run time.** The clean-clone run with the memory hold in place took 86 minutes on 8 cores,
+against the plan's 30. The blocks and lane benches each simulated every block at their corner,
+so the twelve 128-code sweeps alone cost about 25 CPU minutes each. Fix, in four steps:
+- The blocks and lane benches share their block runs at each corner (`dolmen/shared.py`). Each
+  run is simulated once, by whichever bench takes it first, in the blocks bench's run folder.
+- The sweep is split into four runs side by side in place of two.
+- The long decks use KLU. On the same codes and bursts at tt it gives the same figures to the
+  printed digit and saves 14 % of the sweep's CPU time, 12 % of the deser bench's and 27 % of
+  the gate bench's.
+- Under signoff the tt and ff benches run at a lower priority than ss, whose sweep, fit and
+  lane transient are the longest chain.
+- Memory is counted in quarter gigabytes from 75 % of the machine's, 100 MB and 1 MB per kit
+  device a run, in place of whole gigabytes from 70 %. A run at lowered priority never waits
+  inside the pool's gate and leaves 4 GB free for the ss runs. In the run before this step the
+  ss benches waited about seven minutes for memory behind the four tt strobe chain runs.
+
+With the first two steps CI took 64 minutes and 301 CPU minutes of ngspice. The sweeps took 142 CPU
+minutes of that (8,501 CPU s), the lane transients 67, the strobe chain 27, the deser 23 and the
+route pulses 20. Open: 30 minutes on 8 cores is out of reach, because the work itself is over
+240 CPU minutes, and the chain at ss alone (its sweep, the fit and a lane transient of about
+30 CPU minutes) is longer. Each ngspice run also spends about 23 s expanding its subcircuits
+before the first operating point. Meeting it needs a lane and a strobe delay with fewer devices
+(strobe_dly holds 772, the deser 848, the lane 2,302), not a lighter bench.
+
 **Lane run time.** With eight whole delay lines on the strobe wire, a 3 ns run of the lane deck at
 tt did not finish set-up in two minutes. Fix: the seven other lines are represented by their input
 inverter and wire. A 3 ns run of the lane deck at tt with `rusage` still spent about 100 s setting
