@@ -94,11 +94,13 @@ def measure_blocks(corner, root, drift=True):
              ("route_step", "model_pulse/step", pulse("step")),
              ("route_pulse", "model_pulse/pulse", pulse("pulse")),
              ("strobe_chain", "strobe_chain", chain)]
-    if drift and corner == "tt":
-        units.append(("strobe_chain_drift", "strobe_chain_drift", chain_drift, False))
     units += [(name, name, block(name)) for name in LONGEST_FIRST]
     if corner == "tt":
         units = [unit for unit in units if unit[0] != "esd"]
+
+    # The drift runs go last, because no fit waits for them
+    if drift and corner == "tt":
+        units.append(("strobe_chain_drift", "strobe_chain_drift", chain_drift, False))
     results = runs.run_all(units)
     for name, result in results.items():
         if name == "strobe_chain_drift":

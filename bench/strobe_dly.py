@@ -15,7 +15,7 @@ DECK = ROOT / "bench" / "strobe_dly_sweep.sp"
 CODES = list(range(128))
 # Runs side by side, each one ngspice on one thread holding about 0.9 GB; the later codes
 # simulate longer, so the parts hold fewer of them
-PARTS = [(0, 39), (40, 71), (72, 101), (102, 127)]
+PARTS = [(0, 20), (21, 39), (40, 56), (57, 71), (72, 86), (87, 101), (102, 114), (115, 127)]
 PER_CODE = ["delay_ps", "ckb_rise_ps", "dcd_pair_ps", "dcd_ck_ps", "open_d_rise_ps",
             "open_d_extra_fall_ps", "idd_ma", "cin_ff"]
 
@@ -35,7 +35,7 @@ def sweep(corner, run_root):
     """Figures of every one of the 128 codes, and the table of their delays.
 
     Each code is set in turn, static during its own transient from idle. The codes are split
-    over four runs side by side.
+    over eight runs side by side.
     """
     def part(bounds):
         first, last = bounds

@@ -320,7 +320,7 @@ against the plan's 30. The blocks and lane benches each simulated every block at
 so the twelve 128-code sweeps alone cost about 25 CPU minutes each. Fix, in four steps:
 - The blocks and lane benches share their block runs at each corner (`dolmen/shared.py`). Each
   run is simulated once, by whichever bench takes it first, in the blocks bench's run folder.
-- The sweep is split into four runs side by side in place of two.
+- The sweep is split into eight runs side by side in place of two.
 - The long decks use KLU. On the same codes and bursts at tt it gives the same figures to the
   printed digit and saves 14 % of the sweep's CPU time, 12 % of the deser bench's and 27 % of
   the gate bench's.
@@ -330,6 +330,8 @@ so the twelve 128-code sweeps alone cost about 25 CPU minutes each. Fix, in four
   device a run, in place of whole gigabytes from 70 %. A run at lowered priority never waits
   inside the pool's gate and leaves 4 GB free for the ss runs. In the run before this step the
   ss benches waited about seven minutes for memory behind the four tt strobe chain runs.
+- The strobe chain's drift runs at tt come after every run that the fit waits for. Before,
+  they held the memory that the tt code 0 run needed, and the tt lane started 30 minutes in.
 
 With the first two steps CI took 64 minutes and 301 CPU minutes of ngspice. The sweeps took 142 CPU
 minutes of that (8,501 CPU s), the lane transients 67, the strobe chain 27, the deser 23 and the
