@@ -17,7 +17,7 @@ CODES = list(range(128))
 # simulate longer, so the parts hold fewer of them
 PARTS = [(0, 20), (21, 39), (40, 56), (57, 71), (72, 86), (87, 101), (102, 114), (115, 127)]
 PER_CODE = ["delay_ps", "ckb_rise_ps", "dcd_pair_ps", "dcd_ck_ps", "open_d_rise_ps",
-            "open_d_extra_fall_ps", "idd_ma", "cin_ff"]
+            "open_d_extra_fall_ps", "idd_ma", "cin_ff", "code_applied"]
 
 # Simulated time per code, scaled from tt; the crossed corners take the slow one's
 SCALE = {"tt": 1.0, "ss": 1.4, "ff": 0.75}
@@ -50,6 +50,11 @@ def sweep(corner, run_root):
         for result in pool.map(part, PARTS):
             printed.update(result)
     results = {code: {name: printed[f"{name}_c{code}"] for name in PER_CODE} for code in CODES}
+
+    # Each code's bits must be those of the code that it is printed under
+    wrong = [code for code in CODES if abs(results[code]["code_applied"] - code) > 0.01]
+    if wrong:
+        raise RuntimeError(f"{corner}: the sweep set other bits than its codes {wrong}")
     table = [results[code]["delay_ps"] for code in CODES]
     folder = Path(run_root)
     folder.mkdir(parents=True, exist_ok=True)

@@ -90,9 +90,11 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 
 set num_threads=1
 
 * Run each code from idle, code bits static during the run
-* Codes code_first to code_last, every one of them
-let c = code_first_cs
-while c <= code_last_cs
+* Codes code_first to code_last, every one of them, rounded because .csparam carries 115 as
+* 115 - 1.4e-14, whose bits are those of 114
+let c = floor(code_first_cs + 0.5)
+let last = floor(code_last_cs + 0.5)
+while c <= last
   let v0 = vdd_cs*(floor(c/1) - 2*floor(c/2))
   let v1 = vdd_cs*(floor(c/2) - 2*floor(c/4))
   let v2 = vdd_cs*(floor(c/4) - 2*floor(c/8))
@@ -107,6 +109,7 @@ while c <= code_last_cs
   alter vd4 dc = $&v4
   alter vd5 dc = $&v5
   alter vd6 dc = $&v6
+  let applied = (v0 + 2*v1 + 4*v2 + 8*v3 + 16*v4 + 32*v5 + 64*v6)/vdd_cs
 
   * Simulate past the second ck and ckb edges and the fall of open_d, a period more at 127
   let tstop = (1.95 + 1.15*dscale_cs*(0.35 + 0.125*c/8))*1e-9
@@ -149,6 +152,7 @@ while c <= code_last_cs
   echo "open_d_extra_fall_ps_c$&c = $&open_d_extra"
   echo "idd_ma_c$&c = $&idd"
   echo "cin_ff_c$&c = $&cin"
+  echo "code_applied_c$&c = $&applied"
   destroy all
   let c = c + 1
 end

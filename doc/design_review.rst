@@ -182,12 +182,11 @@ Findings of the review of the first lane
      - The strobe chain bench in the blocks bench prints the lag at each corner, and at tt its shift
        for VDD +-5 % and for 25 to 105 C. Model training with bits 0.5 UI ahead and behind.
      - Yes. strobe_dly is a NAND turn-back line behind one input inverter, so code 0 passes four
-       gates and the split (318, 420 and 242 ps at tt, ss and ff). The lag at code 0 is 0.95, 1.24
-       and 0.73 UI at tt, ss and ff, and at most 1.30 UI at the crossed corners (strobe chain
-       bench, outside CI). At tt it moves by -38 and +52 ps for VDD +5 % and -5 % (blocks bench at
-       tt, outside CI), and by -11 ps from 25 to 105 C (the same bench with dqs_rx before its
-       repair at the crossed corners). At ss the model trains all 16 bits over 1 UI of
-       skew, with R1 and C5 clean.
+       gates and the split (318, 419 and 242 ps at tt, ss and ff). The lag at code 0 is 0.95, 1.24
+       and 0.73 UI at tt, ss and ff (blocks bench in CI), and at most 1.30 UI at the crossed
+       corners (strobe chain bench, outside CI). At tt it moves by -38 and +52 ps for VDD +5 % and
+       -5 %, and by +14 ps from 25 to 105 C (blocks bench in CI). At every corner the model trains
+       all 16 bits over 1 UI of skew, with R1 clean, and C5 clean at ss.
    * - L3
      - A resistive level shift puts 6 kohm from VDD on each CTLE input, so sixteen CTLEs draw
        2.4 mA from one Vref pin and move it by 120 mV.
@@ -282,7 +281,7 @@ Findings of the review of the changed plan
        stage start and at a time-out.
      - The logic bench with bursts at the minimum gap at every arm step of one word clock. The
        dqs_gate bench with two bursts at the minimum gap and no clr between them.
-     - Yes.
+     - Yes. The lane also runs its eight bursts with clr high only at reset.
    * - C2
      - A word that reaches one byte's FIFOs and not the other's pairs burst n with burst n+1 from
        then on.

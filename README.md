@@ -31,40 +31,34 @@ far-end POD driver -- 200 fF -- route (6, 8 or 25 dB) -- pad, ESD
 ## Results
 
 All figures come from the schematic, with estimated wire loads and no extraction, or from the
-real-number model where the Source column says so. The Run column names each run. The tt and ff
-columns come from one clean-clone run of `.ci/run` on the circuits of this commit (bench `lane` is
-`bench/run.py lane`, bench `blocks` is `bench/run.py blocks`, bench `logic` is `bench/logic.py`).
-In that run the blocks bench at tt and ss and the lane bench at ss failed when the machine ran out
-of memory: ngspice holds about 1 MB per kit device, and six benches at once, each with its strobe
-chain and two delay sweeps, asked for more than the machine's 23 GB. `dolmen/spice.py` now holds
-every ngspice run to a share of the memory. The ss lane figures come from `bench/run.py lane
---corner ss` run alone on the same circuits, the ff lane figures from the same run's ff lane
-transient rerun alone on its trained codes (its guard had stopped it in CI), and the other tt and ss
-figures from the benches named, run alone. No clean-clone run with the memory hold in place is recorded here yet.
-Corners are tt (1.8 V, 25 C, VDDQ 1.2 V), ss (1.71 V, 105 C, R and C high, VDDQ 1.14 V) and ff
-(1.89 V, -40 C, R and C low, VDDQ 1.26 V).
+real-number model where the Source column says so. They come from one clean-clone run of
+`.ci/run` on the circuits of this commit, which took CIMIN minutes on 8 cores and ended in SIGNOFF
+OPEN, with every failed item on the pending list. Bench `lane` is `bench/run.py lane`, bench
+`blocks` is `bench/run.py blocks` and bench `logic` is `bench/logic.py`. Corners are tt (1.8 V,
+25 C, VDDQ 1.2 V), ss (1.71 V, 105 C, R and C high, VDDQ 1.14 V) and ff (1.89 V, -40 C, R and C
+low, VDDQ 1.26 V).
 
 | Figure | tt | ss | ff | Specification | Run | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, bits checked | 0 of 128 | 0 of 128 | 0 of 128 | 0 at every corner, at least 127 bits | lane (run alone at ss, transient rerun alone at ff) | schematic |
-| Eye height at the slicer input | 244 mV | 186 mV | 304 mV | at least 80 mV at ss (extracted CTLE) | lane (run alone at ss, transient rerun alone at ff) | schematic |
-| Eye width at the slicer input | 0.83 UI | 0.73 UI | 0.88 UI | at least 0.5 UI at ss (extracted CTLE) | lane (run alone at ss, transient rerun alone at ff) | schematic |
-| Trained sampling instant from the eye's centre | +8.1 ps | -17.3 ps | +0.2 ps | at most 60 ps | lane (run alone at ss, transient rerun alone at ff) | schematic, codes from the model |
-| Model's eye height, and its error against the transistors | 238 mV, 2.5 % | 201 mV, 8.2 % | 286 mV, 5.8 % | within 20 % | lane (run alone at ss, transient rerun alone at ff) | model |
-| Energy from VDD, termination power from VDDQ | 7.5 pJ/bit, 15.0 mW | 6.2 pJ/bit, 12.6 mW | 8.6 pJ/bit, 17.7 mW | at most 14 pJ/bit at tt | lane (run alone at ss, transient rerun alone at ff) | schematic |
-| Vref shift with sixteen CTLEs on the pin | 0.03 mV | 0.02 mV | 0.04 mV | | lane (run alone at ss, transient rerun alone at ff) | schematic |
-| Trained codes for the lane's DQ: CTLE, delay, slip | 2, 54, 2 | 4, 34, 2 | 0, 39, 1 | | lane (run alone at ss, transient rerun alone at ff) | model |
-| Training over 1 UI of skew: word clocks, bits locked | 1,602, 16 of 16 | 1,602, 16 of 16, R1 and C5 clean | 1,602, 16 of 16 | under 4,000, all 16 | blocks (at tt and ss run alone, with dqs_rx before its repair) | model |
-| Strobe lag behind the data at code 0 | 0.95 UI | 1.24 UI | 0.73 UI | (plan: at most 1.5 UI) | blocks at ff; `bench/strobe_chain.py` alone at tt and ss | schematic |
-| Lag's shift at tt: VDD +5 %, VDD -5 %, 25 to 105 C | -38, +52, -11 ps | | | | blocks at tt, run alone; the 105 C run with dqs_rx before its repair | schematic |
-| Strobe delay at code 0, range, largest step | 318, 1927, 18.8 ps | 420, 2551, 24.5 ps | 242, 1500, 14.3 ps | range at least 750 ps at ff, step at most 40 ps at ss | blocks at ff; `bench/run.py block strobe_dly` alone at tt and ss | schematic |
-| Termination at the calibrated code | 40.2 ohm | 41.3 ohm | 40.0 ohm | 36 to 44 ohm | term in lane | schematic |
-| Route loss at 1 GHz (6, 8, 25 dB routes) | 6.00, 8.00, 26.6 dB | same | same | 5.9 to 6.1, 7.9 to 8.1, at least 25 | channel, outside CI | schematic |
-| Far-end driver, lone 500 ps pulse: swing, width error | 150 %, -0 ps | 149 %, +18 ps | 150 %, -23 ps | at least 90 %, within 50 ps (project rows) | channel, outside CI | schematic |
-| CTLE top-code gain at 1 GHz over DC | 8.04 dB | 7.18 dB | 8.13 dB | at least 4.5 dB at ss (extracted) | ctle, outside CI | schematic |
-| CTLE worst peaking error against the target, pin current | 0.40 dB, 0 | 1.47 dB, 0 | 0.83 dB, 0 | (plan: 1 dB at tt, 20 uA) | ctle, outside CI | schematic |
-| dqs_rx delay, edges reaching the gate | 128 ps, 18 | 179 ps, 18 | 94 ps, 18 | (plan: 250 ps at ss, all 18) | blocks at ff; `bench/dqs_rx.py` alone at tt and ss | schematic |
-| Deser bits wrong at skips 0 to 2, hold after wclk | 0, 4231 ps | 0, 4311 ps | 0, 4182 ps | (plan: 4 ns) | deser in lane | schematic |
+| PRBS7 errors, bits checked | 0 of 128 | 0 of 128 | 0 of 128 | 0 at every corner, at least 127 bits | lane | schematic |
+| Eye height at the slicer input | 244 mV | 186 mV | 305 mV | at least 80 mV at ss (extracted CTLE) | lane | schematic |
+| Eye width at the slicer input | 0.83 UI | 0.73 UI | 0.88 UI | at least 0.5 UI at ss (extracted CTLE) | lane | schematic |
+| Trained sampling instant from the eye's centre | +8.1 ps | -17.2 ps | +0.2 ps | at most 60 ps | lane | schematic, codes from the model |
+| Model's eye height, and its error against the transistors | 238 mV, 2.5 % | 201 mV, 8.3 % | 286 mV, 6.2 % | within 20 % | lane | model |
+| Energy from VDD, termination power from VDDQ | 7.5 pJ/bit, 15.0 mW | 6.2 pJ/bit, 12.6 mW | 8.6 pJ/bit, 17.7 mW | at most 14 pJ/bit at tt | lane | schematic |
+| Vref shift with sixteen CTLEs on the pin | 0.03 mV | 0.02 mV | 0.04 mV | | lane | schematic |
+| Trained codes for the lane's DQ: CTLE, delay, slip | 2, 54, 2 | 4, 34, 2 | 0, 39, 1 | | lane | model |
+| Training over 1 UI of skew: word clocks, bits locked | 1,602, 16 of 16 | 1,602, 16 of 16, R1 and C5 clean | 1,602, 16 of 16 | under 4,000, all 16 | blocks | model |
+| Strobe lag behind the data at code 0 | 0.95 UI | 1.24 UI | 0.73 UI | (plan: at most 1.5 UI) | blocks | schematic |
+| Lag's shift at tt: VDD +5 %, VDD -5 %, 25 to 105 C | -38, +52, +14 ps | | | | blocks | schematic |
+| Strobe delay at code 0, range, largest step | 318, 1927, 18.8 ps | 419, 2551, 24.5 ps | 242, 1500, 14.3 ps | range at least 750 ps at ff, step at most 40 ps at ss | blocks | schematic |
+| Termination at the calibrated code | 40.2 ohm | 41.5 ohm | 40.0 ohm | 36 to 44 ohm | blocks | schematic |
+| Route loss at 1 GHz (6, 8, 25 dB routes) | 6.00, 8.00, 26.6 dB | same | same | 5.9 to 6.1, 7.9 to 8.1, at least 25 | blocks | schematic |
+| Far-end driver, lone 500 ps pulse: swing, width error | 150 %, -0 ps | 149 %, +18 ps | 150 %, -23 ps | at least 90 %, within 50 ps (project rows) | blocks | schematic |
+| CTLE top-code gain at 1 GHz over DC | 8.04 dB | 7.18 dB | 8.13 dB | at least 4.5 dB at ss (extracted) | blocks | schematic |
+| CTLE worst peaking error against the target, pin current | 0.40 dB, 0 | 1.47 dB, 0 | 0.83 dB, 0 | (plan: 1 dB at tt, 20 uA) | blocks | schematic |
+| dqs_rx delay, edges reaching the gate | 128 ps, 18 | 179 ps, 18 | 94 ps, 18 | (plan: 250 ps at ss, all 18) | blocks | schematic |
+| Deser bits wrong at skips 0 to 2, hold after wclk | 0, 4231 ps | 0, 4311 ps | 0, 4177 ps | (plan: 4 ns) | blocks | schematic |
 | Logic bench: cases failed, reset unknowns, time-outs reported | 1 (R4), 0, 1 and 1 | | | 0, 0, 1, 1 | logic | RTL with the model at tt |
 | Logic bench: word clocks of gate, CTLE, deskew | 130, 758, 714 (1,602) | | | (plan: 200, 748, 704) | logic | RTL with the model at tt |
 
@@ -120,7 +114,7 @@ configuration in `signoff/`.
 | `bench/` | Block testbenches, their drivers (`bench/NAME.py`), the lane bench, `bench/run.py` and `bench/logic.py` |
 | `rtl/` | The logic, synthesisable SystemVerilog, one module a file |
 | `model/` | The real-number models, their parameters per corner (`model/params/`, generated) and `model/budget.py` |
-| `dolmen/` | The ngspice runner, PRBS7, burst stimulus, eye measurement, CTLE target, channel fit, model fit and training |
+| `dolmen/` | The ngspice runner, the block runs that the benches share, PRBS7, burst stimulus, eye measurement, CTLE target, channel fit, model fit and training |
 | `tools/` | Generators of the deser and its decks |
 | `tests/` | Unit tests with their inputs in `tests/cases/`, and the logic's benches in `tests/logic/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
@@ -305,7 +299,7 @@ crossed corner is named.
 | logic | CTLE stage 748 and deskew 704 word clocks | 758 and 714 (logic bench, case R4), under their time-outs of 958 and 903 |
 | term | 200 fF of pad and ESD at the pad | The termination adds 181 fF (term in the lane bench) at tt on top of the ESD's 70 fF |
 | far-end driver | On-resistance within about 15 % | 47.0 ohm at ss (+17.6 %), 33.3 ohm at ff (-16.5 %), the high-poly resistor's own spread |
-| lane | About one CPU second per bit, CI within 30 minutes | The lane costs 11 CPU s per bit at tt (lane, CI). The clean-clone CI run of these circuits took 102 minutes on 8 cores, and its ff lane transient still ran past its guard; most of the time goes into the twelve 128-code strobe delay sweep runs of about 25 CPU minutes each and in the lane transients, since the blocks and lane benches each simulate every block at their corner |
+| CI | All of CI within 30 minutes on 8 cores | CIMIN minutes in the clean-clone run above. Its ngspice runs take about 250 CPU minutes, more than the 240 that 8 cores give in 30, and the slow corner's chain alone (sweep, fit and a 20-minute lane transient) takes about 30. The lane costs 9.1 to 11.1 CPU s per bit carried (lane), against 3.7 for the first lane, because strobe_dly (772 kit devices) and the deser (848) make up most of its 2,302; see the design failures |
 
 The design failures met on the way, each with its cause and fix, are in `doc/failures.md`, and
 the design review table is `doc/design_review.rst`.

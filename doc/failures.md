@@ -301,6 +301,13 @@ runs side by side.
 **Interpolated code table (L6).** The bench simulated 24 of the 128 codes and interpolated the
 rest. Fix: every code is simulated at each corner, in two runs side by side.
 
+**Sweep codes shifted by one.** With the sweep split into eight runs, the run from code 115 set
+the bits of the code before on every code that it printed, at every corner, and the fit found the
+table not monotonic at ff (a clean-clone CI run). ngspice's `.csparam` carries 115 as
+115 - 1.4e-14 (codes 109 to 116 are off by that much either way), and `floor` took it down to 114.
+Fix: the deck rounds its first and last codes and prints the code that its bits make, and the
+bench fails on any code whose bits are not its own.
+
 ## Lane
 
 **CI out of memory.** ngspice holds about 1 MB per kit device: 2.1 GB for the strobe chain deck and
@@ -317,7 +324,7 @@ of 110 and 118 minutes. Open: CI's run time (see the README's open items).
 
 **CI run time.** The clean-clone run with the memory hold in place took 86 minutes on 8 cores,
 against the plan's 30. The blocks and lane benches each simulated every block at their corner,
-so the twelve 128-code sweeps alone cost about 25 CPU minutes each. Fix, in four steps:
+so the twelve 128-code sweeps alone cost about 25 CPU minutes each. Fix, in six steps:
 - The blocks and lane benches share their block runs at each corner (`dolmen/shared.py`). Each
   run is simulated once, by whichever bench takes it first, in the blocks bench's run folder.
 - The sweep is split into eight runs side by side in place of two.
@@ -333,12 +340,13 @@ so the twelve 128-code sweeps alone cost about 25 CPU minutes each. Fix, in four
 - The strobe chain's drift runs at tt come after every run that the fit waits for. Before,
   they held the memory that the tt code 0 run needed, and the tt lane started 30 minutes in.
 
-With the first two steps CI took 64 minutes and 301 CPU minutes of ngspice. The sweeps took 142 CPU
-minutes of that (8,501 CPU s), the lane transients 67, the strobe chain 27, the deser 23 and the
-route pulses 20. Open: 30 minutes on 8 cores is out of reach, because the work itself is over
-240 CPU minutes, and the chain at ss alone (its sweep, the fit and a lane transient of about
-30 CPU minutes) is longer. Each ngspice run also spends about 23 s expanding its subcircuits
-before the first operating point. Meeting it needs a lane and a strobe delay with fewer devices
+With the first two steps CI took 64 minutes and 301 CPU minutes of ngspice, with the sweeps
+at 142 of them. With all of them it took CIMIN minutes and 249 CPU minutes: the sweeps 102, the
+lane transients 63, the strobe chain 26, the deser 20 and the route pulses 20. Open: 30
+minutes on 8 cores is out of reach, because the work is more than the 240 CPU minutes that 8
+cores give in 30, and the chain at ss alone (its sweep, the fit and a lane transient of about 20
+minutes) takes about 30. Each ngspice run also spends about 23 s expanding its subcircuits
+before the first operating point. Meeting it needs a strobe delay and a deser with fewer devices
 (strobe_dly holds 772, the deser 848, the lane 2,302), not a lighter bench.
 
 **Lane run time.** With eight whole delay lines on the strobe wire, a 3 ns run of the lane deck at
