@@ -32,7 +32,7 @@ far-end POD driver -- 200 fF -- route (6, 8 or 25 dB) -- pad, ESD
 
 All figures come from the schematic, with estimated wire loads and no extraction, or from the
 real-number model where the Source column says so. They come from one clean-clone run of
-`.ci/run` on the circuits of this commit, which took CIMIN minutes on 8 cores and ended in SIGNOFF
+`.ci/run` on the circuits of this commit, which took 44 minutes on 8 cores and ended in SIGNOFF
 OPEN, with every failed item on the pending list. Bench `lane` is `bench/run.py lane`, bench
 `blocks` is `bench/run.py blocks` and bench `logic` is `bench/logic.py`. Corners are tt (1.8 V,
 25 C, VDDQ 1.2 V), ss (1.71 V, 105 C, R and C high, VDDQ 1.14 V) and ff (1.89 V, -40 C, R and C
@@ -265,7 +265,7 @@ are schematic runs of the block benches named.
 | ctle: compression at 1 GHz, pin current | 0.91 dB, 0 | 0.38 dB, 0 | 0.41 dB, 0 | 0.61 dB, 0 |
 | dqs_rx: edges, delay | 18, 191 ps | 18, 127 ps | 18, 174 ps | 18, 132 ps |
 | dqs_rx: duty-cycle distortion (dqs, dqs_b), current | 20.0, 21.9 ps, 1.00 mA | 8.7, 8.0 ps, 1.91 mA | 5.1, 4.5 ps, 1.76 mA | 12.4, 15.7 ps, 1.43 mA |
-| dqs_gate: edges (A, B, seamless), pre to open | 18, 18, 34, 1.41 tCK | 18, 18, 34, 0.94 tCK | not run | not run |
+| dqs_gate: edges (A, B, seamless), pre to open | 18, 18, 34, 1.41 tCK | 18, 18, 34, 0.94 tCK | 18, 18, 34, 1.22 tCK | 18, 18, 34, 0.96 tCK |
 | strobe_dly: code 0, code 127 | 396, 2854 ps | 290, 2154 ps | 397, 2945 ps | 227, 1726 ps |
 | strobe_dly: ck against ckb at codes 0 and 127 | 23.0, 2.9 ps | 7.3, 16.7 ps | 12.3, 11.2 ps | 10.5, 2.9 ps |
 | strobe chain: lag at code 0 | 1.24 UI | 0.94 UI | 1.30 UI | 0.72 UI |
@@ -277,10 +277,10 @@ there. The strobe lags its data by at most 1.30 UI at code 0 at every crossed co
 of the plan are missed there: dqs_rx's duty-cycle distortion at ss_cold and ff_rchigh (10 ps),
 strobe_dly's ck against ckb at ss_cold and ff_hot (15 ps), and the CTLE's code 0, which peaks below
 0 dB at ss_cold (-1.09 dB) and ff_rchigh (-1.25 dB). The slicer's 5 mV decisions fail at every
-corner (L5). Each is listed under Open items. The dqs_rx, strobe_dly and strobe chain rows are from
-the circuits in this commit (dqs_rx bench, `bench/strobe_dly_tran.sp` at codes 0 and 127, and
-`bench/strobe_chain.py`); the others were run on the circuits before the strobe path's repair, and
-those blocks have not changed since.
+corner (L5). Each is listed under Open items. The dqs_rx, strobe_dly and strobe chain rows, and the
+dqs_gate rows at ss_rclow and ff_rchigh, are from the circuits in this commit (dqs_rx and dqs_gate
+benches, `bench/strobe_dly_tran.sp` at codes 0 and 127, and `bench/strobe_chain.py`). The others
+were run on the circuits before the strobe path's repair, and those blocks have not changed since.
 
 ## Open items
 
@@ -299,7 +299,7 @@ crossed corner is named.
 | logic | CTLE stage 748 and deskew 704 word clocks | 758 and 714 (logic bench, case R4), under their time-outs of 958 and 903 |
 | term | 200 fF of pad and ESD at the pad | The termination adds 181 fF (term in the lane bench) at tt on top of the ESD's 70 fF |
 | far-end driver | On-resistance within about 15 % | 47.0 ohm at ss (+17.6 %), 33.3 ohm at ff (-16.5 %), the high-poly resistor's own spread |
-| CI | All of CI within 30 minutes on 8 cores | CIMIN minutes in the clean-clone run above. Its ngspice runs take about 250 CPU minutes, more than the 240 that 8 cores give in 30, and the slow corner's chain alone (sweep, fit and a 20-minute lane transient) takes about 30. The lane costs 9.1 to 11.1 CPU s per bit carried (lane), against 3.7 for the first lane, because strobe_dly (772 kit devices) and the deser (848) make up most of its 2,302; see the design failures |
+| CI | All of CI within 30 minutes on 8 cores | 44 minutes in the clean-clone run above, with 194 CPU minutes of ngspice. A corner's lane transient can start only after its fit, which waits on all of that corner's block runs, and the three corners' block runs take about 140 CPU minutes, over 17 minutes on 8 cores. Each lane transient then takes 15 to 18 minutes by itself. The lane costs 6.9 to 10.1 CPU s per bit carried (lane), against 3.7 for the first lane, because strobe_dly (772 kit devices) and the deser (848) make up most of its 2,302. See the design failures |
 
 The design failures met on the way, each with its cause and fix, are in `doc/failures.md`, and
 the design review table is `doc/design_review.rst`.

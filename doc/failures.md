@@ -341,13 +341,14 @@ so the twelve 128-code sweeps alone cost about 25 CPU minutes each. Fix, in six 
   they held the memory that the tt code 0 run needed, and the tt lane started 30 minutes in.
 
 With the first two steps CI took 64 minutes and 301 CPU minutes of ngspice, with the sweeps
-at 142 of them. With all of them it took CIMIN minutes and 249 CPU minutes: the sweeps 102, the
-lane transients 63, the strobe chain 26, the deser 20 and the route pulses 20. Open: 30
-minutes on 8 cores is out of reach, because the work is more than the 240 CPU minutes that 8
-cores give in 30, and the chain at ss alone (its sweep, the fit and a lane transient of about 20
-minutes) takes about 30. Each ngspice run also spends about 23 s expanding its subcircuits
-before the first operating point. Meeting it needs a strobe delay and a deser with fewer devices
-(strobe_dly holds 772, the deser 848, the lane 2,302), not a lighter bench.
+at 142 of them. With all six it took 44 minutes and 194 CPU minutes: the sweeps 77, the lane
+transients 54, the strobe chain 21, the route pulses 15 and the deser 14. Open: 30 minutes on 8
+cores is out of reach. A corner's lane transient can start only after its fit, which waits on all
+of that corner's block runs. Over the three corners these take about 140 CPU minutes, over 17
+minutes on 8 cores, and each lane transient then takes 15 to 18 minutes by itself. Each ngspice
+run also spends about 23 s expanding its subcircuits before the first operating point. Meeting
+it needs a strobe delay and a deser with fewer devices (strobe_dly holds 772, the deser 848, the
+lane 2,302), not a lighter bench.
 
 **Lane run time.** With eight whole delay lines on the strobe wire, a 3 ns run of the lane deck at
 tt did not finish set-up in two minutes. Fix: the seven other lines are represented by their input
