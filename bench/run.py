@@ -104,8 +104,8 @@ def measure_blocks(corner, root, drift=True):
     results = runs.run_all(units)
     for name, result in results.items():
         if name == "strobe_chain_drift":
-            for run, lag in result.items():
-                figures[f"strobe_lag_shift_{run}_ps"] = lag - results["strobe_chain"]["strobe_lag_ps"]
+            figures.update(strobe_chain.drift_shifts(
+                result, results["strobe_chain"]["strobe_lag_ps"], corner))
         else:
             figures.update(result)
     if corner == "tt":

@@ -169,10 +169,17 @@ def measure(corner, run_root, drift=None, workers=2):
     drift = corner == "tt" if drift is None else drift
     figures = measure_code0(corner, run_root)
     if drift:
-        for name, lag in measure_drift(corner, run_root, workers).items():
-            shift = lag - figures["strobe_lag_ps"]
-            figures[f"strobe_lag_shift_{name}_ps"] = shift
-            log(f"{corner}: {name} moves the lag by {shift:+.1f} ps")
+        figures.update(drift_shifts(measure_drift(corner, run_root, workers),
+                                    figures["strobe_lag_ps"], corner))
+    return figures
+
+
+def drift_shifts(lags, lag_ps, corner):
+    """The lag's shift in each drift run, from its lags and the lag at the corner itself."""
+    figures = {}
+    for name, lag in lags.items():
+        figures[f"strobe_lag_shift_{name}_ps"] = lag - lag_ps
+        log(f"{corner}: {name} moves the lag by {lag - lag_ps:+.1f} ps")
     return figures
 
 
