@@ -328,8 +328,8 @@ so the twelve 128-code sweeps alone cost about 25 CPU minutes each. Fix, in six 
 - The blocks and lane benches share their block runs at each corner (`dolmen/shared.py`). Each
   run is simulated once, by whichever bench takes it first, in the blocks bench's run folder.
 - The sweep is split into eight runs side by side in place of two.
-- The long decks use KLU. On the same codes and bursts at tt it gives the same figures to the
-  printed digit and saves 14 % of the sweep's CPU time, 12 % of the deser bench's and 27 % of
+- The long decks use KLU. On the same codes and bursts at tt (the sweep, deser and gate decks
+  run alone, with and without it) it gives the same figures to the printed digit and saves 14 % of the sweep's CPU time, 12 % of the deser bench's and 27 % of
   the gate bench's.
 - Under signoff the tt and ff benches run at a lower priority than ss, whose sweep, fit and
   lane transient are the longest chain.
