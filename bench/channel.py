@@ -48,6 +48,14 @@ def measure(corner, run_root):
     return figures
 
 
+def measure_fit(corner, run_root):
+    """Route loss and the driver's on-resistance, which the model's fit takes."""
+    run_root = Path(run_root)
+    figures = run_timed("route_ac.sp", run_root / f"route_ac_{corner}", corner, ROUTE_FIGURES)
+    figures.update(run_timed("pod_edge.sp", run_root / f"pod_edge_{corner}", corner, POD_FIGURES))
+    return figures
+
+
 if __name__ == "__main__":
     import argparse
 

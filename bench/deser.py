@@ -1,6 +1,5 @@
 """Deserialiser bench driver."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from dolmen.spice import run_deck  # noqa: E402
+from dolmen.spice import LAST_RUN, run_deck  # noqa: E402
 
 DECK = ROOT / "bench" / "deser_tran.sp"
 SKIPS = [0, 1, 2]
@@ -20,19 +19,19 @@ def log(message):
     print(f"[deser] {message}", file=sys.stderr, flush=True)
 
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+def measure_fit(corner, run_root):
+    """Bits, word clocks and output timing at skip 0 alone, whose setup the model's fit takes."""
+    return measure(corner, run_root, skips=SKIPS[:1])
 
 
-def measure(corner, run_root):
+def measure(corner, run_root, skips=SKIPS):
     """Bits, half, word clocks and output timing at skips 0, 1 and 2, two bursts each.
 
     Each skip is a run of its own, because ngspice sets up three deserialisers in one
     netlist several times slower than one.
     """
     runs = {}
-    for skip in SKIPS:
-        started = cpu_seconds()
+    for skip in skips:
         log(f"{corner}: skip {skip}")
         names = [f"{name}_s{skip}" for name in PER_SKIP]
         printed = run_deck(DECK, Path(run_root) / f"deser_tran_{corner}_s{skip}", corner,
@@ -41,7 +40,7 @@ def measure(corner, run_root):
         run = runs[skip]
         log(f"{corner}: skip {skip}: {run['deser_bits_wrong']:.0f} bits wrong, "
             f"setup {run['deser_setup_ps']:.0f} ps, hold {run['deser_hold_ps']:.0f} ps, "
-            f"{cpu_seconds() - started:.0f} CPU s")
+            f"{LAST_RUN.cpu:.0f} CPU s")
 
         # The deck voids a run without four word clocks; two a burst is all that passes here
         if run["deser_wclk_pulses"] != 2:

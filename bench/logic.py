@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -187,6 +188,11 @@ def main():
     }
     if failed:
         log("failed cases: " + ", ".join(failed))
+
+    # Count this bench's CPU, its own and that of every build and run it waited for
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = round(own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime, 1)
     for name, value in result.items():
         print(f"{name} = {value}", flush=True)
     return 0

@@ -6,6 +6,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,24 +15,33 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import strobe_chain  # noqa: E402
-from dolmen import eye, lane_io, model_fit, shared, spice, train  # noqa: E402
+from dolmen import eye, lane_io, model_fit, spice, train  # noqa: E402
 
 BLOCK_BENCHES = ["channel", "esd", "term", "bias", "ctle", "dqs_rx", "dqs_gate", "strobe_dly",
                  "slicer", "deser", "strobe_chain"]
 # The shorter block benches, longest first, after the sweep, the route pulses and the chain
 LONGEST_FIRST = ["deser", "dqs_gate", "dqs_rx", "ctle", "channel", "slicer", "bias", "esd"]
+# Those whose figures or runs the model's fit takes, for the lane bench
+FIT_BLOCKS = ["deser", "dqs_gate", "dqs_rx", "ctle", "channel", "slicer"]
 UI = 500e-12
 PAD_AND_ESD = 200e-15
 # The lane's DQ and its strobe take equal routes, so the lane bench trains every DQ of the
 # model at no skew and takes DQ 7's codes; training over 1 UI of skew is the blocks bench's
 LANE_DQ = 7
-WORKERS = 2
+WORKERS = 3
 # Niceness by corner under signoff, the slow corner's chain first
 CORNER_NICE = {"ss": 0, "tt": 4, "ff": 8}
 
 
 def log(text):
     print(f"[{time.strftime('%H:%M:%S')}] {text}", file=sys.stderr, flush=True)
+
+
+def bench_cpu_seconds():
+    """CPU seconds of this bench, its own and those of every run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
 def emit(figures):
@@ -44,37 +54,53 @@ def run_root(corner):
     return Path(folder) if folder else ROOT / "build" / "run" / f"bench_{corner}"
 
 
-def measure_block(name, corner, root, folder=None):
-    log(f"{name} at {corner}")
+def measure_block(name, corner, root, folder=None, fit_only=False):
+    """Figures of one block bench; with fit_only, only the runs that the model's fit takes."""
+    log(f"{name} at {corner}" + (", the runs of the fit" if fit_only else ""))
     module = importlib.import_module(f"bench.{name}")
-    figures = module.measure(corner, root / (folder or name))
+    measure = module.measure
+    if fit_only and hasattr(module, "measure_fit"):
+        measure = module.measure_fit
+    figures = measure(corner, root / (folder or name))
     if not figures:
         raise RuntimeError(f"bench {name} gave no figures at {corner}")
     return figures
 
 
-def measure_blocks(corner, root, drift=True):
+def run_units(units, root):
+    """Figures of every unit, as a dict of name to figures, in the order given.
+
+    A unit is a name, a folder name and a function that simulates into that folder of root and
+    returns figures. The units run side by side on a few threads, the first ones first, and
+    the first failure ends the bench.
+    """
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [(name, pool.submit(compute, root / folder)) for name, folder, compute in units]
+        return {name: future.result() for name, future in futures}
+
+
+def measure_blocks(corner, root, fit_only=False):
     """Block benches at one corner, and the route pulses that the model's fit takes.
 
-    The termination and the ESD at tt go first, because the pulses need the termination code
-    and the pad's capacitance. The rest run side by side, the longest first, each ngspice on
-    one thread. Under signoff the blocks and lane benches share these runs (dolmen.shared).
-    Without drift the strobe chain's supply and temperature runs at tt are left out; they are
-    the blocks bench's alone.
+    The termination and the ESD at tt go first, because the pulses and the strobe chain need
+    the termination code and the pad's capacitance. The rest run side by side, the longest
+    first, each ngspice on one thread. With fit_only (the lane bench) only the runs that the
+    model's fit takes are simulated, and the strobe chain's supply and temperature runs at tt,
+    which no fit takes, are the blocks bench's alone.
     """
-    runs = shared.Runs(root, WORKERS + 1)
-
     def block(name, at=corner):
-        return lambda folder: measure_block(name, at, folder.parent, folder.name)
+        return lambda folder: measure_block(name, at, folder.parent, folder.name, fit_only)
 
     esd_folder = "esd" if corner == "tt" else "esd_tt"
-    first = runs.run_all([("term", "term", block("term")),
-                          ("esd_tt", esd_folder, block("esd", "tt"))])
+    first = run_units([("term", "term", block("term")), ("esd_tt", esd_folder, block("esd", "tt"))],
+                      root)
     figures = dict(first["term"])
     figures["pad_esd_cap_tt_ff"] = first["esd_tt"]["esd_cap_ff"]
     cpad_near = PAD_AND_ESD - first["esd_tt"]["esd_cap_ff"] * 1e-15
     if cpad_near <= 0:
         raise RuntimeError("the ESD's capacitance exceeds the 200 fF of pad and ESD")
+    chain_params = strobe_chain.chain_params(corner, root, figures["term_code"],
+                                             first["esd_tt"]["esd_cap_ff"])
 
     def pulse(name):
         def run(folder):
@@ -84,24 +110,25 @@ def measure_blocks(corner, root, drift=True):
 
     def chain(folder):
         log(f"strobe_chain at {corner}")
-        return strobe_chain.measure_code0(corner, folder)
+        return strobe_chain.measure_code0(corner, folder, dict(chain_params))
 
     def chain_drift(folder):
         log(f"strobe_chain drift runs at {corner}")
-        return strobe_chain.measure_drift(corner, folder, workers=len(strobe_chain.DRIFT))
+        return strobe_chain.measure_drift(corner, folder, workers=len(strobe_chain.DRIFT),
+                                          params=dict(chain_params))
 
     units = [("strobe_dly", "strobe_dly", block("strobe_dly")),
              ("route_step", "model_pulse/step", pulse("step")),
              ("route_pulse", "model_pulse/pulse", pulse("pulse")),
              ("strobe_chain", "strobe_chain", chain)]
-    units += [(name, name, block(name)) for name in LONGEST_FIRST]
+    units += [(name, name, block(name)) for name in (FIT_BLOCKS if fit_only else LONGEST_FIRST)]
     if corner == "tt":
         units = [unit for unit in units if unit[0] != "esd"]
 
     # The drift runs go last, because no fit waits for them
-    if drift and corner == "tt":
-        units.append(("strobe_chain_drift", "strobe_chain_drift", chain_drift, False))
-    results = runs.run_all(units)
+    if not fit_only and corner == "tt":
+        units.append(("strobe_chain_drift", "strobe_chain_drift", chain_drift))
+    results = run_units(units, root)
     for name, result in results.items():
         if name == "strobe_chain_drift":
             figures.update(strobe_chain.drift_shifts(
@@ -197,13 +224,16 @@ def blocks_bench(corner):
             "clocks, so it gives no training time")
         result["train_timeout_word_clocks"] = result.pop("train_word_clocks")
     emit(result)
+    cpu = bench_cpu_seconds()
+    log(f"blocks bench at {corner}: {cpu:.0f} CPU s")
+    emit({"cpu_s": cpu})
 
 
 def lane_bench(corner, bursts=8, plot=None):
     root = run_root(corner)
     vdd = spice.CORNERS[corner]["vdd"]
     vddq = spice.CORNERS[corner]["vddq"]
-    figures, pulse = measure_blocks(corner, root, drift=False)
+    figures, pulse = measure_blocks(corner, root, fit_only=True)
 
     # Train on the model fitted at this corner
     svh = fit_model(corner, root, figures, pulse)
@@ -237,6 +267,9 @@ def lane_bench(corner, bursts=8, plot=None):
         lane_io.plot_eye(waves, result, schedule, plot, f"DQ lane at {corner}, schematic, "
                          f"{int(lane['bits_checked'])} bits, trained codes")
         log(f"eye plot written to {plot}")
+    cpu = bench_cpu_seconds()
+    log(f"lane bench at {corner}: {cpu:.0f} CPU s")
+    emit({"cpu_s": cpu})
 
 
 def yield_to_slow_corner(corner):

@@ -1,6 +1,5 @@
 """Strobe chain bench driver."""
 
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ if str(ROOT) not in sys.path:
 
 from bench import esd, term  # noqa: E402
 from dolmen import eye, stimulus  # noqa: E402
-from dolmen.spice import CORNERS, run_deck  # noqa: E402
+from dolmen.spice import CORNERS, LAST_RUN, run_deck  # noqa: E402
 
 DECK = ROOT / "bench" / "strobe_chain_tran.sp"
 UI = stimulus.UI
@@ -149,18 +148,28 @@ def run_chain(corner, folder, params, temp=None):
     temp_line = f".temp {temp}\n" if temp is not None else "* the corner's own temperature\n"
     files = {"stim.spice": sched.sources(DRIVER_NODES), "temp.spice": temp_line}
     run_deck(DECK, folder, corner, run, files=files, expect=["chain_tstop"], timeout=3600)
+    cpu = LAST_RUN.cpu
     t, waves = read_waves(Path(folder) / "chain.dat")
-    return chain_figures(sched, t, waves, vdd)
+    figures = chain_figures(sched, t, waves, vdd)
+    figures["strobe_chain_cpu_s"] = cpu
+    return figures
 
 
-def chain_params(corner, run_root):
-    """Codes and pad capacitance of the chain runs at one corner."""
+def chain_params(corner, run_root, term_code=None, esd_cap_ff=None):
+    """Codes and pad capacitance of the chain runs at one corner.
+
+    The blocks and lane benches pass the termination code and the ESD's capacitance that they
+    measured; run alone, the chain measures them itself.
+    """
     run_root = Path(run_root)
-    term_code = int(term.measure(corner, run_root / "term")["term_code"])
-    cpad_near = PAD_NEAR_FF - esd.measure("tt", run_root / "esd")["esd_cap_ff"]
+    if term_code is None:
+        term_code = term.measure(corner, run_root / "term")["term_code"]
+    if esd_cap_ff is None:
+        esd_cap_ff = esd.measure("tt", run_root / "esd")["esd_cap_ff"]
+    cpad_near = PAD_NEAR_FF - esd_cap_ff
     if cpad_near <= 0:
         raise RuntimeError("the ESD's capacitance exceeds the 200 fF of pad and ESD")
-    return {"term_code": term_code, "ctle_code": CTLE_CODE, "delay_code": 0, "skip": 2,
+    return {"term_code": int(term_code), "ctle_code": CTLE_CODE, "delay_code": 0,
             "cpad_near": f"{cpad_near:.4g}f"}
 
 
@@ -183,26 +192,25 @@ def drift_shifts(lags, lag_ps, corner):
     return figures
 
 
-def measure_code0(corner, run_root):
+def measure_code0(corner, run_root, params=None):
     """Strobe insertion, DQ path delay and lag at code 0, from one burst at the pads."""
     started = time.time()
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run_root = Path(run_root)
-    log(f"termination code and pad capacitance at {corner}")
-    params = chain_params(corner, run_root)
+    if params is None:
+        log(f"termination code and pad capacitance at {corner}")
+        params = chain_params(corner, run_root)
     log(f"{corner}: one burst from the pads, term code {params['term_code']}, CTLE code {CTLE_CODE}")
     figures = run_chain(corner, run_root / f"strobe_chain_{corner}", dict(params))
     log(f"{corner}: lag {figures['strobe_lag_ps']:.0f} ps ({figures['strobe_lag_ui']:.2f} UI), "
         f"insertion {figures['strobe_insertion_ps']:.0f} ps, DQ path {figures['dq_path_delay_ps']:.0f} ps")
-    figures["strobe_chain_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
     log(f"{corner}: done in {time.time() - started:.0f} s")
     return figures
 
 
-def measure_drift(corner, run_root, workers=2):
+def measure_drift(corner, run_root, workers=2, params=None):
     """The lag at VDD 5 % up and down and at 105 C, in ps, by the name of each run."""
     run_root = Path(run_root)
-    params = chain_params(corner, run_root)
+    params = params or chain_params(corner, run_root)
 
     def one(name):
         setting = dict(DRIFT[name])

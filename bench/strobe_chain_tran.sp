@@ -5,9 +5,10 @@
 .include cells.spice
 .include ../channel/route.sp
 .include ../channel/pod_driver.sp
+.include deser_clock_load.sp
 
 .param tstop=21n tstep=2p tmax=20p
-.param term_code=8 ctle_code=8 delay_code=0 skip=2
+.param term_code=8 ctle_code=8 delay_code=0
 .param cpad_near=130f cpad_far=200f
 .include params.spice
 .csparam tstop_v={tstop} tstep_v={tstep} tmax_v={tmax}
@@ -57,8 +58,6 @@ vd3 d3s 0 {vdd*bit(delay_code, 3)}
 vd4 d4s 0 {vdd*bit(delay_code, 4)}
 vd5 d5s 0 {vdd*bit(delay_code, 5)}
 vd6 d6s 0 {vdd*bit(delay_code, 6)}
-vs0 s0s 0 {vdd*bit(skip, 0)}
-vs1 s1s 0 {vdd*bit(skip, 1)}
 vpd pds 0 0
 rt0 t0s t0 1k
 rt1 t1s t1 1k
@@ -75,8 +74,6 @@ rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
 rd6 d6s d6 1k
-rs0 s0s s0 1k
-rs1 s1s s1 1k
 rpd pds pd 1k
 
 * arm and clr from the logic, through 1 kohm and 20 fF
@@ -118,9 +115,11 @@ xbranch5 strobe open 0 vdd_other chain_branch
 xbranch6 strobe open 0 vdd_other chain_branch
 xbranch7 strobe open 0 vdd_other chain_branch
 
-* per-bit delay at code 0 and the deserialiser
+* per-bit delay at code 0, loaded by the deser's clock and open_d inputs
+* The lag ends at ck and ckb, so the rest of the deser is left out.
 xstrobe_dly strobe_end open_end ck ckb open_d vdd 0 d0 d1 d2 d3 d4 d5 d6 strobe_dly
-xdeser qr qf ck ckb open_d s0 s1 q0 q1 q2 q3 q4 q5 q6 q7 half wclk vdd 0 deser
+xdeser_load ck ckb vdd 0 deser_clock_load
+cdeser_open_d open_d 0 5f
 
 * wire loads
 cw_outp outp 0 3f
@@ -134,16 +133,6 @@ cw_dqs_b dqs_b 0 2f
 cw_pre pre 0 2f
 cw_open_d open_d 0 2f
 cw_nb nb 0 3f
-cq0 q0 0 5f
-cq1 q1 0 5f
-cq2 q2 0 5f
-cq3 q3 0 5f
-cq4 q4 0 5f
-cq5 q5 0 5f
-cq6 q6 0 5f
-cq7 q7 0 5f
-chalf half 0 5f
-cwclk wclk 0 20f
 
 * Another DQ's strobe and open branch
 * Each wire ends on the first cell of a delay line, two nand inputs, with the nodes that they

@@ -12,12 +12,15 @@ if str(ROOT) not in sys.path:
 from dolmen.spice import run_deck  # noqa: E402
 
 DECK = ROOT / "bench" / "strobe_dly_sweep.sp"
+OPEN_DECK = ROOT / "bench" / "strobe_dly_open.sp"
 CODES = list(range(128))
-# Runs side by side, each one ngspice on one thread holding about 0.9 GB; the later codes
-# simulate longer, so the parts hold fewer of them
-PARTS = [(0, 20), (21, 39), (40, 56), (57, 71), (72, 86), (87, 101), (102, 114), (115, 127)]
-PER_CODE = ["delay_ps", "ckb_rise_ps", "dcd_pair_ps", "dcd_ck_ps", "open_d_rise_ps",
-            "open_d_extra_fall_ps", "idd_ma", "cin_ff", "code_applied"]
+COARSE = list(range(0, 128, 8))
+# Runs side by side, each one ngspice on one thread; the later codes simulate longer, so the
+# parts hold fewer of them
+PARTS = [(0, 42), (43, 75), (76, 103), (104, 127)]
+PER_CODE = ["delay_ps", "ckb_rise_ps", "dcd_pair_ps", "dcd_ck_ps", "idd_ma", "cin_ff",
+            "code_applied"]
+PER_COARSE = ["open_d_rise_ps", "open_d_extra_fall_ps", "open_code_applied"]
 
 # Simulated time per code, scaled from tt; the crossed corners take the slow one's
 SCALE = {"tt": 1.0, "ss": 1.4, "ff": 0.75}
@@ -34,25 +37,35 @@ def steps(table):
 def sweep(corner, run_root):
     """Figures of every one of the 128 codes, and the table of their delays.
 
-    Each code is set in turn, static during its own transient from idle. The codes are split
-    over eight runs side by side.
+    Each code is set in turn, static during its own transient from idle. The strobe path's
+    codes are split over four runs side by side, and a fifth runs the open path at the 16
+    coarse codes, which alone set it.
     """
+    scale = SCALE.get(corner, SCALE["ss"])
+
     def part(bounds):
+        if bounds == "open":
+            log(f"{corner}: open path at the coarse codes")
+            expect = [f"{name}_c{code}" for code in COARSE for name in PER_COARSE]
+            return run_deck(OPEN_DECK, Path(run_root) / f"strobe_dly_open_{corner}", corner,
+                            {"dscale": scale}, timeout=3600, expect=expect)
         first, last = bounds
         log(f"{corner}: codes {first} to {last}")
         expect = [f"{name}_c{code}" for code in range(first, last + 1) for name in PER_CODE]
         return run_deck(DECK, Path(run_root) / f"strobe_dly_sweep_{corner}_{first}", corner,
-                        {"dscale": SCALE.get(corner, SCALE["ss"]), "code_first": first, "code_last": last},
+                        {"dscale": scale, "code_first": first, "code_last": last},
                         timeout=5400, expect=expect)
 
-    with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
+    with ThreadPoolExecutor(max_workers=len(PARTS) + 1) as pool:
         printed = {}
-        for result in pool.map(part, PARTS):
+        for result in pool.map(part, PARTS + ["open"]):
             printed.update(result)
     results = {code: {name: printed[f"{name}_c{code}"] for name in PER_CODE} for code in CODES}
+    opens = {code: {name: printed[f"{name}_c{code}"] for name in PER_COARSE} for code in COARSE}
 
     # Each code's bits must be those of the code that it is printed under
     wrong = [code for code in CODES if abs(results[code]["code_applied"] - code) > 0.01]
+    wrong += [code for code in COARSE if abs(opens[code]["open_code_applied"] - code) > 0.01]
     if wrong:
         raise RuntimeError(f"{corner}: the sweep set other bits than its codes {wrong}")
     table = [results[code]["delay_ps"] for code in CODES]
@@ -60,13 +73,13 @@ def sweep(corner, run_root):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "strobe_dly_codes.txt").write_text(
         "# code delay_ps\n" + "".join(f"{code} {delay:.3f}\n" for code, delay in enumerate(table)))
-    return results, table
+    return results, opens, table
 
 
 def measure(corner, run_root):
     """Delay range, step, monotonicity, duty-cycle distortion, open_d and supply at one corner."""
     started = time.time()
-    results, table = sweep(corner, run_root)
+    results, opens, table = sweep(corner, run_root)
     code_steps = steps(table)
     coarse_delay = [results[8 * coarse]["delay_ps"] for coarse in range(16)]
 
@@ -80,8 +93,8 @@ def measure(corner, run_root):
         "delay_fine_span_ps": table[7] - table[0],
         "strobe_dly_dcd_ps": max(r["dcd_pair_ps"] for r in results.values()),
         "strobe_dly_ck_duty_ps": max(r["dcd_ck_ps"] for r in results.values()),
-        "open_d_extra_fall_ps": min(r["open_d_extra_fall_ps"] for r in results.values()),
-        "open_d_lead_code0_ps": results[0]["delay_ps"] - results[0]["open_d_rise_ps"],
+        "open_d_extra_fall_ps": min(r["open_d_extra_fall_ps"] for r in opens.values()),
+        "open_d_lead_code0_ps": results[0]["delay_ps"] - opens[0]["open_d_rise_ps"],
         "strobe_dly_idd_ma": results[127]["idd_ma"],
         "strobe_dly_cin_ff": results[0]["cin_ff"],
     }

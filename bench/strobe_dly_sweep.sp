@@ -1,11 +1,10 @@
 * Strobe delay over a list of codes
 .include corner.spice
 .include cells.spice
+.include deser_clock_load.sp
 .param dscale=1
 .param code_first=0 code_last=127
-.param topen_fall=0.6n
 .param cwire_ck=10f
-.param cload_open_d=5f
 .param cbranch=32f
 .include params.spice
 .csparam vdd_cs={vdd}
@@ -27,7 +26,9 @@ vd5 d5 0 dc 0
 vd6 d6 0 dc 0
 
 * strobe from an inverter pair, 60 ps edges at its input
-vclk clk_src 0 pulse(0 {vdd} 0.2n 60p 60p 440p 1n)
+* It starts high and falls first, so the measured rise follows a fall 0.5 ns before it, as a
+* data edge follows the one before it, and the run ends a period earlier.
+vclk clk_src 0 pulse({vdd} 0 0.05n 60p 60p 440p 1n)
 xdrv_clk clk_src strobe vdrv 0 strobe_dly_bench_driver
 
 * other seven branches of the strobe wire, lumped
@@ -39,15 +40,13 @@ rstrobe strobe strobe_end 42
 cstrobe_b strobe_end 0 10f
 vin_meter strobe_end in 0
 
-* open, rising before the first strobe edge
-vopen open_src 0 pwl(0 0 0.05n 0 0.11n {vdd} {topen_fall} {vdd} {topen_fall+60p} 0)
-xdrv_open open_src open_near vdrv 0 strobe_dly_bench_driver
-copen_a open_near 0 10f
-ropen open_near open 42
-copen_b open 0 10f
-
-* device under test
-xdut in open ck ckb open_d vdd 0 d0 d1 d2 d3 d4 d5 d6 strobe_dly
+* device under test, the selects and the strobe path of strobe_dly
+* The open path hangs only on the selects, which are static here, so it is left out and
+* measured at the coarse codes in strobe_dly_open.sp.
+xselect d3 d4 d5 d6 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd 0 strobe_dly_select
+xstrobe in ck ckb d0 d1 d2 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd 0 strobe_dly_strobe
 
 * slicer clocks and wire
 vinp inp 0 1.35
@@ -57,25 +56,8 @@ xslicer_f inp inn ckb vdrv 0 qf qfb slicer
 cwire_ck ck 0 {cwire_ck}
 cwire_ckb ckb 0 {cwire_ck}
 
-* deser clock inputs, as in deser at skip 0: phase pass gates, the phase buffers' first
-* inverters with their next stage, and the two skip flops, held in reset
-vds0 dsk0 0 0
-vds0b dsk0b 0 {vdd}
-xdpa0 ck dpamux dsk0b dsk0 vdrv 0 deser_tg wn=1 wp=2
-xdpa1 ckb dpamux dsk0 dsk0b vdrv 0 deser_tg wn=1 wp=2
-xdpb0 ckb dpbmux dsk0b dsk0 vdrv 0 deser_tg wn=1 wp=2
-xdpb1 ck dpbmux dsk0 dsk0b vdrv 0 deser_tg wn=1 wp=2
-xdpa1b dpamux dpa1 vdrv 0 deser_inv wn=2 wp=4
-xdpa dpa1 dpa vdrv 0 deser_inv wn=8 wp=16
-xdpb1b dpbmux dpb1 vdrv 0 deser_inv wn=2 wp=4
-xdpb dpb1 dpb vdrv 0 deser_inv wn=8 wp=16
-vdrst drst 0 {vdd}
-vdrstb drstb 0 0
-xdsk1 0 ck ckb drst drstb dsk1 dsk1b vdrv 0 deser_dff
-xdsk2 dsk1 ckb ck drst drstb dsk2 dsk2b vdrv 0 deser_dff
-cdpa dpa 0 100f
-cdpb dpb 0 100f
-cload_open_d open_d 0 {cload_open_d}
+* deser clock inputs
+xdeser_load ck ckb vdrv 0 deser_clock_load
 
 .subckt strobe_dly_bench_driver a y vdd vss
 xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -111,35 +93,28 @@ while c <= last
   alter vd6 dc = $&v6
   let applied = (v0 + 2*v1 + 4*v2 + 8*v3 + 16*v4 + 32*v5 + 64*v6)/vdd_cs
 
-  * Simulate past the second ck and ckb edges and the fall of open_d, a period more at 127
-  let tstop = (1.95 + 1.15*dscale_cs*(0.35 + 0.125*c/8))*1e-9
-  if c = 127
-    let tstop = tstop + 1e-9
-  end
+  * Simulate past the second fall's edges at ck and ckb
+  let tstop = (1.3 + 1.15*dscale_cs*(0.35 + 0.125*c/8))*1e-9
   tran 10p $&tstop
 
+  * Time the rise after the first fall and the second fall
   let half = vdd_cs/2
-  meas tran t_in_rise when v(in)=half rise=2
+  meas tran t_in_rise when v(in)=half rise=1
   meas tran t_in_fall when v(in)=half fall=2
-  meas tran t_ck_rise when v(ck)=half rise=2
+  meas tran t_ck_rise when v(ck)=half rise=1
   meas tran t_ck_fall when v(ck)=half fall=2
   meas tran t_ckb_rise when v(ckb)=half rise=2
-  meas tran t_ckb_fall when v(ckb)=half fall=2
-  meas tran t_open_rise when v(open)=half rise=1
-  meas tran t_open_fall when v(open)=half fall=1
-  meas tran t_open_d_rise when v(open_d)=half rise=1
-  meas tran t_open_d_fall when v(open_d)=half fall=1
+  meas tran t_ckb_fall when v(ckb)=half fall=1
   let delay = (t_ck_rise - t_in_rise)*1e12
   let ck_fall = (t_ck_fall - t_in_fall)*1e12
   let ckb_rise = (t_ckb_rise - t_in_fall)*1e12
   let ckb_fall = (t_ckb_fall - t_in_rise)*1e12
   let dcd_pair = abs(ckb_rise - delay)
   let dcd_ck = abs(ck_fall - delay)
-  let open_d_rise = (t_open_d_rise - t_open_rise)*1e12
-  let open_d_extra = (t_open_d_fall - t_open_fall)*1e12 - open_d_rise
-  let t_q_start = tstop - 1n
-  meas tran q_block integ i(vblock) from=$&t_q_start to=$&tstop
-  let idd = -q_block/1n*1e3
+
+  * Take the supply charge of the three edges, a period and a half of the strobe
+  meas tran q_block integ i(vblock) from=0 to=$&tstop
+  let idd = -q_block/1.5n*1e3
   let t_c_start = t_in_rise - 0.25n
   let t_c_end = t_in_rise + 0.25n
   meas tran q_in integ i(vin_meter) from=$&t_c_start to=$&t_c_end
@@ -148,8 +123,6 @@ while c <= last
   echo "ckb_rise_ps_c$&c = $&ckb_rise"
   echo "dcd_pair_ps_c$&c = $&dcd_pair"
   echo "dcd_ck_ps_c$&c = $&dcd_ck"
-  echo "open_d_rise_ps_c$&c = $&open_d_rise"
-  echo "open_d_extra_fall_ps_c$&c = $&open_d_extra"
   echo "idd_ma_c$&c = $&idd"
   echo "cin_ff_c$&c = $&cin"
   echo "code_applied_c$&c = $&applied"

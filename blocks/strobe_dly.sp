@@ -249,39 +249,12 @@ Cw_pm pm vss 1.4f
 Cw_nor nor vss 2.0f
 .ends strobe_dly_stretch
 
-.subckt strobe_dly in open ck ckb open_d vdd vss d0 d1 d2 d3 d4 d5 d6
-
-* turn-back selects
+* Turn-back selects with their wires
+* Both lines hang on these wires, so their loads count both lines' inputs.
+.subckt strobe_dly_select d3 d4 d5 d6 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss
 xdec d3 d4 d5 d6 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_decode
-
-* fine bit drives
-xi0 d0 fb0 vdd vss strobe_dly_gate_drive
-xi1 d1 fb1 vdd vss strobe_dly_gate_drive
-xi2 d2 fb2 vdd vss strobe_dly_gate_drive
-xj0 fb0 fd0 vdd vss strobe_dly_gate_drive
-xj1 fb1 fd1 vdd vss strobe_dly_gate_drive
-xj2 fb2 fd2 vdd vss strobe_dly_gate_drive
-
-* strobe path
-* One inverter takes the slow strobe wire at mid-rail. Its output and the line's output carry
-* the fine loads, so the fine code adds no stage.
-xin_n f in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the first cell and half the fine load
-xin_p f in vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ ratio as in the line, threshold near mid-rail
-xbank_f f fd0 fb0 fd1 fb1 fd2 fb2 vdd vss strobe_dly_bank
-xline f sel s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
-+ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_line
-xbank_sel sel fd0 fb0 fd1 fb1 fd2 fb2 vdd vss strobe_dly_bank
-
-* The path so far inverts, so the split's two-inverter branch gives ckb
-xsplit sel ckb ck vdd vss strobe_dly_split
-
-* open path
-* The open wire drives its line copy straight, one inverter ahead of the strobe, so open_d
-* rises before the first counted strobe edge. Open has no duty cycle to keep.
-xoline open osel s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
-+ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_line
-xstretch osel open_d vdd vss strobe_dly_stretch
 
 Cw_s0 s0 vss 3.0f
 Cw_s1 s1 vss 3.0f
@@ -315,6 +288,33 @@ Cw_sb12 sb12 vss 3.6f
 Cw_sb13 sb13 vss 3.6f
 Cw_sb14 sb14 vss 3.6f
 Cw_sb15 sb15 vss 3.6f
+.ends strobe_dly_select
+
+* Strobe path
+* One inverter takes the slow strobe wire at mid-rail. Its output and the line's output carry
+* the fine loads, so the fine code adds no stage.
+.subckt strobe_dly_strobe in ck ckb d0 d1 d2 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss
+
+* fine bit drives
+xi0 d0 fb0 vdd vss strobe_dly_gate_drive
+xi1 d1 fb1 vdd vss strobe_dly_gate_drive
+xi2 d2 fb2 vdd vss strobe_dly_gate_drive
+xj0 fb0 fd0 vdd vss strobe_dly_gate_drive
+xj1 fb1 fd1 vdd vss strobe_dly_gate_drive
+xj2 fb2 fd2 vdd vss strobe_dly_gate_drive
+
+* input inverter, line and fine loads
+xin_n f in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the first cell and half the fine load
+xin_p f in vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ ratio as in the line, threshold near mid-rail
+xbank_f f fd0 fb0 fd1 fb1 fd2 fb2 vdd vss strobe_dly_bank
+xline f sel s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_line
+xbank_sel sel fd0 fb0 fd1 fb1 fd2 fb2 vdd vss strobe_dly_bank
+
+* The path so far inverts, so the split's two-inverter branch gives ckb
+xsplit sel ckb ck vdd vss strobe_dly_split
+
 Cw_f f vss 3.2f
 Cw_fb0 fb0 vss 3.0f
 Cw_fb1 fb1 vss 3.0f
@@ -323,5 +323,25 @@ Cw_fd0 fd0 vss 2.6f
 Cw_fd1 fd1 vss 2.6f
 Cw_fd2 fd2 vss 2.6f
 Cw_sel sel vss 1.8f
+.ends strobe_dly_strobe
+
+* Open path
+* The open wire drives its line copy straight, one inverter ahead of the strobe, so open_d
+* rises before the first counted strobe edge. Open has no duty cycle to keep.
+.subckt strobe_dly_open open open_d s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss
+xoline open osel s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_line
+xstretch osel open_d vdd vss strobe_dly_stretch
+
 Cw_osel osel vss 2.4f
+.ends strobe_dly_open
+
+.subckt strobe_dly in open ck ckb open_d vdd vss d0 d1 d2 d3 d4 d5 d6
+xselect d3 d4 d5 d6 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_select
+xstrobe in ck ckb d0 d1 d2 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_strobe
+xopen open open_d s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_open
 .ends strobe_dly

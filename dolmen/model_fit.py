@@ -215,6 +215,9 @@ def fit_ctle(folder, tolerance_db=1.0, tolerance_deg=10.0):
 # Routes
 
 PULSE_WIDTHS = {"pulse": "500p", "step": "30n"}
+# The lone pulse gives only the main lobe, up to 1.5 UI past its peak, and the step the tail
+# until it has settled, so each run ends soon after what is taken from it
+PULSE_STOPS = {"pulse": "8n", "step": "31n"}
 
 
 def run_route_pulse(corner, folder, name, term_code, cpad_near):
@@ -222,7 +225,8 @@ def run_route_pulse(corner, folder, name, term_code, cpad_near):
     log(f"route {name} at {corner}, termination code {term_code}")
     spice.run_deck(PULSE_DECK, folder, corner,
                    {"term_code": int(term_code), "cpad_near": f"{cpad_near:.4g}",
-                    "width": PULSE_WIDTHS[name]}, timeout=2400, expect=["route_pulse_idle_v"])
+                    "width": PULSE_WIDTHS[name], "tstop": PULSE_STOPS[name]}, timeout=2400,
+                   expect=["route_pulse_idle_v"])
 
 
 def run_route_pulses(corner, folder, term_code, cpad_near):
@@ -249,7 +253,7 @@ def route_pulses(pulse_file, step_file):
         raise ValueError(f"{step_file}: no header of vector names")
     columns = dict(zip(names, table.T))
     step_columns = dict(zip(step_names, step_table.T))
-    grid = PULSE_START + SAMPLE * np.arange(int((columns["time"][-1] - PULSE_START) / SAMPLE))
+    grid = PULSE_START + SAMPLE * np.arange(int((step_columns["time"][-1] - PULSE_START) / SAMPLE))
     routes = {}
     for route in ROUTES:
         entry = {"idle": [], "pulse": [], "step_error": []}
@@ -270,6 +274,8 @@ def route_pulses(pulse_file, step_file):
             if settled >= len(step) or np.std(step[settled - SAMPLES_PER_UI:settled]) > 0.01:
                 raise ValueError(f"route {route}: the {line} step has not settled or has ended")
             split = int(np.argmax(lone)) + 3 * SAMPLES_PER_UI // 2
+            if grid[split] > columns["time"][-1]:
+                raise ValueError(f"route {route}: the {line} pulse run ends before its main lobe")
             tail = step[SAMPLES_PER_UI:settled + 1] - step[:settled + 1 - SAMPLES_PER_UI]
             entry["pulse"].append(np.concatenate([lone[:split], tail[split - SAMPLES_PER_UI:]]))
             entry["level"] = entry.get("level", []) + [float(step[settled])]

@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -36,6 +37,10 @@ CORNERS.update(CROSSED)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+# CPU seconds of the last ngspice run on each thread
+LAST_RUN = threading.local()
 
 
 class SpiceError(RuntimeError):
@@ -283,6 +288,7 @@ def run_deck(deck, run_dir, corner=None, params=None, timeout=1800, expect=(), c
         result, cpu = run_timed(["ngspice", "-b", str(deck)], run_dir, timeout,
                                 spice_environment(run_dir))
         wall = time.monotonic() - started
+    LAST_RUN.cpu = cpu
     if result is None:
         raise SpiceError(f"{deck.name}: ngspice timed out after {timeout} s")
     log.write_text(result.stdout + result.stderr)

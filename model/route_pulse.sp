@@ -6,9 +6,9 @@
 .include ../channel/pod_driver.sp
 
 .param term_code=8 cpad_near=100f cpad_far=200f
-.param t0=1n edge=50p width=500p
+.param t0=1n edge=50p width=500p tstop=41n
 .include params.spice
-.csparam tstop_v=41n
+.csparam tstop_v={tstop}
 
 .func bit(code, n) {floor(code / pow(2, n)) - 2*floor(code / pow(2, n+1))}
 

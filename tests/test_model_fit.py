@@ -90,9 +90,9 @@ def test_magnitude_only_fails():
         model_fit.fit_ctle_code(freq, np.abs(model_fit.ctle_response(KNOWN, freq)))
 
 
-def pulse_file(path, drop_at, vectors=None):
+def pulse_file(path, drop_at, vectors=None, stop=40e-9):
     """A route pulse run: idle 1.2 V, a triangle drop on each DQ and DQS_t line."""
-    time_axis = np.arange(0, 40e-9, 2e-12)
+    time_axis = np.arange(0, stop, 2e-12)
     names = vectors or [f"v({kind}{route})" for route in (6, 8, 25) for kind in ("dq", "dqs_t", "dqs_c")]
     columns = []
     for name in names:
@@ -123,6 +123,28 @@ def test_route_pulse_sampled_from_its_start(tmp_path):
         assert routes[route]["idle"] == pytest.approx([1.2, 1.2, 1.2])
         assert routes[route]["ui"] == model_fit.PULSE_MIN_UI
         assert max(routes[route]["step_error"]) < 0.01
+
+
+def test_short_pulse_run_against_the_step(tmp_path):
+    print("sampling an 8 ns pulse run against a 31 ns step run, as the benches run them")
+    path, step = tmp_path / "route_pulse.dat", tmp_path / "route_step.dat"
+    pulse_file(path, triangle, stop=8e-9)
+    step_file(step, triangle, stop=31e-9)
+    routes = model_fit.route_pulses(path, step)
+    for route in (6, 8, 25):
+        pulse = routes[route]["pulse"][0]
+        assert np.argmax(pulse) * model_fit.SAMPLE == pytest.approx(1e-9, abs=1e-13)
+        assert pulse[np.argmax(pulse)] == pytest.approx(0.5, abs=1e-3)
+        assert max(routes[route]["step_error"]) < 0.01
+
+
+def test_pulse_run_ending_in_its_lobe_fails(tmp_path):
+    print("refusing a pulse run that ends before 1.5 UI past its peak")
+    path, step = tmp_path / "route_pulse.dat", tmp_path / "route_step.dat"
+    pulse_file(path, triangle, stop=2.5e-9)
+    step_file(step, triangle, stop=31e-9)
+    with pytest.raises(ValueError, match="main lobe"):
+        model_fit.route_pulses(path, step)
 
 
 def test_route_without_a_line_fails(tmp_path):
@@ -190,9 +212,9 @@ def test_model_ctle_matches_its_curve():
     assert abs(20 * np.log10(abs(discrete / analog))) < 0.02
 
 
-def step_file(path, drop_at):
+def step_file(path, drop_at, stop=40e-9):
     """A 30 ns step run: the pulse repeated every UI from its start, as a linear line would give."""
-    time_axis = np.arange(0, 40e-9, 2e-12)
+    time_axis = np.arange(0, stop, 2e-12)
     names = [f"v({kind}{route})" for route in (6, 8, 25) for kind in ("dq", "dqs_t", "dqs_c")]
     step = sum(drop_at(time_axis - k * 500e-12) for k in range(60))
     columns = [np.full_like(time_axis, 1.2) - (0 if "dqs_c" in name else step) for name in names]
