@@ -14,6 +14,9 @@ from dolmen.spice import run_deck  # noqa: E402
 BENCH = Path(__file__).resolve().parent
 CODES = range(ctle_target.CODES)
 COMPRESSION_CODES = (0, 15)
+SWITCHES = range(4)
+# DQ 300 mV below Vref, at Vref and 300 mV above
+SWITCH_LEVELS = range(3)
 
 
 def log(message):
@@ -29,7 +32,9 @@ def measure(corner, run_root):
     log(f"AC response of 16 codes at {corner}")
     ac_dir = run_root / f"ctle_ac_{corner}"
     printed = run_deck(BENCH / "ctle_ac.sp", ac_dir, corner,
-                       expect=[f"ctle_{kind}_db_code{code}" for code in CODES for kind in ("dc", "1ghz")])
+                       expect=[f"ctle_{kind}_db_code{code}" for code in CODES for kind in ("dc", "1ghz")]
+                       + ["ctle_output_pole_ghz"])
+    figures["ctle_output_pole_ghz"] = printed["ctle_output_pole_ghz"]
 
     # Compare each code with its target, gain included
     errors, peaks, peak_errors = {}, {}, {}
@@ -75,7 +80,8 @@ def measure(corner, run_root):
                     expect=["ctle_pin_dq_ua", "ctle_pin_vref_ua", "ctle_idd_ma", "ctle_cm_v"]
                     + [f"ctle_compression_db_code{code}" for code in COMPRESSION_CODES]
                     + [f"ctle_compression_1ghz_db_code{code}" for code in COMPRESSION_CODES]
-                    + [f"ctle_tail_low_v_code{code}" for code in COMPRESSION_CODES])
+                    + [f"ctle_tail_low_v_code{code}" for code in COMPRESSION_CODES]
+                    + [f"ctle_switch_ron_leg{leg}_{level}" for leg in SWITCHES for level in SWITCH_LEVELS])
     figures["ctle_pin_dq_ua"] = tran["ctle_pin_dq_ua"]
     figures["ctle_pin_vref_ua"] = tran["ctle_pin_vref_ua"]
     figures["ctle_pin_ua"] = max(tran["ctle_pin_dq_ua"], tran["ctle_pin_vref_ua"])
@@ -89,6 +95,18 @@ def measure(corner, run_root):
     log(f"pin current {figures['ctle_pin_ua']:.3g} uA, idd {figures['ctle_idd_ma']:.2f} mA, "
         f"common mode {figures['ctle_cm_v']:.3f} V, compression {figures['ctle_compression_db']:.2f} dB "
         f"at 250 MHz, {figures['ctle_compression_1ghz_db']:.2f} dB at 1 GHz")
+
+    # Take each switch's spread over the DQ swing
+    spreads = {}
+    for leg in SWITCHES:
+        ohms = [tran[f"ctle_switch_ron_leg{leg}_{level}"] for level in SWITCH_LEVELS]
+        spreads[leg] = ctle_target.spread_pct(ohms)
+        figures[f"ctle_switch_ron_leg{leg}_ohm"] = ohms[1]
+        log(f"leg {leg} switch: {ohms[0]:.0f}, {ohms[1]:.0f} and {ohms[2]:.0f} ohm with DQ low, "
+            f"at Vref and high, spread {spreads[leg]:.1f} %")
+    worst_leg, figures["ctle_switch_ron_spread_pct"] = ctle_target.worst(spreads)
+    log(f"worst switch spread {figures['ctle_switch_ron_spread_pct']:.1f} % on leg {worst_leg}, "
+        f"output pole {figures['ctle_output_pole_ghz']:.2f} GHz")
 
     missing = [name for name, value in figures.items() if not ctle_target.np.isfinite(value)]
     if missing:

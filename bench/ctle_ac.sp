@@ -31,12 +31,20 @@ Vc3 c3 0 {vdd*b3}
 
 Xctle in vref outp outn vdd 0 nb c0 c1 c2 c3 ctle
 
-* Two slicers and their wire on each output, clock held low
+* Two slicers and their wire on each output
+* Hold one clock high and one low. ck and ckb are complementary in the lane, so one
+* slicer is always evaluating, which loads the outputs most, and held clocks keep
+* kickback out.
 Vclk clk 0 0
-Xslr outp outn clk vdd 0 qr qrb slicer
+Vclkh clkh 0 {vdd}
+Xslr outp outn clkh vdd 0 qr qrb slicer
 Xslf outp outn clk vdd 0 qf qfb slicer
 Cwp outp 0 10f
 Cwn outn 0 10f
+
+* Output probe, a current into each output with the input quiet
+Iop 0 outp dc 0 ac 0
+Ion outn 0 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -59,5 +67,19 @@ while n < 16
   wrdata ctle_ac_code$&n hre him
   let n = n + 1
 end
+
+* Find the output pole at code 0 from the differential output impedance
+alterparam code = 0
+reset
+alter @vin[acmag] = 0
+alter @iop[acmag] = 1
+alter @ion[acmag] = 1
+ac dec 40 100k 10g
+let zdb = db(v(outp)-v(outn))
+meas ac zdc find zdb at=100k
+let zcut = zdc - 3
+meas ac fpole when zdb = zcut fall=1
+let pole_ghz = fpole/1e9
+echo "ctle_output_pole_ghz = $&pole_ghz"
 .endc
 .end

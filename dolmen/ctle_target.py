@@ -138,6 +138,16 @@ def load_response(path):
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
+def spread_pct(values):
+    """Spread of positive values, largest over smallest less one, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError("a spread needs at least two values")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("a spread needs finite, positive values")
+    return float((values.max() / values.min() - 1) * 100)
+
+
 def worst(errors):
     """Return the code and value of the largest fit error in a code-to-error mapping."""
     if not errors:

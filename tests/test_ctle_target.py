@@ -173,3 +173,18 @@ def test_bad_inputs_fail():
     high = FREQ[FREQ > 1e7]
     with pytest.raises(ValueError):
         target.peaking_of(high, target.response(3, high))
+
+
+def test_spread_of_known_values():
+    print("switch resistance spread, known answer and both orders")
+    assert target.spread_pct([100.0, 110.0, 125.0]) == pytest.approx(25.0)
+    assert target.spread_pct([125.0, 110.0, 100.0]) == pytest.approx(25.0)
+    assert target.spread_pct([50.0, 100.0]) == pytest.approx(100.0)
+    assert target.spread_pct([80.0, 80.0]) == 0.0
+
+
+@pytest.mark.parametrize("values", [[], [100.0], [100.0, float("nan")], [100.0, 0.0], [100.0, -90.0]])
+def test_bad_spread_inputs_fail(values):
+    print(f"spread of {values} must fail")
+    with pytest.raises(ValueError):
+        target.spread_pct(values)
