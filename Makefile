@@ -7,7 +7,7 @@ DECK = $(PYTHON) -m dolmen.spice
 
 .PHONY: setup lane blocks params logic test signoff pending clean \
 	channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser strobe_chain \
-	r2 r5 r6 generate
+	r2 r5 r6 generate layout
 
 setup: .venv/ready
 
@@ -39,6 +39,13 @@ signoff: setup
 
 pending:
 	@cat signoff/pending
+
+# CTLE layout and its picture, drawn with KLayout's Python outside the project's venv
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(LAYOUT_PYTHON) layout/ctle.py
+	klayout -zz -r layout/ctle_view.py
 
 # one target per block bench
 channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser strobe_chain: setup

@@ -9,6 +9,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from dolmen import ctle_target  # noqa: E402
+from dolmen import spice  # noqa: E402
 from dolmen.spice import run_deck  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
@@ -23,7 +24,12 @@ def log(message):
     print(f"ctle: {message}", file=sys.stderr, flush=True)
 
 
-def measure(corner, run_root):
+def measure_fit(corner, run_root):
+    """The AC response of every code, which the model's fit takes."""
+    return measure(corner, run_root, with_tran=False)
+
+
+def measure(corner, run_root, with_tran=True):
     run_root = Path(run_root)
     figures = {}
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -69,10 +75,16 @@ def measure(corner, run_root):
     figures["ctle_peak_error_max_db"] = ctle_target.worst(peak_errors)[1]
     figures["ctle_monotonic"] = 1.0 if ctle_target.rising(peaks) else 0.0
     # The row holds the top-code gain of the extracted CTLE, so the schematic's goes apart
-    figures["ctle_top_gain_schematic_db"] = figures["ctle_peak_code15_db"]
+    schematic = spice.cell_is_schematic((ac_dir / "cells.spice").read_text(), "ctle")
+    view = "schematic" if schematic else "extracted layout"
+    figures["ctle_top_gain_schematic_db" if schematic else "ctle_top_gain_db"] = \
+        figures["ctle_peak_code15_db"]
     log(f"worst curve error {worst_error:.2f} dB at code {worst_code}, worst peaking error "
         f"{figures['ctle_peak_error_max_db']:.2f} dB, rising {figures['ctle_monotonic']:.0f}, "
-        f"top-code gain {figures['ctle_top_gain_schematic_db']:.2f} dB on the schematic")
+        f"top-code gain {figures['ctle_peak_code15_db']:.2f} dB on the {view}")
+
+    if not with_tran:
+        return figures
 
     # Run pin current, compression, supply current and common mode
     log(f"pin current, compression and common mode at {corner}")
@@ -80,8 +92,7 @@ def measure(corner, run_root):
                     expect=["ctle_pin_dq_ua", "ctle_pin_vref_ua", "ctle_idd_ma", "ctle_cm_v"]
                     + [f"ctle_compression_db_code{code}" for code in COMPRESSION_CODES]
                     + [f"ctle_compression_1ghz_db_code{code}" for code in COMPRESSION_CODES]
-                    + [f"ctle_tail_low_v_code{code}" for code in COMPRESSION_CODES]
-                    + [f"ctle_switch_ron_leg{leg}_{level}" for leg in SWITCHES for level in SWITCH_LEVELS])
+                    + [f"ctle_tail_low_v_code{code}" for code in COMPRESSION_CODES])
     figures["ctle_pin_dq_ua"] = tran["ctle_pin_dq_ua"]
     figures["ctle_pin_vref_ua"] = tran["ctle_pin_vref_ua"]
     figures["ctle_pin_ua"] = max(tran["ctle_pin_dq_ua"], tran["ctle_pin_vref_ua"])
@@ -96,17 +107,25 @@ def measure(corner, run_root):
         f"common mode {figures['ctle_cm_v']:.3f} V, compression {figures['ctle_compression_db']:.2f} dB "
         f"at 250 MHz, {figures['ctle_compression_1ghz_db']:.2f} dB at 1 GHz")
 
-    # Take each switch's spread over the DQ swing
-    spreads = {}
-    for leg in SWITCHES:
-        ohms = [tran[f"ctle_switch_ron_leg{leg}_{level}"] for level in SWITCH_LEVELS]
-        spreads[leg] = ctle_target.spread_pct(ohms)
-        figures[f"ctle_switch_ron_leg{leg}_ohm"] = ohms[1]
-        log(f"leg {leg} switch: {ohms[0]:.0f}, {ohms[1]:.0f} and {ohms[2]:.0f} ohm with DQ low, "
-            f"at Vref and high, spread {spreads[leg]:.1f} %")
-    worst_leg, figures["ctle_switch_ron_spread_pct"] = ctle_target.worst(spreads)
-    log(f"worst switch spread {figures['ctle_switch_ron_spread_pct']:.1f} % on leg {worst_leg}, "
-        f"output pole {figures['ctle_output_pole_ghz']:.2f} GHz")
+    # Take each switch's spread over the DQ swing, on the schematic alone
+    # Extraction renumbers the CTLE's devices, so the switches' own conductance cannot be probed
+    # there; the extracted CTLE's codes are judged on its AC response above.
+    if schematic:
+        switch = run_deck(BENCH / "ctle_switch.sp", run_root / f"ctle_switch_{corner}", corner,
+                          expect=[f"ctle_switch_ron_leg{leg}_{level}" for leg in SWITCHES
+                                  for level in SWITCH_LEVELS])
+        spreads = {}
+        for leg in SWITCHES:
+            ohms = [switch[f"ctle_switch_ron_leg{leg}_{level}"] for level in SWITCH_LEVELS]
+            spreads[leg] = ctle_target.spread_pct(ohms)
+            figures[f"ctle_switch_ron_leg{leg}_ohm"] = ohms[1]
+            log(f"leg {leg} switch: {ohms[0]:.0f}, {ohms[1]:.0f} and {ohms[2]:.0f} ohm with DQ low, "
+                f"at Vref and high, spread {spreads[leg]:.1f} %")
+        worst_leg, figures["ctle_switch_ron_spread_pct"] = ctle_target.worst(spreads)
+        log(f"worst switch spread {figures['ctle_switch_ron_spread_pct']:.1f} % on leg {worst_leg}")
+    else:
+        log("switch on-resistance not run: it is a schematic figure, and this CTLE is extracted")
+    log(f"output pole {figures['ctle_output_pole_ghz']:.2f} GHz")
 
     missing = [name for name, value in figures.items() if not ctle_target.np.isfinite(value)]
     if missing:

@@ -66,25 +66,6 @@ let cm = (v(outp)+v(outn))/2
 echo "ctle_idd_ma = $&idd"
 echo "ctle_cm_v = $&cm"
 
-* Measure each degeneration switch at code 0, levels 0, 1 and 2 being DQ 300 mV below
-* Vref, at Vref and 300 mV above. Every switch is on at code 0, where the legs carry the
-* most current.
-foreach level 0 1 2
-  let vdq = @vvref[dc] + 0.3*($level - 1)
-  alter vin dc = vdq
-  op
-  let ron0 = 1/@m.xctle.xmleg0.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let ron1 = 1/@m.xctle.xmleg1.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let ron2 = 1/@m.xctle.xmleg2.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let ron3 = 1/@m.xctle.xmleg3.msky130_fd_pr__nfet_01v8_lvt[gds]
-  echo "ctle_switch_ron_leg0_$level = $&ron0"
-  echo "ctle_switch_ron_leg1_$level = $&ron1"
-  echo "ctle_switch_ron_leg2_$level = $&ron2"
-  echo "ctle_switch_ron_leg3_$level = $&ron3"
-end
-let vdq = @vvref[dc]
-alter vin dc = vdq
-
 * Compare fundamentals at 30 mV and 300 mV, codes 0 and 15, 250 MHz and 1 GHz
 * Compression is the gain of the fundamental at 300 mV peak below ten times its gain at 30 mV.
 foreach mhz 250 1000

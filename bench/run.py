@@ -148,7 +148,7 @@ def fit_model(corner, root, figures, pulse):
     """Model parameters fitted from the block benches at this corner, as an .svh file."""
     params = model_fit.fit(corner, root, pulse, figures=figures, chain=chain_folder(corner, root))
     return model_fit.write_params(params, root / "model_params" / f"{corner}.svh",
-                                  f"bench/run.py lane --corner {corner}")
+                                  f"bench/run.py lane --corner {corner} on {spice.netlist_source()}")
 
 
 def run_lane(corner, folder, bursts, params):

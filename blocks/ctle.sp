@@ -91,33 +91,4 @@ XMi2p c2b c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 XMi3n c3b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 XMi3p c3b c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS width
 
-* Wire load
-Cw_pb pb vss 2.2f
-Cw_gp gp vss 1.8f
-Cw_gn gn vss 1.8f
-Cw_nr nr vss 2.0f
-Cw_pr pr vss 1.6f
-Cw_sp sp vss 2.8f
-Cw_sn sn vss 2.8f
-Cw_leg0 leg0 vss 1.4f
-Cw_leg1 leg1 vss 1.4f
-Cw_leg2 leg2 vss 1.4f
-Cw_leg3 leg3 vss 1.4f
-Cw_k0p k0p vss 1.4f
-Cw_k0n k0n vss 1.4f
-Cw_k1p k1p vss 1.4f
-Cw_k1n k1n vss 1.4f
-Cw_k2p k2p vss 1.4f
-Cw_k2n k2n vss 1.4f
-Cw_k3p k3p vss 1.4f
-Cw_k3n k3n vss 1.4f
-Cw_mp mp vss 2.2f
-Cw_mn mn vss 2.2f
-Cw_hp hp vss 1.4f
-Cw_hn hn vss 1.4f
-Cw_c0b c0b vss 1.6f
-Cw_c1b c1b vss 1.6f
-Cw_c2b c2b vss 1.6f
-Cw_c3b c3b vss 1.6f
-
 .ends ctle

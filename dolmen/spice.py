@@ -79,6 +79,32 @@ def corner_header(name):
     return "\n".join(lines) + "\n"
 
 
+def netlist_source():
+    """Words for the netlists that the runs simulate, for generated files."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return "the sign-off netlist, extracted where a block is drawn"
+    return "the schematics in blocks/"
+
+
+def subckt_body(text, cell):
+    """The lines of one subcircuit, continuation lines joined, comments and blank lines left out."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        raise SpiceError(f"no subcircuit {cell} in the netlist")
+    lines = [" ".join(line.split()) for line in match.group(0).splitlines()]
+    return [line.split("$")[0].strip() for line in lines if line and not line.startswith("*")]
+
+
+def cell_is_schematic(cells_text, cell):
+    """Whether a netlist holds a cell as its schematic in blocks/, or another view of it.
+
+    Under signoff a drawn block comes from its extracted layout.
+    """
+    schematic = (ROOT / "blocks" / f"{cell}.sp").read_text()
+    return subckt_body(cells_text, cell) == subckt_body(schematic, cell)
+
+
 def current_corner():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 

@@ -337,7 +337,8 @@ def blocks_model(corner, root, figures, chain=None, esd_cap_ff=None, pulse=None)
                                            200e-15 - cap * 1e-15)
     params = model_fit.fit(corner, root, pulse, figures=figures, chain=chain)
     svh = model_fit.write_params(params, root / "model_params" / f"{corner}.svh",
-                                 f"make params CORNER={corner}, from bench/run.py blocks --corner {corner}")
+                                 f"make params CORNER={corner}, from bench/run.py blocks --corner "
+                                 f"{corner} on {spice.netlist_source()}")
     folder = root / "model_train"
     executable, build_cpu = build(svh, folder)
     result = {"model_build_cpu_s": build_cpu, "model_dq_trim_ps": params["dq_trim_ps"],

@@ -300,3 +300,26 @@ def test_a_niced_run_leaves_the_reserve_free(tmp_path, monkeypatch):
     holder.join(20)
     assert second.wait(20)
     niced.join(20)
+
+
+def test_cell_is_schematic_known_views():
+    print("telling a block's schematic from another view of it")
+    schematic = (spice.ROOT / "blocks" / "ctle.sp").read_text()
+    assert spice.cell_is_schematic(schematic, "ctle")
+    # Comments, blank lines and continuation lines do not make another view
+    relaid = schematic.replace("\n.subckt ctle", "\n* drawn later\n\n.subckt ctle", 1)
+    assert spice.cell_is_schematic(relaid, "ctle")
+    other = "* ctle, extracted\n.subckt ctle in vref outp outn vdd vss nb c0 c1 c2 c3\n" \
+            "X0 outp vss sky130_fd_pr__cap_mim_m3_1 l=3 w=3\n.ends\n"
+    assert not spice.cell_is_schematic(other, "ctle")
+    # A device that moves changes the view, whichever way round the texts are given
+    lines = schematic.splitlines()
+    device = next(index for index, line in enumerate(lines) if line.startswith("XMinp"))
+    lines[device] = lines[device].replace("w=", "w=1", 1)
+    assert not spice.cell_is_schematic("\n".join(lines), "ctle")
+
+
+def test_cell_is_schematic_without_the_cell_fails():
+    print("refusing a netlist without the cell")
+    with pytest.raises(spice.SpiceError):
+        spice.cell_is_schematic(".subckt esd pad vddq vss\n.ends esd\n", "ctle")
