@@ -218,6 +218,8 @@ PULSE_WIDTHS = {"pulse": "500p", "step": "30n"}
 # The lone pulse gives only the main lobe, up to 1.5 UI past its peak, and the step the tail
 # until it has settled, so each run ends soon after what is taken from it
 PULSE_STOPS = {"pulse": "8n", "step": "31n"}
+# The step settles slowly; at tt its pulses at 10 ps kept within 0.01 mV of those at 5 ps
+PULSE_TMAX = {"pulse": "5p", "step": "10p"}
 
 
 def run_route_pulse(corner, folder, name, term_code, cpad_near):
@@ -225,7 +227,8 @@ def run_route_pulse(corner, folder, name, term_code, cpad_near):
     log(f"route {name} at {corner}, termination code {term_code}")
     spice.run_deck(PULSE_DECK, folder, corner,
                    {"term_code": int(term_code), "cpad_near": f"{cpad_near:.4g}",
-                    "width": PULSE_WIDTHS[name], "tstop": PULSE_STOPS[name]}, timeout=2400,
+                    "width": PULSE_WIDTHS[name], "tstop": PULSE_STOPS[name],
+                    "tmax": PULSE_TMAX[name]}, timeout=2400,
                    expect=["route_pulse_idle_v"])
 
 

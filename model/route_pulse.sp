@@ -6,9 +6,10 @@
 .include ../channel/pod_driver.sp
 
 .param term_code=8 cpad_near=100f cpad_far=200f
-.param t0=1n edge=50p width=500p tstop=41n
+.param t0=1n edge=50p width=500p tstop=41n tmax=5p
 .include params.spice
 .csparam tstop_v={tstop}
+.csparam tmax_v={tmax}
 
 .func bit(code, n) {floor(code / pow(2, n)) - 2*floor(code / pow(2, n+1))}
 
@@ -117,7 +118,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 2p $&tstop_v 0 5p
+tran 2p $&tstop_v 0 $&tmax_v
 wrdata route_pulse.dat v(dq6) v(dqs_t6) v(dqs_c6) v(dq8) v(dqs_t8) v(dqs_c8) v(dq25) v(dqs_t25) v(dqs_c25)
 meas tran idle_dq6 find v(dq6) at=0.9n
 echo "route_pulse_idle_v = $&idle_dq6"
