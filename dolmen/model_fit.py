@@ -27,7 +27,10 @@ PULSE_FLOOR_V = 0.5e-3
 PULSE_MIN_UI = 8
 PULSE_MAX_UI = 56
 STEP_SETTLED = 29e-9
-FIT_BAND_HZ = (1e6, 4e9)
+# The CTLE is fitted and judged up to 2 GHz, twice the Nyquist frequency and the band of its
+# target curve. Above it the extracted CTLE falls faster than three poles follow (1.1 dB off at
+# 4 GHz at ss when the fit ran to 4 GHz).
+FIT_BAND_HZ = (1e6, 2e9)
 READ_LATENCY_PS = 16000.0
 EARLY_SAMPLES = 12
 
