@@ -24,8 +24,11 @@ blocks: setup
 	$(BENCH) blocks --corner $(CORNER)
 
 # model parameters fitted by the blocks bench at CORNER
-params: blocks
-	cp build/run/bench_$(CORNER)/model_params/$(CORNER).svh model/params/$(CORNER).svh
+# on the sign-off netlist, with the CTLE extracted, as CI fits them
+params: setup layout
+	signoff sim signoff/dolmen.toml blocks --corner $(CORNER)
+	cp build/signoff/dolmen.sim.blocks/spec/blocks/$(CORNER)/model_params/$(CORNER).svh \
+		model/params/$(CORNER).svh
 
 # logic bench with the model at tt
 logic: setup

@@ -67,23 +67,23 @@ Xya dqs dqs_b vy vss dqs_rx_inv wn=1 wp=3.5 $ pulls each output after the other,
 Xyb dqs_b dqs vy vss dqs_rx_inv wn=1 wp=3.5 $ as ya
 
 * Detect the driven-low strobe
-XRtap1 dqs_c ctap vss sky130_fd_pr__res_high_po_0p35 l=7.5 $ about 8.3 kohm, high_po because the xhigh_po body term overflows at the ff operating point
-XRtap2 ctap vss vss sky130_fd_pr__res_high_po_0p35 l=84 $ about 92 kohm, threshold near -0.08 VDDQ, halfway from the idle to -150 mV
-XMp1 pm ctap pt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the 8 IU tail, pre rises within 0.5 ns at ss
+XRtap1 dqs_c ctap vss sky130_fd_pr__res_high_po_0p35 l=6 $ about 6.9 kohm, high_po because the xhigh_po body term overflows at the ff operating point
+XRtap2 ctap vss vss sky130_fd_pr__res_high_po_0p35 l=84 $ about 85 kohm, balance near -0.075 VDDQ, so with the hysteresis pre rises near -120 mV and falls near -100 mV
+XMp1 pm ctap pt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drains keep po light
 XMp2 po dqs_t pt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to p1
 XMp3 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
 XMp4 po pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output
 XMpt pt nbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 IU
 XMppd po pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the detector in power-down
 XMppm pm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the mirror off in power-down
-* Square the detector output with hysteresis
-XMs1 sx po vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Schmitt stack
-XMs2 sq po sx vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Schmitt stack
-XMs3 sq po sy vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Schmitt stack
-XMs4 sy po vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Schmitt stack
-XMs5 sx sq vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, sets the hysteresis
-XMs6 sy sq vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, sets the hysteresis
-Xpbuf sq pd pre vdd vss dqs_rx_nor2 wn=1 wp=2 $ drives the gate timer, low in power-down
+* Square the detector output
+* A plain inverter squares po, because a Schmitt trigger switches near the top of po's slow swing
+* and holds pre about 0.2 ns late. Half a bias unit drawn from po while pre is low gives the
+* hysteresis.
+Xsq po sq vdd vss dqs_rx_inv wn=1 wp=1 $ light on po; its threshold sits near the mirror's level at balance
+XMh1 po sq hq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, little load on po
+XMh2 hq nbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a bias unit, 13 to 26 mV of hysteresis at ff and ss
+Xpbuf sq pd pre vdd vss dqs_rx_nor2 wn=1.5 wp=3 $ drives the gate's timer, refill and quiet inputs, low in power-down
 
 * Wire loads
 Cw_pdb pdb vss 3.2f
@@ -103,7 +103,6 @@ Cw_ctap ctap vss 1.6f
 Cw_pm pm vss 2f
 Cw_pt pt vss 1.6f
 Cw_po po vss 2.4f
-Cw_sx sx vss 1.6f
 Cw_sq sq vss 2.2f
-Cw_sy sy vss 1.6f
+Cw_hq hq vss 1f
 .ends dqs_rx
