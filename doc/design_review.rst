@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through it by reading and
 arithmetic, and a second reading of the plan and the specification added the cases S1 to S5. The
 first lane was then reviewed by reading its netlists and benches and by short runs (L1 to L12), and
-the plan's changes once more by reading and arithmetic (C1 to C5). Each finding below has
+the plan's changes once more by reading and arithmetic (C1 to C5). The trained lane was reviewed in
+the same way (T1 to T13), and the plan changed after it once more (P1 to P5). Each finding below has
 the case that fails, its severity, the fix taken into the plan and the test or run that covers
 it. The last column says plainly whether that test or run exists yet. Figures in the failing cases
 come from that reading and its arithmetic, not from simulation. Simulated figures are in the README,
@@ -309,3 +310,163 @@ Findings of the review of the changed plan
      - The model trains that case too and prints it.
      - The blocks bench at ss with every bit 0 to 1 UI ahead of its strobe.
      - Yes.
+
+Findings of the review of the trained lane
+------------------------------------------
+
+The trained lane was reviewed by reading its netlists, logic and model, by one operating-point run
+of the CTLE at tt and ss, and by a clean-clone run of CI (T1 to T13). The plan's changes after it
+were read once more with the trained lane's figures (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 24 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - T1
+     - The lane bench took its block runs from the blocks bench's run folder, keyed by a digest of
+       some sources, so a figure of one bench was made by the other and any input that the key
+       left out was shared unseen.
+     - A sign-off figure not made by its own bench
+     - The sharing is removed. Each bench simulates every run it needs in its own folder and
+       caches nothing. The lane bench runs only the block runs that the model's fit takes, the
+       strobe delay sweep holds the strobe path alone (the open path runs at the 16 coarse codes
+       that alone set it), the strobe chain ends at the deser's clock inputs, and the lone route
+       pulse stops after its main lobe.
+     - `signoff sim` of the lane bench alone at ss prints every lane figure. Every bench prints its own
+       CPU seconds (cpu_s).
+     - Yes. The lane bench alone at ss: 0 errors in 128 bits, 234 mV, 0.76 UI, 2,943 CPU s. CI's
+       total is over the 200 CPU minutes (see the README's open items).
+   * - T2
+     - The logic has no read-command input, so after training a controller's read arms no gate.
+     - The IP cannot return user data
+     - A read port after the read-data signals of DFI.
+     - The logic bench reads through the port after training.
+     - No, next work.
+   * - T3
+     - Two seamless reads keep open_d high, and the deser's thermometer fills after burst 1, so
+       burst 2 is never captured.
+     - Reads use at most 36 % of the bus
+     - The deser counts modulo 16 while open_d is high.
+     - The deser bench with four seamless bursts; the lane with a seamless pair.
+     - No, next work.
+   * - T4
+     - The deser holds 848 generated devices and with strobe_dly sets the lane's CPU time.
+     - Blocks are hand-written; CI time
+     - A hand-written deser of at most 400 devices.
+     - The deser bench at every corner; the lane prints its CPU s per bit.
+     - No, next work.
+   * - T5
+     - Several model parameters are typed in, and the gate's timer is the mean latency from pre to
+       open.
+     - Rows judged on a model that cannot show a known circuit failure
+     - Every model parameter from a bench at its corner.
+     - The model-fit tests; the logic bench at three parameter sets.
+     - No, next work.
+   * - T6
+     - Several model assertions cannot fire.
+     - Assertions that give false assurance
+     - Assertions that can fire, each with a case that fires it.
+     - Unit cases of the model.
+     - No, next work.
+   * - T7
+     - logic.failures counts every failed case, and R4's miss keeps the row pending, so a new
+       failure moves the count unseen.
+     - Every logic fix can regress unseen
+     - Meet R4 with seamless pairs, so the row gates again.
+     - The logic bench.
+     - No, next work.
+   * - T8
+     - The gate's timer fires about 0.35 ns after pre rises at ff, while pre flags each data low
+       for 0.43 to 0.47 ns, so the gate opens mid-burst on a read with no preamble.
+     - Blocks gate_timeout at ff in silicon
+     - A timer of about 10 kohm and 100 fF that falls from the supply while pre is high, run only
+       while the gate is ready, an lvt detector, and a NOR latch that drives the strobe gate and
+       the open wire directly, with the counter's resets and the ready logic off the opening path.
+     - The dqs_gate bench sweeps a lone low of pre (0.4 to 1.8 ns by 0.1 ns, then by 20 ps) and
+       fails under 0.7 tCK, at every corner and the crossed ones. `make r5` at tt and ff.
+     - Yes. The shortest opening low is 0.81 tCK at ff and 0.86 to 1.32 tCK at the other corners;
+       the burst with no preamble keeps the gate shut at tt and ff.
+   * - T9
+     - ck and ckb leave strobe_dly through unlike branches, 15.5 to 23.0 ps apart over the codes.
+     - Eats the duty-cycle share of the timing budget
+     - A matched split sized with the new deser's clock load.
+     - The strobe_dly sweep prints the worst skew at every corner.
+     - No, next work. The sweep prints it (strobe_dly_dcd_ps).
+   * - T10
+     - The CTLE's degeneration switches are standard-Vt NMOS whose on-resistance moves with the
+       data and the corner, and the output pole near 0.76 GHz makes code 0 peak below 0 dB at ss
+       and two crossed corners.
+     - Uneven codes, an eye asymmetric about Vref
+     - Parallel degeneration legs, each a poly resistor with an lvt switch that closes onto sn,
+       which follows Vref, 20 fF output capacitors, banks behind the mid-band resistor, and the
+       code map refitted. The switches are 2 to 4 % of their legs. Still missed: their
+       on-resistance moves 2.4 times over the corners (plan 20 %), the curve error up to 2 GHz at
+       tt is 2.04 dB (plan 1 dB), and the extracted output pole at ss is 0.98 GHz.
+     - The CTLE bench at every corner and the crossed ones prints the output pole, the peaking per
+       code and, on the schematic, each switch's on-resistance and its spread over the swing,
+       with one slicer evaluating on each output.
+     - Yes. Code 0 peaks at +0.22 dB or more at all seven corners on the schematic and +0.23 dB at
+       ss extracted; the spread over the swing is at most 17.6 % (ss_cold).
+   * - T11
+     - The slicer's pair drains end each decision near 0 V and its equaliser conducts late, so the
+       recovery kicks into the other slicer's decision.
+     - Erodes the eye
+     - Precharge of both pair drains and neutralising devices.
+     - The slicer bench (L5).
+     - No, later work.
+   * - T12
+     - Every write to the control register rewrites term_code, pd and force_codes.
+     - Training started by software fails
+     - Start bits that clear themselves.
+     - The logic bench starts training with the start bit alone.
+     - No, next work.
+   * - T13
+     - The lane's eye centre sits 37.6, 29.5 and 52.1 mV above the slicer threshold at tt, ss and
+       ff, over the 50 mV that R9 allows at ff.
+     - Halves the smaller margin
+     - Vref training, which comes first after the specification is built. Until then the budget
+       carries it and the ff miss is listed among the open items.
+     - The lane prints the centre's offset at every corner (eye_centre_offset_mv).
+     - Yes, as a listed miss.
+   * - P1
+     - dfi_rddata_en marks only the word clock, while arm must lead the burst within a window
+       narrower than one.
+     - User reads lost with no flag
+     - The port carries the burst's tCK phase.
+     - The logic bench reads through the port at each of the four even phases.
+     - No, next work.
+   * - P2
+     - A word leaves the FIFOs two or three word clocks after the latest wclk, and a lost
+       preamble pairs later bursts wrongly with valid high.
+     - Wrong data returned as valid
+     - tphy_rdlat as a bound, bursts in flight counted and flagged.
+     - The logic bench with a preamble lost during user reads.
+     - No, next work.
+   * - P3
+     - A stage start cancels reads in flight and empties the FIFOs while the last stage drains.
+     - False time-out; lost user reads
+     - A stage or re-centre starts only when no read is in flight.
+     - The logic bench starts a re-centre during port reads.
+     - No, next work.
+   * - P4
+     - Under R6 each CTLE burst needs its own gate opening, so the stage cannot fit its 748 word
+       clocks.
+     - R4 stays failed
+     - Seamless pairs of the discarded burst and the first tap's burst.
+     - The logic bench's R4 case at the three parameter sets.
+     - No, next work.
+   * - P5
+     - pre leads the first toggling rise by only 1.69 ns at ss, so a longer timer with the logic
+       after it unchanged opens the gate after edge -2.
+     - DQs at slip 2 lose bit 0 at ss
+     - pre squared by a plain inverter with half a bias unit of hysteresis and driven by a stronger
+       NOR (0.34 ns at ss), and the logic after the timer cut to a detector, a latch and the drivers.
+     - The dqs_gate bench runs dqs_rx from the pads through the 6 dB route, prints the delay from pre
+       to open, pre's lead and their margin less 0.1 ns, and fails at or under zero.
+     - Yes. The margin is 0.23 ns at ss, 0.26 ns at ss_cold and at least 0.43 ns elsewhere.

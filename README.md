@@ -10,10 +10,11 @@ its own. The CTLE follows the reference curve of IEEE 802.3 Eq. 120E-2 scaled to
 low-frequency shelf, and a real-number model fitted at each corner carries the stage as it really
 is, with the DC gain it loses as it peaks and the shelf that moves with process.
 
-This release holds every analog block, the lane that joins them, the SystemVerilog logic and the
-real-number model. The drawn CTLE, the logic's OpenROAD flow, the IBIS and AMI views, the offset
-bench, the error-rate estimate, the planted faults and the datasheet are not built yet;
-`signoff/pending` lists each of them with every row that is not met.
+This release holds every analog block, the lane that joins them, the SystemVerilog logic, the
+real-number model and the drawn CTLE, which the sign-off extracts and puts back into every bench
+that holds it. The logic's OpenROAD flow, the IBIS and AMI views, the offset bench, the error-rate
+estimate, three of the four planted faults and the datasheet are not built yet; `signoff/pending`
+lists each of them with every row that is not met.
 
 ## Block diagram
 
@@ -114,7 +115,7 @@ configuration in `signoff/`.
 | `bench/` | Block testbenches, their drivers (`bench/NAME.py`), the lane bench, `bench/run.py` and `bench/logic.py` |
 | `rtl/` | The logic, synthesisable SystemVerilog, one module a file |
 | `model/` | The real-number models, their parameters per corner (`model/params/`, generated) and `model/budget.py` |
-| `dolmen/` | The ngspice runner, the block runs that the benches share, PRBS7, burst stimulus, eye measurement, CTLE target, channel fit, model fit and training |
+| `dolmen/` | The ngspice runner, PRBS7, burst stimulus, eye measurement, CTLE target, channel fit, model fit and training |
 | `tools/` | Generators of the deser and its decks |
 | `tests/` | Unit tests with their inputs in `tests/cases/`, and the logic's benches in `tests/logic/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
@@ -134,12 +135,20 @@ configuration in `signoff/`.
 | `make r6` | strobe_dly switching codes 63 and 64 during a burst at ss, edges counted |
 | `make signoff` | The whole sign-off run |
 
-Under signoff the blocks and lane benches run at once at every corner and share their block runs
-(`dolmen/shared.py`): each run is simulated once, by whichever bench takes it first, and kept in
-the blocks bench's run folder, where the other bench reads its figures and links its folder. The
-strobe chain's drift runs at tt are the blocks bench's alone. The tt and ff benches run at a lower
-priority than ss, whose sweep, fit and lane transient are the longest chain. Outside signoff
-(`make lane`, `make blocks`) every run is the bench's own.
+Each bench simulates every run it needs in its own run folder and caches nothing. The lane bench
+runs only the block runs that the model's fit takes: the termination, the ESD at tt, the strobe
+delay sweep, the route pulses, the strobe chain at code 0, the CTLE's AC response, dqs_rx,
+dqs_gate, the slicer, the deser at skip 0, and the routes' loss and driver resistance. The strobe
+chain's drift runs at tt are the blocks bench's alone. Under signoff all corners run at once, and
+the tt and ff benches run at a lower priority than ss, whose sweep, fit and lane transient are the
+longest chain. Each bench prints its own CPU seconds (`cpu_s`), its own and those of every
+simulation and build that it waited for.
+
+The strobe delay sweep simulates every one of the 128 codes from idle, each with its code static.
+It holds the selects and the strobe path of strobe_dly with the slicers' and deser's clock inputs
+as load. The open path hangs only on the selects and has no fine bits, so it runs apart at the 16
+coarse codes. The strobe chain ends at the deser's clock inputs (`bench/deser_clock_load.sp`),
+because its lag ends at ck and ckb.
 
 Each bench deck includes `corner.spice`, `cells.spice` and `params.spice` from its run folder,
 which `dolmen/spice.py` lays out (from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` under signoff).
@@ -218,9 +227,9 @@ fit their own at every run.
 | esd | pad vddq vss | Drain junctions of an off PMOS in the VDDQ well and an off NMOS, 70 fF at tt |
 | term | pad vddq vdd vss t0 t1 t2 t3 | Fifteen poly and lvt PMOS legs in binary groups; the bench's calibration picks the code nearest 40 ohm |
 | bias | vdd vss pd nb | Beta multiplier; a unit nfet_01v8 W=2 L=1 at nb carries about 20 uA |
-| ctle | in vref outp outn vdd vss nb c0 c1 c2 c3 | lvt PMOS followers on DQ and Vref, lvt pair with split tails, switched RC degeneration, mid-band and shelf branches, poly loads |
+| ctle | in vref outp outn vdd vss nb c0 c1 c2 c3 | lvt PMOS followers on DQ and Vref, lvt pair with split tails, a base resistor and four binary poly legs whose lvt switches close onto sn, peaking banks behind a mid-band branch, shelf branches, poly loads. Drawn (`layout/ctle.py`) |
 | dqs_rx | dqs_t dqs_c vdd vss nb pd dqs dqs_b pre | Peaked lvt pair, two mirror-image comparators with lvt mirrors, per output a driver with an lvt pull-up and an lvt follower from its own comparator, a weak cross-coupled pair, a separate comparator for pre |
-| dqs_gate | dqs dqs_b pre arm clr vdd vss strobe strobe_b open | RC timer, ready latch, Johnson counter of falling edges held in reset while closed |
+| dqs_gate | dqs dqs_b pre arm clr vdd vss strobe strobe_b open | RC timer that runs only while the gate is ready, an lvt detector and a NOR latch that drive the strobe gate and the open wire, ready latch, Johnson counter of falling edges held in reset while closed |
 | strobe_dly | in open ck ckb open_d vdd vss d0 ... d6 | An input inverter at mid-rail, a sixteen-cell NAND turn-back line (code 0 passes two nands), fine steps as switched gate capacitors on the inverter's and the line's outputs, ck and ckb split, open_d through a copy of the line with a fall stretcher |
 | slicer | inp inn clk vdd vss q qb | StrongARM with an lvt input pair and a NAND latch behind inverters |
 | deser | qr qf ck ckb open_d s0 s1 d0 ... d7 half wclk vdd vss | Thermometer of counted edges, sixteen hold latches, group select through a replica delay, half, replica-delayed wclk |
@@ -231,6 +240,41 @@ the inputs of the other seven delay lines, on the open wire the open inputs of t
 and on Vref the input followers of the other fifteen CTLEs, each with 100 um of wire where it has
 one.
 
+## Layout
+
+The CTLE is drawn by `layout/ctle.py`, a klayout.db script run by `make layout`, which writes
+`build/layout/ctle.gds` and the picture `doc/plots/ctle_layout.png`. Its devices are drawn from the
+kit's layers, the lvt ones with the lvt implant. The input pair is common centroid with dummies in
+a guard ring, the tails are common centroid in two-finger units with end dummies, the followers
+and the bias devices are mirrored about the axis, and the MIM capacitors stand in mirrored columns
+either side of it. Every port is labelled on metal 2 in the top cell, with sp beside them.
+
+`signoff/ctle.toml` (kind analog) checks the drawn CTLE alone: DRC in the kit's KLayout deck and in
+Magic's full rules, LVS with netgen, and the top-code gain at 1 GHz over DC on the extracted
+netlist (`bench/ctle_extracted.sp`, loaded by the two slicers, one evaluating). In
+`signoff/dolmen.toml` the CTLE has its layout key, so the blocks and lane benches simulate the
+extracted CTLE (capacitance only) at every corner. A planted layout fault
+(`tests/faults/ctle_open_sn_riser.patch`, a riser cut one channel short) must fail LVS.
+
+| Figure | Result |
+|---|---|
+| DRC, KLayout and Magic | 0 and 0 |
+| LVS | 58 devices and 11 ports match |
+| Area | 4,317 um2 (59.1 by 73.0 um) |
+| Wiring capacitance | 391 fF, 8.7 fF on outp and 10.2 fF on outn |
+| Planted fault | caught by LVS |
+
+These come from `signoff run signoff/ctle.toml` on the circuits of this commit, outside CI.
+
+| Corner | Code 0 peaking, extracted / schematic | Code 15 peaking, extracted / schematic | Output pole, extracted / schematic |
+|---|---|---|---|
+| tt | 0.63 / 0.54 dB | 8.34 / 8.57 dB | 1.20 / 1.37 GHz |
+| ss | 0.23 / 0.36 dB | 7.14 / 7.45 dB | 0.98 / 1.11 GHz |
+| ff | 0.71 / 0.49 dB | 9.02 / 9.07 dB | 1.46 / 1.68 GHz |
+
+The schematic column is the CTLE bench on the netlist before its estimated wire loads were removed,
+and the extracted one the same bench with the extracted CTLE in its place, outside CI.
+
 ## Design-review decks
 
 These were run once, outside CI, by the make targets above or by the block's own bench at the
@@ -240,9 +284,8 @@ corners named. They are schematic runs.
 |---|---|---|
 | `bench/dqs_gate_tran.sp` | tt, ss, ff, ss_cold, ff_hot | Two bursts at the minimum gap with no clr between them pass 18 edges each, a seamless pair 34, no glitch, three openings and three closings |
 | `bench/deser_tran.sp` | tt, ss, ff and the four crossed corners | Every bit right at skips 0, 1 and 2, half right for both groups, d[7:0] and half held at least 4177 ps after wclk |
-| `bench/r5_gate_6db.sp` | tt | One opening, 18 edges, none from the burst with no preamble, and the gate closes by itself |
-| `bench/r5_gate_6db.sp` | ff | Fails: the gate reopens on the burst with no preamble, because pre flags each data low for 0.43 to 0.47 ns and the timer fires in about 0.35 ns, and passes 14 of its edges until clr |
-| `bench/r5_gate_25db.sp` | tt, ff | The gate opens once and passes no edge of the first burst, and only the time-out's clr closes it |
+| `bench/r5_gate_6db.sp` | tt, ff | One opening, 18 edges, none from the burst with no preamble, and the gate closes by itself |
+| `bench/r5_gate_25db.sp` | tt, ff | The gate opens once and only the time-out's clr closes it. It passes 12 (tt) and 14 (ff) strobe crossings in the first burst and 16 after it, as the gate before the timer's repair did on the same deck |
 | `bench/r6_code_switch.sp` | ss | 9 strobe periods in, 9 out on ck and on ckb, no runt: the turn-back line keeps its edge while the selects move |
 | `bench/r2_dly_deser.sp` | ss, ff | 0 bits wrong at codes 0 and 127, two wclk pulses each; d[7:0] set up 314 to 598 ps before wclk and held 4197 to 4335 ps after it |
 

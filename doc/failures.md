@@ -137,12 +137,64 @@ core and corrected three times on the tt AC bench. The worst curve error at tt i
 worst peaking error 0.40 dB, with peaking rising at every code.
 
 **Low codes at ss below 0 dB.** At ss the RC corner moves every pole down by about 25 %, so codes 0
-to 2 peak at -1.40, -0.81 and -0.21 dB. The rule is judged at tt, where it holds, and training picks
-a higher code at ss. Open.
+to 2 peak at -1.40, -0.81 and -0.21 dB. The rule was judged at tt, where it held, and training
+picked a higher code at ss. Fixed by the repair below (T10).
+
+**Degeneration switches and output pole (T10).** The degeneration was a series string of
+standard-Vt NMOS switches with their bulk at vss. Their channels sat at 0.3 to 0.7 V and followed
+DQ, so at tt one switch went from 96 to 124 ohm across a 300 mV swing either way and to about
+150 ohm at ss, and a code's degeneration moved with the data. The 72 fF output capacitors and the
+slicers put the output pole near 0.76 GHz, so code 0 peaked at -1.1 to -1.4 dB at ss, ss_cold and
+ff_rchigh. Fix: parallel legs, each a poly resistor from sp with an lvt switch that closes onto
+sn, which follows Vref. The switches are 2 to 4 % of their legs, and their on-resistance moves at
+most 17.6 % over the swing (ss_cold). The output capacitors went to 20 fF, the banks moved behind
+the mid-band resistor, and the code map was refitted. The output pole is 1.11 GHz or more at every
+corner with one slicer evaluating, and code 0 peaks at +0.22 dB or more at all seven corners (CTLE
+bench, schematic). Open: the on-resistance still changes 2.4 times between ff and ss_rclow, as any
+MOS switch does over temperature and supply, against the plan's 20 %, and the curve error up to
+2 GHz at tt rose from 0.76 to 2.04 dB, because the output pole now sits above the target's 1 GHz
+pole.
+
+**CTLE bench load.** The CTLE benches held both slicer clocks low. In the lane one slicer is
+always evaluating, which loads the outputs more, and on an intermediate sizing this lowered the
+output pole from 1.51 to 1.22 GHz at tt. Fix: the benches hold one clock high and one low, and the
+code map was fitted with that load.
 
 **Short-band case never reached its check.** `ctle_short_band.txt` carried the garbled row, so its
 test passed on a parse error. Fix: every CTLE case file is written by `make_ctle_cases.py`, and the
 tests match each error's message.
+
+## CTLE layout
+
+**LVS refused the schematic.** Its estimated wire loads are ideal capacitors. Fix: they were
+removed once the netlist was frozen, and the extraction now brings the real ones.
+
+**Bank plates shorted.** The bank capacitors' bottom plates came out shorted together, because
+the metal 2 lanes from the plates crossed each other's stubs, and a landing via for the top
+plates fell on a bank lane. Fix: the lowest plate's lane runs outermost, the bank tracks are
+ordered the same way, and the lanes run outside the landings.
+
+**Drawing errors.** DRC found gate straps that began beside their contacts (m1.4), a gate bar under
+a dummy finger (poly.2), overlapping contacts at the guard ring's corners (licon.1), NPC pieces
+closer than 0.27 um (npc.2), follower wells 1.12 um from the bias well (nwell.2a), a via stub with
+too little metal 2 enclosure (via2.5) and top-plate wires too close (m4.2). Each was fixed in the
+script.
+
+**Gain deck with both slicers precharging.** The extracted top-code gain read 0.7 dB high while the
+gain deck held both slicer clocks low. Fix: one clock high, as in the lane.
+
+**Switch probes lost in extraction.** The CTLE bench measured the degeneration switches through
+their device names, which extraction renumbers, so every extracted run failed. Fix: the switches
+are measured in their own deck on the schematic only, and the bench says so when its CTLE is
+extracted.
+
+**Model's CTLE fit missed at 4 GHz.** On the extracted CTLE at ss the three-pole form missed codes 8
+to 15 by up to 1.13 dB at 4 GHz, past the fit's 1 dB, while it held within 0.34 dB up to 2 GHz
+(`signoff sim` of the lane bench at ss). Fix: the fit and its check span 1 MHz to 2 GHz, the band
+of the CTLE's target curve and of its bench's fit, with the same tolerance.
+
+Open: the extracted output pole at ss is 0.98 GHz, under the plan's 1 GHz, because the schematic's
+outputs carried no wire load. Code 0 still peaks at +0.23 dB there.
 
 ## Strobe receiver and gate
 
@@ -167,6 +219,39 @@ data low merged with the postamble into about 0.85 ns of pre, longer than the 0.
 rule that the low must begin after the gate was armed and closed does not stop it. Fix: the gate
 is ready only after about 1.5 ns of quiet pre while armed and closed, and any shorter low clears
 it.
+
+**Gate reopens on a burst with no preamble at ff (R5, T8).** pre flags each data low for 0.43 to
+0.47 ns at ff, and the gate's timer (about 6 kohm and 50 fF) fired in about 0.35 ns, so on the 6 dB
+route the gate opened on the burst with no preamble and passed 14 of its edges until clr. The bench
+printed the latency from pre to open, which held about 0.6 ns of logic after the timer, so the
+plan's 0.7 to 1.5 tCK passed while R5 failed. Fix: a timer of about 10 kohm and 100 fF that rests
+at the supply and falls while pre is high, run only while the gate is ready. An lvt inverter
+detects it and sets a NOR latch that drives the strobe gate and the open wire directly, with the
+counter's resets and the ready logic off that path. The bench now sweeps a lone low of pre. The
+shortest opening low is 0.81 tCK at ff, and `make r5` keeps the gate shut on the burst with no
+preamble at tt and ff.
+
+**Timer detector late at ss_cold.** With standard devices the inverter after the falling timer
+node had little overdrive at 1.71 V and -40 C, so ss_cold opened about 0.4 ns later than with lvt
+devices and left 0.08 ns before edge -2. Fix: an lvt inverter.
+
+**Kicker held the gate open.** A 1.5 um kicker on the timer node, driven by the detector alone,
+beat the 2 um refill device. The timer output stayed high, the set-dominant latch stayed set, and
+clr could not close the gate. Fix: a 0.6 um kicker in series with the timer's enable, a 4 um
+refill, and a timer that stops as soon as ready falls or a close is pending.
+
+**pre late behind the strobe (P5).** pre rose 0.51 ns after the pad reached -150 mV at ss, where
+dqs takes 0.18 ns, so it led the first toggling rise by only 1.69 ns. Its Schmitt trigger switched
+near the top of the detector's slow swing, and a minimum NOR drove the gate. Fix: a plain
+inverter, half a bias unit drawn from the detector output while pre is low for hysteresis, the tap
+moved to about -0.075 VDDQ, and a 1.5/3 NOR. pre now takes 0.34 ns at ss and leads by 1.86 ns.
+Long-channel feedback devices for the hysteresis loaded the detector and slowed pre to 0.69 ns,
+and a wider detector pair gained nothing.
+
+**Sweep rungs too close together.** With 3 ns between the clr and the next low, ready was set only
+after pre had risen at ss. The timer then started late and the sweep would have reported a longer
+low than the gate needs. Fix: 3.5 ns of quiet after each clr, which leaves ready set at least
+0.8 ns before the next low.
 
 **Reopened on the postamble.** With arm rising again just before the ninth fall, the ready latch
 saw pre still low in the instant before the postamble and the gate reopened. Fix: ready sees the
