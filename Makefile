@@ -16,9 +16,10 @@ setup: .venv/ready
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# lane at one corner, with its eye plot
-lane: setup
-	$(BENCH) lane --corner $(CORNER) --plot doc/plots/eye_$(CORNER).png
+# lane at one corner through the sign-off, with the CTLE extracted, and its eye plot
+lane: setup layout
+	signoff sim signoff/dolmen.toml lane --corner $(CORNER)
+	cp build/signoff/dolmen.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
 
 blocks: setup
 	$(BENCH) blocks --corner $(CORNER)

@@ -263,10 +263,14 @@ def lane_bench(corner, bursts=8, plot=None):
         lane["model_eye_error_pct"] = (abs(modelled.height * 1e3 - lane["eye_height_mv"])
                                        / lane["eye_height_mv"] * 100)
     emit(lane)
-    if plot:
-        lane_io.plot_eye(waves, result, schedule, plot, f"DQ lane at {corner}, schematic, "
+
+    # Plot the eye in the run folder, and where asked
+    view = "schematic" if spice.cell_is_schematic(
+        (root / "prbs" / "cells.spice").read_text(), "ctle") else "extracted CTLE"
+    for path in [root / "eye.png"] + ([Path(plot)] if plot else []):
+        lane_io.plot_eye(waves, result, schedule, path, f"DQ lane at {corner}, {view}, "
                          f"{int(lane['bits_checked'])} bits, trained codes")
-        log(f"eye plot written to {plot}")
+        log(f"eye plot written to {path}")
     cpu = bench_cpu_seconds()
     log(f"lane bench at {corner}: {cpu:.0f} CPU s")
     emit({"cpu_s": cpu})

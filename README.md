@@ -94,15 +94,15 @@ and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS fro
 signed off. On a fresh machine, two commands do all the set-up:
 
 ```
-make lane     # builds the Python environment, fits the model at tt, trains on it, runs the lane
-              # at tt on the trained codes, prints the sign-off's lane figures, and writes
-              # doc/plots/eye_tt.png
+make lane     # builds the Python environment, draws the CTLE, and through `signoff sim` fits the
+              # model at tt, trains on it, runs the lane at tt on the trained codes with the
+              # CTLE extracted, prints the sign-off's lane figures, and writes doc/plots/eye_tt.png
 make test     # runs the unit tests
 ```
 
 `make lane CORNER=ss` runs another corner. Every run starts ngspice with the kit's own start-up
-settings, as the sign-off does, so `make lane` prints the figures that the sign-off's lane bench
-prints. `.ci/run` installs what it uses, runs `make test` and runs `signoff run` on each
+settings, as the sign-off does, and `make lane` runs the sign-off's own lane bench, so it prints
+the figures that the sign-off prints. `.ci/run` installs what it uses, runs `make test` and runs `signoff run` on each
 configuration in `signoff/`.
 
 ## Tree
@@ -125,9 +125,10 @@ configuration in `signoff/`.
 
 | Target | What it runs |
 |---|---|
-| `make lane` | Every block bench at `CORNER`, the model's fit and training, then the lane through the 6 dB route on the trained codes, with the eye plot |
-| `make blocks` | Every block bench at `CORNER`, the strobe chain with the lag and its drift at tt, then the model's fit and training (R1, and C5 at ss) |
-| `make params` | `make blocks`, then copies the fitted parameters to `model/params/CORNER.svh` |
+| `make lane` | The lane bench at `CORNER` under `signoff sim`, with the CTLE extracted: the block runs of the model's fit, the fit and training, then the lane through the 6 dB route on the trained codes, with the eye plot |
+| `make blocks` | Every block bench at `CORNER` on the schematics in `blocks/`, the strobe chain with the lag and its drift at tt, then the model's fit and training (R1, and C5 at ss) |
+| `make params` | The blocks bench at `CORNER` under `signoff sim`, with the CTLE extracted, then copies the fitted parameters to `model/params/CORNER.svh` |
+| `make layout` | Draws the CTLE into `build/layout/ctle.gds` and its picture |
 | `make logic` | The logic bench with the model at tt and the Icarus reset test |
 | `make channel`, `make esd`, ... `make deser`, `make strobe_chain` | One block's bench at `CORNER` |
 | `make r2` | strobe_dly with deser at ss and ff, two bursts at the minimum gap, codes 0 and 127 |
