@@ -340,8 +340,8 @@ were read once more with the trained lane's figures (P1 to P5).
        pulse stops after its main lobe.
      - `signoff sim` of the lane bench alone at ss prints every lane figure. Every bench prints its own
        CPU seconds (cpu_s).
-     - Yes. The lane bench alone at ss: 0 errors in 128 bits, 234 mV, 0.76 UI, 2,943 CPU s. CI's
-       total is over the 200 CPU minutes (see the README's open items).
+     - Yes. The lane bench alone at ss: 0 errors in 128 bits, 234 mV, 0.76 UI, 2,943 CPU s. Still
+       missed: CI took 297 CPU minutes and 60 minutes on 8 cores (README, open items).
    * - T2
      - The logic has no read-command input, so after training a controller's read arms no gate.
      - The IP cannot return user data
@@ -431,9 +431,10 @@ were read once more with the trained lane's figures (P1 to P5).
        ff, over the 50 mV that R9 allows at ff.
      - Halves the smaller margin
      - Vref training, which comes first after the specification is built. Until then the budget
-       carries it and the ff miss is listed among the open items.
+       carries it.
      - The lane prints the centre's offset at every corner (eye_centre_offset_mv).
-     - Yes, as a listed miss.
+     - Yes. With the repaired CTLE it is 43.8, 45.1 and 29.7 mV at tt, ss and ff (lane bench in
+       CI), within the 50 mV.
    * - P1
      - dfi_rddata_en marks only the word clock, while arm must lead the burst within a window
        narrower than one.

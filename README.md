@@ -31,41 +31,60 @@ far-end POD driver -- 200 fF -- route (6, 8 or 25 dB) -- pad, ESD
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads and no extraction, or from the
-real-number model where the Source column says so. They come from one clean-clone run of
-`.ci/run` on the circuits of this commit, which took 44 minutes on 8 cores and ended in SIGNOFF
-OPEN, with every failed item on the pending list. Bench `lane` is `bench/run.py lane`, bench
-`blocks` is `bench/run.py blocks` and bench `logic` is `bench/logic.py`. Corners are tt (1.8 V,
-25 C, VDDQ 1.2 V), ss (1.71 V, 105 C, R and C high, VDDQ 1.14 V) and ff (1.89 V, -40 C, R and C
-low, VDDQ 1.26 V).
+The CTLE comes from its extracted layout wherever a run holds it, and every other block from its
+schematic, with estimated wire loads; the Source column says which, and where a figure comes from
+the real-number model. The figures come from one clean-clone run of `.ci/run` on the circuits of
+this commit, which took 60 minutes on 8 cores, with 297 CPU minutes in its benches, and ended
+in SIGNOFF OPEN with every failed item on the pending list. Bench `lane` is `bench/run.py lane`,
+bench `blocks` is `bench/run.py blocks` and bench `logic` is `bench/logic.py`. Corners are tt
+(1.8 V, 25 C, VDDQ 1.2 V), ss (1.71 V, 105 C, R and C high, VDDQ 1.14 V) and ff (1.89 V, -40 C, R
+and C low, VDDQ 1.26 V).
 
 | Figure | tt | ss | ff | Specification | Run | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, bits checked | 0 of 128 | 0 of 128 | 0 of 128 | 0 at every corner, at least 127 bits | lane | schematic |
-| Eye height at the slicer input | 244 mV | 186 mV | 305 mV | at least 80 mV at ss (extracted CTLE) | lane | schematic |
-| Eye width at the slicer input | 0.83 UI | 0.73 UI | 0.88 UI | at least 0.5 UI at ss (extracted CTLE) | lane | schematic |
-| Trained sampling instant from the eye's centre | +8.1 ps | -17.2 ps | +0.2 ps | at most 60 ps | lane | schematic, codes from the model |
-| Model's eye height, and its error against the transistors | 238 mV, 2.5 % | 201 mV, 8.3 % | 286 mV, 6.2 % | within 20 % | lane | model |
-| Energy from VDD, termination power from VDDQ | 7.5 pJ/bit, 15.0 mW | 6.2 pJ/bit, 12.6 mW | 8.6 pJ/bit, 17.7 mW | at most 14 pJ/bit at tt | lane | schematic |
-| Vref shift with sixteen CTLEs on the pin | 0.03 mV | 0.02 mV | 0.04 mV | | lane | schematic |
-| Trained codes for the lane's DQ: CTLE, delay, slip | 2, 54, 2 | 4, 34, 2 | 0, 39, 1 | | lane | model |
+| PRBS7 errors, bits checked | 0 of 128 | 0 of 128 | 0 of 128 | 0 at every corner, at least 127 bits | lane | extracted CTLE |
+| Eye height at the slicer input | 263 mV | 234 mV | 278 mV | at least 80 mV at ss (extracted CTLE) | lane | extracted CTLE |
+| Eye width at the slicer input | 0.84 UI | 0.76 UI | 0.94 UI | at least 0.5 UI at ss (extracted CTLE) | lane | extracted CTLE |
+| Trained sampling instant from the eye's centre | +3.0 ps | -12.2 ps | +20.3 ps | at most 60 ps | lane | extracted CTLE, codes from the model |
+| Model's eye height, and its error against the transistors | 234 mV, 10.8 % | 212 mV, 9.1 % | 256 mV, 7.8 % | within 20 % | lane | model |
+| Energy from VDD, termination power from VDDQ | 7.5 pJ/bit, 15.0 mW | 6.3 pJ/bit, 12.6 mW | 8.4 pJ/bit, 17.6 mW | at most 14 pJ/bit at tt | lane | extracted CTLE |
+| Eye centre above the slicer threshold, Vref shift with sixteen CTLEs on the pin | 43.8, 0.04 mV | 45.1, 0.04 mV | 29.7, 0.05 mV | (plan: 50 mV) | lane | extracted CTLE |
+| Trained codes for the lane's DQ: CTLE, delay, slip | 0, 52, 2 | 0, 32, 2 | 2, 33, 1 | | lane | model |
+| Lane bench CPU time, and CPU s per bit of the lane transient | 2,712 s, 9.6 | 2,988 s, 8.7 | 4,275 s, 11.6 | | lane | |
 | Training over 1 UI of skew: word clocks, bits locked | 1,602, 16 of 16 | 1,602, 16 of 16, R1 and C5 clean | 1,602, 16 of 16 | under 4,000, all 16 | blocks | model |
-| Strobe lag behind the data at code 0 | 0.95 UI | 1.24 UI | 0.73 UI | (plan: at most 1.5 UI) | blocks | schematic |
-| Lag's shift at tt: VDD +5 %, VDD -5 %, 25 to 105 C | -38, +52, +14 ps | | | | blocks | schematic |
-| Strobe delay at code 0, range, largest step | 318, 1927, 18.8 ps | 419, 2551, 24.5 ps | 242, 1500, 14.3 ps | range at least 750 ps at ff, step at most 40 ps at ss | blocks | schematic |
+| Strobe lag behind the data at code 0 | 0.95 UI | 1.24 UI | 0.72 UI | (plan: at most 1.5 UI) | blocks | extracted CTLE |
+| Lag's shift at tt: VDD +5 %, VDD -5 %, 25 to 105 C | -38, +50, +15 ps | | | | blocks | extracted CTLE |
+| Strobe delay at code 0, range, largest step | 319, 1928, 18.7 ps | 420, 2547, 24.2 ps | 242, 1502, 14.4 ps | range at least 750 ps at ff, step at most 40 ps at ss | blocks | schematic |
 | Termination at the calibrated code | 40.2 ohm | 41.5 ohm | 40.0 ohm | 36 to 44 ohm | blocks | schematic |
 | Route loss at 1 GHz (6, 8, 25 dB routes) | 6.00, 8.00, 26.6 dB | same | same | 5.9 to 6.1, 7.9 to 8.1, at least 25 | blocks | schematic |
 | Far-end driver, lone 500 ps pulse: swing, width error | 150 %, -0 ps | 149 %, +18 ps | 150 %, -23 ps | at least 90 %, within 50 ps (project rows) | blocks | schematic |
-| CTLE top-code gain at 1 GHz over DC | 8.04 dB | 7.18 dB | 8.13 dB | at least 4.5 dB at ss (extracted) | blocks | schematic |
-| CTLE worst peaking error against the target, pin current | 0.40 dB, 0 | 1.47 dB, 0 | 0.83 dB, 0 | (plan: 1 dB at tt, 20 uA) | blocks | schematic |
-| dqs_rx delay, edges reaching the gate | 128 ps, 18 | 179 ps, 18 | 94 ps, 18 | (plan: 250 ps at ss, all 18) | blocks | schematic |
+| CTLE top-code gain at 1 GHz over DC | 8.34 dB | 7.14 dB | 9.02 dB | at least 4.5 dB at ss (extracted) | blocks | extracted CTLE |
+| CTLE code 0 peaking, worst peaking error against the target | 0.63, 0.81 dB | 0.23, 1.61 dB | 0.71, 0.92 dB | (plan: above 0 dB, within 1 dB at tt) | blocks | extracted CTLE |
+| CTLE output pole, pin current, output common mode | 1.20 GHz, 0, 1.34 V | 0.98 GHz, 0, 1.26 V | 1.46 GHz, 0, 1.43 V | (plan: above 1 GHz, 20 uA, 1.2 to 1.5 V) | blocks | extracted CTLE |
+| dqs_rx delay, edges reaching the gate | 129 ps, 18 | 179 ps, 18 | 94 ps, 18 | (plan: 250 ps at ss, all 18) | blocks | schematic |
+| Gate's shortest opening low of pre, margin before edge -2 | 1.05 tCK, 0.59 ns | 1.32 tCK, 0.23 ns | 0.81 tCK, 0.92 ns | (plan: at least 0.7 tCK, above 0) | blocks | schematic |
 | Deser bits wrong at skips 0 to 2, hold after wclk | 0, 4231 ps | 0, 4311 ps | 0, 4177 ps | (plan: 4 ns) | blocks | schematic |
-| Logic bench: cases failed, reset unknowns, time-outs reported | 1 (R4), 0, 1 and 1 | | | 0, 0, 1, 1 | logic | RTL with the model at tt |
+| Blocks bench CPU time | 2,297 s | 2,158 s | 3,110 s | | blocks | |
+| Logic bench: cases failed, reset unknowns, time-outs reported | 2 (C1, R4), 0, 1 and 1 | | | 0, 0, 1, 1 | logic | RTL with the model at tt |
 | Logic bench: word clocks of gate, CTLE, deskew | 130, 758, 714 (1,602) | | | (plan: 200, 748, 704) | logic | RTL with the model at tt |
 
-The specification asks the eye at ss and the top-code CTLE gain with the CTLE extracted. The CTLE
-is not drawn yet (the pending part `ctle_layout`), so the eye rows are judged here on the
-schematic, and the gain row stays open with the schematic's figure printed apart.
+The specification asks the eye at ss and the top-code CTLE gain with the CTLE extracted, and both
+are judged on it here. On the schematic, with its estimated wire loads and no extraction, the lane
+at ss gave 0 errors in 128 bits with a 237 mV, 0.72 UI eye (`bench/run.py lane --corner ss`, outside
+CI), and the CTLE's top code 7.45 dB.
+
+The CTLE's peaking at 1 GHz over DC, per code, extracted (blocks bench in CI) and on the schematic
+with its estimated wire loads (CTLE bench, outside CI):
+
+| Code, dB | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Target at 1 GHz over DC | 0.07 | 0.22 | 0.60 | 0.96 | 1.43 | 1.88 | 2.57 | 3.25 | 3.91 | 4.57 | 5.22 | 5.87 | 6.52 | 7.16 | 7.80 | 8.43 |
+| Extracted, tt | 0.63 | 0.98 | 1.41 | 1.77 | 2.16 | 2.55 | 2.98 | 3.42 | 3.86 | 4.35 | 4.86 | 5.44 | 5.95 | 6.66 | 7.43 | 8.34 |
+| Extracted, ss | 0.23 | 0.56 | 0.90 | 1.24 | 1.52 | 1.90 | 2.27 | 2.69 | 2.93 | 3.41 | 3.88 | 4.43 | 4.90 | 5.58 | 6.28 | 7.14 |
+| Extracted, ff | 0.71 | 1.05 | 1.51 | 1.86 | 2.35 | 2.75 | 3.21 | 3.66 | 4.40 | 4.90 | 5.43 | 6.03 | 6.56 | 7.30 | 8.08 | 9.02 |
+| Schematic, tt | 0.54 | 0.88 | 1.34 | 1.71 | 2.23 | 2.63 | 3.06 | 3.50 | 4.26 | 4.73 | 5.19 | 5.76 | 6.29 | 6.98 | 7.68 | 8.57 |
+| Schematic, ss | 0.36 | 0.72 | 1.12 | 1.48 | 1.86 | 2.24 | 2.61 | 3.02 | 3.46 | 3.91 | 4.33 | 4.87 | 5.34 | 5.99 | 6.63 | 7.45 |
+| Schematic, ff | 0.49 | 0.78 | 1.22 | 1.56 | 2.15 | 2.53 | 3.00 | 3.43 | 4.59 | 5.06 | 5.56 | 6.12 | 6.72 | 7.42 | 8.16 | 9.07 |
 
 The lane is simulated for 8 bursts of 16 bits, 128 bits in all, which is one whole PRBS7 period
 and one bit more. ngspice's devices are silent in a transient, so an error count of zero over 128
@@ -216,9 +235,10 @@ close together, and on parameters out of range.
 `bench/run.py` fits the parameters at its corner from the block benches (the CTLE on magnitude and
 phase for every code, the routes' pulse and step responses, the strobe delay table, the strobe
 chain's timing) and writes them as `CORNER.svh`. The copies in `model/params/` are generated by
-`make params` and say so. The committed `tt.svh`, which the logic bench reads, was fitted by
-`bench/run.py blocks --corner tt` on the circuits of this commit, and the blocks and lane benches
-fit their own at every run.
+`make params` and say so. The committed `tt.svh`, `ss.svh` and `ff.svh` were fitted by
+`make params` (the blocks bench under `signoff sim`, with the CTLE extracted) on the circuits of
+this commit, and the logic bench reads `tt.svh`. The blocks and lane benches fit their own at
+every run.
 `model/budget.py` holds the link and energy budget as equations.
 
 ## Blocks
@@ -283,7 +303,7 @@ corners named. They are schematic runs.
 
 | Deck | Corner | Result |
 |---|---|---|
-| `bench/dqs_gate_tran.sp` | tt, ss, ff, ss_cold, ff_hot | Two bursts at the minimum gap with no clr between them pass 18 edges each, a seamless pair 34, no glitch, three openings and three closings |
+| `bench/dqs_gate_tran.sp` | tt, ss, ff and the four crossed corners | Two bursts at the minimum gap with no clr between them pass 18 edges each, a seamless pair 34, no glitch, three openings and three closings (the repaired gate) |
 | `bench/deser_tran.sp` | tt, ss, ff and the four crossed corners | Every bit right at skips 0, 1 and 2, half right for both groups, d[7:0] and half held at least 4177 ps after wclk |
 | `bench/r5_gate_6db.sp` | tt, ff | One opening, 18 edges, none from the burst with no preamble, and the gate closes by itself |
 | `bench/r5_gate_25db.sp` | tt, ff | The gate opens once and only the time-out's clr closes it. It passes 12 (tt) and 14 (ff) strobe crossings in the first burst and 16 after it, as the gate before the timer's repair did on the same deck |
@@ -305,11 +325,11 @@ are schematic runs of the block benches named.
 | esd: capacitance | 74.6 fF | 66.0 fF | 80.2 fF | 60.1 fF |
 | term: calibrated code and resistance | 13, 39.3 ohm | 10, 41.5 ohm | 11, 41.3 ohm | 11, 40.3 ohm |
 | bias: gm R against tt | 1.04 | 0.93 | 0.90 | 1.08 |
-| ctle: top-code gain, output common mode | 7.83 dB, 1.27 V | 7.03 dB, 1.30 V | 7.57 dB, 1.28 V | 7.95 dB, 1.42 V |
-| ctle: compression at 1 GHz, pin current | 0.91 dB, 0 | 0.38 dB, 0 | 0.41 dB, 0 | 0.61 dB, 0 |
-| dqs_rx: edges, delay | 18, 191 ps | 18, 127 ps | 18, 174 ps | 18, 132 ps |
-| dqs_rx: duty-cycle distortion (dqs, dqs_b), current | 20.0, 21.9 ps, 1.00 mA | 8.7, 8.0 ps, 1.91 mA | 5.1, 4.5 ps, 1.76 mA | 12.4, 15.7 ps, 1.43 mA |
-| dqs_gate: edges (A, B, seamless), pre to open | 18, 18, 34, 1.41 tCK | 18, 18, 34, 0.94 tCK | 18, 18, 34, 1.22 tCK | 18, 18, 34, 0.96 tCK |
+| ctle: code 0 and top-code peaking, output common mode | 0.22, 8.12 dB, 1.27 V | 0.49, 7.72 dB, 1.30 V | 0.52, 7.98 dB, 1.28 V | 0.51, 8.59 dB, 1.42 V |
+| ctle: compression at 1 GHz, pin current, output pole | 0.57 dB, 0, 1.17 GHz | 0.15 dB, 0, 1.59 GHz | 0.21 dB, 0, 1.63 GHz | 0.32 dB, 0, 1.15 GHz |
+| dqs_rx: edges, delay, pre's lead | 18, 192 ps, 1.84 ns | 18, 127 ps, 1.95 ns | 18, 174 ps, 1.92 ns | 18, 133 ps, 1.93 ns |
+| dqs_rx: duty-cycle distortion (dqs, dqs_b), current | 19.7, 22.4 ps, 1.03 mA | 8.8, 7.9 ps, 1.93 mA | 5.0, 4.4 ps, 1.82 mA | 12.3, 15.8 ps, 1.45 mA |
+| dqs_gate: edges (A, B, seamless), shortest opening low, margin before edge -2 | 18, 18, 34, 1.27 tCK, 0.26 ns | 18, 18, 34, 0.90 tCK, 0.80 ns | 18, 18, 34, 0.86 tCK, 0.75 ns | 18, 18, 34, 1.29 tCK, 0.43 ns |
 | strobe_dly: code 0, code 127 | 396, 2854 ps | 290, 2154 ps | 397, 2945 ps | 227, 1726 ps |
 | strobe_dly: ck against ckb at codes 0 and 127 | 23.0, 2.9 ps | 7.3, 16.7 ps | 12.3, 11.2 ps | 10.5, 2.9 ps |
 | strobe chain: lag at code 0 | 1.24 UI | 0.94 UI | 1.30 UI | 0.72 UI |
@@ -319,31 +339,36 @@ are schematic runs of the block benches named.
 Every block still works at the crossed corners, and every row the block benches hold stays met
 there. The strobe lags its data by at most 1.30 UI at code 0 at every crossed corner. These budgets
 of the plan are missed there: dqs_rx's duty-cycle distortion at ss_cold and ff_rchigh (10 ps),
-strobe_dly's ck against ckb at ss_cold and ff_hot (15 ps), and the CTLE's code 0, which peaks below
-0 dB at ss_cold (-1.09 dB) and ff_rchigh (-1.25 dB). The slicer's 5 mV decisions fail at every
-corner (L5). Each is listed under Open items. The dqs_rx, strobe_dly and strobe chain rows, and the
-dqs_gate rows at ss_rclow and ff_rchigh, are from the circuits in this commit (dqs_rx and dqs_gate
-benches, `bench/strobe_dly_tran.sp` at codes 0 and 127, and `bench/strobe_chain.py`). The others
-were run on the circuits before the strobe path's repair, and those blocks have not changed since.
+strobe_dly's ck against ckb at ss_cold and ff_hot (15 ps), and the CTLE's switch on-resistance over
+the corners (20 %). The CTLE's code 0 now peaks above 0 dB at every crossed corner. The slicer's
+5 mV decisions fail at every corner (L5). Each is listed under Open items. The ctle, dqs_rx and
+dqs_gate rows are from the circuits in this commit (their block benches, schematic, the CTLE with
+its estimated wire loads). The strobe_dly and strobe chain rows are from `bench/strobe_dly_tran.sp`
+at codes 0 and 127 and `bench/strobe_chain.py` on the strobe path before the gate's repair, which
+moves the lag at ss by under 0.01 UI. The others were run on the circuits before the strobe path's
+repair, and those blocks have not changed since.
 
 ## Open items
 
 Besides the rows and parts in `signoff/pending`, these budgets of the plan are not met. The
-figures are from the schematic, printed by the block benches named, in the CI run above unless a
-crossed corner is named.
+figures are printed by the benches named, in the CI run above unless the row says otherwise. The
+eye's centre now sits 43.8, 45.1 and 29.7 mV above the slicer threshold at tt, ss and ff (lane
+bench), within the 50 mV that the plan allows until Vref training (R9, T13), since the repaired CTLE
+has less DC gain; at ff it was 52.1 mV before.
 
-| Block | Budget of the plan | Now (schematic) |
+| Block | Budget of the plan | Now |
 |---|---|---|
-| strobe_dly | Duty-cycle distortion at most 15 ps | ck against ckb 15.5, 15.8 and 11.2 ps at tt, ss and ff over the 128 codes (strobe_dly bench, outside CI), 23.0 ps at ss_cold and 16.7 ps at ff_hot (`bench/strobe_dly_tran.sp`); it moves with the fine code, because the split's two branches take the slowed edge of the line's output apart |
-| dqs_rx | Duty-cycle distortion at most 10 ps | 20.0 and 21.9 ps at ss_cold (dqs, dqs_b), 12.4 and 15.7 ps at ff_rchigh, at most 8.7 ps at the other five corners (dqs_rx bench, outside CI) |
-| dqs_gate | A low of pre held 0.7 to 1.5 tCK before the gate opens | At ff the timer fires on a 0.45 ns data low, so the gate opens on a burst with no preamble (`make r5` at ff) |
-| ctle | Peaking above 0 dB at every code | Codes 0 to 2 peak at -1.40, -0.81 and -0.21 dB at ss (judged at tt, where they hold) |
+| strobe_dly | Duty-cycle distortion at most 15 ps | ck against ckb up to 15.2 ps at tt over the 128 codes (strobe_dly sweep, schematic), 23.0 ps at ss_cold and 16.7 ps at ff_hot (`bench/strobe_dly_tran.sp` at codes 0 and 127, schematic) |
+| dqs_rx | Duty-cycle distortion at most 10 ps | 19.7 and 22.4 ps at ss_cold (dqs, dqs_b), 12.3 and 15.8 ps at ff_rchigh, at most 8.8 ps at the other five corners (dqs_rx bench, schematic, outside CI) |
+| ctle | Switch on-resistance within 20 % over the swing and the corners | Within 17.6 % over the swing at every corner, but 2.4 times from ff to ss_rclow, as any MOS switch over temperature and supply. Each switch is 2 to 4 % of its leg (CTLE bench, schematic, outside CI) |
+| ctle | Each code's curve within 1 dB of the target up to 2 GHz at tt | 2.04 dB at tt, from up to 2 dB of extra gain at 1.5 to 2 GHz on codes 0 to 8, the price of an output pole above the target's 1 GHz pole. Peaking at 1 GHz stays within 1 dB at every code (CTLE bench, schematic) |
+| ctle | Output pole above 1 GHz | 0.98 GHz at ss on the extracted CTLE, whose outputs carry 9 to 10 fF of wire that the schematic did not. Code 0 still peaks at +0.23 dB there (CTLE bench, extracted) |
 | slicer | Clock to output at most 200 ps at ss, 5 mV resolved within 250 ps, no kickback | 5 mV decisions without a right edge at every corner, 18 mV of kickback (L5, later work) |
 | deser | Seamless bursts | The count clears only when open_d falls, so the second burst of a seamless pair is not captured (read from the netlist, not simulated) |
 | logic | CTLE stage 748 and deskew 704 word clocks | 758 and 714 (logic bench, case R4), under their time-outs of 958 and 903 |
 | term | 200 fF of pad and ESD at the pad | The termination adds 181 fF (term in the lane bench) at tt on top of the ESD's 70 fF |
 | far-end driver | On-resistance within about 15 % | 47.0 ohm at ss (+17.6 %), 33.3 ohm at ff (-16.5 %), the high-poly resistor's own spread |
-| CI | All of CI within 30 minutes on 8 cores | 44 minutes in the clean-clone run above, with 194 CPU minutes of ngspice. A corner's lane transient can start only after its fit, which waits on all of that corner's block runs, and the three corners' block runs take about 140 CPU minutes, over 17 minutes on 8 cores. Each lane transient then takes 15 to 18 minutes by itself. The lane costs 6.9 to 10.1 CPU s per bit carried (lane), against 3.7 for the first lane, because strobe_dly (772 kit devices) and the deser (848) make up most of its 2,302. See the design failures |
+| CI | All of CI within 30 minutes on 8 cores and 200 CPU minutes | 60 minutes and 297 CPU minutes in the clean-clone run above, with each bench on its own runs: blocks 2,297, 2,158 and 3,110 CPU s at tt, ss and ff, lane 2,712, 2,988 and 4,275, logic 264. The lane transient alone costs 8.7 to 11.6 CPU s per bit (1,118 to 1,482 CPU s), because strobe_dly (772 kit devices) and the deser (848) make up most of the lane's 2,300, and the 128-code sweep costs 1,000 to 1,900 CPU s in each of the six benches. The leaner deser and strobe split of the next work bring both down |
 
 The design failures met on the way, each with its cause and fix, are in `doc/failures.md`, and
 the design review table is `doc/design_review.rst`.

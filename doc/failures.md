@@ -435,6 +435,33 @@ run also spends about 23 s expanding its subcircuits before the first operating 
 it needs a strobe delay and a deser with fewer devices (strobe_dly holds 772, the deser 848, the
 lane 2,302), not a lighter bench.
 
+**Benches sharing their runs (T1).** The lane bench took its block runs from the blocks bench's
+run folder, keyed by a digest of some sources, so a sign-off figure could be made by the other
+bench and an input that the key left out was shared unseen. Fix: each bench simulates every run it
+needs in its own folder and caches nothing. On the benches as they were, the lane bench alone at
+ss then took 3,915 CPU s of ngspice (`bench/run.py lane --corner ss`, outside signoff). The cost
+came down in the benches themselves:
+- The lane bench runs only the block runs that the model's fit takes: the CTLE's AC response, the
+  deser at skip 0, the routes' loss and the driver's resistance, and the gate's transient deck.
+- strobe_dly is split into its selects, strobe path and open path, with the same devices. The
+  sweep holds the selects and the strobe path, the open path runs apart at the 16 coarse codes
+  that alone set it, and each code's run measures the rise after one fall, a period shorter. At
+  ss the sweep went from 1,690 to 1,035 CPU s. Its table stayed within -4.2 to +1.1 ps of the old
+  one, with the largest step 24.2 against 24.5 ps. The ck against ckb skew it prints moved from
+  15.8 to 12.3 ps at ss with the shorter history before the measured edges.
+- The strobe chain ends at the deser's clock inputs, since its lag ends at ck and ckb: 255 to
+  148 CPU s at tt, with the lag at 474.4 against 475.3 ps. It no longer reruns the termination
+  and ESD benches.
+- The lone route pulse stops at 8 ns, 1.5 UI past its main lobe with room (146 to 45 CPU s at ss),
+  and the step at 31 ns with a 10 ps step ceiling (145 to 90 CPU s at tt), which moved its pulses
+  by under 0.01 mV.
+
+With each bench on its own runs the clean-clone run of `.ci/run` took 60 minutes on 8 cores and
+297 CPU minutes: blocks 2,297, 2,158 and 3,110 CPU s at tt, ss and ff, lane 2,712, 2,988 and
+4,275, logic 264. The lane bench's fit runs alone take 1,500 to 2,800 CPU s, the lane transient
+1,118 to 1,482 and the sweep 1,000 to 1,900 in each bench. Open: 200 CPU minutes and 30 minutes
+need a strobe delay and a deser with fewer devices (772 and 848 of the lane's 2,300).
+
 **Lane run time.** With eight whole delay lines on the strobe wire, a 3 ns run of the lane deck at
 tt did not finish set-up in two minutes. Fix: the seven other lines are represented by their input
 inverter and wire. A 3 ns run of the lane deck at tt with `rusage` still spent about 100 s setting
