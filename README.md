@@ -137,7 +137,9 @@ configuration in `signoff/`.
 | `dolmen/` | The ngspice runner, PRBS7, burst stimulus, eye measurement, CTLE target, channel fit, model fit and training |
 | `tools/` | Generators of the deser and its decks |
 | `tests/` | Unit tests with their inputs in `tests/cases/`, and the logic's benches in `tests/logic/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The CTLE's klayout.db script and its picture script |
+| `signoff/` | The sign-off configurations (`dolmen.toml`, and `ctle.toml` for the drawn CTLE), the locked limits and the pending list |
+| `tests/faults/` | Planted faults, each a patch applied to a copy |
 | `doc/` | The design review table, the design failures and the plots |
 
 ## Benches
