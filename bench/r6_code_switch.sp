@@ -1,6 +1,7 @@
 * Strobe delay code switch during a burst
 .include corner.spice
 .include cells.spice
+.include strobe_dly_bench_driver.sp
 .param tswitch=5.23n
 .param tstop=14n
 .param cwire_ck=5f
@@ -67,13 +68,6 @@ co6 o6 0 5f
 co7 o7 0 5f
 chalf half 0 5f
 cwclk wclk 0 10f
-
-.subckt strobe_dly_bench_driver a y vdd vss
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-.ends strobe_dly_bench_driver
 
 .subckt strobe_dly_bench_inverter a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -21,7 +21,8 @@ BLOCK_BENCHES = ["channel", "esd", "term", "bias", "ctle", "dqs_rx", "dqs_gate",
                  "slicer", "deser", "strobe_chain"]
 # The shorter block benches, longest first, after the sweep, the route pulses and the chain
 LONGEST_FIRST = ["deser", "dqs_gate", "dqs_rx", "ctle", "channel", "slicer", "bias", "esd"]
-# Those whose figures or runs the model's fit takes, for the lane bench
+# Those whose figures or runs the model's fit takes, for the lane bench; a bench with a
+# measure_fit runs only its fit's decks there, and dqs_rx and the slicer need every deck they run
 FIT_BLOCKS = ["deser", "dqs_gate", "dqs_rx", "ctle", "channel", "slicer"]
 UI = 500e-12
 PAD_AND_ESD = 200e-15
@@ -71,12 +72,15 @@ def run_units(units, root):
     """Figures of every unit, as a dict of name to figures, in the order given.
 
     A unit is a name, a folder name and a function that simulates into that folder of root and
-    returns figures. The units run side by side on a few threads, the first ones first, and
-    the first failure ends the bench.
+    returns figures. The units run side by side on a few threads, the first ones first. On the
+    first failure the units not yet started are dropped, the running ones end, and it is raised.
     """
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
         futures = [(name, pool.submit(compute, root / folder)) for name, folder, compute in units]
         return {name: future.result() for name, future in futures}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 def measure_blocks(corner, root, fit_only=False):

@@ -1,6 +1,7 @@
 * Strobe delay at one code
 .include corner.spice
 .include cells.spice
+.include strobe_dly_bench_driver.sp
 .param code=0
 .param tstop=6n
 .param topen_fall=0.6n
@@ -64,13 +65,6 @@ xslicer_f inp inn ckb vdrv 0 qf qfb slicer
 cwire_ck ck 0 {cwire_ck}
 cwire_ckb ckb 0 {cwire_ck}
 cload_open_d open_d 0 {cload_open_d}
-
-.subckt strobe_dly_bench_driver a y vdd vss
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-.ends strobe_dly_bench_driver
 
 .options klu
 
