@@ -551,6 +551,18 @@ now takes 758 and the deskew 714. Open: the budget counts 2.75 word clocks for e
 last one included, which leaves nothing for the stage's start or the 10 clocks of the last read's
 return. Seamless scan pairs would meet it, but the deser does not count on through a seamless burst.
 
+**C1 fails on the parameters of the repaired gate.** With `model/params/tt.svh` refitted after the
+gate's repair (gate timer 1,214 ps, 1,059 before, and pre's delay 263 ps, 392 before), the logic
+bench's C1 case trains with the read clock 1 ns late to arm step 1 on both bytes, and the check
+then receives no word (`bench/logic.py` in the clean-clone CI run). The other seven shifts pass.
+The cause is not yet traced. The model's gate timer is still the latency from pre to open, not
+the shortest low that opens the gate, which review T5 changes. Open, listed under
+`logic_failures`.
+
+**make params stopped before its copy.** `signoff sim` exits non-zero when a row is missed, and
+the blocks bench misses `slicer_edges` at every corner, so the fitted parameters were never
+copied. Fix: the target goes on to the copy, which fails only when the bench wrote no file.
+
 ## Model
 
 **The model's eye was closed.** The far-end driver's source is open while it is off, so lone
