@@ -26,6 +26,11 @@ DATA = range(2, EDGES)
 # The pad threshold under which the strobe counts as driven low
 PRE_LEVEL = -0.15
 FIGURES = ["dqs_rx_idd_ma", "dqs_rx_idd_pd_ua"]
+SWEEP = ["dqs_rx_dqs_fall_mv", "dqs_rx_dqs_rise_mv", "dqs_rx_pre_rise_mv", "dqs_rx_pre_fall_mv"]
+# Windows of the sweep deck in ns, in which each switching point must fall: the slow part of
+# each ramp
+SWEEP_WINDOWS = {"dqs_fall": (5.0, 25.0), "dqs_rise": (25.0, 45.0), "pre_rise": (47.0, 67.0),
+                 "pre_fall": (67.0, 87.0)}
 PARKED = ["dqs_rx_pd_dqs_v", "dqs_rx_pd_dqs_b_v", "dqs_rx_pd_pre_v"]
 
 
@@ -187,6 +192,34 @@ def analyse(path, vdd):
     return figures
 
 
+def measure_sweep(corner, run_root):
+    """Switching points of dqs and pre on slow sweeps of the input, both ways."""
+    folder = Path(run_root) / f"dqs_rx_sweep_{corner}"
+    times = [f"dqs_rx_sweep_{name}_ns" for name in SWEEP_WINDOWS]
+    printed = run_deck(BENCH / "dqs_rx_sweep.sp", folder, corner, expect=SWEEP + times)
+    for name, (start, stop) in SWEEP_WINDOWS.items():
+        when = printed[f"dqs_rx_sweep_{name}_ns"]
+        if not start < when < stop:
+            raise MeasureError(f"{name.replace('_', ' ')} at {when:.2f} ns, outside the slow ramp "
+                               f"from {start:g} to {stop:g} ns")
+    figures = {name: printed[name] for name in SWEEP}
+    width = printed["dqs_rx_dqs_rise_mv"] - printed["dqs_rx_dqs_fall_mv"]
+    if width < 0:
+        raise MeasureError(f"dqs rises at {printed['dqs_rx_dqs_rise_mv']:.2f} mV, below its fall "
+                           f"at {printed['dqs_rx_dqs_fall_mv']:.2f} mV")
+    # The model switches dqs a half width either side of zero and pre at the mean of its two points
+    figures["dqs_rx_hysteresis_v"] = width / 2 * 1e-3
+    figures["dqs_rx_offset_mv"] = (printed["dqs_rx_dqs_rise_mv"] + printed["dqs_rx_dqs_fall_mv"]) / 2
+    figures["dqs_rx_pre_threshold_v"] = (printed["dqs_rx_pre_rise_mv"]
+                                         + printed["dqs_rx_pre_fall_mv"]) / 2 * 1e-3
+    figures["dqs_rx_pre_hysteresis_mv"] = (printed["dqs_rx_pre_fall_mv"]
+                                           - printed["dqs_rx_pre_rise_mv"]) / 2
+    log(f"{corner}: dqs switches at {printed['dqs_rx_dqs_fall_mv']:+.2f} and "
+        f"{printed['dqs_rx_dqs_rise_mv']:+.2f} mV, pre at {printed['dqs_rx_pre_rise_mv']:.1f} and "
+        f"{printed['dqs_rx_pre_fall_mv']:.1f} mV")
+    return figures
+
+
 def measure(corner, run_root, term_code=None):
     """Delay, duty cycle, edge shifts, pre timing and supply current at one corner."""
     code = TERM_CODE[CORNERS[corner]["res"]] if term_code is None else term_code
@@ -197,6 +230,7 @@ def measure(corner, run_root, term_code=None):
     figures = {name: float(result[name]) for name in FIGURES}
     figures["dqs_rx_pd_out_v"] = max(result[name] for name in PARKED)
     figures.update(analyse(folder / "dqs_rx_tran.txt", CORNERS[corner]["vdd"]))
+    figures.update(measure_sweep(corner, run_root))
     for name, value in figures.items():
         log(f"{name} = {value:.4g}")
     if figures["dqs_rx_edges"] != EDGES:

@@ -42,9 +42,10 @@ class BitCheck:
 
 
 def schedule(bursts, *, vdd, **options):
-    """The lane's reads: bursts at the plan's minimum gap of 14 tCK, and clr high only at reset,
-    as the logic keeps it once trained."""
+    """The lane's reads: seamless pairs at the plan's minimum gap of 14 tCK, and clr high only at
+    reset, as the logic keeps it once trained."""
     options.setdefault("clear_each", False)
+    options.setdefault("seamless", 2)
     return stimulus.read_schedule(bursts, vdd=vdd, **options)
 
 
@@ -91,14 +92,29 @@ def logic_crossings(waves, name, vdd):
     return crossings(waves.time, wave, vdd / 2)
 
 
+def groups(sched):
+    """Bursts grouped into seamless runs: a burst whose data starts 16 UI after the last one's
+    continues its run, with no preamble and no skip between them."""
+    runs = []
+    for burst in sched.bursts:
+        follows = runs and abs(burst.data_start - runs[-1][-1].data_start
+                               - stimulus.BURST_LENGTH * UI) < stimulus.RESOLUTION * 1e3
+        if follows:
+            runs[-1].append(burst)
+        else:
+            runs.append([burst])
+    return runs
+
+
 def burst_windows(sched):
-    return [(burst.data_start - WINDOW_BEFORE,
-             burst.data_start + stimulus.BURST_LENGTH * UI + WINDOW_AFTER)
-            for burst in sched.bursts]
+    """Windows around each seamless run's data, one a run."""
+    return [(run[0].data_start - WINDOW_BEFORE,
+             run[-1].data_start + stimulus.BURST_LENGTH * UI + WINDOW_AFTER)
+            for run in groups(sched)]
 
 
 def burst_edges(sched, waves, vdd):
-    """Rising edges of ck and ckb at the slicers, sorted, for each burst."""
+    """Rising edges of ck and ckb at the slicers, sorted, for each seamless run."""
     edges = np.sort(np.concatenate([logic_crossings(waves, "ck", vdd),
                                     logic_crossings(waves, "ckb", vdd)]))
     return [edges[(edges >= start) & (edges < stop)] for start, stop in burst_windows(sched)]
@@ -135,23 +151,23 @@ def check_bits(sched, waves, vdd):
     errors_by_position = [0] * stimulus.BURST_LENGTH
     received = []
     errors = 0
-    for burst, (start, stop) in zip(sched.bursts, burst_windows(sched)):
-        group_rises = rises[(rises >= start) & (rises < stop + 2 * TCK)]
-        word = []
-        for group in range(2):
-            if group < len(group_rises):
-                sample = group_rises[group]
-                word += [int(np.interp(sample, waves.time, waves[f"q{bit}"]) > vdd / 2)
-                         for bit in range(8)]
-            else:
-                word += [None] * 8
-        extra = max(0, len(group_rises) - 2)
-        received.append(word)
-        for position, (got, sent) in enumerate(zip(word, burst.bits)):
-            if got != int(sent):
-                errors += 1
-                errors_by_position[position] += 1
-        errors += 8 * extra
+    for run, (start, stop) in zip(groups(sched), burst_windows(sched)):
+        run_rises = rises[(rises >= start) & (rises < stop + 2 * TCK)]
+        for number, burst in enumerate(run):
+            word = []
+            for group in range(2 * number, 2 * number + 2):
+                if group < len(run_rises):
+                    sample = run_rises[group]
+                    word += [int(np.interp(sample, waves.time, waves[f"q{bit}"]) > vdd / 2)
+                             for bit in range(8)]
+                else:
+                    word += [None] * 8
+            received.append(word)
+            for position, (got, sent) in enumerate(zip(word, burst.bits)):
+                if got != int(sent):
+                    errors += 1
+                    errors_by_position[position] += 1
+        errors += 8 * max(0, len(run_rises) - 2 * len(run))
     bits = stimulus.BURST_LENGTH * len(sched.bursts)
     return BitCheck(bits=bits, errors=errors, errors_by_position=errors_by_position,
                     received=received)
@@ -161,18 +177,21 @@ def sampling_instants(sched, waves, skip, vdd):
     """Slicer sampling instants with the bit that each one takes, for a skip count.
 
     The skip counts the edges that reach the slicers, as the deser does, and
-    edge skip + k samples bit k of the burst.
+    edge skip + k samples bit k of a seamless run, whose bursts follow each other with no
+    skip between them.
     """
     if isinstance(skip, bool) or int(skip) != skip or skip < 0:
         raise ValueError(f"skip {skip!r} is not a count of edges")
     skip = int(skip)
     ck = logic_crossings(waves, "ck", vdd)
     instants, expected, positions = [], [], []
-    for burst, edges in zip(sched.bursts, burst_edges(sched, waves, vdd)):
-        if len(edges) < skip + stimulus.BURST_LENGTH or len(edges) > 18:
+    for run, edges in zip(groups(sched), burst_edges(sched, waves, vdd)):
+        burst = run[0]
+        length = stimulus.BURST_LENGTH * len(run)
+        if len(edges) < skip + length or len(edges) > length + 2:
             raise ValueError(f"burst at {burst.data_start * 1e9:.1f} ns has {len(edges)} "
-                             f"sampling edges, too few for a skip of {skip} or more than 18")
-        chosen = edges[skip:skip + stimulus.BURST_LENGTH]
+                             f"sampling edges, too few for a skip of {skip} or more than {length + 2}")
+        chosen = edges[skip:skip + length]
 
         # Refuse a lost or doubled edge inside the burst, which would move every later bit
         on_ck = np.isin(chosen, ck)
@@ -181,13 +200,13 @@ def sampling_instants(sched, waves, skip, vdd):
             raise ValueError(f"burst at {burst.data_start * 1e9:.1f} ns: sampling edges {first} and "
                              f"{first + 1} both come from {'ck' if on_ck[first] else 'ckb'}")
         instants.extend(chosen)
-        expected.extend(int(bit) for bit in burst.bits)
-        positions.extend(range(stimulus.BURST_LENGTH))
+        expected.extend(int(bit) for member in run for bit in member.bits)
+        positions.extend(list(range(stimulus.BURST_LENGTH)) * len(run))
     return np.array(instants), np.array(expected), np.array(positions)
 
 
 def energy(sched, waves, vdd, vddq):
-    """VDD energy per bit over the burst windows, and the mean VDDQ power in them."""
+    """VDD energy per bit over the windows of the seamless runs, and the mean VDDQ power in them."""
     total_vdd = total_vddq = duration = 0.0
     for start, stop in burst_windows(sched):
         span = (waves.time >= start) & (waves.time <= stop)

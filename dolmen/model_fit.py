@@ -31,8 +31,10 @@ STEP_SETTLED = 29e-9
 # target curve. Above it the extracted CTLE falls faster than three poles follow (1.1 dB off at
 # 4 GHz at ss when the fit ran to 4 GHz).
 FIT_BAND_HZ = (1e6, 2e9)
+# The read latency is a protocol setting of the testbench's memory, not a circuit figure
 READ_LATENCY_PS = 16000.0
 EARLY_SAMPLES = 12
+TCK_PS = 1000.0
 
 # The CL120E corners scaled to 2 GBd, a starting point for every code's fit
 START_P1_HZ = 1.0e9
@@ -42,9 +44,21 @@ START_Z1_HZ = np.linspace(348e6, 151e6, CODES)
 
 # Figures the fit takes from the block benches
 BLOCK_FIGURES = ["term_code", "term_ohm"] + [f"term_ohm_code{code}" for code in range(16)] + [
-                 "pod_ron_ohm", "dqs_rx_delay_ps", "dqs_rx_pre_delay_ns",
-                 "dqs_gate_delay_ps", "dqs_gate_pre_to_open_ns",
-                 "deser_setup_ps", "open_d_extra_fall_ps", "open_d_lead_code0_ps"]
+                 "pod_ron_ohm", "dqs_rx_delay_ps", "dqs_rx_pre_delay_ns", "dqs_rx_hysteresis_v",
+                 "dqs_rx_pre_threshold_v", "dqs_gate_delay_ps", "dqs_gate_min_open_low_tck",
+                 "dqs_gate_pre_to_open_ns",
+                 "slicer_offset_v", "slicer_aperture_ps", "deser_setup_ps", "deser_wclk_delay_ps",
+                 "deser_wclk_width_ps", "open_d_extra_fall_ps", "open_d_lead_code0_ps"]
+
+# Where each figure comes from, for the message on a missing one
+FIGURE_BENCH = {"dqs_rx_hysteresis_v": "the dqs_rx bench's input sweep",
+                "dqs_rx_pre_threshold_v": "the dqs_rx bench's input sweep",
+                "dqs_gate_min_open_low_tck": "the dqs_gate bench's sweep of the low of pre",
+                "dqs_gate_pre_to_open_ns": "the dqs_gate bench's transient run",
+                "slicer_offset_v": "the slicer bench's input ramp",
+                "slicer_aperture_ps": "the slicer bench's step sweep",
+                "deser_setup_ps": "the deser bench", "deser_wclk_delay_ps": "the deser bench",
+                "deser_wclk_width_ps": "the deser bench"}
 
 
 def log(message):
@@ -108,7 +122,9 @@ def slicer_delay(figures):
 def need(figures, names):
     missing = [name for name in names if name not in figures]
     if missing:
-        raise KeyError(f"figures missing: {', '.join(missing)}")
+        raise KeyError("figures missing: " + ", ".join(
+            f"{name} (from {FIGURE_BENCH[name]})" if name in FIGURE_BENCH else name
+            for name in missing))
     bad = [name for name in names if not math.isfinite(figures[name])]
     if bad:
         raise ValueError(f"figures not finite: {', '.join(bad)}")
@@ -567,6 +583,32 @@ def sweep_log_delays(folder):
     return [delays[code] for code in range(DELAY_CODES)], [rises[code] for code in range(DELAY_CODES)]
 
 
+def check_block_figures(figures):
+    """Refuse block figures that no circuit gives, so a broken measure cannot pass as a figure."""
+    faults = []
+    if figures["dqs_rx_hysteresis_v"] < 0:
+        faults.append(f"dqs_rx hysteresis {figures['dqs_rx_hysteresis_v'] * 1e3:.2f} mV is negative")
+    if figures["dqs_rx_pre_threshold_v"] >= 0:
+        faults.append(f"pre's threshold {figures['dqs_rx_pre_threshold_v'] * 1e3:.0f} mV is not "
+                      "below zero")
+    if figures["dqs_gate_min_open_low_tck"] <= 0:
+        faults.append("the shortest opening low of pre is not positive")
+    elif figures["dqs_gate_pre_to_open_ns"] * 1e3 <= figures["dqs_gate_min_open_low_tck"] * TCK_PS:
+        faults.append(f"the gate opens {figures['dqs_gate_pre_to_open_ns'] * 1e3:.0f} ps after pre "
+                      "rises, no later than its shortest opening low of "
+                      f"{figures['dqs_gate_min_open_low_tck'] * TCK_PS:.0f} ps")
+    if figures["slicer_aperture_ps"] <= 0:
+        faults.append(f"slicer aperture {figures['slicer_aperture_ps']:.1f} ps is not positive")
+    if not 0 < figures["deser_wclk_width_ps"] < 4 * TCK_PS:
+        faults.append(f"wclk width {figures['deser_wclk_width_ps']:.0f} ps is outside one word "
+                      "clock's 4 ns")
+    if not 0 < figures["deser_setup_ps"] < figures["deser_wclk_delay_ps"]:
+        faults.append(f"deser setup {figures['deser_setup_ps']:.0f} ps is not between 0 and the "
+                      f"wclk delay of {figures['deser_wclk_delay_ps']:.0f} ps")
+    if faults:
+        raise ValueError("block figures the model cannot take: " + "; ".join(faults))
+
+
 def fit_parameters(corner, figures, fits, routes, table, chain=None, ctle_code=None):
     """Every parameter of the model at one corner.
 
@@ -575,6 +617,7 @@ def fit_parameters(corner, figures, fits, routes, table, chain=None, ctle_code=N
     given, otherwise from the blocks bench's lag run.
     """
     need(figures, BLOCK_FIGURES)
+    check_block_figures(figures)
     vddq = spice.CORNERS[corner]["vddq"]
     vref = 0.75 * vddq
     if ctle_code is None and chain is not None:
@@ -637,21 +680,23 @@ def fit_parameters(corner, figures, fits, routes, table, chain=None, ctle_code=N
         "model_chain_eye_mv": eyes[1][0] * 1e3,
         "strobe_insertion_ps": insertion,
         "dqs_rx_delay_ps": dqs_rx,
-        "dqs_rx_hysteresis_v": 0.005,
-        "pre_threshold_v": -0.15,
+        "dqs_rx_hysteresis_v": figures["dqs_rx_hysteresis_v"],
+        "pre_threshold_v": figures["dqs_rx_pre_threshold_v"],
         "pre_delay_ps": figures["dqs_rx_pre_delay_ns"] * 1e3,
-        "gate_timer_ps": figures["dqs_gate_pre_to_open_ns"] * 1e3,
+        "gate_timer_ps": figures["dqs_gate_min_open_low_tck"] * TCK_PS,
+        "gate_open_ps": (figures["dqs_gate_pre_to_open_ns"] * 1e3
+                         - figures["dqs_gate_min_open_low_tck"] * TCK_PS),
         "gate_delay_ps": gate,
         "strobe_wire_ps": wire,
         "ckb_skew_ps": ckb_skew,
         "open_d_lead_ps": figures["open_d_lead_code0_ps"],
         "open_d_extra_fall_ps": figures["open_d_extra_fall_ps"],
-        "slicer_offset_v": 0.0,
-        "slicer_aperture_ps": 20.0,
+        "slicer_offset_v": figures["slicer_offset_v"],
+        "slicer_aperture_ps": figures["slicer_aperture_ps"],
         "slicer_clk_to_q_ps": slicer_delay(figures),
-        "deser_setup_ps": max(figures["deser_setup_ps"], 50.0),
-        "deser_wclk_delay_ps": slicer_delay(figures) + max(figures["deser_setup_ps"], 50.0),
-        "wclk_width_ps": 2000.0,
+        "deser_setup_ps": figures["deser_setup_ps"],
+        "deser_wclk_delay_ps": figures["deser_wclk_delay_ps"],
+        "wclk_width_ps": figures["deser_wclk_width_ps"],
         "read_latency_ps": READ_LATENCY_PS,
         "measured_lag_ps": measured_lag,
         "timing_source": source,
@@ -688,6 +733,7 @@ def svh_text(params, command):
         "// Far end, routes and termination",
         f"localparam real VDDQ = {params['vddq']:.6g};",
         f"localparam real VREF = {params['vref']:.6g};",
+        "// The read latency is the testbench memory's protocol setting, not a circuit figure",
         f"localparam real READ_LATENCY_PS = {params['read_latency_ps']:.6g};",
         f"localparam real TERM_OHM = {params['term_ohm']:.6g};",
         f"localparam int TERM_CODE = {params['term_code']};",
@@ -718,6 +764,8 @@ def svh_text(params, command):
         f"localparam real PRE_THRESHOLD_V = {params['pre_threshold_v']:.6g};",
         f"localparam real PRE_DELAY_PS = {params['pre_delay_ps']:.6g};",
         f"localparam real GATE_TIMER_PS = {params['gate_timer_ps']:.6g};",
+        f"localparam real GATE_OPEN_PS = {params['gate_open_ps']:.6g};",
+        "`define DOLMEN_GATE_OPEN_PS",
         f"localparam real GATE_DELAY_PS = {params['gate_delay_ps']:.6g};",
         f"localparam real STROBE_WIRE_PS = {params['strobe_wire_ps']:.6g};",
         f"localparam real STROBE_TABLE_PS [128] = {sv_reals(params['table'])};",
@@ -734,7 +782,7 @@ def svh_text(params, command):
         f"localparam real WCLK_WIDTH_PS = {params['wclk_width_ps']:.6g};",
         "",
         "// Timing source and the model's own delays, for the record",
-    ] + [f"// {name} = {value:g} assumed, no bench gave it" for name, value in params.get("assumed", {}).items()] + [
+    ] + [
         f"// strobe insertion {params['strobe_insertion_ps']:.1f} ps from the {params['timing_source']}, "
         f"measured lag {params['measured_lag_ps']:.1f} ps",
         f"// model DQ delay {params['model_dq_delay_ps']:.1f} ps, DQ pad to CTLE "
@@ -781,6 +829,10 @@ def fit(corner, blocks_root, pulse_root, figures=None, table=None, chain=None, c
     """
     blocks_root, pulse_root = Path(blocks_root), Path(pulse_root)
     figures = dict(figures or blocks_figures(blocks_root))
+
+    # Stop on a missing or impossible figure before the long fits
+    need(figures, BLOCK_FIGURES)
+    check_block_figures(figures)
     fits = fit_ctle(Path(ctle_root or blocks_root / "ctle") / f"ctle_ac_{corner}")
     routes = route_pulses(pulse_root / "pulse" / "route_pulse.dat", pulse_root / "step" / "route_pulse.dat")
     table = strobe_table(blocks_root / "strobe_dly" if table is None else table)
@@ -798,8 +850,6 @@ def main(argv=None):
     parser.add_argument("--ctle", help="folder holding ctle_ac_CORNER (default BLOCKS/ctle)")
     parser.add_argument("--table", help="strobe delay table file or folder (default BLOCKS/strobe_dly)")
     parser.add_argument("--chain", help="run folder of the strobe chain bench (chain.dat)")
-    parser.add_argument("--assume", action="append", default=[],
-                        help="NAME=VALUE for a figure no bench gave, written down in the file")
     parser.add_argument("--run-pulse", action="store_true", help="run the route pulse deck first")
     parser.add_argument("--out", help="parameter file (default model/params/CORNER.svh)")
     args = parser.parse_args(argv)
@@ -807,21 +857,12 @@ def main(argv=None):
     figures = blocks_figures(args.blocks)
     for path in args.figures:
         figures.update(read_figures(path))
-    assumed = {}
-    for item in args.assume:
-        name, _, value = item.partition("=")
-        if name in figures:
-            raise ValueError(f"{name} was measured, so it is not assumed")
-        assumed[name] = float(value)
-        log(f"{name} assumed at {value}, no bench gave it")
-    figures.update(assumed)
     if args.run_pulse:
         need(figures, ["esd_cap_ff", "term_code"])
         cpad = 200e-15 - figures["esd_cap_ff"] * 1e-15
         run_route_pulses(args.corner, args.pulse, figures["term_code"], cpad)
     params = fit(args.corner, args.blocks, args.pulse, figures, args.table, args.chain,
                  ctle_root=args.ctle)
-    params["assumed"] = assumed
     out = args.out or ROOT / "model" / "params" / f"{args.corner}.svh"
     command = "python -m dolmen.model_fit " + " ".join(
         re.sub(r"^/.*?/main/", "", a) for a in (argv if argv is not None else sys.argv[1:]))

@@ -21,8 +21,8 @@ UI = 500e-12
 MODEL_SOURCES = ["dolmen_params", "dolmen_memory", "dolmen_route", "dolmen_ctle", "dolmen_slicer",
                  "dolmen_dqs_rx", "dolmen_dqs_gate", "dolmen_strobe_dly", "dolmen_deser",
                  "dolmen_model"]
-LOGIC_SOURCES = ["dolmen_gear", "dolmen_fifo", "dolmen_gate_ctl", "dolmen_prbs7", "dolmen_seq",
-                 "dolmen_regs", "dolmen_rd"]
+LOGIC_SOURCES = ["dolmen_gear", "dolmen_fifo", "dolmen_gate_ctl", "dolmen_port", "dolmen_prbs7",
+                 "dolmen_seq", "dolmen_regs", "dolmen_rd"]
 BUILD_TIMEOUT = 1800
 RUN_TIMEOUT = 900
 BURSTS_CHECKED = 16
@@ -63,8 +63,7 @@ def build(params_svh, folder, top="train_tb", logic_dir=None):
     if objects.exists():
         shutil.rmtree(objects)
     objects.mkdir(parents=True)
-    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal",
-               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
                "--top-module", top, f"+define+PARAMS={params_svh}", "-Mdir", str(objects),
                "-o", top] + [str(path) for path in sources(top, logic_dir)]
     log(f"building {top} with {params_svh.name}")
@@ -196,9 +195,14 @@ def corner_of(params_svh):
 
 def eye_plusargs(codes, bursts, folder, vdd):
     schedule = lane_io.schedule(bursts, vdd=vdd)
+
+    # Every burst of a seamless run carries its run's arm
+    runs = lane_io.groups(schedule)
+    if len(runs) != len(schedule.arm):
+        raise ValueError(f"{len(runs)} seamless runs against {len(schedule.arm)} arm windows")
     lines = [f"{(burst.data_start + EYE_OFFSET) * 1e12:.3f} {(arm[0] + EYE_OFFSET) * 1e12:.3f} "
              f"{(arm[1] + EYE_OFFSET) * 1e12:.3f} " + "".join(str(int(bit)) for bit in burst.bits)
-             for burst, arm in zip(schedule.bursts, schedule.arm)]
+             for run, arm in zip(runs, schedule.arm) for burst in run]
     (Path(folder) / "eye_reads.txt").write_text("\n".join(lines) + "\n")
     return schedule, {
         "reads": "eye_reads.txt", "count": len(lines), "ctle": int(codes["ctle"]),

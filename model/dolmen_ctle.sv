@@ -25,6 +25,32 @@ module dolmen_ctle
   logic [3:0] loaded;
   bit started;
 
+  // Input span that the fit covers: any pattern on any route at the calibrated termination
+  real span_low, span_high;
+
+  // Walk every route and phase as one loop of more passes than Verilator unrolls. Nested loops
+  // with constant bounds unroll over the pulse table into some 100 MB of C++.
+  function automatic void find_span();
+    span_low = 1.0e9;
+    span_high = -1.0e9;
+    for (int k = 0; k < 3 * int'(SAMPLES_PER_UI); k++) begin
+      automatic int r = k / int'(SAMPLES_PER_UI);
+      automatic int phase = k % int'(SAMPLES_PER_UI);
+      automatic int start = ROUTE_OFFSET[r][0] + phase;
+      automatic real most = 0.0;
+      automatic real least = 0.0;
+      for (int j = 0; j < ROUTE_UI[r]; j++) begin
+        automatic real drop = ROUTE_PULSE[start + int'(SAMPLES_PER_UI) * j];
+        if (drop > 0.0) most += drop;
+        else least += drop;
+      end
+      if (ROUTE_IDLE_V[r][0] - most - VREF < span_low)
+        span_low = ROUTE_IDLE_V[r][0] - most - VREF;
+      if (ROUTE_IDLE_V[r][0] - least - VREF > span_high)
+        span_high = ROUTE_IDLE_V[r][0] - least - VREF;
+    end
+  endfunction
+
   function automatic void section(input int index, input real zero_hz, input real pole_hz,
                                   input bit has_zero);
     real z = TWO_PI * zero_hz;
@@ -61,6 +87,7 @@ module dolmen_ctle
     out = 0.0;
     for (int i = 0; i < int'(RING); i++) history[i] = 0.0;
     load(4'd0);
+    find_span();
   end
 
   always @(posedge tick or negedge tick) begin
@@ -73,6 +100,13 @@ module dolmen_ctle
     automatic real frac;
 
     if (code !== loaded && !$isunknown(code)) load(code);
+
+    // Stop on an input that the fit never saw; the route's first samples are still settling
+    // The 1 uV allowance is rounding in the route's sum of pulses
+    if (sample > 2 && !pd && (pad - VREF < span_low - 1.0e-6 || pad - VREF > span_high + 1.0e-6))
+      $fatal(1, "ctle: input %0.1f mV from Vref at %0.1f ps, beyond the fitted span of %s",
+             1.0e3 * (pad - VREF), $realtime,
+             $sformatf("%0.1f to %0.1f mV", 1.0e3 * span_low, 1.0e3 * span_high));
 
     // Start every section at its DC state for the first input
     if (!started) begin

@@ -30,6 +30,10 @@ module dolmen_memory
   int reads;
   realtime last_read;
 
+  // Set by a testbench: later bursts by this much, and one lost preamble per byte
+  realtime shift_ps;
+  bit [1:0] drop_preamble;
+
   initial begin
     for (int slot = 0; slot < int'(RING); slot++) begin
       ring_dq[slot] = '0;
@@ -47,19 +51,22 @@ module dolmen_memory
     void'($value$plusargs("miss_bursts1=%h", miss_bursts[1]));
     reads = 0;
     last_read = -1.0e9;
+    shift_ps = 0.0;
+    drop_preamble = '0;
     dq_pull = '0;
     dqs_t_pull = '0;
     dqs_c_pull = '0;
   end
 
-  // Lay out one read's preamble, data and postamble
+  // Lay out one read's preamble, data and postamble. A read 8 tCK after the last is seamless,
+  // so its strobe toggles straight on from the last burst with no preamble or postamble between.
   always @(posedge clk) begin
     if (rd) begin
-      automatic realtime seen = $realtime + 1000.0 * real'(rd_phase);
+      automatic realtime seen = $realtime + 1000.0 * real'(rd_phase) + shift_ps;
       automatic longint first = longint'((seen + READ_LATENCY_PS) / UI_PS + 0.5);
       automatic longint now_slot = (sample + LOOKAHEAD) / SAMPLES_PER_UI;
-      assert (seen - last_read >= 21999.0
-              || (seen - last_read > 7999.0 && seen - last_read < 8001.0))
+      automatic bit seamless = seen - last_read > 7999.0 && seen - last_read < 8001.0;
+      assert (seen - last_read >= 21999.0 || seamless)
         else $error("memory: reads %0.0f ps apart, neither seamless nor 14 tCK apart",
                     seen - last_read);
       assert (first - 6 > now_slot + 1)
@@ -71,7 +78,9 @@ module dolmen_memory
       end
       for (int b = 0; b < 2; b++) begin
         automatic bit strobe = !(reads < 64 && miss_bursts[b][reads]);
-        automatic bit preamble = strobe && !(no_preamble_from[b] >= 0 && reads >= no_preamble_from[b]);
+        automatic bit preamble = strobe && !seamless && !drop_preamble[b]
+                                 && !(no_preamble_from[b] >= 0 && reads >= no_preamble_from[b]);
+        if (!seamless) drop_preamble[b] = 1'b0;
         if (preamble) begin
           for (int k = -6; k < 0; k++) begin
             automatic int slot = int'((first + longint'(k)) % RING);

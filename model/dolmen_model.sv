@@ -50,7 +50,7 @@ module dolmen_model
       8: return 1;
       25: return 2;
       default: begin
-        $error("model: no %0d dB route, only 6, 8 and 25", loss_db);
+        $fatal(1, "model: no %0d dB route, only 6, 8 and 25", loss_db);
         return 0;
       end
     endcase
@@ -77,7 +77,7 @@ module dolmen_model
       name = $sformatf("skew_dq%0d=%%f", i);
       void'($value$plusargs(name, skew_ui[i]));
       assert (skew_ui[i] >= -1.0 && skew_ui[i] <= 0.5)
-        else $error("model: skew of DQ %0d is %f UI, outside -1 to 0.5", i, skew_ui[i]);
+        else $fatal(1, "model: skew of DQ %0d is %f UI, outside -1 to 0.5", i, skew_ui[i]);
       // Every line carries one UI more, so a DQ may lead its strobe by up to one UI
       delay_dq[i] = int'($rtoi((1.0 + skew_ui[i]) * real'(SAMPLES_PER_UI) + 0.5));
       slicer_offset_v[i] = SLICER_OFFSET_V;
@@ -97,7 +97,7 @@ module dolmen_model
   always @(posedge clk) begin
     if (rd === 1'b1)
       assert (term_code != 4'd0 && pd !== 1'b1)
-        else $error("model: read with the termination off or the bias powered down");
+        else $fatal(1, "model: read with the termination off or the bias powered down");
   end
 
   // Far-end memory
@@ -130,9 +130,15 @@ module dolmen_model
     );
   end
 
+  // Arm as it was just before the present instant, so a code that changes on the edge that
+  // raises arm still sees it low, whatever the order of events within the step
+  logic [1:0] arm_before;
+  assign #0.001 arm_before = arm;
+
   // Data path per DQ
   real pad [16], slicer_in [16];
-  logic [15:0] ck, ckb, open_d, qr, qf;
+  logic [15:0] ck, ckb, open_d, qr, qf, decision_r, decision_f;
+  real clocked_r [16], settled_r [16], clocked_f [16], settled_f [16];
 
   for (genvar i = 0; i < 16; i++) begin : dq_lane
     localparam int B = i / 8;
@@ -149,29 +155,43 @@ module dolmen_model
       .open_d(open_d[i])
     );
     dolmen_slicer slicer_r (
-      .tick, .sample, .in(slicer_in[i]), .offset(slicer_offset_v[i]), .clk(ck[i]), .q(qr[i])
+      .tick, .sample, .in(slicer_in[i]), .offset(slicer_offset_v[i]), .clk(ck[i]), .q(qr[i]),
+      .decision(decision_r[i]), .clocked_ps(clocked_r[i]), .settled_ps(settled_r[i])
     );
     dolmen_slicer slicer_f (
-      .tick, .sample, .in(slicer_in[i]), .offset(slicer_offset_v[i]), .clk(ckb[i]), .q(qf[i])
+      .tick, .sample, .in(slicer_in[i]), .offset(slicer_offset_v[i]), .clk(ckb[i]), .q(qf[i]),
+      .decision(decision_f[i]), .clocked_ps(clocked_f[i]), .settled_ps(settled_f[i])
     );
+    // The deser takes each decision with the instant it settles, so a late one is caught
     dolmen_deser deser (
-      .qr(qr[i]), .qf(qf[i]), .ck(ck[i]), .ckb(ckb[i]), .open_d(open_d[i]), .skip(skip[i]),
-      .d(d[i]), .half(half[i]), .wclk(wclk[i])
+      .qr(decision_r[i]), .qf(decision_f[i]), .qr_clocked_ps(clocked_r[i]),
+      .qr_settled_ps(settled_r[i]), .qf_clocked_ps(clocked_f[i]), .qf_settled_ps(settled_f[i]),
+      .ck(ck[i]), .ckb(ckb[i]), .open_d(open_d[i]), .skip(skip[i]), .d(d[i]), .half(half[i]),
+      .wclk(wclk[i])
     );
 
-    // Codes change only while the byte's gate is closed and disarmed
+    // Codes change only while the byte's gate is closed and once the delayed open has fallen,
+    // because the burst's last edges are still inside the taps until then. They may change on
+    // the edge that raises arm, as the gate then waits a whole timer before it can open, but
+    // not while arm is already high, when pre may already be low.
     always @(dly_code[i]) begin
-      if ($time > 0)
-        assert (open[B] !== 1'b1 && arm[B] !== 1'b1)
-          else $error("model: delay code of DQ %0d changed while its gate is open or armed", i);
+      if ($time > 0) begin
+        assert (open[B] !== 1'b1 && open_d[i] !== 1'b1)
+          else $fatal(1, "model: delay code of DQ %0d changed while its gate is open", i);
+        assert (arm_before[B] !== 1'b1)
+          else $fatal(1, "model: delay code of DQ %0d changed while its gate was armed", i);
+      end
     end
   end
 
   for (genvar b = 0; b < 2; b++) begin : code_check
     always @(ctle_code[b]) begin
-      if ($time > 0)
-        assert (open[b] !== 1'b1 && arm[b] !== 1'b1)
-          else $error("model: CTLE code of byte %0d changed while its gate is open or armed", b);
+      if ($time > 0) begin
+        assert (open[b] !== 1'b1 && open_d[8 * b +: 8] == 8'd0)
+          else $fatal(1, "model: CTLE code of byte %0d changed while its gate is open", b);
+        assert (arm_before[b] !== 1'b1)
+          else $fatal(1, "model: CTLE code of byte %0d changed while its gate was armed", b);
+      end
     end
   end
 

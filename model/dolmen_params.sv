@@ -18,6 +18,15 @@ package dolmen_params;
   // Corner parameters from the block benches
   `include `DOLMEN_STRING(`PARAMS)
 
+  // A parameter file fitted before the gate's pre-to-open latency was a figure opens the gate
+  // one gate delay after the timer, as the model did then, and says so at the start of a run
+`ifdef DOLMEN_GATE_OPEN_PS
+  localparam bit GATE_OPEN_FITTED = 1'b1;
+`else
+  localparam real GATE_OPEN_PS = GATE_DELAY_PS;
+  localparam bit GATE_OPEN_FITTED = 1'b0;
+`endif
+
   // Lookahead of the far end, in samples, so that every stage sees its input ahead of time
   localparam longint LOOKAHEAD = 3 + longint'(EARLY_SAMPLES);
 

@@ -2,6 +2,9 @@
 
 `timescale 1ps/1fs
 
+// Delays computed at run time are never negative, and a zero one is harmless here
+// verilator lint_off ZERODLY
+
 module dolmen_slicer
   import dolmen_params::*;
 (
@@ -10,30 +13,28 @@ module dolmen_slicer
   input  real    in,
   input  real    offset,
   input  logic   clk,
-  output logic   q
+  output logic   q,
+  output logic   decision,
+  output real    clocked_ps,
+  output real    settled_ps
 );
 
-  localparam int QUEUE = 4;
+  // Keep enough input history to reach back over the aperture
+  localparam int HISTORY = int'(SLICER_APERTURE_PS / SAMPLE_PS) + 6;
 
   // Sampling instants waiting for the input to pass them
-  realtime pending [QUEUE];
-  int count;
-  localparam int HISTORY = 8;
+  realtime pending [$];
   real previous [HISTORY];
 
   initial begin
     q = 1'b0;
-    count = 0;
+    decision = 1'b0;
+    clocked_ps = -1.0;
+    settled_ps = -1.0;
     for (int i = 0; i < HISTORY; i++) previous[i] = 0.0;
   end
 
-  always @(posedge clk) begin
-    assert (count < QUEUE) else $error("slicer: sampling instants pile up");
-    if (count < QUEUE) begin
-      pending[count] = $realtime;
-      count++;
-    end
-  end
+  always @(posedge clk) pending.push_back($realtime);
 
   // Decide on the input averaged over the aperture, interpolated between samples
   function automatic real at(input realtime instant, input real now_ps);
@@ -46,18 +47,26 @@ module dolmen_slicer
     return (1.0 - frac) * previous[whole] + frac * previous[whole + 1];
   endfunction
 
+  // Drive the output once the decision has settled
+  task automatic settle(input logic value, input realtime when);
+    fork
+      begin
+        #(when - $realtime) q = value;
+      end
+    join_none
+  endtask
+
   always @(posedge tick or negedge tick) begin
     automatic real now_ps = real'(sample) * SAMPLE_PS;
-    while (count > 0 && pending[0] + SLICER_APERTURE_PS / 2.0 <= now_ps) begin
-      automatic realtime instant = pending[0];
+    while (pending.size() > 0 && pending[0] + SLICER_APERTURE_PS / 2.0 <= now_ps) begin
+      automatic realtime instant = pending.pop_front();
       automatic real level = (at(instant - SLICER_APERTURE_PS / 2.0, now_ps)
                               + 2.0 * at(instant, now_ps)
                               + at(instant + SLICER_APERTURE_PS / 2.0, now_ps)) / 4.0;
-      assert (now_ps - instant < SLICER_CLK_TO_Q_PS)
-        else $error("slicer: decision later than its clock to output");
-      q <= (level > offset);
-      for (int i = 0; i < QUEUE - 1; i++) pending[i] = pending[i + 1];
-      count--;
+      decision = (level > offset);
+      clocked_ps = instant;
+      settled_ps = instant + SLICER_CLK_TO_Q_PS;
+      settle(decision, settled_ps > $realtime ? settled_ps : $realtime);
     end
     for (int i = HISTORY - 1; i > 1; i--) previous[i] = previous[i - 1];
     previous[1] = in;

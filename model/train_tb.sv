@@ -9,6 +9,7 @@ module train_tb;
   localparam logic [7:0] CTRL = 8'h00, STATUS = 8'h04, TIMEOUT_GATE = 8'h08, WC_GATE = 8'h14;
   localparam logic [7:0] CTLE_CODES = 8'h20, ARM_DELAY = 8'h24, CHECK_BURSTS = 8'h28;
   localparam logic [7:0] DQ_CODES = 8'h40, ERRORS = 8'h80, BITS_CHECKED = 8'hc0;
+  localparam logic [7:0] READ_LATENCY = 8'h2c, COMMAND = 8'h30;
   localparam int RECENT = 8;
 
   logic              clk = 1'b0;
@@ -29,12 +30,21 @@ module train_tb;
   logic [15:0]       half, wclk;
   logic [3:0]        term_code;
   logic              pd;
+  logic [3:0]        dfi_rddata_en = '0;
+  logic [15:0][15:0] dfi_rddata;
+  logic              dfi_rddata_valid;
+  logic [5:0]        tphy_rdlat;
+  logic              irq;
   logic [15:0][15:0] rdata;
-  logic              rvalid, irq;
+  logic              rvalid;
 
   always #(CLOCK_PS / 2) clk = ~clk;
 
   dolmen_rd logic_top (.*);
+
+  // Every word read out, the sequencer's too
+  assign rdata  = logic_top.rdata;
+  assign rvalid = logic_top.rvalid;
 
   dolmen_model model (
     .clk, .rd, .rd_word, .rd_phase(rd_phase), .arm, .clr, .ctle_code, .dly_code, .skip, .term_code, .pd, .open, .d,
@@ -78,9 +88,9 @@ module train_tb;
   endtask
 
   // Start a request and poll until the logic is idle
-  task automatic request(input logic [31:0] control, input int limit, output logic [31:0] status);
+  task automatic request(input logic [31:0] command, input int limit, output logic [31:0] status);
     int waited = 0;
-    apb_write(CTRL, control);
+    apb_write(COMMAND, command);
     repeat (4) @(posedge clk);
     do begin
       repeat (16) @(posedge clk);
@@ -155,8 +165,9 @@ module train_tb;
       apb_read(TIMEOUT_GATE + 8'(4 * s), value);
       timeout_limit += int'(value[15:0]);
     end
+    apb_write(CTRL, 32'(TERM_CODE) << 8);
     started = $realtime;
-    request(32'h1 | (32'(TERM_CODE) << 8), timeout_limit + 400, status);
+    request(32'h1, timeout_limit + 400, status);
     $display("train: training ended after %0.0f word clocks: done %0d, time-out %0d, stage %0d",
              ($realtime - started) / CLOCK_PS, status[1], status[2], status[5:4]);
     figure("train_done", real'(status[1]));
@@ -173,6 +184,8 @@ module train_tb;
     figure("train_wc_deskew", real'(stage_clocks[2]));
     figure("train_word_clocks", real'(word_clocks));
     figure("train_skew_ui", skew_hi - skew_lo);
+    apb_read(READ_LATENCY, value);
+    figure("train_tphy_rdlat", real'(value[5:0]));
 
     // Chosen codes
     apb_read(CTLE_CODES, value);
@@ -190,7 +203,7 @@ module train_tb;
     // Free-running PRBS7 check
     apb_write(CHECK_BURSTS, 32'(check_bursts));
     watching = 1'b1;
-    request(32'h4 | (32'(TERM_CODE) << 8), 8 * check_bursts + 400, status);
+    request(32'h4, 8 * check_bursts + 400, status);
     watching = 1'b0;
     apb_read(BITS_CHECKED, value);
     checked = int'(value[15:0]);

@@ -11,13 +11,14 @@ module dolmen_fifo (
   input  logic        flush,
   output logic [15:0] rdata,
   output logic        ready,
+  output logic [3:0]  fill,
   output logic        overflow
 );
 
   logic [3:0][15:0] memory;
   logic [3:0]       write_bin, write_gray;
   logic [3:0]       write_sync1, write_sync2;
-  logic [3:0]       read_bin, seen_bin, fill;
+  logic [3:0]       read_bin, seen_bin;
 
   // Write side on wclk
   always_ff @(posedge wclk or negedge wrst_n)

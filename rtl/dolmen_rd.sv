@@ -25,23 +25,47 @@ module dolmen_rd (
   input  logic [15:0]       wclk,
   output logic [3:0]        term_code,
   output logic              pd,
-  output logic [15:0][15:0] rdata,
-  output logic              rvalid,
+  input  logic [3:0]        dfi_rddata_en,
+  output logic [15:0][15:0] dfi_rddata,
+  output logic              dfi_rddata_valid,
+  output logic [5:0]        tphy_rdlat,
   output logic              irq
 );
 
   // Stage lengths in word clocks and their time-outs. Reads at the minimum gap are 22 tCK
-  // apart, 2.75 word clocks.
+  // apart, 2.75 word clocks, and a seamless pair with its gap takes 30 tCK. The deskew stage
+  // ends with a seamless pair at the trained codes that times the read latency.
   localparam int START_CLOCKS = 2;
   localparam int DRAIN_CLOCKS = 16;
   localparam int SWEEP_STEPS = 12;
   localparam int SWEEP_SPACING = 8;
   localparam int CONFIRM_READS = 4;
   localparam int READ_TCK = 22;
+  localparam int PAIR_TCK = 8 + READ_TCK;
   localparam int LEN_GATE = 2 * START_CLOCKS + SWEEP_STEPS * SWEEP_SPACING
                             + (CONFIRM_READS * READ_TCK + 7) / 8 + 2 * DRAIN_CLOCKS;
-  localparam int LEN_CTLE = START_CLOCKS + (16 * 17 * READ_TCK + 7) / 8 + DRAIN_CLOCKS;
-  localparam int LEN_DESKEW = START_CLOCKS + (2 * 128 * READ_TCK + 7) / 8 + DRAIN_CLOCKS;
+  localparam int LEN_CTLE = START_CLOCKS + (16 * (PAIR_TCK + 15 * READ_TCK) + 7) / 8
+                            + DRAIN_CLOCKS;
+  localparam int LEN_DESKEW = 2 * START_CLOCKS + (128 * PAIR_TCK + 7) / 8 + 2 + 2 * DRAIN_CLOCKS;
+
+  // Sequencer and register signals
+  logic              train_req, recentre_req, check_req, force_codes;
+  logic [2:0][15:0]  timeout_limit, word_clocks;
+  logic [15:0]       check_bursts;
+  logic [1:0][3:0]   reg_ctle, trained_ctle;
+  logic [1:0][7:0]   reg_arm, trained_arm;
+  logic [15:0][6:0]  reg_dly, trained_dly;
+  logic [15:0][1:0]  reg_skip, trained_skip;
+  logic              busy, done, timeout, check_done, write_arm, write_ctle, write_dq;
+  logic              reads_idle;
+  logic [1:0]        timeout_stage;
+  logic [1:0]        load, load_rise, gate_valid, gate_open;
+  logic              seq_rd, clear, any_rd;
+  logic [1:0][7:0]   arm_delay, seq_arm_delay;
+  logic              port_rd, refused, missed, port_idle, running, bus_quiet;
+  logic [2:0]        port_phase, seq_phase;
+  logic [5:0]        read_latency;
+  logic [1:0]        gates_pending, open_sync, quiet_count;
 
   // Synchronise the reset release
   logic [1:0] reset_meta;
@@ -56,7 +80,12 @@ module dolmen_rd (
   // Gear and FIFO per DQ
   logic [15:0]        ready, overflows;
   logic [15:0][15:0]  words;
-  logic               read_all, flush;
+  logic [15:0][3:0]   fills;
+  logic               read_all, flush, seq_flush, port_flush;
+  logic [15:0][15:0]  rdata;
+  logic               rvalid;
+
+  assign flush = seq_flush | port_flush;
 
   assign read_all = &ready;
 
@@ -86,30 +115,70 @@ module dolmen_rd (
       .flush   (flush),
       .rdata   (words[i]),
       .ready   (ready[i]),
+      .fill    (fills[i]),
       .overflow(overflows[i])
     );
   end
 
   // Read all sixteen together
+  logic port_word;
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      rvalid <= 1'b0;
-      rdata  <= '0;
+      rvalid           <= 1'b0;
+      rdata            <= '0;
+      dfi_rddata_valid <= 1'b0;
     end else begin
-      rvalid <= read_all & ~flush;
+      rvalid           <= read_all & ~flush;
+      dfi_rddata_valid <= read_all & ~flush & port_word;
       if (read_all && !flush) rdata <= words;
     end
 
-  // Gate control per byte
-  logic              seq_rd, clear;
-  logic [1:0][7:0]   arm_delay;
-  logic [1:0]        load, load_rise, gate_valid, gate_open, open_sync;
+  assign dfi_rddata = rdata;
+
+  // Read port
+
+  assign tphy_rdlat = read_latency + 6'd1;
+
+  dolmen_port u_port (
+    .clk          (clk),
+    .rst_n        (reset_n),
+    .dfi_rddata_en(dfi_rddata_en),
+    .training     (running),
+    .tphy_rdlat   (tphy_rdlat),
+    .read_all     (read_all),
+    .fills        (fills),
+    .bus_quiet    (bus_quiet),
+    .gate_valid   (gate_valid),
+    .gate_open    (gate_open),
+    .rd           (port_rd),
+    .rd_phase     (port_phase),
+    .own_word     (port_word),
+    .refused      (refused),
+    .missed       (missed),
+    .flush        (port_flush),
+    .idle         (port_idle)
+  );
+
+  // Count the quiet clocks with no read, arm or open gate
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) quiet_count <= '0;
+    else if (seq_rd || port_rd || |gates_pending || |open_sync) quiet_count <= '0;
+    else if (quiet_count != 2'd3) quiet_count <= quiet_count + 2'd1;
+
+  assign bus_quiet = quiet_count == 2'd3;
+
+  // Gate control per byte, for the sequencer's reads and the port's alike
+
+  assign any_rd    = seq_rd | port_rd;
+  assign rd_phase  = seq_rd ? seq_phase : port_phase;
+  assign arm_delay = running ? seq_arm_delay : reg_arm;
 
   for (genvar b = 0; b < 2; b++) begin : g_byte
     dolmen_gate_ctl u_gate (
       .clk         (clk),
       .rst_n       (reset_n),
-      .rd          (seq_rd),
+      .rd          (any_rd),
       .rd_phase    (rd_phase),
       .delay       (arm_delay[b]),
       .clear       (clear),
@@ -120,7 +189,8 @@ module dolmen_rd (
       .load        (load[b]),
       .load_rise   (load_rise[b]),
       .result_valid(gate_valid[b]),
-      .result_open (gate_open[b])
+      .result_open (gate_open[b]),
+      .pending     (gates_pending[b])
     );
   end
 
@@ -145,18 +215,10 @@ module dolmen_rd (
     .bits_checked (bits_checked)
   );
 
-  assign rd = seq_rd;
+  // The memory stand-in sees every read, the sequencer's and the port's
+  assign rd = any_rd;
 
   // Sequencer and registers
-  logic              train_req, recentre_req, check_req, force_codes;
-  logic [2:0][15:0]  timeout_limit, word_clocks;
-  logic [15:0]       check_bursts;
-  logic [1:0][3:0]   reg_ctle, trained_ctle;
-  logic [1:0][7:0]   reg_arm, trained_arm;
-  logic [15:0][6:0]  reg_dly, trained_dly;
-  logic [15:0][1:0]  reg_skip, trained_skip;
-  logic              busy, done, timeout, check_done, write_arm, write_ctle, write_dq;
-  logic [1:0]        timeout_stage;
 
   dolmen_seq #(
     .START_CLOCKS (START_CLOCKS),
@@ -178,13 +240,17 @@ module dolmen_rd (
     .reg_skip     (reg_skip),
     .timeout_limit(timeout_limit),
     .check_bursts (check_bursts),
+    .reads_idle   (reads_idle),
+    .bus_quiet    (bus_quiet),
+    .bus_active   (port_rd),
+    .word_valid   (rvalid),
     .rd           (seq_rd),
-    .rd_phase     (rd_phase),
+    .rd_phase     (seq_phase),
     .clear        (clear),
-    .flush        (flush),
+    .flush        (seq_flush),
     .restart      (restart),
     .free_run     (free_run),
-    .arm_delay    (arm_delay),
+    .arm_delay    (seq_arm_delay),
     .load         (load),
     .load_rise    (load_rise),
     .gate_valid   (gate_valid),
@@ -207,8 +273,13 @@ module dolmen_rd (
     .trained_arm  (trained_arm),
     .trained_ctle (trained_ctle),
     .trained_dly  (trained_dly),
-    .trained_skip (trained_skip)
+    .trained_skip (trained_skip),
+    .running      (running),
+    .read_latency (read_latency)
   );
+
+  // A stage starts only when no read is in flight and every whole word has been read out
+  assign reads_idle = port_idle && bus_quiet && !read_all && !(|dfi_rddata_en);
 
   dolmen_regs #(
     .TIMEOUT_GATE  (16'((5 * LEN_GATE + 3) / 4)),
@@ -243,6 +314,9 @@ module dolmen_rd (
     .timeout_stage(timeout_stage),
     .check_done   (check_done),
     .overflow     (|overflows),
+    .missed       (missed),
+    .refused      (refused),
+    .tphy_rdlat   (tphy_rdlat),
     .word_clocks  (word_clocks),
     .write_arm    (write_arm),
     .write_ctle   (write_ctle),

@@ -35,6 +35,9 @@ module dolmen_regs #(
   input  logic [1:0]        timeout_stage,
   input  logic              check_done,
   input  logic              overflow,
+  input  logic              missed,
+  input  logic              refused,
+  input  logic [5:0]        tphy_rdlat,
   input  logic [2:0][15:0]  word_clocks,
   input  logic              write_arm,
   input  logic              write_ctle,
@@ -47,7 +50,7 @@ module dolmen_regs #(
   input  logic [15:0]       bits_checked
 );
 
-  logic write, overflow_seen;
+  logic write, overflow_seen, missed_seen, refused_seen;
 
   assign write   = psel & penable & pwrite;
   assign pready  = 1'b1;
@@ -65,10 +68,14 @@ module dolmen_regs #(
       timeout_limit <= {TIMEOUT_DESKEW, TIMEOUT_CTLE, TIMEOUT_GATE};
       check_bursts  <= 16'd8;
       overflow_seen <= 1'b0;
+      missed_seen   <= 1'b0;
+      refused_seen  <= 1'b0;
     end else begin
-      train_req    <= write && paddr == 8'h00 && pwdata[0];
-      recentre_req <= write && paddr == 8'h00 && pwdata[1];
-      check_req    <= write && paddr == 8'h00 && pwdata[2];
+      // Start bits have their own register and clear themselves, so a start leaves every
+      // field of the control register as it was
+      train_req    <= write && paddr == 8'h30 && pwdata[0];
+      recentre_req <= write && paddr == 8'h30 && pwdata[1];
+      check_req    <= write && paddr == 8'h30 && pwdata[2];
       if (write && paddr == 8'h00) begin
         force_codes <= pwdata[3];
         pd          <= pwdata[4];
@@ -79,8 +86,13 @@ module dolmen_regs #(
       if (write && paddr == 8'h10) timeout_limit[2] <= pwdata[15:0];
       if (write && paddr == 8'h28) check_bursts <= pwdata[15:0];
 
+      // Sticky flags, each cleared by writing its own bit
       if (overflow) overflow_seen <= 1'b1;
       else if (write && paddr == 8'h04 && pwdata[6]) overflow_seen <= 1'b0;
+      if (missed) missed_seen <= 1'b1;
+      else if (write && paddr == 8'h04 && pwdata[8]) missed_seen <= 1'b0;
+      if (refused) refused_seen <= 1'b1;
+      else if (write && paddr == 8'h04 && pwdata[9]) refused_seen <= 1'b0;
     end
 
   // Codes, trained or written while forced
@@ -120,7 +132,8 @@ module dolmen_regs #(
     else if (psel)
       case (paddr)
         8'h00: prdata = {20'd0, term_code, 3'd0, pd, force_codes, 3'd0};
-        8'h04: prdata = {24'd0, check_done, overflow_seen, timeout_stage, 1'b0, timeout, done, busy};
+        8'h04: prdata = {22'd0, refused_seen, missed_seen, check_done, overflow_seen, timeout_stage,
+                         1'b0, timeout, done, busy};
         8'h08: prdata = {16'd0, timeout_limit[0]};
         8'h0c: prdata = {16'd0, timeout_limit[1]};
         8'h10: prdata = {16'd0, timeout_limit[2]};
@@ -130,6 +143,7 @@ module dolmen_regs #(
         8'h20: prdata = {24'd0, ctle_codes};
         8'h24: prdata = {16'd0, arm_delay};
         8'h28: prdata = {16'd0, check_bursts};
+        8'h2c: prdata = {26'd0, tphy_rdlat};
         8'hc0: prdata = {16'd0, bits_checked};
         default: prdata = '0;
       endcase

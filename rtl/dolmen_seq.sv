@@ -24,6 +24,10 @@ module dolmen_seq #(
   input  logic [15:0][1:0]  reg_skip,
   input  logic [2:0][15:0]  timeout_limit,
   input  logic [15:0]       check_bursts,
+  input  logic              reads_idle,
+  input  logic              bus_quiet,
+  input  logic              bus_active,
+  input  logic              word_valid,
 
   output logic              rd,
   output logic [2:0]        rd_phase,
@@ -56,11 +60,13 @@ module dolmen_seq #(
   output logic [1:0][7:0]   trained_arm,
   output logic [1:0][3:0]   trained_ctle,
   output logic [15:0][6:0]  trained_dly,
-  output logic [15:0][1:0]  trained_skip
+  output logic [15:0][1:0]  trained_skip,
+  output logic              running,
+  output logic [5:0]        read_latency
 );
 
-  typedef enum logic [2:0] {IDLE, START, ISSUE, DRAIN, FINISH} state_t;
-  typedef enum logic [2:0] {SWEEP, CONFIRM, CTLE, DESKEW, CHECK} phase_t;
+  typedef enum logic [2:0] {IDLE, WAIT, START, ISSUE, DRAIN, FINISH} state_t;
+  typedef enum logic [2:0] {SWEEP, CONFIRM, CTLE, DESKEW, CHECK, LATENCY} phase_t;
 
   localparam int SLOTS = CTLE_TAPS + 1;
   localparam logic [1:0] STAGE_GATE = 2'd1, STAGE_CTLE = 2'd2, STAGE_DESKEW = 2'd3;
@@ -76,6 +82,12 @@ module dolmen_seq #(
   logic [1:0]  results_in, missed, found_gate, found_ctle;
   logic [15:0] found_deskew;
   logic        sweep_ok, confirm_ok, ctle_ok, deskew_ok;
+  logic        train_wanted, recentre_wanted, check_wanted, flush_later;
+  logic [4:0]  issue_slot;
+  logic        seamless;
+  logic [15:0] first_issue, latency_now;
+  logic [1:0]  latency_seen;
+  logic [5:0]  latency_max;
 
   // Reads per phase
   always_comb
@@ -84,6 +96,7 @@ module dolmen_seq #(
       CONFIRM: reads_wanted = 16'(CONFIRM_READS);
       CTLE:    reads_wanted = 16'(CTLE_CODES * SLOTS);
       DESKEW:  reads_wanted = 16'(2 * DELAY_CODES);
+      LATENCY: reads_wanted = 16'd2;
       default: reads_wanted = check_bursts;
     endcase
 
@@ -99,6 +112,7 @@ module dolmen_seq #(
   assign counting    = state == ISSUE || state == DRAIN;
   assign taking      = counting || state == FINISH;
   assign out_of_time = state != IDLE && state != FINISH && clocks >= limit;
+  assign running     = state != IDLE;
   assign scan_result = result_valid && taking && results < reads_wanted;
 
   assign sweep_ok   = &found_gate;
@@ -119,6 +133,7 @@ module dolmen_seq #(
       CONFIRM: stage_failed = !confirm_ok;
       CTLE:    stage_failed = !ctle_ok;
       DESKEW:  stage_failed = !deskew_ok;
+      LATENCY: stage_failed = latency_seen != 2'd2;
       default: stage_failed = 1'b0;
     endcase
 
@@ -163,6 +178,15 @@ module dolmen_seq #(
       write_arm     <= 1'b0;
       write_ctle    <= 1'b0;
       write_dq      <= 1'b0;
+      train_wanted    <= 1'b0;
+      recentre_wanted <= 1'b0;
+      check_wanted    <= 1'b0;
+      flush_later     <= 1'b0;
+      issue_slot      <= '0;
+      first_issue     <= '0;
+      latency_seen    <= '0;
+      latency_max     <= '0;
+      read_latency    <= 6'd30;
     end else begin
       rd         <= 1'b0;
       clear      <= 1'b0;
@@ -174,11 +198,33 @@ module dolmen_seq #(
       clocks     <= (clocks == 16'hffff) ? clocks : clocks + 16'd1;
       if (result_valid && taking && results != 16'hffff) results <= results + 16'd1;
 
+      // Hold each request made while idle until no read is in flight
+      if (state == IDLE) begin
+        if (train_req && !force_codes) train_wanted <= 1'b1;
+        if (recentre_req && !force_codes) recentre_wanted <= 1'b1;
+        if (check_req) check_wanted <= 1'b1;
+      end
+
+      // Empty the FIFOs once more after a time-out, when the last late word has landed
+      if (flush_later && bus_quiet && state == IDLE) begin
+        flush       <= 1'b1;
+        flush_later <= 1'b0;
+      end
+
+      // Time each read of the latency phase from its issue to its word
+      if (word_valid && taking && phase == LATENCY && latency_seen != 2'd2) begin
+        latency_seen <= latency_seen + 2'd1;
+        if (latency_now[5:0] > latency_max || latency_now > 16'd63)
+          latency_max <= (latency_now > 16'd63) ? 6'd63 : latency_now[5:0];
+      end
+
       case (state)
         IDLE: begin
-          busy <= 1'b0;
-          if ((train_req || recentre_req) && !force_codes) begin
-            if (train_req) begin
+          busy <= train_wanted || recentre_wanted || check_wanted;
+          if ((train_wanted || recentre_wanted) && reads_idle && !flush_later) begin
+            train_wanted    <= 1'b0;
+            recentre_wanted <= 1'b0;
+            if (train_wanted) begin
               stage <= STAGE_GATE;
               phase <= SWEEP;
             end else begin
@@ -188,13 +234,14 @@ module dolmen_seq #(
             done          <= 1'b0;
             timeout       <= 1'b0;
             timeout_stage <= 2'd0;
-            if (train_req) word_clocks <= '0;
+            if (train_wanted) word_clocks <= '0;
             else word_clocks[2] <= '0;
             busy          <= 1'b1;
             clocks        <= '0;
             start_count   <= '0;
             state         <= START;
-          end else if (check_req) begin
+          end else if (check_wanted && reads_idle && !flush_later) begin
+            check_wanted <= 1'b0;
             stage       <= 2'd0;
             phase       <= CHECK;
             check_done  <= 1'b0;
@@ -205,6 +252,10 @@ module dolmen_seq #(
           end
         end
 
+        // Start the next phase once the last read's word has left
+        WAIT:
+          if (reads_idle) state <= START;
+
         // Clear the gates at a stage start, empty the FIFOs and restart the pattern. The first
         // read may follow at once: its words cannot reach the FIFOs within five word clocks.
         START: begin
@@ -212,9 +263,13 @@ module dolmen_seq #(
           reads       <= '0;
           results     <= '0;
           wait_clocks <= '0;
-          next_phase  <= '0;
+          issue_slot  <= '0;
+          latency_seen <= '0;
+          latency_max <= '0;
+          next_phase  <= (phase == LATENCY) ? 3'd6 : 3'd0;
           free_run    <= phase == CHECK;
-          if (start_count < 4'd2 && phase != CONFIRM && phase != CHECK) clear <= 1'b1;
+          if (start_count < 4'd2 && phase != CONFIRM && phase != CHECK && phase != LATENCY)
+            clear <= 1'b1;
           if (start_count == 4'd0) begin
             flush   <= 1'b1;
             restart <= 1'b1;
@@ -228,6 +283,8 @@ module dolmen_seq #(
             rd          <= 1'b1;
             rd_phase    <= next_phase;
             reads       <= reads + 16'd1;
+            issue_slot  <= (issue_slot == 5'(SLOTS - 1)) ? 5'd0 : issue_slot + 5'd1;
+            if (reads == 16'd0) first_issue <= clocks;
             next_phase  <= ahead[2:0];
             wait_clocks <= 16'(ahead[6:3]) - 16'd1;
             if (reads + 16'd1 >= reads_wanted) state <= DRAIN;
@@ -239,6 +296,7 @@ module dolmen_seq #(
             write_arm  <= phase == SWEEP && sweep_ok;
             write_ctle <= phase == CTLE && ctle_ok;
             write_dq   <= phase == DESKEW && deskew_ok;
+            if (phase == LATENCY && latency_seen == 2'd2) read_latency <= latency_max;
           end
 
         // End a stage that found no passing setting as a time-out. Its scan has a fixed length,
@@ -251,10 +309,11 @@ module dolmen_seq #(
             timeout_stage <= stage;
             clear         <= 1'b1;
             flush         <= 1'b1;
+            flush_later   <= 1'b1;
           end
           if (phase == CHECK) check_done <= 1'b1;
-          if (phase == DESKEW && !stage_failed) done <= 1'b1;
-          if (phase != CHECK && (phase != SWEEP || stage_failed))
+          if (phase == LATENCY && !stage_failed) done <= 1'b1;
+          if (phase != CHECK && ((phase != SWEEP && phase != DESKEW) || stage_failed))
             case (stage)
               STAGE_GATE: word_clocks[0] <= clocks;
               STAGE_CTLE: word_clocks[1] <= clocks;
@@ -265,19 +324,23 @@ module dolmen_seq #(
             case (phase)
               SWEEP: begin
                 phase <= CONFIRM;
-                state <= START;
+                state <= WAIT;
               end
               CONFIRM: begin
                 stage  <= STAGE_CTLE;
                 phase  <= CTLE;
                 clocks <= '0;
-                state  <= START;
+                state  <= WAIT;
               end
               CTLE: begin
                 stage  <= STAGE_DESKEW;
                 phase  <= DESKEW;
                 clocks <= '0;
-                state  <= START;
+                state  <= WAIT;
+              end
+              DESKEW: begin
+                phase <= LATENCY;
+                state <= WAIT;
               end
               default: ;
             endcase
@@ -290,6 +353,7 @@ module dolmen_seq #(
         state <= IDLE;
         flush <= 1'b1;
         if (stage != 2'd0) begin
+          flush_later   <= 1'b1;
           timeout       <= 1'b1;
           timeout_stage <= stage;
           clear         <= 1'b1;
@@ -303,9 +367,18 @@ module dolmen_seq #(
     end
 
   // Space reads 22 tCK apart. The sweep sends each arm step a pair, at tCK 0 and 6, because
-  // reads at the minimum gap arrive at both halves of the arm's grid.
-  assign gap   = (phase == SWEEP && reads[0]) ? 7'(8 * SWEEP_SPACING - READ_TCK) : 7'(READ_TCK);
-  assign ahead = gap + 7'(next_phase);
+  // reads at the minimum gap arrive at both halves of the arm's grid. Two reads at the same
+  // codes go as a seamless pair, 8 tCK apart: a CTLE code's discarded burst with its first tap,
+  // each deskew code's two bursts, and the latency phase's two.
+  assign seamless = (phase == CTLE && issue_slot == 5'd0) || (phase == DESKEW && !reads[0])
+                    || (phase == LATENCY && reads == 16'd0);
+  assign gap      = seamless ? 7'd8
+                    : (phase == SWEEP && reads[0]) ? 7'(8 * SWEEP_SPACING - READ_TCK)
+                    : 7'(READ_TCK);
+  assign ahead    = gap + 7'(next_phase);
+
+  // Issue to word, as the port counts it from dfi_rddata_en to dfi_rddata_valid
+  assign latency_now = clocks - first_issue - 16'(latency_seen);
 
   // Sweep arm steps in turn, one pair of reads per step
   always_ff @(posedge clk or negedge rst_n)
@@ -319,7 +392,7 @@ module dolmen_seq #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) idle_count <= '0;
-    else if (state != IDLE || rd || |open_sync) idle_count <= '0;
+    else if (state != IDLE || rd || bus_active || |open_sync) idle_count <= '0;
     else if (idle_count != 8'hff) idle_count <= idle_count + 8'd1;
 
   assign quiet = idle_count >= 8'd48;

@@ -106,7 +106,7 @@ def sent_words(sched):
 
 
 def lane(vdd, lost=0, slip=0, **options):
-    sched = lane_io.schedule(2, vdd=vdd)
+    sched = lane_io.schedule(2, seamless=1, vdd=vdd)
     return sched, make_waves(sched, sent_words(sched), group_rises(sched), vdd=vdd, lost=lost,
                              slip=slip, **options)
 
@@ -280,7 +280,7 @@ def test_sampling_instants_refuse_too_many_or_too_few_edges():
 
 def test_data_delay_finds_the_shift():
     print("data delay of a known shift")
-    sched = lane_io.schedule(2, vdd=1.8)
+    sched = lane_io.schedule(2, seamless=1, vdd=1.8)
     waves = make_waves(sched, sent_words(sched), group_rises(sched))
     assert lane_io.data_delay(sched, waves) == pytest.approx(DELAY, abs=4e-12)
     later = make_waves(sched, sent_words(sched), group_rises(sched), delay=2 * DELAY)
@@ -292,7 +292,7 @@ def test_data_delay_finds_the_shift():
 def test_data_delay_takes_the_longer_open_run(notch, centre):
     # A notch in every bit splits the open trials into runs of 150 and 320 ps, in both orders
     print(f"notch at {notch[0] * 1e12:.0f} ps into each bit")
-    sched = lane_io.schedule(2, vdd=1.8)
+    sched = lane_io.schedule(2, seamless=1, vdd=1.8)
     waves = make_waves(sched, sent_words(sched), group_rises(sched))
     time = waves.time
     diff = nrz(sched, time, DELAY, notch=notch)
@@ -305,7 +305,7 @@ def test_data_delay_takes_the_longer_open_run(notch, centre):
 
 def test_check_bits_counts_a_flipped_bit_by_position():
     print("one flipped bit in the second group of the second burst")
-    sched = lane_io.schedule(2, vdd=1.8)
+    sched = lane_io.schedule(2, seamless=1, vdd=1.8)
     words = [np.array(word) for word in sent_words(sched)]
     assert lane_io.check_bits(sched, make_waves(sched, words, group_rises(sched)), 1.8).errors == 0
     words[3][5] ^= 1
@@ -317,7 +317,7 @@ def test_check_bits_counts_a_flipped_bit_by_position():
 
 def test_check_bits_counts_swapped_groups():
     print("groups of a burst swapped")
-    sched = lane_io.schedule(2, vdd=1.8)
+    sched = lane_io.schedule(2, seamless=1, vdd=1.8)
     words = sent_words(sched)
     swapped = [words[1], words[0], words[2], words[3]]
     expected = int(np.count_nonzero(np.array(words[0]) != np.array(words[1]))) * 2
@@ -327,7 +327,7 @@ def test_check_bits_counts_swapped_groups():
 
 def test_check_bits_counts_a_missing_word_clock():
     print("the second word clock of the first burst missing")
-    sched = lane_io.schedule(2, vdd=1.8)
+    sched = lane_io.schedule(2, seamless=1, vdd=1.8)
     rises = group_rises(sched)
     words = sent_words(sched)
     check = lane_io.check_bits(sched, make_waves(sched, [words[0]] + words[2:],
@@ -338,7 +338,7 @@ def test_check_bits_counts_a_missing_word_clock():
 
 def test_check_bits_at_the_corner_supply():
     print("words at ss levels, read at the ss supply and at VDDQ")
-    sched = lane_io.schedule(2, vdd=SUPPLIES["ss"])
+    sched = lane_io.schedule(2, seamless=1, vdd=SUPPLIES["ss"])
     waves = make_waves(sched, sent_words(sched), group_rises(sched), vdd=SUPPLIES["ss"])
     assert lane_io.check_bits(sched, waves, SUPPLIES["ss"]).errors == 0
     with pytest.raises(ValueError, match="wclk runs from"):
@@ -372,7 +372,7 @@ ENERGY_TOLERANCE = 2e-3
 
 def test_energy_of_known_currents():
     print("energy and termination power in typed-in windows")
-    sched = lane_io.schedule(2, vdd=1.8)
+    sched = lane_io.schedule(2, seamless=1, vdd=1.8)
     energy, term_power = lane_io.energy(sched, energy_waves(sched), 1.8, 1.2)
     assert energy == pytest.approx(ENERGY_PER_BIT, rel=ENERGY_TOLERANCE, abs=0)
     assert term_power == pytest.approx(TERM_POWER, rel=ENERGY_TOLERANCE, abs=0)
@@ -381,7 +381,7 @@ def test_energy_of_known_currents():
 @pytest.mark.parametrize("shift", [UI, -UI])
 def test_energy_catches_a_shifted_window(shift):
     print(f"currents moved by {shift * 1e12:.0f} ps against the windows")
-    sched = lane_io.schedule(2, vdd=1.8)
+    sched = lane_io.schedule(2, seamless=1, vdd=1.8)
     energy, term_power = lane_io.energy(sched, energy_waves(sched, shift), 1.8, 1.2)
     assert energy != pytest.approx(ENERGY_PER_BIT, rel=ENERGY_TOLERANCE, abs=0)
     assert term_power != pytest.approx(TERM_POWER, rel=ENERGY_TOLERANCE, abs=0)
@@ -389,7 +389,7 @@ def test_energy_catches_a_shifted_window(shift):
 
 def test_energy_catches_swapped_supplies():
     print("VDD and VDDQ swapped")
-    sched = lane_io.schedule(2, vdd=1.8)
+    sched = lane_io.schedule(2, seamless=1, vdd=1.8)
     energy, term_power = lane_io.energy(sched, energy_waves(sched), 1.2, 1.8)
     assert energy != pytest.approx(ENERGY_PER_BIT, rel=ENERGY_TOLERANCE, abs=0)
     assert term_power != pytest.approx(TERM_POWER, rel=ENERGY_TOLERANCE, abs=0)
@@ -397,7 +397,7 @@ def test_energy_catches_swapped_supplies():
 
 def test_energy_refuses_a_sparse_window():
     print("waveform sampled every 2 ns")
-    sched = lane_io.schedule(2, vdd=1.8)
+    sched = lane_io.schedule(2, seamless=1, vdd=1.8)
     waves = energy_waves(sched)
     sparse = lane_io.Waves(time=waves.time[::400],
                            columns={name: values[::400] for name, values in waves.columns.items()})
@@ -455,12 +455,72 @@ def test_read_waves_rejects_a_missing_file(tmp_path):
         lane_io.read_waves(tmp_path / "none.dat")
 
 
+# Seamless runs
+
+def seamless_lane(vdd, lost=0, slip=0):
+    """Two seamless pairs, the lost edges at the start of each pair only."""
+    sched = lane_io.schedule(4, seamless=2, vdd=vdd)
+    waves = make_waves(sched, sent_words(sched), group_rises(sched), vdd=vdd, slip=slip)
+    if lost:
+        lag = strobe_lag(slip)
+        ck_rises, ckb_rises = [], []
+        for run in lane_io.groups(sched):
+            edges = np.concatenate([burst.edges for burst in run])[lost:] + lag
+            rising = np.concatenate([burst.rising for burst in run])[lost:]
+            ck_rises += list(edges[rising])
+            ckb_rises += list(edges[~rising])
+        waves.columns["ck"] = clock(waves.time, ck_rises, vdd)
+        waves.columns["ckb"] = clock(waves.time, ckb_rises, vdd)
+    return sched, waves
+
+
+def test_groups_pair_seamless_bursts():
+    print("seamless pairs grouped, gapped bursts apart")
+    assert [len(run) for run in lane_io.groups(lane_io.schedule(8, vdd=1.8))] == [2, 2, 2, 2]
+    assert [len(run) for run in lane_io.groups(lane_io.schedule(3, seamless=1, vdd=1.8))] == [1, 1, 1]
+    assert len(lane_io.burst_windows(lane_io.schedule(4, seamless=2, vdd=1.8))) == 2
+
+
+@pytest.mark.parametrize("lost, slip", CASES)
+def test_sampling_instants_run_on_through_a_seamless_pair(lost, slip):
+    print(f"seamless pairs, {lost} edges lost, slip {slip}")
+    sched, waves = seamless_lane(1.8, lost=lost, slip=slip)
+    assert instants_match(sched, *lane_io.sampling_instants(sched, waves, 2 - slip - lost, 1.8))
+    for wrong in {0, 1, 2} - {2 - slip - lost}:
+        try:
+            found = lane_io.sampling_instants(sched, waves, wrong, 1.8)
+        except ValueError:
+            continue
+        assert not instants_match(sched, *found)
+
+
+def test_check_bits_through_seamless_pairs():
+    print("words of seamless pairs, then one word clock lost in the second burst")
+    sched, waves = seamless_lane(1.8)
+    assert lane_io.check_bits(sched, waves, 1.8).errors == 0
+    words, rises = sent_words(sched), group_rises(sched)
+    broken = make_waves(sched, words[:2] + words[3:], rises[:2] + rises[3:])
+    check = lane_io.check_bits(sched, broken, 1.8)
+    assert check.errors > 0
+
+
+def test_energy_counts_a_seamless_pair_once():
+    print("energy over seamless pairs")
+    # Each pair's window runs 4.5 tCK before its data to 3 tCK after, 23.5 ns, so 1 mA at
+    # 1.8 V gives 1.8 V x 1 mA x 47 ns over 64 bits; windows a burst would count 62 ns
+    sched = lane_io.schedule(4, seamless=2, vdd=1.8)
+    waves = make_waves(sched, sent_words(sched), group_rises(sched))
+    energy, term_power = lane_io.energy(sched, waves, 1.8, 1.2)
+    assert energy == pytest.approx(1.8 * 1e-3 * 47e-9 / 64, rel=ENERGY_TOLERANCE, abs=0)
+    assert term_power == pytest.approx(1.2 * 10e-3, rel=ENERGY_TOLERANCE, abs=0)
+
+
 # Planted bugs, each applied to a copy of dolmen/lane_io.py
 
 PLANTED = {
     "skip_off_by_one": """Deliberate test bug: each bit takes the edge after its own.
--        chosen = edges[skip:skip + stimulus.BURST_LENGTH]
-+        chosen = edges[skip + 1:skip + 1 + stimulus.BURST_LENGTH]
+-        chosen = edges[skip:skip + length]
++        chosen = edges[skip + 1:skip + 1 + length]
 """,
     "fixed_threshold": """Deliberate test bug: clocks sliced at a fixed 0.9 V.
 -    return crossings(waves.time, wave, vdd / 2)
@@ -471,12 +531,12 @@ PLANTED = {
 +    return crossings(waves.time, -wave, -vdd / 2)
 """,
     "bits_one_late": """Deliberate test bug: each instant paired with the bit before it.
--        expected.extend(int(bit) for bit in burst.bits)
-+        expected.extend(int(bit) for bit in np.roll(burst.bits, 1))
+-        expected.extend(int(bit) for member in run for bit in member.bits)
++        expected.extend(int(bit) for member in run for bit in np.roll(member.bits, 1))
 """,
     "window_one_ui_late": """Deliberate test bug: burst windows start one UI late.
--    return [(burst.data_start - WINDOW_BEFORE,
-+    return [(burst.data_start + UI - WINDOW_BEFORE,
+-    return [(run[0].data_start - WINDOW_BEFORE,
++    return [(run[0].data_start + UI - WINDOW_BEFORE,
 """,
 }
 
@@ -512,7 +572,7 @@ def known_answers_hold(module):
                 return False
         except ValueError:
             return False
-    sched = lane_io.schedule(2, vdd=1.8)
+    sched = lane_io.schedule(2, seamless=1, vdd=1.8)
     energy, term_power = module.energy(sched, energy_waves(sched), 1.8, 1.2)
     return (energy == pytest.approx(ENERGY_PER_BIT, rel=ENERGY_TOLERANCE, abs=0)
             and term_power == pytest.approx(TERM_POWER, rel=ENERGY_TOLERANCE, abs=0))

@@ -27,12 +27,21 @@ module fifo_tb;
   logic [15:0]       wclk = '0;
   logic [3:0]        term_code;
   logic              pd;
+  logic [3:0]        dfi_rddata_en = '0;
+  logic [15:0][15:0] dfi_rddata;
+  logic              dfi_rddata_valid;
+  logic [5:0]        tphy_rdlat;
+  logic              irq;
   logic [15:0][15:0] rdata;
-  logic              rvalid, irq;
+  logic              rvalid;
 
   always #(CLOCK_PS / 2) clk = ~clk;
 
   dolmen_rd u_rd (.*);
+
+  // No read goes through the port here, so watch every word read out
+  assign rdata  = u_rd.rdata;
+  assign rvalid = u_rd.rvalid;
 
   function automatic logic [15:0] word_of(input int burst, input int dq);
     return {8'(burst), 4'(dq), 4'ha};

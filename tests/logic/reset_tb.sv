@@ -24,19 +24,22 @@ module reset_tb;
   logic [15:0]       wclk = '0;
   logic [3:0]        term_code;
   logic              pd;
-  logic [15:0][15:0] rdata;
-  logic              rvalid, irq;
+  logic [3:0]        dfi_rddata_en = '0;
+  logic [15:0][15:0] dfi_rddata;
+  logic              dfi_rddata_valid;
+  logic [5:0]        tphy_rdlat;
+  logic              irq;
 
   always #4 clk = ~clk;
 
   dolmen_rd u_rd (.*);
 
   // Every output bit in one vector
-  localparam int WIDTH = 32 + 1 + 1 + 1 + 16 + 3 + 2 + 2 + 8 + 112 + 32 + 4 + 1 + 256 + 1 + 1;
+  localparam int WIDTH = 32 + 1 + 1 + 1 + 16 + 3 + 2 + 2 + 8 + 112 + 32 + 4 + 1 + 256 + 1 + 6 + 1;
   logic [WIDTH-1:0] outputs;
 
   assign outputs = {prdata, pready, pslverr, rd, rd_word, rd_phase, arm, clr, ctle_code, dly_code, skip,
-                    term_code, pd, rdata, rvalid, irq};
+                    term_code, pd, dfi_rddata, dfi_rddata_valid, tphy_rdlat, irq};
 
   function automatic int unknown_bits(input logic [WIDTH-1:0] value);
     int count = 0;

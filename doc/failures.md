@@ -559,6 +559,27 @@ The cause is not yet traced. The model's gate timer is still the latency from pr
 the shortest low that opens the gate, which review T5 changes. Open, listed under
 `logic_failures`.
 
+**Codes changed while open_d was still high.** Codes loaded half a word clock before arm changed
+while the last burst's open_d was still high at ss, at the minimum gap with a long lead, and no
+125 MHz edge falls between open_d falling and arm rising. Fix: codes change on the edge that raises
+arm, and the model's R6 check allows a change at that edge (the gate cannot open before a low of pre
+that begins after arm and lasts the timer).
+
+**Seamless pair closed after its first burst.** A read at tCK 2 or 6 leads its burst by 2 ns more
+than one at tCK 0 on the same arm step, and its one-word-clock arm fell before the first burst's
+ninth fall, so the gate closed (logic bench at ss). Fix: arms of tCK 2 and 6 reads last 1.5 word
+clocks.
+
+**False port miss on seamless reads.** The second read of a seamless run sampled the gate's open
+after the gate had already closed. Fix: each read samples open in its own window, one and two
+clocks after its arm.
+
+**Latency printed one clock high.** The logic bench rounded the clock count twice. Fix: it takes the
+whole count.
+
+**Model build of 420 CPU s.** Verilator unrolled the CTLE model's span search into 113 MB of C++.
+Fix: the builds cap unrolling.
+
 **make params stopped before its copy.** `signoff sim` exits non-zero when a row is missed, and
 the blocks bench misses `slicer_edges` at every corner, so the fitted parameters were never
 copied. Fix: the target goes on to the copy, which fails only when the bench wrote no file.
@@ -587,3 +608,19 @@ gives it back.
 **Strobe chain bench took the CTLE's crossing before the pad's.** The CTLE's peaking moves its
 output's zero crossing up to 3 ps ahead of the pad's. Fix: the search starts half a UI before the
 pad crossing.
+
+**Model deser dropped seamless bursts.** The model counted edges past 16 and discarded them without
+an assertion, so the second burst of a seamless pair vanished. Fix: the deser counts modulo 16 while
+open_d is high, and the gate re-arms its close on every eighth fall, as the circuit does.
+
+**Model parameters typed in.** The pre threshold, dqs_rx's hysteresis, the slicer's offset and
+aperture and wclk's width were constants, the deser's setup was clamped at 50 ps, and the gate timer
+was the mean latency from pre to open. Fix: each comes from its bench at the corner, and the fit
+stops on a missing figure. At tt (schematic, dqs_rx and slicer benches) pre switches at -130.6 mV
+and -99.3 mV against the typed -150 mV, dqs's hysteresis is 10.7 mV against 5 mV, and the
+aperture is up to 36.5 ps against 20 ps.
+
+**Model assertions that could not fire or did not stop.** The slicer compared its own decision
+instant (at most 26 ps) with 170 ps, its queue never filled, dqs_rx counted late edges unchecked,
+and a `$error` in Icarus prints and exits 0. Fix: `$fatal` in every check, and each check has a
+case that fires it.
