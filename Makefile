@@ -57,10 +57,9 @@ channel esd term bias ctle dqs_rx dqs_gate strobe_dly slicer deser strobe_chain:
 	$(BENCH) block $@ --corner $(CORNER)
 
 # design-review decks
+# strobe delay at codes 0 and 127 into the deser, now the deser bench itself
 r2: setup
-	for corner in ss ff; do for code in 0 127; do \
-		$(DECK) bench/r2_dly_deser.sp --corner $$corner --param code=$$code \
-			--dir build/run/r2_$${corner}_$$code || exit 1; done; done
+	for corner in ss ff; do $(BENCH) block deser --corner $$corner || exit 1; done
 
 r5: setup
 	for corner in tt ff; do $(PYTHON) bench/dqs_gate.py --corner $$corner --r5 || exit 1; done
@@ -70,9 +69,7 @@ r6: setup
 
 # generated sources
 generate:
-	python3 tools/deser_gen.py
 	python3 tools/deser_tran_gen.py
-	python3 tools/r2_gen.py
 	$(PYTHON) tests/cases/make_eye_cases.py
 	$(PYTHON) tests/cases/make_channel_cases.py
 	$(PYTHON) tests/cases/make_ctle_cases.py

@@ -17,9 +17,13 @@ BENCH = ROOT / "bench"
 TCK = 1e-9
 TSTART = 4e-9
 TBURST = 22 * TCK
-# Edges the strobe must carry in each window: bursts A and B, then the seamless pair C and D
+# Bursts run on in the seamless group, with arm held high over every end but the last
+SEAMLESS = 3
+# Edges the strobe must carry in each window: bursts A and B, then the seamless group
 EXPECTED = {"dqs_gate_edges_passed": 18, "dqs_gate_edges_passed_gap": 18,
-            "dqs_gate_seamless_edges": 34}
+            "dqs_gate_seamless_edges": 2 * (8 * SEAMLESS + 1)}
+# The group's last burst starts its data this long into the third window
+LAST_BURST = (2.5 + 8 * (SEAMLESS - 1)) * TCK
 WAVES = ["dqs", "dqs_b", "pre", "arm", "clr", "strobe", "strobe_end", "strobe_b", "open",
          "open_end", "ck"]
 # The gate must be open this long before the first toggling rise of dqs reaches it
@@ -117,6 +121,16 @@ def analyse(path, vdd):
     figures["dqs_gate_delay_ps"] = 1e12 * max(delays.values())
     figures["dqs_gate_dcd_ps"] = 1e12 * abs(delays[1] - delays[-1])
 
+    # Count the falls of dqs from the group's last burst to the gate's closing
+    group = windows[2]
+    shut = closes[closes > group]
+    falls = crossings(time, waves["dqs"], half, -1)
+    if shut.size == 0:
+        raise MeasureError("the gate never closes after the seamless group")
+    last = group + LAST_BURST
+    figures["dqs_gate_seamless_close_fall"] = int(np.sum((falls > last) & (falls < shut[0])))
+    figures["dqs_gate_seamless_early_close"] = int(shut[0] < last)
+
     # Fail on a missed edge, a stray opening or a glitch
     faults = [f"{name} = {figures[name]:.0f}, not {want}" for name, want in EXPECTED.items()
               if figures[name] != want]
@@ -125,6 +139,11 @@ def analyse(path, vdd):
                       "closes, not 3")
     if figures["dqs_gate_glitches"]:
         faults.append(f"{figures['dqs_gate_glitches']} strobe pulses under 0.3 tCK")
+    if figures["dqs_gate_seamless_early_close"]:
+        faults.append("the gate closed before the seamless group's last burst")
+    elif figures["dqs_gate_seamless_close_fall"] != 9:
+        faults.append(f"the gate closed on fall {figures['dqs_gate_seamless_close_fall']} of the "
+                      "seamless group's last burst, not on its ninth")
 
     # Check that arm came back while pre was still high for A's postamble
     arm_back = first_after(crossings(time, waves["arm"], half, 1), ARM_BACK - TCK / 2,
@@ -253,37 +272,40 @@ def measure_lead(corner, run_root, code):
 
 
 def measure_fit(corner, run_root):
-    """Edges, delay and latency of the transient deck alone, which the model's fit takes."""
-    return measure(corner, run_root, with_opening=False)
+    """Edges, delay and latency of the transient deck and the shortest opening low, which the
+    model's fit takes."""
+    return measure(corner, run_root, with_lead=False)
 
 
-def measure(corner, run_root, with_opening=True):
-    """Edges per burst with no clr between bursts, openings, delay and current, the opening's
-    margin behind dqs_rx and the shortest opening low at one corner."""
+def measure(corner, run_root, with_lead=True):
+    """Edges per burst with no clr between bursts, openings, delay and current, the shortest
+    opening low and, with with_lead, the opening's margin behind dqs_rx at one corner."""
     code = TERM_CODE[CORNERS[corner]["res"]]
-    log(f"two bursts at the minimum gap and a seamless pair at {corner}, no clr between them")
+    log(f"two bursts at the minimum gap and {SEAMLESS} seamless bursts at {corner}, "
+        "no clr between them")
     folder = Path(run_root) / f"dqs_gate_tran_{corner}"
-    result = run_deck(BENCH / "dqs_gate_tran.sp", folder, corner, expect=["dqs_gate_idd_ua"])
+    result = run_deck(BENCH / "dqs_gate_tran.sp", folder, corner, {"nseam": SEAMLESS},
+                      expect=["dqs_gate_idd_ua"])
     cpu = LAST_RUN.cpu
     figures = {"dqs_gate_idd_ua": result["dqs_gate_idd_ua"]}
     found, faults = analyse(folder / "dqs_gate_tran.txt", CORNERS[corner]["vdd"])
     figures.update(found)
 
     # Time the opening behind the receiver and sweep the lone low of pre
-    if with_opening:
+    if with_lead:
         lead, more = measure_lead(corner, run_root, code)
         figures.update(lead)
         cpu += more
-        swept, more = measure_sweep(corner, run_root)
-        figures.update(swept)
-        cpu += more
+    swept, more = measure_sweep(corner, run_root)
+    figures.update(swept)
+    cpu += more
     figures["dqs_gate_cpu_s"] = cpu
 
     # Fail on a late opening or a low of pre too short to be a preamble
-    if with_opening and figures["dqs_gate_open_margin_ns"] <= 0:
+    if with_lead and figures["dqs_gate_open_margin_ns"] <= 0:
         faults.append(f"the gate opens {-figures['dqs_gate_open_margin_ns']:.3f} ns too late "
                       "for edge -2")
-    if with_opening and figures["dqs_gate_min_open_low_tck"] < MIN_OPEN_LOW / TCK:
+    if figures["dqs_gate_min_open_low_tck"] < MIN_OPEN_LOW / TCK:
         faults.append(f"a low of {figures['dqs_gate_min_open_low_tck']:.2f} tCK opens the gate")
     for name, value in figures.items():
         log(f"{name} = {value:.4g}")

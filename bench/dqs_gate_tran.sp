@@ -1,11 +1,11 @@
-* DQS gate, two bursts at the minimum gap and a seamless pair
+* DQS gate, two bursts at the minimum gap and a seamless group
 
 .include corner.spice
 .include cells.spice
 .include ../lane/dq_lane.sp
 
-.param tck=1n tramp=30p tstart=4n
-.param tburst={22*tck} tstop={tstart+3*tburst+4*tck}
+.param tck=1n tramp=30p tstart=4n nseam=3
+.param tburst={22*tck} tstop={tstart+2*tburst+(8*nseam+10)*tck}
 * Receiver timing: pre rises tpre into the static preamble, dqs lags the pads by trx, and pre
 * flags each low half for tlow and the postamble for tpost.
 .param tpre=0.45n trx=0.2n tlow=0.43n tpost=0.9n
@@ -17,17 +17,18 @@ vgate vdd_gate 0 {vdd}
 vother vdd_other 0 {vdd}
 
 * Strobe low intervals at the receiver outputs
-* Bursts A and B are 14 tCK apart from data end to data start, and C runs on into D with no
-* preamble. dqs rests high in the idle, which gives the gate a fall before every preamble.
+* Bursts A and B are 14 tCK apart from data end to data start, and the group that follows runs
+* nseam bursts on with no preamble between them. dqs rests high in the idle, which gives the gate
+* a fall before every preamble.
 vls1 lo ls1 pulse(0 {vdd} {tstart+trx-tramp/2} {tramp} {tramp} {2*tck-tramp} {tburst} 3)
 vls2 ls1 ls2 pulse(0 {vdd} {tstart+trx+2.5*tck-tramp/2} {tramp} {tramp} {tck/2-tramp} {tck} 9)
 vls3 ls2 ls3 pulse(0 {vdd} {tstart+tburst+trx+2.5*tck-tramp/2} {tramp} {tramp} {tck/2-tramp} {tck} 9)
-vls4 ls3 0 pulse(0 {vdd} {tstart+2*tburst+trx+2.5*tck-tramp/2} {tramp} {tramp} {tck/2-tramp} {tck} 17)
+vls4 ls3 0 pulse(0 {vdd} {tstart+2*tburst+trx+2.5*tck-tramp/2} {tramp} {tramp} {tck/2-tramp} {tck} {8*nseam+1})
 vlb0 lob lb0 {vdd}
 vlb1 lb0 lb1 pulse(0 {-vdd} {tstart+trx-tramp/2} {tramp} {tramp} {2*tck-tramp} {tburst} 3)
 vlb2 lb1 lb2 pulse(0 {-vdd} {tstart+trx+2.5*tck-tramp/2} {tramp} {tramp} {tck/2-tramp} {tck} 9)
 vlb3 lb2 lb3 pulse(0 {-vdd} {tstart+tburst+trx+2.5*tck-tramp/2} {tramp} {tramp} {tck/2-tramp} {tck} 9)
-vlb4 lb3 0 pulse(0 {-vdd} {tstart+2*tburst+trx+2.5*tck-tramp/2} {tramp} {tramp} {tck/2-tramp} {tck} 17)
+vlb4 lb3 0 pulse(0 {-vdd} {tstart+2*tburst+trx+2.5*tck-tramp/2} {tramp} {tramp} {tck/2-tramp} {tck} {8*nseam+1})
 
 * pre high over each static preamble, each low half and the postamble
 vps0 preb ps0 {vdd}
@@ -35,18 +36,19 @@ vps1 ps0 ps1 pulse(0 {-vdd} {tstart+tpre-tramp/2} {tramp} {tramp} {2*tck+trx-tpr
 vps2 ps1 ps2 pulse(0 {-vdd} {tstart+trx+2.5*tck-tramp/2} {tramp} {tramp} {tlow-tramp} {tck} 8)
 vps3 ps2 ps3 pulse(0 {-vdd} {tstart+trx+10.5*tck-tramp/2} {tramp} {tramp} {tpost-tramp} {tburst} 2)
 vps4 ps3 ps4 pulse(0 {-vdd} {tstart+tburst+trx+2.5*tck-tramp/2} {tramp} {tramp} {tlow-tramp} {tck} 8)
-vps5 ps4 ps5 pulse(0 {-vdd} {tstart+2*tburst+trx+2.5*tck-tramp/2} {tramp} {tramp} {tlow-tramp} {tck} 16)
-vps6 ps5 0 pulse(0 {-vdd} {tstart+2*tburst+trx+18.5*tck-tramp/2} {tramp} {tramp} {tpost-tramp} {tck} 1)
+vps5 ps4 ps5 pulse(0 {-vdd} {tstart+2*tburst+trx+2.5*tck-tramp/2} {tramp} {tramp} {tlow-tramp} {tck} {8*nseam})
+vps6 ps5 0 pulse(0 {-vdd} {tstart+2*tburst+trx+(2.5+8*nseam)*tck-tramp/2} {tramp} {tramp} {tpost-tramp} {tck} 1)
 
 * Logic controls
 * clr resets the gate once at the start, and never between bursts. arm falls during the data of
-* A and of D, rises again across A's postamble, and stays high over C's end.
+* A and of the group's last burst, rises again across A's postamble, and stays high over the end
+* of every earlier burst of the group.
 varm armb 0 pwl 0 {vdd} {tstart-2*tck} {vdd} {tstart-2*tck+tramp} 0
 + {tstart+7*tck} 0 {tstart+7*tck+tramp} {vdd}
 + {tstart+11*tck} {vdd} {tstart+11*tck+tramp} 0
 + {tstart+tburst+7*tck} 0 {tstart+tburst+7*tck+tramp} {vdd}
 + {tstart+tburst+13*tck} {vdd} {tstart+tburst+13*tck+tramp} 0
-+ {tstart+2*tburst+15*tck} 0 {tstart+2*tburst+15*tck+tramp} {vdd}
++ {tstart+2*tburst+(8*nseam-1)*tck} 0 {tstart+2*tburst+(8*nseam-1)*tck+tramp} {vdd}
 vclr clrb 0 pwl 0 0 {tstart-3*tck} 0 {tstart-3*tck+tramp} {vdd}
 
 * Drive the gate's inputs as dqs_rx drives them

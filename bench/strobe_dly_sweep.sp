@@ -26,11 +26,11 @@ vd4 d4 0 dc 0
 vd5 d5 0 dc 0
 vd6 d6 0 dc 0
 
-* strobe from an inverter pair, 60 ps edges at its input
+* strobe from a copy of the gate's output stage, 60 ps edges at its input
 * It starts high and falls first, so the measured rise follows a fall 0.5 ns before it, as a
 * data edge follows the one before it, and the run ends a period earlier.
 vclk clk_src 0 pulse({vdd} 0 0.05n 60p 60p 440p 1n)
-xdrv_clk clk_src strobe vdrv 0 strobe_dly_bench_driver
+xdrv_clk clk_src strobe vdrv 0 strobe_dly_gate_driver
 
 * other seven branches of the strobe wire, lumped
 cbranches strobe 0 {7*cbranch}
@@ -69,6 +69,7 @@ set num_threads=1
 * Codes code_first to code_last, every one of them, rounded because .csparam carries 115 as
 * 115 - 1.4e-14, whose bits are those of 114
 let c = floor(code_first_cs + 0.5)
+let first = c
 let last = floor(code_last_cs + 0.5)
 while c <= last
   let v0 = vdd_cs*(floor(c/1) - 2*floor(c/2))
@@ -87,8 +88,14 @@ while c <= last
   alter vd6 dc = $&v6
   let applied = (v0 + 2*v1 + 4*v2 + 8*v3 + 16*v4 + 32*v5 + 64*v6)/vdd_cs
 
-  * Simulate past the second fall's edges at ck and ckb
-  let tstop = (1.3 + 1.15*dscale_cs*(0.35 + 0.125*c/8))*1e-9
+  * Stop just past the second fall's edges at ck and ckb
+  * The first code of a run takes a bound scaled from tt; every later one stops where the
+  * code before it ended plus 0.12 ns per dscale, well over the largest step.
+  if c > first
+    let tstop = $stop_next
+  else
+    let tstop = (1.3 + 1.15*dscale_cs*(0.35 + 0.125*c/8))*1e-9
+  end
   tran 10p $&tstop
 
   * Time the rise after the first fall and the second fall
@@ -103,8 +110,15 @@ while c <= last
   let ck_fall = (t_ck_fall - t_in_fall)*1e12
   let ckb_rise = (t_ckb_rise - t_in_fall)*1e12
   let ckb_fall = (t_ckb_fall - t_in_rise)*1e12
-  let dcd_pair = abs(ckb_rise - delay)
+  let skew = ckb_rise - delay
+  let dcd_pair = abs(skew)
   let dcd_ck = abs(ck_fall - delay)
+  let reach = ck_fall
+  if ckb_rise > reach
+    let reach = ckb_rise
+  end
+  let stop_next = t_in_fall + reach*1e-12 + 0.12e-9*dscale_cs
+  set stop_next = "$&stop_next"
 
   * Take the supply charge of the three edges, a period and a half of the strobe
   meas tran q_block integ i(vblock) from=0 to=$&tstop
@@ -120,6 +134,7 @@ while c <= last
   echo "idd_ma_c$&c = $&idd"
   echo "cin_ff_c$&c = $&cin"
   echo "code_applied_c$&c = $&applied"
+  echo "skew_ps_c$&c = $&skew"
   destroy all
   let c = c + 1
 end

@@ -2,6 +2,7 @@
 .include corner.spice
 .include cells.spice
 .include strobe_dly_bench_driver.sp
+.include deser_clock_load.sp
 .param code=0
 .param tstop=6n
 .param topen_fall=0.6n
@@ -34,9 +35,9 @@ vd4 d4 0 {vdd*b4}
 vd5 d5 0 {vdd*b5}
 vd6 d6 0 {vdd*b6}
 
-* strobe from an inverter pair, 60 ps edges at its input
+* strobe from a copy of the gate's output stage, 60 ps edges at its input
 vclk clk_src 0 pulse(0 {vdd} 0.2n 60p 60p 440p 1n)
-xdrv_clk clk_src strobe vdrv 0 strobe_dly_bench_driver
+xdrv_clk clk_src strobe vdrv 0 strobe_dly_gate_driver
 
 * other seven branches of the strobe wire, lumped
 cbranches strobe 0 {7*cbranch}
@@ -65,6 +66,9 @@ xslicer_f inp inn ckb vdrv 0 qf qfb slicer
 cwire_ck ck 0 {cwire_ck}
 cwire_ckb ckb 0 {cwire_ck}
 cload_open_d open_d 0 {cload_open_d}
+
+* deser clock inputs
+xdeser_load ck ckb vdrv 0 deser_clock_load
 
 .options klu
 

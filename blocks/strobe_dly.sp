@@ -17,8 +17,9 @@ Cw_m2 m2 vss 1.4f
 
 * Turn-back cell, one coarse tap
 * With s high the edge goes on to the next cell and comes back through c; with s low it turns
-* here through b and c, and the next cells see a static high. Every tap adds the forward and
-* the return nand, one rise and one fall, so the pair cancels in duty cycle.
+* here through b and c, and the next cells see a static high. The forward and the return nand
+* of a tap move the same way on a given edge, so a tap shifts the duty cycle by twice a nand's
+* rise against its fall, and odd coarse codes sit about 5 ps (tt) to 10 ps (ss_cold) from even.
 .subckt strobe_dly_cell f fn r rn s sb vdd vss
 xa f s fn vdd vss strobe_dly_nand
 xb f sb t vdd vss strobe_dly_nand
@@ -200,7 +201,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=5.18 ps
 .ends strobe_dly_gate_drive
 
 * Fine load on one node
-* Binary units, half of each fine bit; the other half sits on the line's output.
+* Binary units, half of each fine bit; the other half sits on the node's inverse.
 .subckt strobe_dly_bank n fd0 fb0 fd1 fb1 fd2 fb2 vdd vss wcu=0.9
 xu0 n fd0 fb0 vdd vss strobe_dly_unit ws=0.42 wc=0.42 lc={wcu/3} $ at minimum width, so a shorter gate
 xu1 n fd1 fb1 vdd vss strobe_dly_unit ws=0.74 wc={max(0.42, 0.74*wcu)} lc={0.37*wcu/max(0.42, 0.74*wcu)} $ gate area 0.37 wcu
@@ -208,21 +209,24 @@ xu2 n fd2 fb2 vdd vss strobe_dly_unit ws=1.68 wc={max(0.42, 1.68*wcu)} lc={0.84*
 .ends strobe_dly_bank
 
 * Complementary clock split
-* An always-on pass gate stands in for the inverter of the other branch, so y and yb are each
-* two stages from a. The drivers carry a slicer clock, the deser's clock inputs and wire, about
-* 45 fF; yb's is wider because the pass gate's slow ramp delays it more when the fine load is on.
+* A fixed-slope inverter feeds both branches, so they see the same edge at every fine code. An
+* always-on pass gate stands in for the inverter of the other branch, so y and yb are each two
+* stages from m. The drivers carry a slicer clock, the deser's clock inputs and wire.
 .subckt strobe_dly_split a y yb vdd vss
-xn1 p a vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ threshold above mid-rail: on a slow rising input this branch otherwise runs early
-xp1 p a vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ with xn1, centres ck against ckb over the fine codes
-xtn a vdd q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always on, delay close to xn1
-xtp a vss q vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ always on, ratio as xp1
+xbn m a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the fine node
+xbp m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 $ ratio centres ckb against ck over the codes and corners
+xn1 p m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay close to the pass gate's
+xp1 p m vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ ratio as xp2
+xtn m vdd q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always on, delay close to xn1
+xtp m vss q vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ always on, as strong as xtn
 
 * output drivers
-xon1 y p vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ slicer and deser clock load
-xop1 y p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio as xp1
-xon2 yb q vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ trims y to yb skew toward zero over the fine codes
-xop2 yb q vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ ratio as xon2
+xon1 yb p vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ slicer and deser clock load
+xop1 yb p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio as xon1
+xon2 y q vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ wider than xon1 for the pass gate's slower edge
+xop2 y q vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ ratio as xon2
 
+Cw_m m vss 1.8f
 Cw_p p vss 1.8f
 Cw_q q vss 1.8f
 .ends strobe_dly_split
@@ -291,8 +295,9 @@ Cw_sb15 sb15 vss 3.6f
 .ends strobe_dly_select
 
 * Strobe path
-* One inverter takes the slow strobe wire at mid-rail. Its output and the line's output carry
-* the fine loads, so the fine code adds no stage.
+* One inverter takes the slow strobe wire at mid-rail. The line's output and its inverse each carry
+* half of the fine load, so every edge meets one loaded rise and one loaded fall, and the fine code
+* moves both edges of the clock alike without adding a stage in the line.
 .subckt strobe_dly_strobe in ck ckb d0 d1 d2 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss
 
@@ -304,16 +309,20 @@ xj0 fb0 fd0 vdd vss strobe_dly_gate_drive
 xj1 fb1 fd1 vdd vss strobe_dly_gate_drive
 xj2 fb2 fd2 vdd vss strobe_dly_gate_drive
 
-* input inverter, line and fine loads
-xin_n f in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the first cell and half the fine load
+* input inverter and line
+xin_n f in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the lane's copies on the other strobe branches
 xin_p f in vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ ratio as in the line, threshold near mid-rail
-xbank_f f fd0 fb0 fd1 fb1 fd2 fb2 vdd vss strobe_dly_bank
 xline f sel s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 vdd vss strobe_dly_line
-xbank_sel sel fd0 fb0 fd1 fb1 fd2 fb2 vdd vss strobe_dly_bank
 
-* The path so far inverts, so the split's two-inverter branch gives ckb
-xsplit sel ckb ck vdd vss strobe_dly_split
+* fine loads on the line's output and its inverse
+xbank_sel sel fd0 fb0 fd1 fb1 fd2 fb2 vdd vss strobe_dly_bank
+xsel_n selb sel vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first cell's return nand, so its load steps match
+xsel_p selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the first cell's return nand
+xbank_selb selb fd0 fb0 fd1 fb1 fd2 fb2 vdd vss strobe_dly_bank
+
+* The path so far does not invert, so the split's pass-gate branch gives ck
+xsplit selb ck ckb vdd vss strobe_dly_split
 
 Cw_f f vss 3.2f
 Cw_fb0 fb0 vss 3.0f
@@ -323,6 +332,7 @@ Cw_fd0 fd0 vss 2.6f
 Cw_fd1 fd1 vss 2.6f
 Cw_fd2 fd2 vss 2.6f
 Cw_sel sel vss 1.8f
+Cw_selb selb vss 1.8f
 .ends strobe_dly_strobe
 
 * Open path
