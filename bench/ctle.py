@@ -39,8 +39,9 @@ def measure(corner, run_root, with_tran=True):
     ac_dir = run_root / f"ctle_ac_{corner}"
     printed = run_deck(BENCH / "ctle_ac.sp", ac_dir, corner,
                        expect=[f"ctle_{kind}_db_code{code}" for code in CODES for kind in ("dc", "1ghz")]
-                       + ["ctle_output_pole_ghz"])
+                       + ["ctle_output_pole_ghz", "ctle_op_cm_v"])
     figures["ctle_output_pole_ghz"] = printed["ctle_output_pole_ghz"]
+    figures["ctle_op_cm_v"] = printed["ctle_op_cm_v"]
 
     # Compare each code with its target, gain included
     errors, peaks, peak_errors = {}, {}, {}

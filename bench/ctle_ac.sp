@@ -81,5 +81,10 @@ let zcut = zdc - 3
 meas ac fpole when zdb = zcut fall=1
 let pole_ghz = fpole/1e9
 echo "ctle_output_pole_ghz = $&pole_ghz"
+
+* Output common mode at code 0 with DQ at Vref, where the slicers' offset and aperture are taken
+op
+let cm = (v(outp) + v(outn)) / 2
+echo "ctle_op_cm_v = $&cm"
 .endc
 .end

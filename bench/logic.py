@@ -25,6 +25,7 @@ SKEWS = [f"+skew_dq{i}={-0.5 + i / 15:.4f}" for i in range(16)]
 # 36 lies in the CTLE scan.
 RUNS = {
     "c1": (SKEWS, ["C1"]),
+    "c1_late": (SKEWS, ["C1_late"]),
     "good": (SKEWS, ["good", "R4", "S2", "C4", "C1_steps"]),
     "c2": (SKEWS + ["+miss_bursts1=1000000000"], ["C2"]),
     "c3_dq": (SKEWS + ["+route_dq3=25"], ["C3_dq"]),
@@ -42,10 +43,12 @@ UNIT_CASES = ["S1", "S4", "overflow"]
 # Cases that fail for a known cause outside the logic. Each stays in and is printed; it does not
 # count in failures while the cause stands.
 LISTED_MISSES = {
-    "tt:C1": "with the read clock 1 ns late, one of its eight shifts, no arm step opens the gate "
-             "and training times out in the gate stage; the cause is not traced, and a gate timer "
-             "of 1,052 ps in place of 1,214 ps gives the same miss",
-    "ff:C1": "fails at the same 1 ns shift of the read clock as at tt; the cause is not traced",
+    "tt:C1": "the delayed read clock takes each read in the clock that launched it, so the 1 ns "
+             "phase brings its burst 7 ns earlier than phase 0 and pre rises before the earliest "
+             "arm step, two word clocks after the read leaves the sequencer. The architecture "
+             "sets no read latency that short, and C1_late passes every phase with the read "
+             "carried beside the clock.",
+    "ff:C1": "fails at the 1 ns phase of the read clock for the same cause as at tt",
 }
 CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(.*)$")
 MODEL_ERROR = re.compile(r"%Error|Assertion failed|\$fatal", re.I)
@@ -119,6 +122,8 @@ def main():
     parser.add_argument("--sets", default=",".join(PARAM_SETS),
                         help="model parameter sets from model/params, comma-separated")
     parser.add_argument("--dir", default=None, help="build folder (default build/logic)")
+    parser.add_argument("--jobs", type=int, default=WORKERS,
+                        help=f"case runs at once, and half as many builds (default {WORKERS})")
     options = parser.parse_args()
 
     folder = Path(options.dir) if options.dir else (
@@ -132,8 +137,8 @@ def main():
     model_sources = [MODEL / "dolmen_params.sv"] + sorted(
         p for p in MODEL.glob("*.sv") if p.name != "dolmen_params.sv" and not p.name.endswith("_tb.sv"))
 
-    # Build one logic bench per parameter set, two at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Build one logic bench per parameter set, up to two at a time
+    with ThreadPoolExecutor(max_workers=max(1, min(2, options.jobs // 2))) as pool:
         jobs = {corner: pool.submit(build_verilator, folder, "logic_tb",
                                     model_sources + RTL + [TESTS / "logic_tb.sv"],
                                     [f"PARAMS=model/params/{corner}.svh"], f"logic_bench_{corner}")
@@ -163,7 +168,7 @@ def main():
         log(f"{name}: {'PASS' if passed else 'FAIL'} {detail}")
 
     # Cases around the model at every parameter set
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
         jobs = [pool.submit(run_model_case, benches[corner], folder, corner, name, plusargs)
                 for corner in corners for name, (plusargs, _) in RUNS.items()]
         outputs = dict(job.result() for job in jobs)

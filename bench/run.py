@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import strobe_chain  # noqa: E402
+from bench import slicer, strobe_chain  # noqa: E402
 from dolmen import eye, lane_io, model_fit, spice, train  # noqa: E402
 
 BLOCK_BENCHES = ["channel", "esd", "term", "bias", "ctle", "dqs_rx", "dqs_gate", "strobe_dly",
@@ -141,6 +141,13 @@ def measure_blocks(corner, root, fit_only=False):
             figures.update(result)
     if corner == "tt":
         figures.update(first["esd_tt"])
+
+    # The slicers' offset and aperture at the CTLE's output common mode, which only the CTLE's
+    # run gives
+    vcm = figures["ctle_op_cm_v"]
+    log(f"slicer offset and aperture at {corner}, {vcm:.3f} V from the CTLE")
+    figures.update(slicer.measure_aperture(corner, root / "slicer", round(vcm, 3)))
+    figures["slicer_aperture_cm_v"] = round(vcm, 3)
     return figures, root / "model_pulse"
 
 

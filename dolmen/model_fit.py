@@ -55,8 +55,8 @@ FIGURE_BENCH = {"dqs_rx_hysteresis_v": "the dqs_rx bench's input sweep",
                 "dqs_rx_pre_threshold_v": "the dqs_rx bench's input sweep",
                 "dqs_gate_min_open_low_tck": "the dqs_gate bench's sweep of the low of pre",
                 "dqs_gate_pre_to_open_ns": "the dqs_gate bench's transient run",
-                "slicer_offset_v": "the slicer bench's input ramp",
-                "slicer_aperture_ps": "the slicer bench's step sweep",
+                "slicer_offset_v": "the slicer input ramp at the CTLE's output common mode",
+                "slicer_aperture_ps": "the slicer step sweep at the CTLE's output common mode",
                 "deser_setup_ps": "the deser bench", "deser_wclk_delay_ps": "the deser bench",
                 "deser_wclk_width_ps": "the deser bench"}
 

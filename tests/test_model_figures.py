@@ -55,16 +55,18 @@ def test_slicer_offset_and_aperture_known_answer(tmp_path, window, offset):
     path = tmp_path / "slicer_aperture.txt"
     write_run(path, window, 20e-12, offset)
     found = slicer.analyse_aperture(path, VDD)
-    assert found["slicer_offset_v"] == pytest.approx(offset, abs=0.13e-3)
+    assert found["slicer_offset_v"] == pytest.approx(offset, abs=0.26e-3)
     assert found["slicer_memory_r_mv"] < 0.01
     assert found["slicer_aperture_ps"] == pytest.approx(window * 1e12, abs=4.0)
     assert found["slicer_sample_point_ps"] == pytest.approx(20.0, abs=2.0)
 
 
-def test_slicer_decision_flipping_twice_fails():
-    print("refusing a ramp whose decision changes more than once")
+def test_slicer_decision_band():
+    print("a ramp that changes once, one with a band of either decision, and one that never changes")
+    assert slicer.decision_band(np.arange(6.0), [0, 0, 0, 1, 1, 1], "ramp") == (2.5, False, 0.0)
+    assert slicer.decision_band(np.arange(6.0), [0, 0, 1, 0, 1, 1], "ramp") == (2.5, False, 2.0)
     with pytest.raises(slicer.MeasureError):
-        slicer.flip_point(np.arange(6.0), [0, 0, 1, 0, 1, 1], "ramp")
+        slicer.decision_band(np.arange(6.0), [0, 1, 0, 1, 0, 0], "ramp")
 
 
 def test_dqs_rx_sweep_outside_its_ramp_fails(monkeypatch, tmp_path):

@@ -53,10 +53,21 @@ module logic_tb;
 
   assign model_word = u_rd.port_rd ? port_word : rd_word;
 
-  // Give the model's read clock a phase, which moves the bursts against the arm's grid as a
-  // longer flight time would
-  int   model_phase_ps = 0;
-  logic model_clk = 1'b0;
+  // Give the model's read clock a phase, which moves the bursts against the arm's grid. Note
+  // that the delayed clock alone takes each read in the clock that launched it, 1 to 7 ns after
+  // its edge, where phase 0 takes it one clock later, so phases of 1 to 7 ns bring the bursts 7
+  // to 1 ns earlier than phase 0. With carry_read set the read travels beside the clock, so the
+  // memory takes it one clock after it left and the bursts come later by the phase, as a longer
+  // flight time would.
+  int          model_phase_ps = 0;
+  bit          carry_read = 1'b0;
+  logic        model_clk = 1'b0;
+  logic        late_rd = 1'b0;
+  logic [15:0] late_word = '0;
+  logic [2:0]  late_phase = '0;
+  logic        model_rd;
+  logic [15:0] model_rd_word;
+  logic [2:0]  model_rd_phase;
 
   always @(clk)
     if (model_phase_ps == 0) model_clk = clk;
@@ -69,9 +80,29 @@ module logic_tb;
         end
       join_none
 
+  // Delay the read by the clock's phase. The copy lands after the delayed edge has sampled it,
+  // as a read launched on an edge reaches its flop after that edge.
+  always @(rd or model_word or rd_phase)
+    if (carry_read)
+      fork
+        automatic logic        read = rd;
+        automatic logic [15:0] word = model_word;
+        automatic logic [2:0]  phase = rd_phase;
+        begin
+          #(model_phase_ps);
+          late_rd    <= read;
+          late_word  <= word;
+          late_phase <= phase;
+        end
+      join_none
+
+  assign model_rd       = carry_read ? late_rd : rd;
+  assign model_rd_word  = carry_read ? late_word : model_word;
+  assign model_rd_phase = carry_read ? late_phase : rd_phase;
+
   dolmen_model u_model (
-    .clk(model_clk), .rd, .rd_word(model_word), .rd_phase, .arm, .clr, .ctle_code, .dly_code, .skip, .term_code, .pd, .open, .d,
-    .half, .wclk
+    .clk(model_clk), .rd(model_rd), .rd_word(model_rd_word), .rd_phase(model_rd_phase), .arm,
+    .clr, .ctle_code, .dly_code, .skip, .term_code, .pd, .open, .d, .half, .wclk
   );
 
   // Count clr pulses
@@ -213,6 +244,27 @@ module logic_tb;
       if (!steps[k]) return 1'b0;
     return 1'b1;
   endfunction
+
+  // Train and check at each phase of the model's read clock
+  task automatic shift_sweep(output bit pass, output string detail);
+    training_t   training;
+    check_t      result;
+    logic [31:0] value;
+    pass = 1'b1;
+    detail = "";
+    for (int shift = 0; shift < 8; shift++) begin
+      model_phase_ps = 1000 * shift;
+      repeat (20) @(posedge clk);
+      train(START_TRAINING, training);
+      check(CHECK_LENGTH, 32'h0, result);
+      apb_read(ARM_DELAY, value);
+      detail = {detail, $sformatf("%0d ns: arm %0d/%0d, %0d errors in %0d bits; ", shift,
+                                  value[7:0], value[15:8], result.total, result.bits)};
+      $display("bench: read clock %0d ns late, sweep opened at %b and %b", shift,
+               u_rd.u_seq.g_byte[0].sweep_pass, u_rd.u_seq.g_byte[1].sweep_pass);
+      if (!training.done || !clean(result, CHECK_LENGTH)) pass = 1'b0;
+    end
+  endtask
 
   // Port reads. The port takes an enable at the next clock edge, and the bench keeps the word
   // and that edge's time of each read it took.
@@ -424,25 +476,23 @@ module logic_tb;
       end
 
       // Delay the read clock by 0 to 7 ns, which puts the bursts at each phase of the arm's
-      // 4 ns grid twice, and train and check at the minimum gap each time
+      // 4 ns grid twice, and train and check at the minimum gap each time. The memory takes
+      // each read 8, 1, 2 and up to 7 ns after the edge that launched it.
       "c1": begin
         bit pass;
         string detail;
-        pass = 1'b1;
-        detail = "";
-        for (int shift = 0; shift < 8; shift++) begin
-          model_phase_ps = 1000 * shift;
-          repeat (20) @(posedge clk);
-          train(START_TRAINING, training);
-          check(CHECK_LENGTH, 32'h0, result);
-          apb_read(ARM_DELAY, value);
-          detail = {detail, $sformatf("%0d ns: arm %0d/%0d, %0d errors in %0d bits; ", shift,
-                                      value[7:0], value[15:8], result.total, result.bits)};
-          $display("bench: read clock %0d ns late, sweep opened at %b and %b", shift,
-                   u_rd.u_seq.g_byte[0].sweep_pass, u_rd.u_seq.g_byte[1].sweep_pass);
-          if (!training.done || !clean(result, CHECK_LENGTH)) pass = 1'b0;
-        end
+        shift_sweep(pass, detail);
         verdict("C1", pass, detail);
+      end
+
+      // The same with the read carried beside the clock, so the memory takes each read 8 to
+      // 15 ns after the edge that launched it
+      "c1_late": begin
+        bit pass;
+        string detail;
+        carry_read = 1'b1;
+        shift_sweep(pass, detail);
+        verdict("C1_late", pass, detail);
       end
 
       "c2": begin
