@@ -345,42 +345,64 @@ were read once more with the trained lane's figures (P1 to P5).
    * - T2
      - The logic has no read-command input, so after training a controller's read arms no gate.
      - The IP cannot return user data
-     - A read port after the read-data signals of DFI.
-     - The logic bench reads through the port after training.
-     - No, next work.
+     - A read port after the read-data signals of DFI (`rtl/dolmen_port.sv`). dfi_rddata_en carries
+       one bit for each even tCK phase, the gates arm from the trained latency and the phase, and
+       dfi_rddata with dfi_rddata_valid comes back within tphy_rdlat, the trained latency plus one
+       word clock, readable at TPHY_RDLAT.
+     - The logic bench's port_reads case reads after training through the port, gapped and seamless,
+       at each of the four even phases, and checks every word and the latency.
+     - Yes. port_reads passes on the tt, ss and ff parameters; tphy_rdlat is 10, 10 and 9 word
+       clocks with latencies of 8 to 9 seen (logic bench, model).
    * - T3
      - Two seamless reads keep open_d high, and the deser's thermometer fills after burst 1, so
        burst 2 is never captured.
      - Reads use at most 36 % of the bus
-     - The deser counts modulo 16 while open_d is high.
-     - The deser bench with four seamless bursts; the lane with a seamless pair.
-     - No, next work.
+     - The hand-written deser counts with an eight-latch Johnson ring of 16 states, held in state 0
+       while open_d is low and released after the skip's edges, so the count wraps through seamless
+       bursts. The model's deser counts the same way and asserts on an edge it leaves uncounted. The
+       gear takes a group's place from half, and the arms run on through a seamless run.
+     - The deser bench (a burst alone, one at the minimum gap and four seamless bursts, at codes 0
+       and 127 and skips 0 to 2) at every corner. The lane's eight bursts go as four seamless pairs.
+       The logic bench's stream64 case (64 seamless reads at each even phase, no overflow).
+     - Yes. 0 bits wrong and 12 word clocks a run at tt, ss and ff, wclk 3,889 to 4,100 ps apart in
+       the seamless bursts (deser bench, schematic). stream64 passes on the three parameter sets.
    * - T4
      - The deser holds 848 generated devices and with strobe_dly sets the lane's CPU time.
      - Blocks are hand-written; CI time
-     - A hand-written deser of at most 400 devices.
-     - The deser bench at every corner; the lane prints its CPU s per bit.
-     - No, next work.
+     - A hand-written deser of 356 devices, and its generator removed.
+     - The deser bench prints deser_devices at every corner; the lane prints its CPU s per bit.
+     - Yes for the count. The lane's CPU per bit is in the README's results.
    * - T5
      - Several model parameters are typed in, and the gate's timer is the mean latency from pre to
        open.
      - Rows judged on a model that cannot show a known circuit failure
-     - Every model parameter from a bench at its corner.
-     - The model-fit tests; the logic bench at three parameter sets.
-     - No, next work.
+     - Every parameter from its bench at the corner: pre's threshold and the hysteresis from a
+       sweep of dqs_rx's input, the gate's timer from the sweep of the shortest opening low and its
+       opening latency from the pre-to-open delay, the slicer's offset and aperture from a ramp and
+       a step sweep, and wclk's width and the deser's delays from the deser bench. The fit stops
+       with the figure's name and bench when one is missing.
+     - `tests/test_model_fit.py` and `tests/test_model_figures.py`; the logic bench on the tt, ss
+       and ff parameters.
+     - Yes. The parameter files are written by `make params` from the blocks bench at each corner.
    * - T6
      - Several model assertions cannot fire.
      - Assertions that give false assurance
-     - Assertions that can fire, each with a case that fires it.
-     - Unit cases of the model.
-     - No, next work.
+     - Fatal checks on an input beyond the CTLE's fitted span, a gate opening unarmed (judged at
+       the decision, where the circuit latches arm), a close with arm low inside an unbroken strobe,
+       an uncounted deser edge, a decision that settles after the deser takes it, and a code change
+       while the gate is open, open_d is high or arm was already high. The checks that could not
+       fire are removed.
+     - `tests/test_model_assertions.py`, one case that fires each check and clean cases beside
+       them (a late disarm, a lost edge on a closed route, a code change on the arm edge).
+     - Yes.
    * - T7
      - logic.failures counts every failed case, and R4's miss keeps the row pending, so a new
        failure moves the count unseen.
      - Every logic fix can regress unseen
-     - Meet R4 with seamless pairs, so the row gates again.
-     - The logic bench.
-     - No, next work.
+     - R4 met with seamless pairs, and every case that still fails listed by name with its reason,
+       so logic.failures counts only new failures.
+     - The logic bench on the three parameter sets.
+     - Yes. The CTLE stage takes 731 and the deskew 508 word clocks (507 on ff) against 748 and 704.
    * - T8
      - The gate's timer fires about 0.35 ns after pre rises at ff, while pre flags each data low
        for 0.43 to 0.47 ns, so the gate opens mid-burst on a read with no preamble.
@@ -395,9 +417,16 @@ were read once more with the trained lane's figures (P1 to P5).
    * - T9
      - ck and ckb leave strobe_dly through unlike branches, 15.5 to 23.0 ps apart over the codes.
      - Eats the duty-cycle share of the timing budget
-     - A matched split sized with the new deser's clock load.
-     - The strobe_dly sweep prints the worst skew at every corner.
-     - No, next work. The sweep prints it (strobe_dly_dcd_ps).
+     - Half of the fine load moved to an inverter after the line, so every edge meets one loaded
+       rise and one loaded fall, and a fixed-slope inverter ahead of the split. The sweep drives
+       the strobe wire through a copy of the gate's output stage and loads ck and ckb with the new
+       deser's clock inputs.
+     - The strobe_dly sweep prints the worst skew over the 128 codes (strobe_dly_dcd_ps) at every
+       corner.
+     - Yes. 7.5, 11.1 and 8.9 ps at tt, ss and ff, 12.1 ps at ss_cold and 11.4 ps at ff_hot
+       (strobe_dly bench, schematic). At ss_rclow and ff_rchigh codes 0 to 7 matched ss and ff to
+       0.0 ps and the other codes were not run. Still missed: ck's own duty cycle is 17.3 ps at
+       ss_cold, and the split adds 45 to 100 ps at code 0.
    * - T10
      - The CTLE's degeneration switches are standard-Vt NMOS whose on-resistance moves with the
        data and the corner, and the output pole near 0.76 GHz makes code 0 peak below 0 dB at ss
@@ -423,9 +452,11 @@ were read once more with the trained lane's figures (P1 to P5).
    * - T12
      - Every write to the control register rewrites term_code, pd and force_codes.
      - Training started by software fails
-     - Start bits that clear themselves.
-     - The logic bench starts training with the start bit alone.
-     - No, next work.
+     - The start bits moved to their own COMMAND register (train, re-centre, check), each clearing
+       itself and honoured only when idle; CTRL keeps force, pd and the termination code.
+     - The logic bench's start_bit case starts training with a write of the start bit alone and
+       checks the termination code after it.
+     - Yes, on the three parameter sets.
    * - T13
      - The lane's eye centre sits 37.6, 29.5 and 52.1 mV above the slicer threshold at tt, ss and
        ff, over the 50 mV that R9 allows at ff.
@@ -439,29 +470,37 @@ were read once more with the trained lane's figures (P1 to P5).
      - dfi_rddata_en marks only the word clock, while arm must lead the burst within a window
        narrower than one.
      - User reads lost with no flag
-     - The port carries the burst's tCK phase.
+     - The port carries the burst's tCK phase, one enable bit for each even phase. Reads at tCK 4
+       and 6 take the half-word-clock arm step, and arms of tCK 2 and 6 reads last 1.5 word clocks.
      - The logic bench reads through the port at each of the four even phases.
-     - No, next work.
+     - Yes, port_reads on the three parameter sets.
    * - P2
      - A word leaves the FIFOs two or three word clocks after the latest wclk, and a lost
        preamble pairs later bursts wrongly with valid high.
      - Wrong data returned as valid
-     - tphy_rdlat as a bound, bursts in flight counted and flagged.
-     - The logic bench with a preamble lost during user reads.
-     - No, next work.
+     - tphy_rdlat is the trained latency plus one word clock. Bursts in flight are counted, a byte
+       whose gate did not open or a burst past its bound is flagged in STATUS, valid is withheld, and
+       all sixteen FIFOs are emptied once no read is in flight.
+     - The logic bench with one byte's preamble lost during user reads (lost_preamble) and with the
+       latest wclk moved across the clock edge after training (clock_edge).
+     - Yes. lost_preamble withholds the 8 reads concerned with no wrong word marked valid, and
+       clock_edge stays within tphy_rdlat, on the three parameter sets.
    * - P3
      - A stage start cancels reads in flight and empties the FIFOs while the last stage drains.
      - False time-out; lost user reads
-     - A stage or re-centre starts only when no read is in flight.
-     - The logic bench starts a re-centre during port reads.
-     - No, next work.
+     - A stage or re-centre starts only when no read is in flight and the last word is out, and
+       stages never overlap. A time-out cancels every read in flight and empties the FIFOs again
+       after 3 quiet word clocks.
+     - The logic bench's recentre_in_stream, read_in_training and C2 cases.
+     - Yes, on the three parameter sets.
    * - P4
      - Under R6 each CTLE burst needs its own gate opening, so the stage cannot fit its 748 word
        clocks.
      - R4 stays failed
-     - Seamless pairs of the discarded burst and the first tap's burst.
+     - Each code's discarded burst goes with its first tap's burst as a seamless pair, each deskew
+       code's two bursts likewise, and codes change on the edge that raises arm.
      - The logic bench's R4 case at the three parameter sets.
-     - No, next work.
+     - Yes. 731 and 508 word clocks (507 on ff) for the CTLE and deskew stages.
    * - P5
      - pre leads the first toggling rise by only 1.69 ns at ss, so a longer timer with the logic
        after it unchanged opens the gate after edge -2.

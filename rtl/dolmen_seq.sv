@@ -322,9 +322,13 @@ module dolmen_seq #(
 
           if (!stage_failed)
             case (phase)
+              // Close the gates once the sweep's last result is in. A late step's arm can rise
+              // inside the other read's burst and open the gate on its postamble, which no
+              // strobe edge follows, so the bus would never go quiet.
               SWEEP: begin
                 phase <= CONFIRM;
                 state <= WAIT;
+                clear <= 1'b1;
               end
               CONFIRM: begin
                 stage  <= STAGE_CTLE;

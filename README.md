@@ -135,8 +135,8 @@ configuration in `signoff/`.
 | `rtl/` | The logic, synthesisable SystemVerilog, one module a file |
 | `model/` | The real-number models, their parameters per corner (`model/params/`, generated) and `model/budget.py` |
 | `dolmen/` | The ngspice runner, PRBS7, burst stimulus, eye measurement, CTLE target, channel fit, model fit and training |
-| `tools/` | Generators of the deser and its decks |
-| `tests/` | Unit tests with their inputs in `tests/cases/`, and the logic's benches in `tests/logic/` |
+| `tools/` | The generator of the deser bench's deck |
+| `tests/` | Unit tests with their inputs in `tests/cases/`, the logic's benches in `tests/logic/` and the model's assertion bench in `tests/model/` |
 | `layout/` | The CTLE's klayout.db script and its picture script |
 | `signoff/` | The sign-off configurations (`dolmen.toml`, and `ctle.toml` for the drawn CTLE), the locked limits and the pending list |
 | `tests/faults/` | Planted faults, each a patch applied to a copy |
@@ -150,9 +150,9 @@ configuration in `signoff/`.
 | `make blocks` | Every block bench at `CORNER` on the schematics in `blocks/`, the strobe chain with the lag and its drift at tt, then the model's fit and training (R1, and C5 at ss) |
 | `make params` | The blocks bench at `CORNER` under `signoff sim`, with the CTLE extracted, then copies the fitted parameters to `model/params/CORNER.svh` |
 | `make layout` | Draws the CTLE into `build/layout/ctle.gds` and its picture |
-| `make logic` | The logic bench with the model at tt and the Icarus reset test |
+| `make logic` | The logic bench with the model on the tt, ss and ff parameters, and the Icarus reset test |
 | `make channel`, `make esd`, ... `make deser`, `make strobe_chain` | One block's bench at `CORNER` |
-| `make r2` | strobe_dly with deser at ss and ff, two bursts at the minimum gap, codes 0 and 127 |
+| `make r2` | The deser bench at ss and ff, which drives the deser through strobe_dly at codes 0 and 127 |
 | `make r5` | dqs_gate through the 6 and 25 dB routes at tt and ff, arm high across a postamble, then a burst with no preamble |
 | `make r6` | strobe_dly switching codes 63 and 64 during a burst at ss, edges counted |
 | `make signoff` | The whole sign-off run |
@@ -160,7 +160,8 @@ configuration in `signoff/`.
 Each bench simulates every run it needs in its own run folder and caches nothing. The lane bench
 runs only the block runs that the model's fit takes: the termination, the ESD at tt, the strobe
 delay sweep, the route pulses, the strobe chain at code 0, the CTLE's AC response, dqs_rx,
-dqs_gate, the slicer, the deser at skip 0, and the routes' loss and driver resistance. The strobe
+dqs_gate with its sweep of the shortest opening low, the slicer with its aperture sweep, the deser
+at code 0 and skip 0, and the routes' loss and driver resistance. The strobe
 chain's drift runs at tt are the blocks bench's alone. Under signoff all corners run at once, and
 the tt and ff benches run at a lower priority than ss, whose sweep, fit and lane transient are the
 longest chain. Each bench prints its own CPU seconds (`cpu_s`), its own and those of every
@@ -182,46 +183,65 @@ A deck prints each figure as `name = number`. `--corner` also takes the crossed 
 `dolmen_rd` holds sixteen DQ in two bytes. Each DQ has its gear, which joins the deser's two
 8-bit groups on that DQ's wclk and takes each group's place from `half`, and a four-word FIFO with
 Gray pointers into the 125 MHz domain. The sixteen FIFOs are read together, only when none is
-empty, and all are emptied at each training stage's start and at a time-out. Each byte has its gate
-control, which raises arm from the read's arrival on a grid of half a word clock and raises clr
-only at reset, at a stage start and at a time-out. Reads carry their tCK within the word clock
-(`rd_phase`), so training places them 22 tCK apart, a burst and the 14 tCK gap.
+empty. Each byte has its gate control, which raises arm from the read's arrival on a grid of half a
+word clock, keeps it high through a seamless run, and raises clr only at reset, at a stage start and
+at a time-out. Reads carry their tCK within the word clock (`rd_phase`).
+
+A controller reads through the read-data signals of DFI on the 125 MHz clock. It issues the read
+command to the memory itself and raises one bit of `dfi_rddata_en` for one clock per burst, bit p
+for a burst at tCK 2p of that clock. Reads may be gapped (at least 14 tCK from data end to data
+start) or seamless (8 tCK apart). The gates arm from the latency that training found and from the
+phase, and the sixteen words come back on `dfi_rddata` with `dfi_rddata_valid` high, within
+`tphy_rdlat` clocks of the enable. `tphy_rdlat` is the trained latency plus one clock, because drift
+after training can move a word across a clock edge, and reads 31 until training has set it. The
+bursts in flight are counted. A burst that has not reached all sixteen FIFOs by its bound, or whose
+gate did not open, is flagged in STATUS and returned without valid, and all sixteen FIFOs are
+emptied once no read is in flight. While training runs the sequencer owns the reads, and an enable
+is refused and flagged.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk, rst_n | in | 1 | 125 MHz word clock, reset (low) |
 | psel, penable, pwrite, paddr, pwdata | in | APB3 | Register access |
 | prdata, pready, pslverr | out | APB3 | Register access |
-| rd, rd_word, rd_phase | out | 1, 16, 3 | Read command to the memory's command path, the PRBS7 word it must return, and its tCK |
+| dfi_rddata_en | in | 4 | One read burst, bit p at tCK 2p of this clock |
+| dfi_rddata, dfi_rddata_valid | out | 16 x 16, 1 | The burst's sixteen words and their strobe |
+| tphy_rdlat | out | 6 | Bound on the clocks from the enable to valid |
+| rd, rd_word, rd_phase | out | 1, 16, 3 | Every read, to the testbench memory's command path, with the PRBS7 word of a training read and its tCK |
 | arm, clr, open | out, out, in | 2 each | Per byte, to and from dqs_gate |
 | ctle_code | out | 2 x 4 | Per byte |
 | dly_code, skip | out | 16 x 7, 16 x 2 | Per DQ, to strobe_dly and the deser (skip = 2 - slip) |
 | d, half, wclk | in | 16 x 8, 16, 16 | Per DQ, from the deser |
 | term_code, pd | out | 4, 1 | Termination code and bias power-down |
-| rdata, rvalid, irq | out | 16 x 16, 1, 1 | Received words, their strobe, and the end of training |
+| irq | out | 1 | Training done or timed out |
 
 | Address | Register | Contents |
 |---|---|---|
-| 0x00 | CTRL | bit 0 train, bit 1 re-centre (deskew alone), bit 2 check, bit 3 force codes, bit 4 pd, bits 11:8 term_code |
-| 0x04 | STATUS | busy, done, time-out, time-out stage (bits 5:4, 1 gate, 2 CTLE, 3 deskew), FIFO overflow (bit 6, write 1 to clear), check done |
+| 0x00 | CTRL | bit 3 force codes, bit 4 pd, bits 11:8 term_code |
+| 0x04 | STATUS | busy (also while a start waits for reads to finish), done, time-out, time-out stage (bits 5:4, 1 gate, 2 CTLE, 3 deskew), FIFO overflow (bit 6), check done (bit 7), read missed its bound (bit 8), read refused during training (bit 9); bits 6, 8 and 9 clear by writing 1 |
 | 0x08 to 0x10 | TIMEOUT_GATE, TIMEOUT_CTLE, TIMEOUT_DESKEW | Time-outs in word clocks, 1.25 times each stage's computed length |
 | 0x14 to 0x1C | WC_GATE, WC_CTLE, WC_DESKEW | Word clocks that each stage of the last training used |
 | 0x20 | CTLE_CODES | Trained or forced CTLE code per byte |
 | 0x24 | ARM_DELAY | Trained or forced arm delay per byte, in half word clocks |
 | 0x28 | CHECK_BURSTS | Bursts in a free-running check |
+| 0x2C | TPHY_RDLAT | The port's latency bound |
+| 0x30 | COMMAND | bit 0 train, bit 1 re-centre (deskew alone), bit 2 check; each clears itself, and a write changes no other field |
 | 0x40 + 4 i | DQ_CODES | Delay code and skip of DQ i |
 | 0x80 + 4 i | ERRORS | Errors of DQ i in the last check |
 | 0xC0 | BITS_CHECKED | Bits checked per DQ in the last check |
 
-Training runs three stages. The gate stage sweeps arm until bursts open both gates, and confirms
-the step with four reads. The CTLE stage scans the 16 codes by the 16 coarse delay taps on one
-burst each, discards the first burst after each code change, and keeps the code with the widest
-worst-bit eye. The deskew stage sweeps all 128 delay codes of every DQ at once, two bursts each,
-while the checker compares each word with the sent one shifted by -1, 0 and +1 bits, so it finds
-both the eye and the slip, and then centres each DQ. A stage that runs past its time-out, or finds
-no eye on some bit or byte, ends training with its stage in STATUS. Writing the re-centre bit
-runs the deskew stage alone, which removes the strobe insertion's drift with temperature and
-supply. Codes change only while both gates are closed.
+Training runs three stages, each only when no read is in flight and the last word is out, and
+never two at once. The gate stage sweeps arm until bursts open both gates, and confirms the step
+with four reads. The CTLE stage scans the 16 codes by the 16 coarse delay taps on one burst each,
+sending each code's discarded first burst and its first tap's burst as a seamless pair, and keeps
+the code with the widest worst-bit eye. The deskew stage sweeps all 128 delay codes of every DQ at
+once, two bursts each as a seamless pair, while the checker compares each word with the sent one
+shifted by -1, 0 and +1 bits, so it finds both the eye and the slip, and then centres each DQ. A
+stage that runs past its time-out, or finds no eye on some bit or byte, ends training with its stage
+in STATUS, cancels every read in flight, and empties the FIFOs again once the bus has been quiet for
+3 clocks. Writing the re-centre bit runs the deskew stage alone, which removes the strobe
+insertion's drift with temperature and supply; it waits for port reads in flight to finish. Codes
+change on the clock edge that raises arm, never while a gate is open.
 
 ## Model
 
@@ -231,15 +251,23 @@ Each DQ's bits pass through its route's pulse response, the CTLE's fitted poles 
 code, and the slicers' offset and aperture, sampled at instants interpolated between samples. The
 strobe passes dqs_rx, the gate and the strobe delay's 128-code table, with the insertion and the DQ
 path's delay from the strobe chain bench, and the deser counts, skips and groups its edges as the
-transistors do. Assertions stop the run on a code change while a gate is open (R6), on reads too
-close together, and on parameters out of range.
+transistors do, counting modulo 16 through seamless bursts. Fatal assertions stop the run on an
+input beyond the CTLE's fitted span, a gate opening unarmed, a close with arm low inside an
+unbroken strobe, an edge the deser leaves uncounted, a decision that settles after the deser takes
+it, a code change while a gate is open or armed (R6), and reads too close together. Each has a case
+in `tests/test_model_assertions.py` that fires it.
 
-`bench/run.py` fits the parameters at its corner from the block benches (the CTLE on magnitude and
-phase for every code, the routes' pulse and step responses, the strobe delay table, the strobe
-chain's timing) and writes them as `CORNER.svh`. The copies in `model/params/` are generated by
+`bench/run.py` fits the parameters at its corner from the block benches and writes them as
+`CORNER.svh`. Every parameter is a bench figure at that corner: the CTLE on magnitude and phase for
+every code, the routes' pulse and step responses, the strobe delay table, the strobe chain's timing,
+pre's threshold and dqs_rx's hysteresis from a sweep of its input, the gate's timer from the
+shortest low of pre that opens it and its opening latency from pre to open, the slicer's offset and
+aperture from a ramp and a step sweep and its clock to output, and wclk's width and the deser's
+setup and delay from the deser bench. The fit stops, naming the figure and its bench, when one is
+missing. The copies in `model/params/` are generated by
 `make params` and say so. The committed `tt.svh`, `ss.svh` and `ff.svh` were fitted by
 `make params` (the blocks bench under `signoff sim`, with the CTLE extracted) on the circuits of
-this commit, and the logic bench reads `tt.svh`. The blocks and lane benches fit their own at
+this commit, and the logic bench runs on all three. The blocks and lane benches fit their own at
 every run.
 `model/budget.py` holds the link and energy budget as equations.
 
@@ -253,9 +281,9 @@ every run.
 | ctle | in vref outp outn vdd vss nb c0 c1 c2 c3 | lvt PMOS followers on DQ and Vref, lvt pair with split tails, a base resistor and four binary poly legs whose lvt switches close onto sn, peaking banks behind a mid-band branch, shelf branches, poly loads. Drawn (`layout/ctle.py`) |
 | dqs_rx | dqs_t dqs_c vdd vss nb pd dqs dqs_b pre | Peaked lvt pair, two mirror-image comparators with lvt mirrors, per output a driver with an lvt pull-up and an lvt follower from its own comparator, a weak cross-coupled pair, a separate comparator for pre |
 | dqs_gate | dqs dqs_b pre arm clr vdd vss strobe strobe_b open | RC timer that runs only while the gate is ready, an lvt detector and a NOR latch that drive the strobe gate and the open wire, ready latch, Johnson counter of falling edges held in reset while closed |
-| strobe_dly | in open ck ckb open_d vdd vss d0 ... d6 | An input inverter at mid-rail, a sixteen-cell NAND turn-back line (code 0 passes two nands), fine steps as switched gate capacitors on the inverter's and the line's outputs, ck and ckb split, open_d through a copy of the line with a fall stretcher |
+| strobe_dly | in open ck ckb open_d vdd vss d0 ... d6 | An input inverter at mid-rail, a sixteen-cell NAND turn-back line (code 0 passes two nands), fine steps as switched gate capacitors split between the inverter's output and an inverter after the line, a fixed-slope inverter, ck and ckb split, open_d through a copy of the line with a fall stretcher |
 | slicer | inp inn clk vdd vss q qb | StrongARM with an lvt input pair and a NAND latch behind inverters |
-| deser | qr qf ck ckb open_d s0 s1 d0 ... d7 half wclk vdd vss | Thermometer of counted edges, sixteen hold latches, group select through a replica delay, half, replica-delayed wclk |
+| deser | qr qf ck ckb open_d s0 s1 d0 ... d7 half wclk vdd vss | 356 devices. ck and ckb swapped by pass gates for an odd skip, an eight-latch Johnson ring of 16 states held while open_d is low and released after the skip's edges, two banks of eight dynamic capture latches, static output latches loaded by a short RC pulse, half, and wclk five gates after the load |
 
 The deser's s1 s0 is the skip count s = 2 - j, where j is the slip: bit k is sampled by strobe
 edge k - j, counting the preamble's toggling edges as -2 and -1. The lane hangs on the strobe wire

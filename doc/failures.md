@@ -393,6 +393,32 @@ table not monotonic at ff (a clean-clone CI run). ngspice's `.csparam` carries 1
 Fix: the deck rounds its first and last codes and prints the code that its bits make, and the
 bench fails on any code whose bits are not its own.
 
+**ck against ckb moved with the fine code and the corner (T9).** Both halves of the fine load sat
+on nodes that move the same way (the input inverter's output and the line's output), so the load
+slowed the clock's rise and fall by the drivers' unequal strengths. The split's inverter and
+pass-gate branches then took that slow edge apart, and the skew ran from -3.4 to +15.2 ps at tt and
+to 23.0 ps at ss_cold. Fix: half of the fine load moved to an inverter after the line, so every edge
+meets one loaded rise and one loaded fall, and a fixed-slope inverter feeds the split. The worst
+skew over the 128 codes is 7.5, 11.1, 8.9, 12.1 and 11.4 ps at tt, ss, ff, ss_cold and ff_hot
+(strobe_dly sweep, schematic).
+
+**Threshold trim followed the corner.** A high-threshold buffer after the line cancelled the fine
+code's effect at tt but put ss at +25 ps, because the edge it corrects slows with the corner.
+Cross-coupled keepers on ck and ckb moved ss_cold's alignment from -1 to -9 ps. Neither was kept.
+
+**Sweep driver weaker than the gate.** The sweep drove the strobe wire with a 4/9.6 um inverter
+where the gate uses 13/30 um. On that slow edge the input inverter's threshold drift with
+temperature spread the duty cycle by about 30 ps between ff_hot and ff. Fix: the sweep, the
+single-code deck and the deser bench drive the wire through a copy of the gate's output stage.
+
+**Even and odd coarse codes alternate.** A tap's forward and return nands switch the same way on a
+given edge, so each tap shifts the duty cycle by twice a nand's rise-against-fall difference, 5 ps
+at tt and 10 ps at ss_cold. It stays within the 15 ps budget and is noted in the block.
+
+**Sweep cost not reduced.** Stopping each code just past its last edge cuts simulated time by 11 to
+14 %, but CPU under the shared load was 776 s against 688 s at tt and 971 against 982 s at ss. A
+25 ps time step moved delays by up to 19 ps, so the 10 ps step stays.
+
 ## Lane
 
 **CI out of memory.** ngspice holds about 1 MB per kit device: 2.1 GB for the strobe chain deck and
@@ -527,6 +553,36 @@ The 5 mV cycles still fail at every corner (L5), so that row is open.
 
 **A node named vdd hides a `.csparam` of the same name.** Fix: another name for the supply node.
 
+**Deser output keeper too strong.** A weak keeper (L = 1 um) held the hand-written deser's output
+latch against a capture latch feeding it through a pass gate. At tt the outputs settled 0.5 ns
+after the load opened, after wclk, and 30 bits were wrong. Fix: the keeper opens through a pass
+gate while either load is open.
+
+**Deser captures unsettled at ss.** The data lines were driven by pass gates straight from qr and
+qf and carried about 40 fF. A capture stored 0.75 V and 5 bits were wrong at ss, code 0, skip 0.
+Fix: each line is buffered by an inverter pair.
+
+**Deser's last bit lost at skip 2, ss.** Slot 15 was closed while open_d is low, so that the reset
+after a skip-0 burst could not reopen it. At skip 2 the last bit's edge is the burst's last edge and
+open_d falls about 0.7 ns later, before the capture settled (2 bits wrong at ss, code 0, skip 2).
+Fix: the load pulse has its own short RC and closes before that reset arrives, slot 15 no longer
+depends on open_d, and wclk keeps the longer RC.
+
+**Deser bench tail too short.** At ss, code 127, the last wclk had not fallen by the end of the run
+(11 falls for 12 groups). Fix: the tail after the last edge is 8 ns.
+
+**Weak capture of a one at ss_cold.** The capture latch's series PMOS pair (0.84 um) brought a
+stored one only to 1.15 V within its slot, and 2 bits were wrong at ss_cold, code 0. Fix: the pair
+is 1.68 um.
+
+**Slicer offset not found at ss.** The model's offset and aperture came from a ramp of +-4 mV and a
+step sweep at 1.2 and 1.5 V common mode. At ss and 1.5 V slicer r alternates from cycle to cycle on
+any input within +-8 mV, the memory of review L5, and the step sweep at 1.2 V ended before the
+latch's later integration window at ss. Fix: the model takes the offset and aperture at the CTLE's
+own output common mode (its operating point at code 0 with DQ at Vref), the ramp spans +-8 mV, the
+step sweep reaches 240 ps after the clock, and a band in which the latch decides either way is
+reported with its width. The slicer itself is open under L5.
+
 ## Logic
 
 **False gate openings in the arm sweep.** An arm step that rises after the preamble has begun opens
@@ -547,17 +603,26 @@ apart, where the plan's budget counts 2.75 (a burst and the 14 tCK gap): the CTL
 word clocks against 748 and the deskew 782 against 704 (logic bench, model at tt). Fix, partly: each
 read carries its tCK within the word clock (rd_phase), the scans place reads 22 tCK apart, arm is
 timed from the read's arrival, and the arm sweep tests each step at tCK 0 and 6. The CTLE stage
-now takes 758 and the deskew 714. Open: the budget counts 2.75 word clocks for every burst, the
+then took 758 and the deskew 714, because the budget counts 2.75 word clocks for every burst, the
 last one included, which leaves nothing for the stage's start or the 10 clocks of the last read's
-return. Seamless scan pairs would meet it, but the deser does not count on through a seamless burst.
+return. Fix, completed with the deser that counts through seamless bursts: each CTLE code's
+discarded burst and its first tap's burst go as a seamless pair, and each deskew code's two bursts
+likewise. The stages take 131, 731 and 508 word clocks on the tt, ss and ff parameters (507 on ff),
+1,370 in all (logic bench, model).
 
-**C1 fails on the parameters of the repaired gate.** With `model/params/tt.svh` refitted after the
-gate's repair (gate timer 1,214 ps, 1,059 before, and pre's delay 263 ps, 392 before), the logic
-bench's C1 case trains with the read clock 1 ns late to arm step 1 on both bytes, and the check
-then receives no word (`bench/logic.py` in the clean-clone CI run). The other seven shifts pass.
-The cause is not yet traced. The model's gate timer is still the latency from pre to open, not
-the shortest low that opens the gate, which review T5 changes. Open, listed under
-`logic_failures`.
+**C1 misses at the 1 ns shift.** The logic bench's delayed read clock takes each read in the clock
+that launched it, so shifts of 1 to 7 ns bring the bursts 7 to 1 ns earlier than shift 0, not later.
+At 1 ns pre rises 15.99 ns (tt) and 15.86 ns (ff) after the read leaves, before the earliest arm
+step at two word clocks, so no step can open the gate, and the gate's timer plays no part. The plan
+sets no read latency that short, so C1 stays in unchanged as a listed miss. The case C1_late delays
+the read with the clock, so each shift is a true delay, and passes at every shift on the tt, ss and
+ff parameters.
+
+**Gate stage timed out after a sweep step opened on a postamble.** At ff a late sweep step's arm
+rose inside its partner read's burst, and that burst's postamble low of 1.08 ns opened the gate past
+the 931 ps timer. No strobe followed, so the gate stayed open and the sequencer waited for a quiet
+bus until the gate stage timed out at 179 word clocks (C1_late, shifts of 5 to 7 ns). Fix: the
+sequencer clears the gates when the sweep's last result is in, with no read in flight.
 
 **Codes changed while open_d was still high.** Codes loaded half a word clock before arm changed
 while the last burst's open_d was still high at ss, at the minimum gap with a long lead, and no
