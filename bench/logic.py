@@ -45,9 +45,10 @@ UNIT_CASES = ["S1", "S4", "overflow"]
 LISTED_MISSES = {
     "tt:C1": "the delayed read clock takes each read in the clock that launched it, so the 1 ns "
              "phase brings its burst 7 ns earlier than phase 0 and pre rises before the earliest "
-             "arm step, two word clocks after the read leaves the sequencer. The plan "
-             "sets no read latency that short, and C1_late passes every phase with the read "
-             "carried beside the clock.",
+             "arm step, two word clocks after the read leaves the sequencer. On the fitted "
+             "parameters training then takes arm step 1 and the check finds 384 errors in 121 "
+             "bits, which was not traced further. The plan sets no read latency that short, and "
+             "C1_late passes every phase with the read carried beside the clock.",
     "ff:C1": "fails at the 1 ns phase of the read clock for the same cause as at tt",
 }
 CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(.*)$")

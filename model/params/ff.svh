@@ -6,6 +6,7 @@ localparam int EARLY_SAMPLES = 12;
 // Far end, routes and termination
 localparam real VDDQ = 1.26;
 localparam real VREF = 0.945;
+// The read latency is the testbench memory's protocol setting, not a circuit figure
 localparam real READ_LATENCY_PS = 16000;
 localparam real TERM_OHM = 39.9793;
 localparam int TERM_CODE = 9;
@@ -1393,48 +1394,50 @@ localparam real CTLE_DELAY_PS [16] = '{
     -5.698865e+00, -5.812169e+00, -5.575114e+00, -5.692653e+00, -6.353051e+00, -6.520814e+00, -6.748616e+00, -6.940701e+00,
     -8.863867e+00, -8.930061e+00, -9.021813e+00, -9.088514e+00, -9.798945e+00, -9.861539e+00, -9.951587e+00, -1.001609e+01
   };
-localparam real DQ_TRIM_PS = -6.5;
+localparam real DQ_TRIM_PS = -7.5;
 localparam real CTLE_INPUT_LIMIT_V = 0.58;
 
 // Strobe path
-localparam real DQS_RX_DELAY_PS = 59.7528;
-localparam real DQS_RX_HYSTERESIS_V = 0.005;
-localparam real PRE_THRESHOLD_V = -0.15;
+localparam real DQS_RX_DELAY_PS = 67.5491;
+localparam real DQS_RX_HYSTERESIS_V = 0.002948;
+localparam real PRE_THRESHOLD_V = -0.113523;
 localparam real PRE_DELAY_PS = 204.047;
-localparam real GATE_TIMER_PS = 931.118;
-localparam real GATE_DELAY_PS = 61.8909;
+localparam real GATE_TIMER_PS = 808.386;
+localparam real GATE_OPEN_PS = 122.733;
+`define DOLMEN_GATE_OPEN_PS
+localparam real GATE_DELAY_PS = 69.9737;
 localparam real STROBE_WIRE_PS = -150.757;
 localparam real STROBE_TABLE_PS [128] = '{
-    2.424570e+02, 2.564120e+02, 2.661440e+02, 2.798340e+02, 2.904200e+02, 3.037730e+02, 3.129520e+02, 3.259420e+02,
-    3.396420e+02, 3.535700e+02, 3.631910e+02, 3.768700e+02, 3.875300e+02, 4.006630e+02, 4.100460e+02, 4.231220e+02,
-    4.308560e+02, 4.447210e+02, 4.544220e+02, 4.680790e+02, 4.786320e+02, 4.917880e+02, 5.012060e+02, 5.142930e+02,
-    5.279060e+02, 5.420240e+02, 5.517410e+02, 5.652970e+02, 5.759990e+02, 5.896690e+02, 5.986860e+02, 6.115720e+02,
-    6.192170e+02, 6.331350e+02, 6.430240e+02, 6.567880e+02, 6.676290e+02, 6.812270e+02, 6.903550e+02, 7.033510e+02,
-    7.166370e+02, 7.308080e+02, 7.409720e+02, 7.549060e+02, 7.653300e+02, 7.787070e+02, 7.878660e+02, 8.008570e+02,
-    8.080080e+02, 8.218670e+02, 8.319620e+02, 8.460690e+02, 8.564990e+02, 8.696210e+02, 8.788300e+02, 8.917670e+02,
-    9.055110e+02, 9.195580e+02, 9.297370e+02, 9.436610e+02, 9.538620e+02, 9.672770e+02, 9.764900e+02, 9.891010e+02,
-    9.967520e+02, 1.010840e+03, 1.021000e+03, 1.034750e+03, 1.045000e+03, 1.058390e+03, 1.067510e+03, 1.080250e+03,
-    1.094640e+03, 1.108600e+03, 1.118370e+03, 1.132310e+03, 1.142750e+03, 1.156150e+03, 1.165030e+03, 1.178350e+03,
-    1.185660e+03, 1.199470e+03, 1.209740e+03, 1.223090e+03, 1.233670e+03, 1.247250e+03, 1.256240e+03, 1.269010e+03,
-    1.283240e+03, 1.296920e+03, 1.306530e+03, 1.320640e+03, 1.331530e+03, 1.345000e+03, 1.353540e+03, 1.366830e+03,
-    1.374290e+03, 1.388380e+03, 1.398240e+03, 1.412110e+03, 1.422990e+03, 1.436260e+03, 1.445040e+03, 1.458120e+03,
-    1.471820e+03, 1.485910e+03, 1.495960e+03, 1.509900e+03, 1.520310e+03, 1.533400e+03, 1.542480e+03, 1.555560e+03,
-    1.563220e+03, 1.577180e+03, 1.587250e+03, 1.600950e+03, 1.611430e+03, 1.624680e+03, 1.633750e+03, 1.646870e+03,
-    1.660520e+03, 1.674500e+03, 1.684490e+03, 1.697980e+03, 1.708650e+03, 1.722090e+03, 1.731180e+03, 1.744110e+03
+    2.777750e+02, 2.896000e+02, 2.985710e+02, 3.112260e+02, 3.216010e+02, 3.344450e+02, 3.434600e+02, 3.563400e+02,
+    3.749690e+02, 3.868960e+02, 3.957630e+02, 4.084600e+02, 4.189930e+02, 4.316620e+02, 4.406490e+02, 4.535990e+02,
+    4.661140e+02, 4.780660e+02, 4.870160e+02, 4.997200e+02, 5.102400e+02, 5.230500e+02, 5.320000e+02, 5.448220e+02,
+    5.635540e+02, 5.752420e+02, 5.839820e+02, 5.969010e+02, 6.074280e+02, 6.202670e+02, 6.293110e+02, 6.422020e+02,
+    6.548550e+02, 6.667260e+02, 6.755950e+02, 6.884580e+02, 6.987720e+02, 7.114190e+02, 7.203890e+02, 7.331590e+02,
+    7.521160e+02, 7.639900e+02, 7.730010e+02, 7.857200e+02, 7.961270e+02, 8.090010e+02, 8.180660e+02, 8.309490e+02,
+    8.433370e+02, 8.551920e+02, 8.641400e+02, 8.768410e+02, 8.872910e+02, 9.000650e+02, 9.090890e+02, 9.220560e+02,
+    9.410230e+02, 9.530370e+02, 9.619930e+02, 9.747890e+02, 9.852600e+02, 9.979580e+02, 1.007070e+03, 1.020060e+03,
+    1.032250e+03, 1.044060e+03, 1.052890e+03, 1.065970e+03, 1.076420e+03, 1.089110e+03, 1.098130e+03, 1.110980e+03,
+    1.129710e+03, 1.141580e+03, 1.150450e+03, 1.163250e+03, 1.173710e+03, 1.186560e+03, 1.195630e+03, 1.208510e+03,
+    1.221020e+03, 1.232880e+03, 1.241650e+03, 1.254440e+03, 1.264890e+03, 1.277650e+03, 1.286670e+03, 1.299460e+03,
+    1.318930e+03, 1.330740e+03, 1.339670e+03, 1.352390e+03, 1.362730e+03, 1.375510e+03, 1.384570e+03, 1.397370e+03,
+    1.409980e+03, 1.421980e+03, 1.430730e+03, 1.443430e+03, 1.453880e+03, 1.466610e+03, 1.475680e+03, 1.488520e+03,
+    1.506790e+03, 1.518670e+03, 1.527660e+03, 1.540370e+03, 1.550790e+03, 1.563650e+03, 1.572820e+03, 1.585680e+03,
+    1.598130e+03, 1.610020e+03, 1.618950e+03, 1.631620e+03, 1.641990e+03, 1.654740e+03, 1.663780e+03, 1.676620e+03,
+    1.695320e+03, 1.707240e+03, 1.716090e+03, 1.728890e+03, 1.739310e+03, 1.752100e+03, 1.761150e+03, 1.773960e+03
   };
-localparam real CKB_SKEW_PS = 6.99063;
-localparam real OPEN_D_LEAD_PS = 81.7;
+localparam real CKB_SKEW_PS = 1.24578;
+localparam real OPEN_D_LEAD_PS = 117.018;
 localparam real OPEN_D_EXTRA_FALL_PS = 389.434;
 
 // Slicers and deserialiser
 localparam real SLICER_OFFSET_V = 0;
-localparam real SLICER_APERTURE_PS = 20;
+localparam real SLICER_APERTURE_PS = 18.5182;
 localparam real SLICER_CLK_TO_Q_PS = 131.49;
-localparam real DESER_SETUP_PS = 208.02;
-localparam real DESER_WCLK_DELAY_PS = 339.51;
-localparam real WCLK_WIDTH_PS = 2000;
+localparam real DESER_SETUP_PS = 48.1647;
+localparam real DESER_WCLK_DELAY_PS = 860.14;
+localparam real WCLK_WIDTH_PS = 1051.85;
 
 // Timing source and the model's own delays, for the record
-// strobe insertion 400.8 ps from the strobe chain bench, measured lag 362.4 ps
-// model DQ delay 587.5 ps, DQ pad to CTLE 28.8 ps, DQS pad crossing 542.6 ps (measured 533.0 ps), CTLE output 31.1 mV RMS from the chain run
-// one burst's eye at the chain run's CTLE code: 115.9 mV on transistors, 130.5 mV in the model
+// strobe insertion 452.0 ps from the strobe chain bench, measured lag 414.6 ps
+// model DQ delay 587.5 ps, DQ pad to CTLE 28.8 ps, DQS pad crossing 542.6 ps (measured 532.7 ps), CTLE output 31.2 mV RMS from the chain run
+// one burst's eye at the chain run's CTLE code: 123.0 mV on transistors, 130.5 mV in the model

@@ -6,6 +6,7 @@ localparam int EARLY_SAMPLES = 12;
 // Far end, routes and termination
 localparam real VDDQ = 1.14;
 localparam real VREF = 0.855;
+// The read latency is the testbench memory's protocol setting, not a circuit figure
 localparam real READ_LATENCY_PS = 16000;
 localparam real TERM_OHM = 41.4542;
 localparam int TERM_CODE = 13;
@@ -1273,48 +1274,50 @@ localparam real CTLE_DELAY_PS [16] = '{
     -6.466218e+00, -6.699739e+00, -7.305542e+00, -7.497543e+00, -9.066147e+00, -9.175898e+00, -9.338663e+00, -9.440492e+00,
     -1.178500e+01, -1.187120e+01, -1.184549e+01, -1.187841e+01, -1.261589e+01, -1.268127e+01, -1.258521e+01, -1.263761e+01
   };
-localparam real DQ_TRIM_PS = 12.5;
-localparam real CTLE_INPUT_LIMIT_V = 0.57;
+localparam real DQ_TRIM_PS = 15.5;
+localparam real CTLE_INPUT_LIMIT_V = 0.58;
 
 // Strobe path
 localparam real DQS_RX_DELAY_PS = 179.258;
-localparam real DQS_RX_HYSTERESIS_V = 0.005;
-localparam real PRE_THRESHOLD_V = -0.15;
+localparam real DQS_RX_HYSTERESIS_V = 0.013149;
+localparam real PRE_THRESHOLD_V = -0.108865;
 localparam real PRE_DELAY_PS = 341.516;
-localparam real GATE_TIMER_PS = 1531.36;
-localparam real GATE_DELAY_PS = 159.578;
-localparam real STROBE_WIRE_PS = -230.081;
+localparam real GATE_TIMER_PS = 1322.25;
+localparam real GATE_OPEN_PS = 209.105;
+`define DOLMEN_GATE_OPEN_PS
+localparam real GATE_DELAY_PS = 159.583;
+localparam real STROBE_WIRE_PS = -198.073;
 localparam real STROBE_TABLE_PS [128] = '{
-    4.197420e+02, 4.436280e+02, 4.613000e+02, 4.840830e+02, 5.038570e+02, 5.252690e+02, 5.410340e+02, 5.608440e+02,
-    5.797700e+02, 6.037620e+02, 6.213910e+02, 6.442780e+02, 6.641150e+02, 6.857640e+02, 7.017220e+02, 7.217690e+02,
-    7.391160e+02, 7.631220e+02, 7.808490e+02, 8.038070e+02, 8.241620e+02, 8.456660e+02, 8.618000e+02, 8.818050e+02,
-    9.007570e+02, 9.247640e+02, 9.426280e+02, 9.654120e+02, 9.851660e+02, 1.006740e+03, 1.022640e+03, 1.042740e+03,
-    1.060100e+03, 1.084080e+03, 1.101870e+03, 1.124800e+03, 1.144450e+03, 1.165960e+03, 1.181820e+03, 1.201850e+03,
-    1.222380e+03, 1.246590e+03, 1.264220e+03, 1.287080e+03, 1.306910e+03, 1.328530e+03, 1.344410e+03, 1.364520e+03,
-    1.381130e+03, 1.404840e+03, 1.422530e+03, 1.445390e+03, 1.465420e+03, 1.486990e+03, 1.502750e+03, 1.522540e+03,
-    1.542640e+03, 1.566520e+03, 1.584170e+03, 1.607120e+03, 1.627160e+03, 1.648560e+03, 1.664310e+03, 1.684120e+03,
-    1.701390e+03, 1.725240e+03, 1.742950e+03, 1.765720e+03, 1.785440e+03, 1.806820e+03, 1.822640e+03, 1.842470e+03,
-    1.863970e+03, 1.888040e+03, 1.905520e+03, 1.928350e+03, 1.948040e+03, 1.969460e+03, 1.985340e+03, 2.005200e+03,
-    2.022920e+03, 2.046740e+03, 2.064250e+03, 2.086980e+03, 2.106640e+03, 2.128090e+03, 2.143840e+03, 2.163360e+03,
-    2.184890e+03, 2.208890e+03, 2.226610e+03, 2.249800e+03, 2.269530e+03, 2.290740e+03, 2.306390e+03, 2.326120e+03,
-    2.343670e+03, 2.367750e+03, 2.385400e+03, 2.408000e+03, 2.427590e+03, 2.448700e+03, 2.464340e+03, 2.483920e+03,
-    2.505700e+03, 2.529710e+03, 2.547250e+03, 2.569890e+03, 2.589610e+03, 2.610800e+03, 2.626620e+03, 2.646380e+03,
-    2.664630e+03, 2.688170e+03, 2.705600e+03, 2.728110e+03, 2.747910e+03, 2.769010e+03, 2.784550e+03, 2.803890e+03,
-    2.826210e+03, 2.850080e+03, 2.867790e+03, 2.890740e+03, 2.910340e+03, 2.931280e+03, 2.946720e+03, 2.966270e+03
+    4.779130e+02, 4.983670e+02, 5.146640e+02, 5.367900e+02, 5.565120e+02, 5.788800e+02, 5.954210e+02, 6.175990e+02,
+    6.378950e+02, 6.584640e+02, 6.747760e+02, 6.969160e+02, 7.165950e+02, 7.388810e+02, 7.554140e+02, 7.775800e+02,
+    7.974860e+02, 8.178390e+02, 8.339480e+02, 8.555830e+02, 8.753610e+02, 8.974880e+02, 9.136550e+02, 9.357900e+02,
+    9.588980e+02, 9.794390e+02, 9.957060e+02, 1.017830e+03, 1.037510e+03, 1.059940e+03, 1.076360e+03, 1.098440e+03,
+    1.118200e+03, 1.138790e+03, 1.155100e+03, 1.177230e+03, 1.196940e+03, 1.219220e+03, 1.235710e+03, 1.257740e+03,
+    1.280030e+03, 1.300670e+03, 1.316990e+03, 1.339250e+03, 1.359080e+03, 1.381410e+03, 1.397990e+03, 1.420130e+03,
+    1.439340e+03, 1.459890e+03, 1.476130e+03, 1.498120e+03, 1.517780e+03, 1.539910e+03, 1.556300e+03, 1.578180e+03,
+    1.601180e+03, 1.621620e+03, 1.637800e+03, 1.659850e+03, 1.679490e+03, 1.701640e+03, 1.718030e+03, 1.739910e+03,
+    1.760350e+03, 1.780790e+03, 1.796930e+03, 1.818790e+03, 1.838280e+03, 1.860240e+03, 1.876450e+03, 1.898100e+03,
+    1.922090e+03, 1.942570e+03, 1.958880e+03, 1.980990e+03, 2.000610e+03, 2.022770e+03, 2.039130e+03, 2.060930e+03,
+    2.081230e+03, 2.101870e+03, 2.118210e+03, 2.140250e+03, 2.159870e+03, 2.181940e+03, 2.198240e+03, 2.219890e+03,
+    2.243270e+03, 2.263800e+03, 2.280060e+03, 2.302140e+03, 2.321790e+03, 2.343950e+03, 2.360360e+03, 2.382070e+03,
+    2.402510e+03, 2.422960e+03, 2.439090e+03, 2.461100e+03, 2.480680e+03, 2.502570e+03, 2.518830e+03, 2.540290e+03,
+    2.563950e+03, 2.584370e+03, 2.600560e+03, 2.622590e+03, 2.642180e+03, 2.664120e+03, 2.680360e+03, 2.701870e+03,
+    2.723640e+03, 2.744070e+03, 2.760240e+03, 2.782100e+03, 2.801590e+03, 2.823330e+03, 2.839430e+03, 2.860640e+03,
+    2.884640e+03, 2.905150e+03, 2.921370e+03, 2.943270e+03, 2.962910e+03, 2.984810e+03, 3.000980e+03, 3.022360e+03
   };
-localparam real CKB_SKEW_PS = 6.82504;
-localparam real OPEN_D_LEAD_PS = 109.757;
+localparam real CKB_SKEW_PS = -13.5297;
+localparam real OPEN_D_LEAD_PS = 167.928;
 localparam real OPEN_D_EXTRA_FALL_PS = 563.077;
 
 // Slicers and deserialiser
 localparam real SLICER_OFFSET_V = 0;
-localparam real SLICER_APERTURE_PS = 20;
+localparam real SLICER_APERTURE_PS = 48.3932;
 localparam real SLICER_CLK_TO_Q_PS = 218.02;
-localparam real DESER_SETUP_PS = 616.08;
-localparam real DESER_WCLK_DELAY_PS = 834.1;
-localparam real WCLK_WIDTH_PS = 2000;
+localparam real DESER_SETUP_PS = 45.0765;
+localparam real DESER_WCLK_DELAY_PS = 1500.59;
+localparam real WCLK_WIDTH_PS = 1674.83;
 
 // Timing source and the model's own delays, for the record
-// strobe insertion 716.0 ps from the strobe chain bench, measured lag 606.1 ps
-// model DQ delay 768.0 ps, DQ pad to CTLE 63.1 ps, DQS pad crossing 670.6 ps (measured 663.0 ps), CTLE output 22.5 mV RMS from the chain run
-// one burst's eye at the chain run's CTLE code: 79.5 mV on transistors, 87.3 mV in the model
+// strobe insertion 806.2 ps from the strobe chain bench, measured lag 693.3 ps
+// model DQ delay 768.0 ps, DQ pad to CTLE 63.1 ps, DQS pad crossing 670.6 ps (measured 663.1 ps), CTLE output 23.4 mV RMS from the chain run
+// one burst's eye at the chain run's CTLE code: 89.8 mV on transistors, 87.3 mV in the model

@@ -6,6 +6,7 @@ localparam int EARLY_SAMPLES = 12;
 // Far end, routes and termination
 localparam real VDDQ = 1.2;
 localparam real VREF = 0.9;
+// The read latency is the testbench memory's protocol setting, not a circuit figure
 localparam real READ_LATENCY_PS = 16000;
 localparam real TERM_OHM = 40.2261;
 localparam int TERM_CODE = 11;
@@ -1353,48 +1354,50 @@ localparam real CTLE_DELAY_PS [16] = '{
     -6.179072e+00, -6.323195e+00, -6.454540e+00, -6.595120e+00, -7.791546e+00, -8.008898e+00, -8.419385e+00, -8.489234e+00,
     -1.063278e+01, -1.070770e+01, -1.075493e+01, -1.082731e+01, -1.158293e+01, -1.166187e+01, -1.167477e+01, -1.174673e+01
   };
-localparam real DQ_TRIM_PS = 8;
-localparam real CTLE_INPUT_LIMIT_V = 0.62;
+localparam real DQ_TRIM_PS = 1;
+localparam real CTLE_INPUT_LIMIT_V = 0.63;
 
 // Strobe path
-localparam real DQS_RX_DELAY_PS = 121.437;
-localparam real DQS_RX_HYSTERESIS_V = 0.005;
-localparam real PRE_THRESHOLD_V = -0.15;
+localparam real DQS_RX_DELAY_PS = 128.644;
+localparam real DQS_RX_HYSTERESIS_V = 0.0106595;
+localparam real PRE_THRESHOLD_V = -0.114959;
 localparam real PRE_DELAY_PS = 263.4;
-localparam real GATE_TIMER_PS = 1213.81;
-localparam real GATE_DELAY_PS = 121.145;
-localparam real STROBE_WIRE_PS = -209.774;
+localparam real GATE_TIMER_PS = 1052.32;
+localparam real GATE_OPEN_PS = 161.492;
+`define DOLMEN_GATE_OPEN_PS
+localparam real GATE_DELAY_PS = 128.337;
+localparam real STROBE_WIRE_PS = -200.847;
 localparam real STROBE_TABLE_PS [128] = '{
-    3.185690e+02, 3.371350e+02, 3.499650e+02, 3.678070e+02, 3.820710e+02, 3.991900e+02, 4.111630e+02, 4.277060e+02,
-    4.412430e+02, 4.596460e+02, 4.725850e+02, 4.904540e+02, 5.044640e+02, 5.218840e+02, 5.338960e+02, 5.504700e+02,
-    5.601100e+02, 5.784270e+02, 5.912710e+02, 6.093340e+02, 6.236560e+02, 6.408820e+02, 6.527770e+02, 6.693650e+02,
-    6.829600e+02, 7.015130e+02, 7.144810e+02, 7.326050e+02, 7.471620e+02, 7.644460e+02, 7.765640e+02, 7.932290e+02,
-    8.024660e+02, 8.210600e+02, 8.340520e+02, 8.520910e+02, 8.661720e+02, 8.834920e+02, 8.955730e+02, 9.121950e+02,
-    9.256650e+02, 9.441360e+02, 9.570340e+02, 9.750780e+02, 9.892920e+02, 1.006480e+03, 1.018550e+03, 1.035360e+03,
-    1.045080e+03, 1.063570e+03, 1.076410e+03, 1.094360e+03, 1.108500e+03, 1.125950e+03, 1.138130e+03, 1.154640e+03,
-    1.168180e+03, 1.186660e+03, 1.199550e+03, 1.217880e+03, 1.232170e+03, 1.249280e+03, 1.261160e+03, 1.277790e+03,
-    1.287100e+03, 1.305550e+03, 1.318670e+03, 1.336920e+03, 1.350960e+03, 1.368010e+03, 1.380020e+03, 1.396710e+03,
-    1.410240e+03, 1.428970e+03, 1.441770e+03, 1.459690e+03, 1.473850e+03, 1.490970e+03, 1.503070e+03, 1.519750e+03,
-    1.529610e+03, 1.548000e+03, 1.560940e+03, 1.578890e+03, 1.593000e+03, 1.610260e+03, 1.622250e+03, 1.639000e+03,
-    1.652270e+03, 1.670580e+03, 1.683320e+03, 1.701230e+03, 1.715470e+03, 1.733070e+03, 1.745280e+03, 1.761670e+03,
-    1.771960e+03, 1.790280e+03, 1.803100e+03, 1.821330e+03, 1.835710e+03, 1.852960e+03, 1.864840e+03, 1.881330e+03,
-    1.894750e+03, 1.913160e+03, 1.926280e+03, 1.944390e+03, 1.958430e+03, 1.975660e+03, 1.987690e+03, 2.004190e+03,
-    2.014340e+03, 2.032970e+03, 2.045760e+03, 2.063830e+03, 2.078060e+03, 2.095270e+03, 2.107320e+03, 2.123830e+03,
-    2.137180e+03, 2.155670e+03, 2.168590e+03, 2.186590e+03, 2.200710e+03, 2.218130e+03, 2.230140e+03, 2.246780e+03
+    3.620090e+02, 3.776930e+02, 3.896300e+02, 4.064070e+02, 4.206450e+02, 4.375840e+02, 4.497370e+02, 4.668720e+02,
+    4.847820e+02, 5.003960e+02, 5.123620e+02, 5.294230e+02, 5.434260e+02, 5.603910e+02, 5.724940e+02, 5.895580e+02,
+    6.036370e+02, 6.194390e+02, 6.313790e+02, 6.482970e+02, 6.623500e+02, 6.793590e+02, 6.914750e+02, 7.085350e+02,
+    7.267570e+02, 7.424210e+02, 7.542140e+02, 7.710360e+02, 7.849670e+02, 8.019080e+02, 8.139470e+02, 8.309790e+02,
+    8.458430e+02, 8.616960e+02, 8.736260e+02, 8.905870e+02, 9.046160e+02, 9.217790e+02, 9.338560e+02, 9.509780e+02,
+    9.690890e+02, 9.848780e+02, 9.966660e+02, 1.013700e+03, 1.027840e+03, 1.044950e+03, 1.057030e+03, 1.074140e+03,
+    1.088340e+03, 1.104110e+03, 1.116000e+03, 1.133030e+03, 1.147120e+03, 1.164240e+03, 1.176370e+03, 1.193520e+03,
+    1.211290e+03, 1.227060e+03, 1.239070e+03, 1.256140e+03, 1.270290e+03, 1.287400e+03, 1.299620e+03, 1.316790e+03,
+    1.330910e+03, 1.346550e+03, 1.358440e+03, 1.375400e+03, 1.389400e+03, 1.406370e+03, 1.418540e+03, 1.435560e+03,
+    1.453690e+03, 1.469510e+03, 1.481480e+03, 1.498240e+03, 1.512290e+03, 1.529360e+03, 1.541530e+03, 1.558550e+03,
+    1.572950e+03, 1.588610e+03, 1.600490e+03, 1.617340e+03, 1.631390e+03, 1.648370e+03, 1.660480e+03, 1.677500e+03,
+    1.695970e+03, 1.711720e+03, 1.723560e+03, 1.740400e+03, 1.754350e+03, 1.771260e+03, 1.783280e+03, 1.800260e+03,
+    1.815310e+03, 1.831140e+03, 1.843020e+03, 1.859980e+03, 1.874060e+03, 1.891080e+03, 1.903130e+03, 1.920300e+03,
+    1.938470e+03, 1.954260e+03, 1.966180e+03, 1.983260e+03, 1.997200e+03, 2.014260e+03, 2.026390e+03, 2.043560e+03,
+    2.057720e+03, 2.073630e+03, 2.085630e+03, 2.102570e+03, 2.116560e+03, 2.133600e+03, 2.145690e+03, 2.162770e+03,
+    2.180420e+03, 2.196150e+03, 2.208060e+03, 2.225090e+03, 2.239150e+03, 2.256240e+03, 2.268400e+03, 2.285560e+03
   };
-localparam real CKB_SKEW_PS = 7.36466;
-localparam real OPEN_D_LEAD_PS = 98.795;
+localparam real CKB_SKEW_PS = -5.75733;
+localparam real OPEN_D_LEAD_PS = 142.235;
 localparam real OPEN_D_EXTRA_FALL_PS = 479.603;
 
 // Slicers and deserialiser
 localparam real SLICER_OFFSET_V = 0;
-localparam real SLICER_APERTURE_PS = 20;
+localparam real SLICER_APERTURE_PS = 24.4069;
 localparam real SLICER_CLK_TO_Q_PS = 170.06;
-localparam real DESER_SETUP_PS = 403.8;
-localparam real DESER_WCLK_DELAY_PS = 573.86;
-localparam real WCLK_WIDTH_PS = 2000;
+localparam real DESER_SETUP_PS = 53.5457;
+localparam real DESER_WCLK_DELAY_PS = 1120.8;
+localparam real WCLK_WIDTH_PS = 1452.9;
 
 // Timing source and the model's own delays, for the record
-// strobe insertion 538.9 ps from the strobe chain bench, measured lag 461.7 ps
-// model DQ delay 677.5 ps, DQ pad to CTLE 43.2 ps, DQS pad crossing 608.3 ps (measured 599.1 ps), CTLE output 25.2 mV RMS from the chain run
-// one burst's eye at the chain run's CTLE code: 105.4 mV on transistors, 105.2 mV in the model
+// strobe insertion 605.6 ps from the strobe chain bench, measured lag 535.5 ps
+// model DQ delay 677.5 ps, DQ pad to CTLE 43.2 ps, DQS pad crossing 608.3 ps (measured 599.1 ps), CTLE output 25.1 mV RMS from the chain run
+// one burst's eye at the chain run's CTLE code: 105.9 mV on transistors, 105.2 mV in the model

@@ -333,12 +333,11 @@ corners named. They are schematic runs.
 
 | Deck | Corner | Result |
 |---|---|---|
-| `bench/dqs_gate_tran.sp` | tt, ss, ff and the four crossed corners | Two bursts at the minimum gap with no clr between them pass 18 edges each, a seamless pair 34, no glitch, three openings and three closings (the repaired gate) |
-| `bench/deser_tran.sp` | tt, ss, ff and the four crossed corners | Every bit right at skips 0, 1 and 2, half right for both groups, d[7:0] and half held at least 4177 ps after wclk |
+| `bench/dqs_gate_tran.sp` | tt, ss, ff | Two bursts at the minimum gap with no clr between them pass 18 edges each, three seamless bursts with arm held over the first two ends 50, no glitch, three openings and three closings, each on the ninth fall after the last burst (dqs_gate bench) |
+| `bench/deser_tran.sp` | tt, ss, ff, and ss_cold and ff_hot at code 0 | The deser through strobe_dly at codes 0 and 127 and skips 0, 1 and 2: a burst alone, one at the minimum gap and four seamless bursts, 12 word clocks a run. Every bit right at tt, ss, ff and ff_hot; 2 bits wrong at ss_cold before the capture's pull-up was widened |
 | `bench/r5_gate_6db.sp` | tt, ff | One opening, 18 edges, none from the burst with no preamble, and the gate closes by itself |
 | `bench/r5_gate_25db.sp` | tt, ff | The gate opens once and only the time-out's clr closes it. It passes 12 (tt) and 14 (ff) strobe crossings in the first burst and 16 after it, as the gate before the timer's repair did on the same deck |
 | `bench/r6_code_switch.sp` | ss | 9 strobe periods in, 9 out on ck and on ckb, no runt: the turn-back line keeps its edge while the selects move |
-| `bench/r2_dly_deser.sp` | ss, ff | 0 bits wrong at codes 0 and 127, two wclk pulses each; d[7:0] set up 314 to 598 ps before wclk and held 4197 to 4335 ps after it |
 
 ## Crossed corners
 
