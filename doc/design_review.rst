@@ -351,8 +351,8 @@ were read once more with the trained lane's figures (P1 to P5).
        word clock, readable at TPHY_RDLAT.
      - The logic bench's port_reads case reads after training through the port, gapped and seamless,
        at each of the four even phases, and checks every word and the latency.
-     - Yes. port_reads passes on the tt, ss and ff parameters; tphy_rdlat is 10, 10 and 9 word
-       clocks with latencies of 8 to 9 seen (logic bench, model).
+     - Yes. port_reads passes on the tt, ss and ff parameters; tphy_rdlat is 10 word clocks on
+       each, with latencies of 8 to 9 seen (logic bench in CI, model).
    * - T3
      - Two seamless reads keep open_d high, and the deser's thermometer fills after burst 1, so
        burst 2 is never captured.
@@ -402,7 +402,7 @@ were read once more with the trained lane's figures (P1 to P5).
      - R4 met with seamless pairs, and every case that still fails listed by name with its reason,
        so logic.failures counts only new failures.
      - The logic bench on the three parameter sets.
-     - Yes. The CTLE stage takes 731 and the deskew 508 word clocks (507 on ff) against 748 and 704.
+     - Yes. The CTLE stage takes 731 and the deskew 508 word clocks on each parameter set, against 748 and 704.
    * - T8
      - The gate's timer fires about 0.35 ns after pre rises at ff, while pre flags each data low
        for 0.43 to 0.47 ns, so the gate opens mid-burst on a read with no preamble.
@@ -500,7 +500,7 @@ were read once more with the trained lane's figures (P1 to P5).
      - Each code's discarded burst goes with its first tap's burst as a seamless pair, each deskew
        code's two bursts likewise, and codes change on the edge that raises arm.
      - The logic bench's R4 case at the three parameter sets.
-     - Yes. 731 and 508 word clocks (507 on ff) for the CTLE and deskew stages.
+     - Yes. 731 and 508 word clocks for the CTLE and deskew stages on each parameter set.
    * - P5
      - pre leads the first toggling rise by only 1.69 ns at ss, so a longer timer with the logic
        after it unchanged opens the gate after edge -2.
@@ -510,3 +510,53 @@ were read once more with the trained lane's figures (P1 to P5).
      - The dqs_gate bench runs dqs_rx from the pads through the 6 dB route, prints the delay from pre
        to open, pre's lead and their margin less 0.1 ns, and fails at or under zero.
      - Yes. The margin is 0.23 ns at ss, 0.26 ns at ss_cold and at least 0.43 ns elsewhere.
+
+Findings while building the read port
+-------------------------------------
+
+These were met while the read port, the seamless reads and the hand-written deser were built, each
+by a failing run of a bench named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 24 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - B1
+     - A late step of the gate sweep raises arm inside its partner read's burst, and that burst's
+       postamble low of 1.08 ns opens the gate past the 931 ps timer at ff. No strobe follows, so
+       the gate stays open and the sequencer waits for a quiet bus until the gate stage times out.
+     - Gate training fails on a good route
+     - The sequencer raises clr when the sweep's last result is in, with no read in flight, as well
+       as at reset, at each stage start and at a time-out.
+     - The logic bench's C1_late case, the read delayed with its clock over eight phases.
+     - Yes, on the tt, ss and ff parameters.
+   * - B2
+     - The logic bench's C1 case shifts the read clock in a way that takes each read in the clock
+       that launched it, so its 1 ns phase brings the burst 7 ns earlier than phase 0, before the
+       earliest arm step.
+     - A case that asks for a read latency the plan does not set
+     - C1 stays in unchanged as a listed miss with its cause, and C1_late covers true delays.
+     - The logic bench.
+     - Yes.
+   * - B3
+     - Codes loaded half a word clock before arm changed while the last burst's open_d was still
+       high at ss, at the minimum gap with a long lead.
+     - R6 broken, codes moving under a burst
+     - Codes change on the clock edge that raises arm, and the model's R6 check judges arm as it
+       was just before that edge.
+     - `tests/test_model_assertions.py` (a change on the arm edge passes, one 100 ps after it
+       fires) and every training run of the logic bench.
+     - Yes.
+   * - B4
+     - The fixed-slope stage before the ck and ckb split adds 45 to 100 ps at code 0, so the
+       strobe lag at code 0 rises to 1.41 UI at ss and 1.50 UI at ss_rclow.
+     - The strobe delay's range spent before training starts
+     - Not fixed. The lag is printed at every corner.
+     - The blocks bench at every corner; the strobe chain bench at the crossed corners.
+     - No. 1.50 UI at ss_rclow against the plan's 1.5 UI.

@@ -26,7 +26,7 @@ far-end POD driver -- 200 fF -- route (6, 8 or 25 dB) -- pad, ESD
                                 strobe, open -> strobe_dly (one per DQ) -> ck, ckb, open_d
   bias -> ctle, dqs_rx
   logic, per DQ:  wclk, half -> gear -> four-word FIFO -> 16-bit word on the 125 MHz clock
-  logic, x16:     registers, training sequencer with time-outs, PRBS7 generator and checker
+  logic, x16:     DFI read port, registers, training sequencer with time-outs, PRBS7 generator and checker
 ```
 
 ## Results
@@ -34,7 +34,7 @@ far-end POD driver -- 200 fF -- route (6, 8 or 25 dB) -- pad, ESD
 The CTLE comes from its extracted layout wherever a run holds it, and every other block from its
 schematic, with estimated wire loads; the Source column says which, and where a figure comes from
 the real-number model. The figures come from one clean-clone run of `.ci/run` on the circuits of
-this commit, which took 60 minutes on 8 cores, with 297 CPU minutes in its benches, and ended
+this commit, which took 52 minutes on 8 cores, with 316 CPU minutes in its benches, and ended
 in SIGNOFF OPEN with every failed item on the pending list. Bench `lane` is `bench/run.py lane`,
 bench `blocks` is `bench/run.py blocks` and bench `logic` is `bench/logic.py`. Corners are tt
 (1.8 V, 25 C, VDDQ 1.2 V), ss (1.71 V, 105 C, R and C high, VDDQ 1.14 V) and ff (1.89 V, -40 C, R
@@ -43,35 +43,40 @@ and C low, VDDQ 1.26 V).
 | Figure | tt | ss | ff | Specification | Run | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, bits checked | 0 of 128 | 0 of 128 | 0 of 128 | 0 at every corner, at least 127 bits | lane | extracted CTLE |
-| Eye height at the slicer input | 263 mV | 234 mV | 278 mV | at least 80 mV at ss (extracted CTLE) | lane | extracted CTLE |
-| Eye width at the slicer input | 0.84 UI | 0.76 UI | 0.94 UI | at least 0.5 UI at ss (extracted CTLE) | lane | extracted CTLE |
-| Trained sampling instant from the eye's centre | +3.0 ps | -12.2 ps | +20.3 ps | at most 60 ps | lane | extracted CTLE, codes from the model |
-| Model's eye height, and its error against the transistors | 234 mV, 10.8 % | 212 mV, 9.1 % | 256 mV, 7.8 % | within 20 % | lane | model |
-| Energy from VDD, termination power from VDDQ | 7.5 pJ/bit, 15.0 mW | 6.3 pJ/bit, 12.6 mW | 8.4 pJ/bit, 17.6 mW | at most 14 pJ/bit at tt | lane | extracted CTLE |
-| Eye centre above the slicer threshold, Vref shift with sixteen CTLEs on the pin | 43.8, 0.04 mV | 45.1, 0.04 mV | 29.7, 0.05 mV | (plan: 50 mV) | lane | extracted CTLE |
-| Trained codes for the lane's DQ: CTLE, delay, slip | 0, 52, 2 | 0, 32, 2 | 2, 33, 1 | | lane | model |
-| Lane bench CPU time, and CPU s per bit of the lane transient | 2,712 s, 9.6 | 2,988 s, 8.7 | 4,275 s, 11.6 | | lane | |
-| Training over 1 UI of skew: word clocks, bits locked | 1,602, 16 of 16 | 1,602, 16 of 16, R1 and C5 clean | 1,602, 16 of 16 | under 4,000, all 16 | blocks | model |
-| Strobe lag behind the data at code 0 | 0.95 UI | 1.24 UI | 0.72 UI | (plan: at most 1.5 UI) | blocks | extracted CTLE |
-| Lag's shift at tt: VDD +5 %, VDD -5 %, 25 to 105 C | -38, +50, +15 ps | | | | blocks | extracted CTLE |
-| Strobe delay at code 0, range, largest step | 319, 1928, 18.7 ps | 420, 2547, 24.2 ps | 242, 1502, 14.4 ps | range at least 750 ps at ff, step at most 40 ps at ss | blocks | schematic |
+| Eye height at the slicer input | 262 mV | 243 mV | 275 mV | at least 80 mV at ss (extracted CTLE) | lane | extracted CTLE |
+| Eye width at the slicer input | 0.86 UI | 0.74 UI | 0.91 UI | at least 0.5 UI at ss (extracted CTLE) | lane | extracted CTLE |
+| Trained sampling instant from the eye's centre | +4.9 ps | -15.3 ps | +3.7 ps | at most 60 ps | lane | extracted CTLE, codes from the model |
+| Model's eye height, and its error against the transistors | 227 mV, 13.4 % | 206 mV, 15.0 % | 240 mV, 13.0 % | within 20 % | lane | model |
+| Energy from VDD, termination power from VDDQ | 5.3 pJ/bit, 17.9 mW | 4.7 pJ/bit, 15.0 mW | 6.2 pJ/bit, 21.1 mW | at most 14 pJ/bit at tt | lane | extracted CTLE |
+| Eye centre above the slicer threshold, Vref shift with sixteen CTLEs on the pin | 43.2, 0.05 mV | 40.9, 0.04 mV | 37.1, 0.05 mV | (plan: 50 mV) | lane | extracted CTLE |
+| Trained codes for the lane's DQ: CTLE, delay, slip | 0, 14, 1 | 0, 28, 2 | 0, 30, 1 | | lane | model |
+| Lane bench CPU time, and CPU s per bit of the lane transient | 2,520 s, 6.4 | 2,390 s, 5.6 | 3,593 s, 7.5 | (plan: 2 CPU s per bit) | lane | |
+| Training over 1 UI of skew: word clocks, bits locked | 1,370, 16 of 16 | 1,370, 16 of 16, R1 and C5 clean | 1,370, 16 of 16 | under 4,000, all 16 | blocks | model |
+| Strobe lag behind the data at code 0 | 1.09 UI | 1.41 UI | 0.82 UI | (plan: at most 1.5 UI) | blocks | extracted CTLE |
+| Lag's shift at tt: VDD +5 %, VDD -5 %, 25 to 105 C | -47, +51, +20 ps | | | | blocks | extracted CTLE |
+| Strobe delay at code 0, range, largest step | 362, 1924, 18.5 ps | 478, 2544, 24.0 ps | 278, 1496, 19.5 ps | range at least 750 ps at ff, step at most 40 ps at ss | blocks | schematic |
+| ck against ckb, worst over the 128 codes; ck's own duty cycle | 7.5, 9.3 ps | 11.1, 5.6 ps | 8.9, 9.6 ps | (plan: 15 ps) | blocks | schematic |
 | Termination at the calibrated code | 40.2 ohm | 41.5 ohm | 40.0 ohm | 36 to 44 ohm | blocks | schematic |
 | Route loss at 1 GHz (6, 8, 25 dB routes) | 6.00, 8.00, 26.6 dB | same | same | 5.9 to 6.1, 7.9 to 8.1, at least 25 | blocks | schematic |
 | Far-end driver, lone 500 ps pulse: swing, width error | 150 %, -0 ps | 149 %, +18 ps | 150 %, -23 ps | at least 90 %, within 50 ps (project rows) | blocks | schematic |
 | CTLE top-code gain at 1 GHz over DC | 8.34 dB | 7.14 dB | 9.02 dB | at least 4.5 dB at ss (extracted) | blocks | extracted CTLE |
 | CTLE code 0 peaking, worst peaking error against the target | 0.63, 0.81 dB | 0.23, 1.61 dB | 0.71, 0.92 dB | (plan: above 0 dB, within 1 dB at tt) | blocks | extracted CTLE |
 | CTLE output pole, pin current, output common mode | 1.20 GHz, 0, 1.34 V | 0.98 GHz, 0, 1.26 V | 1.46 GHz, 0, 1.43 V | (plan: above 1 GHz, 20 uA, 1.2 to 1.5 V) | blocks | extracted CTLE |
-| dqs_rx delay, edges reaching the gate | 129 ps, 18 | 179 ps, 18 | 94 ps, 18 | (plan: 250 ps at ss, all 18) | blocks | schematic |
+| dqs_rx delay, edges reaching the gate, hysteresis | 129 ps, 18, 10.7 mV | 179 ps, 18, 13.1 mV | 94 ps, 18, 2.9 mV | (plan: 250 ps at ss, all 18) | blocks | schematic |
 | Gate's shortest opening low of pre, margin before edge -2 | 1.05 tCK, 0.59 ns | 1.32 tCK, 0.23 ns | 0.81 tCK, 0.92 ns | (plan: at least 0.7 tCK, above 0) | blocks | schematic |
-| Deser bits wrong at skips 0 to 2, hold after wclk | 0, 4231 ps | 0, 4311 ps | 0, 4177 ps | (plan: 4 ns) | blocks | schematic |
-| Blocks bench CPU time | 2,297 s | 2,158 s | 3,110 s | | blocks | |
-| Logic bench: cases failed, reset unknowns, time-outs reported | 2 (C1, R4), 0, 1 and 1 | | | 0, 0, 1, 1 | logic | RTL with the model at tt |
-| Logic bench: word clocks of gate, CTLE, deskew | 130, 758, 714 (1,602) | | | (plan: 200, 748, 704) | logic | RTL with the model at tt |
+| Gate through three seamless bursts: edges, fall that closes it | 50, 9 | 50, 9 | 50, 9 | (plan: open through them, closed on the ninth fall) | blocks | schematic |
+| Deser: devices, bits wrong in six runs, setup and hold of d[7:0] and half against wclk | 356, 0, 54 and 3,720 ps | 356, 0, 45 and 3,623 ps | 356, 0, 48 and 3,785 ps | (plan: 400 devices, 3.5 ns hold) | blocks | schematic |
+| Deser: wclk period in seamless bursts, width | 3,923 to 4,076 ps, 1,453 ps | 3,875 to 4,095 ps, 1,675 ps | 3,936 to 4,053 ps, 1,052 ps | (plan: 4 ns rhythm) | blocks | schematic |
+| Slicer aperture for the model, at the CTLE's output common mode | 24.4 ps at 1.34 V | 48.4 ps at 1.26 V | 18.5 ps at 1.43 V | | blocks | schematic |
+| Blocks bench CPU time | 3,058 s | 2,471 s | 3,940 s | | blocks | |
+| Logic bench: unlisted failures, listed misses, reset unknowns, time-outs reported | 0, 2 (C1 at tt and ff), 0, 1 and 1 | | | 0, 0, 1, 1 | logic | RTL with the model on the tt, ss and ff parameters |
+| Logic bench: word clocks of gate, CTLE, deskew; tphy_rdlat | 131, 731, 508 (1,370); 10 | same | same | (plan: 200, 748, 704) | logic | RTL with the model on each parameter set |
 
 The specification asks the eye at ss and the top-code CTLE gain with the CTLE extracted, and both
-are judged on it here. On the schematic, with its estimated wire loads and no extraction, the lane
-at ss gave 0 errors in 128 bits with a 237 mV, 0.72 UI eye (`bench/run.py lane --corner ss`, outside
-CI), and the CTLE's top code 7.45 dB.
+are judged on it here. On the CTLE's schematic, with its estimated wire loads and no extraction,
+the lane at ss gave 0 errors in 128 bits with a 237 mV, 0.72 UI eye (`bench/run.py lane --corner
+ss`, outside CI, with the deser and strobe split before this release and single bursts), and the
+CTLE's top code 7.45 dB.
 
 The CTLE's peaking at 1 GHz over DC, per code, extracted (blocks bench in CI) and on the schematic
 with its estimated wire loads (CTLE bench, outside CI):
@@ -89,14 +94,16 @@ with its estimated wire loads (CTLE bench, outside CI):
 The lane is simulated for 8 bursts of 16 bits, 128 bits in all, which is one whole PRBS7 period
 and one bit more. ngspice's devices are silent in a transient, so an error count of zero over 128
 bits shows that the eye is open at the sampling instants and says nothing about a low error rate.
-Energy is the VDD energy over the burst windows (from 4.5 tCK before the first data bit to 3 tCK
-after the last) divided by the bits carried, for one DQ with its byte's whole strobe path. The
+Energy is the VDD energy over the windows of the seamless pairs (from 4.5 tCK before the first data
+bit to 3 tCK after the last) divided by the bits carried, for one DQ with its byte's whole strobe path. The
 other seven delay lines and fifteen CTLE inputs hang on their own supply and are not counted.
 Termination power is the mean VDDQ power in the same windows, for the DQ, DQS_t and DQS_c
 terminations.
 
-The lane reads its bursts at the plan's minimum gap of 14 tCK, and clr is high only at reset, as
-the logic keeps it while reads go on, so the gate's count clears itself at each closing (C1).
+The lane reads its eight bursts as four seamless pairs, 8 tCK apart within a pair with the strobe
+toggling straight on, and the pairs at the plan's minimum gap of 14 tCK. clr is high only at reset,
+as the logic keeps it while reads go on, so the gate's count clears itself at each closing (C1), and
+the gate and the deser count on through each pair.
 
 The lane's codes come from training. The lane bench fits the model at its corner, trains the
 logic on it with every DQ on its strobe (the lane's DQ and DQS take equal routes), and runs the
@@ -334,7 +341,7 @@ corners named. They are schematic runs.
 | Deck | Corner | Result |
 |---|---|---|
 | `bench/dqs_gate_tran.sp` | tt, ss, ff | Two bursts at the minimum gap with no clr between them pass 18 edges each, three seamless bursts with arm held over the first two ends 50, no glitch, three openings and three closings, each on the ninth fall after the last burst (dqs_gate bench) |
-| `bench/deser_tran.sp` | tt, ss, ff, and ss_cold and ff_hot at code 0 | The deser through strobe_dly at codes 0 and 127 and skips 0, 1 and 2: a burst alone, one at the minimum gap and four seamless bursts, 12 word clocks a run. Every bit right at tt, ss, ff and ff_hot; 2 bits wrong at ss_cold before the capture's pull-up was widened |
+| `bench/deser_tran.sp` | tt, ss, ff, and ss_cold and ff_hot at code 0 | The deser through strobe_dly at codes 0 and 127 and skips 0, 1 and 2: a burst alone, one at the minimum gap and four seamless bursts, 12 word clocks a run. Every bit right at tt, ss and ff (blocks bench), at ss_cold in all six runs with the capture's pull-up widened (setup as little as 2.8 ps before wclk), and at ff_hot at code 0 before the widening; 2 bits were wrong at ss_cold before it |
 | `bench/r5_gate_6db.sp` | tt, ff | One opening, 18 edges, none from the burst with no preamble, and the gate closes by itself |
 | `bench/r5_gate_25db.sp` | tt, ff | The gate opens once and only the time-out's clr closes it. It passes 12 (tt) and 14 (ff) strobe crossings in the first burst and 16 after it, as the gate before the timer's repair did on the same deck |
 | `bench/r6_code_switch.sp` | ss | 9 strobe periods in, 9 out on ck and on ckb, no runt: the turn-back line keeps its edge while the selects move |
@@ -360,22 +367,24 @@ are schematic runs of the block benches named.
 | dqs_rx: duty-cycle distortion (dqs, dqs_b), current | 19.7, 22.4 ps, 1.03 mA | 8.8, 7.9 ps, 1.93 mA | 5.0, 4.4 ps, 1.82 mA | 12.3, 15.8 ps, 1.45 mA |
 | dqs_gate: edges (A, B, seamless), shortest opening low, margin before edge -2 | 18, 18, 34, 1.27 tCK, 0.26 ns | 18, 18, 34, 0.90 tCK, 0.80 ns | 18, 18, 34, 0.86 tCK, 0.75 ns | 18, 18, 34, 1.29 tCK, 0.43 ns |
 | strobe_dly: code 0, code 127 | 396, 2854 ps | 290, 2154 ps | 397, 2945 ps | 227, 1726 ps |
-| strobe_dly: ck against ckb at codes 0 and 127 | 23.0, 2.9 ps | 7.3, 16.7 ps | 12.3, 11.2 ps | 10.5, 2.9 ps |
-| strobe chain: lag at code 0 | 1.24 UI | 0.94 UI | 1.30 UI | 0.72 UI |
-| deser: bits wrong, hold after wclk | 0, 4302 ps | 0, 4228 ps | 0, 4311 ps | 0, 4177 ps |
+| strobe_dly: ck against ckb, worst over the 128 codes | 12.1 ps | 11.4 ps | codes 0 to 7 as at ss | codes 0 to 7 as at ff |
+| strobe_dly: ck's own duty cycle, worst over the codes | 17.3 ps | 7.5 ps | | |
+| strobe chain: lag at code 0 | 1.24 UI | 0.94 UI | 1.50 UI | 0.72 UI |
+| deser: bits wrong, setup and hold against wclk | 0, 2.8 and 3610 ps | 0, 59 and 3721 ps (code 0) | | |
 | slicer: cycles without a right output edge | 5 mV cycles at 1.5 V | 5 mV cycles at 1.2 V | 300 mV cycle at 1.5 V | 5 mV cycles at 1.2 V |
 
 Every block still works at the crossed corners, and every row the block benches hold stays met
-there. The strobe lags its data by at most 1.30 UI at code 0 at every crossed corner. These budgets
-of the plan are missed there: dqs_rx's duty-cycle distortion at ss_cold and ff_rchigh (10 ps),
-strobe_dly's ck against ckb at ss_cold and ff_hot (15 ps), and the CTLE's switch on-resistance over
-the corners (20 %). The CTLE's code 0 now peaks above 0 dB at every crossed corner. The slicer's
-5 mV decisions fail at every corner (L5). Each is listed under Open items. The ctle, dqs_rx and
-dqs_gate rows are from the circuits in this commit (their block benches, schematic, the CTLE with
-its estimated wire loads). The strobe_dly and strobe chain rows are from `bench/strobe_dly_tran.sp`
-at codes 0 and 127 and `bench/strobe_chain.py` on the strobe path before the gate's repair, which
-moves the lag at ss by under 0.01 UI. The others were run on the circuits before the strobe path's
-repair, and those blocks have not changed since.
+there. These budgets of the plan are missed there: dqs_rx's duty-cycle distortion at ss_cold and
+ff_rchigh (10 ps), ck's own duty cycle at ss_cold (15 ps), the strobe lag of 1.50 UI at ss_rclow
+(1.5 UI), which the fixed-slope stage before the split lengthened by about 0.2 UI, and the CTLE's
+switch on-resistance over the corners (20 %). ck against ckb now holds its 15 ps at every corner.
+The slicer's 5 mV decisions fail at every corner (L5). Each is listed under Open items. The
+strobe_dly rows come from its sweep at ss_cold and ff_hot; at ss_rclow and ff_rchigh codes 0 to 7
+matched ss and ff to 0.0 ps, because the sweep's deck holds no kit resistor or capacitor, and the
+other codes were not run there. The strobe chain's lag at ss_rclow and the deser at ss_cold are
+runs on the circuits of this commit; the lag at the other crossed corners and the rows of the
+other blocks come from earlier runs on the strobe path before the split and the gate's repair.
+All are schematic runs.
 
 ## Open items
 
@@ -387,17 +396,18 @@ has less DC gain; at ff it was 52.1 mV before.
 
 | Block | Budget of the plan | Now |
 |---|---|---|
-| strobe_dly | Duty-cycle distortion at most 15 ps | ck against ckb up to 15.2 ps at tt over the 128 codes (strobe_dly sweep, schematic), 23.0 ps at ss_cold and 16.7 ps at ff_hot (`bench/strobe_dly_tran.sp` at codes 0 and 127, schematic) |
+| strobe_dly | Duty-cycle distortion at most 15 ps at any code | ck against ckb at most 11.1 ps at tt, ss and ff and 12.1 ps at ss_cold over the 128 codes, but ck's own duty cycle 17.3 ps at ss_cold, since a tap's forward and return nands switch the same way on a given edge (strobe_dly sweep, schematic, outside CI) |
+| strobe path | Strobe lag behind the data at most 1.5 UI | 1.50 UI at ss_rclow and 1.41 UI at ss, from the fixed-slope stage before ck and ckb split (strobe chain bench, schematic; blocks bench) |
 | dqs_rx | Duty-cycle distortion at most 10 ps | 19.7 and 22.4 ps at ss_cold (dqs, dqs_b), 12.3 and 15.8 ps at ff_rchigh, at most 8.8 ps at the other five corners (dqs_rx bench, schematic, outside CI) |
 | ctle | Switch on-resistance within 20 % over the swing and the corners | Within 17.6 % over the swing at every corner, but 2.4 times from ff to ss_rclow, as any MOS switch over temperature and supply. Each switch is 2 to 4 % of its leg (CTLE bench, schematic, outside CI) |
 | ctle | Each code's curve within 1 dB of the target up to 2 GHz at tt | 2.04 dB at tt, from up to 2 dB of extra gain at 1.5 to 2 GHz on codes 0 to 8, the price of an output pole above the target's 1 GHz pole. Peaking at 1 GHz stays within 1 dB at every code (CTLE bench, schematic) |
 | ctle | Output pole above 1 GHz | 0.98 GHz at ss on the extracted CTLE, whose outputs carry 9 to 10 fF of wire that the schematic did not. Code 0 still peaks at +0.23 dB there (CTLE bench, extracted) |
-| slicer | Clock to output at most 200 ps at ss, 5 mV resolved within 250 ps, no kickback | 5 mV decisions without a right edge at every corner, 18 mV of kickback (L5, later work) |
-| deser | Seamless bursts | The count clears only when open_d falls, so the second burst of a seamless pair is not captured (read from the netlist, not simulated) |
-| logic | CTLE stage 748 and deskew 704 word clocks | 758 and 714 (logic bench, case R4), under their time-outs of 958 and 903 |
+| slicer | Clock to output at most 200 ps at ss, 5 mV resolved within 250 ps, no kickback, no memory | 5 mV decisions without a right edge at every corner, 18 mV of kickback, and at ss and 1.5 V common mode slicer r alternates from cycle to cycle on any input within 8 mV, so the model takes its offset and aperture at the CTLE's output common mode (L5, later work) |
+| deser | Setup of d[7:0] and half before wclk | 45 to 54 ps at tt, ss and ff and 2.8 ps at ss_cold (deser bench, schematic), so the gear's clock tree must add its own delay to wclk, out of the 3.6 ns hold |
+| logic | Every case of the logic bench | C1 at tt and ff is a listed miss: the bench's delayed read clock brings the burst 7 ns early at its 1 ns phase, before the earliest arm step. C1_late, with the read delayed alongside the clock, passes at every phase (logic bench) |
 | term | 200 fF of pad and ESD at the pad | The termination adds 181 fF (term in the lane bench) at tt on top of the ESD's 70 fF |
 | far-end driver | On-resistance within about 15 % | 47.0 ohm at ss (+17.6 %), 33.3 ohm at ff (-16.5 %), the high-poly resistor's own spread |
-| CI | All of CI within 30 minutes on 8 cores and 200 CPU minutes | 60 minutes and 297 CPU minutes in the clean-clone run above, with each bench on its own runs: blocks 2,297, 2,158 and 3,110 CPU s at tt, ss and ff, lane 2,712, 2,988 and 4,275, logic 264. The lane transient alone costs 8.7 to 11.6 CPU s per bit (1,118 to 1,482 CPU s), because strobe_dly (772 kit devices) and the deser (848) make up most of the lane's 2,300, and the 128-code sweep costs 1,000 to 1,900 CPU s in each of the six benches. The leaner deser and strobe split of the next work bring both down |
+| CI | All of CI within 30 minutes on 8 cores and 200 CPU minutes | 52 minutes and 316 CPU minutes in the benches of the clean-clone run above: blocks 3,058, 2,471 and 3,940 CPU s at tt, ss and ff, lane 2,520, 2,390 and 3,593, logic 968 on its three parameter sets. The lane transient is down to 5.6 to 7.5 CPU s per bit (719 to 958 CPU s, from 8.7 to 11.6) with the 356-device deser and the bursts in seamless pairs, but the deser bench now drives the deser through strobe_dly in six runs (890 to 1,485 CPU s a corner), the logic bench runs three parameter sets, and the 128-code sweep still costs 696 to 1,430 CPU s in each of the six benches, because strobe_dly's 776 kit devices are the largest part of the lane |
 
 The design failures met on the way, each with its cause and fix, are in `doc/failures.md`, and
 the design review table is `doc/design_review.rst`.
