@@ -575,6 +575,12 @@ depends on open_d, and wclk keeps the longer RC.
 stored one only to 1.15 V within its slot, and 2 bits were wrong at ss_cold, code 0. Fix: the pair
 is 1.68 um.
 
+**Drain precharge alone slowed the slicer at ss.** Precharging the pair drains fp and fn on the
+clock (1 um PMOS each, in place of the drain equaliser) removed the lost 300 mV decision at 1.5 V at
+ss, but the 5 mV decisions then found no output edge within the clock's high phase at 1.2 and
+1.5 V, because the pair must first pull the drains down from the supply (slicer bench at ss,
+schematic). Not kept. The repair of L5 needs a faster latch with it.
+
 **Slicer offset not found at ss.** The model's offset and aperture came from a ramp of +-4 mV and a
 step sweep at 1.2 and 1.5 V common mode. At ss and 1.5 V slicer r alternates from cycle to cycle on
 any input within +-8 mV, the memory of review L5, and the step sweep at 1.2 V ended before the
