@@ -558,5 +558,5 @@ by a failing run of a bench named below.
        strobe lag at code 0 rises to 1.41 UI at ss and 1.50 UI at ss_rclow.
      - The strobe delay's range spent before training starts
      - Not fixed. The lag is printed at every corner.
-     - The blocks bench at every corner; the strobe chain bench at the crossed corners.
+     - The blocks bench at tt, ss and ff; the strobe chain bench alone at ss_rclow.
      - No. 1.50 UI at ss_rclow against the plan's 1.5 UI.
