@@ -4,7 +4,7 @@
 .include strobe_dly_bench_driver.sp
 .include deser_clock_load.sp
 .param dscale=1
-.param code_first=0 code_last=127
+.param code_first=0 code_last=127 code_step=1
 .param cwire_ck=10f
 .param cbranch=32f
 .include params.spice
@@ -12,6 +12,7 @@
 .csparam dscale_cs={dscale}
 .csparam code_first_cs={code_first}
 .csparam code_last_cs={code_last}
+.csparam code_step_cs={code_step}
 
 * supplies
 vblock vdd 0 {vdd}
@@ -66,11 +67,12 @@ xdeser_load ck ckb vdrv 0 deser_clock_load
 set num_threads=1
 
 * Run each code from idle, code bits static during the run
-* Codes code_first to code_last, every one of them, rounded because .csparam carries 115 as
-* 115 - 1.4e-14, whose bits are those of 114
+* Codes code_first to code_last, every code_step-th of them, rounded because .csparam carries
+* 115 as 115 - 1.4e-14, whose bits are those of 114
 let c = floor(code_first_cs + 0.5)
 let first = c
 let last = floor(code_last_cs + 0.5)
+let step = floor(code_step_cs + 0.5)
 while c <= last
   let v0 = vdd_cs*(floor(c/1) - 2*floor(c/2))
   let v1 = vdd_cs*(floor(c/2) - 2*floor(c/4))
@@ -90,7 +92,8 @@ while c <= last
 
   * Stop just past the second fall's edges at ck and ckb
   * The first code of a run takes a bound scaled from tt; every later one stops where the
-  * code before it ended plus 0.12 ns per dscale, well over the largest step.
+  * code before it ended plus 0.12 ns per dscale, well over the largest step, and 18 ps per
+  * dscale for each code skipped, the slope of the first code's bound.
   if c > first
     let tstop = $stop_next
   else
@@ -117,7 +120,7 @@ while c <= last
   if ckb_rise > reach
     let reach = ckb_rise
   end
-  let stop_next = t_in_fall + reach*1e-12 + 0.12e-9*dscale_cs
+  let stop_next = t_in_fall + reach*1e-12 + 0.12e-9*dscale_cs + 18e-12*dscale_cs*(step - 1)
   set stop_next = "$&stop_next"
 
   * Take the supply charge of the three edges, a period and a half of the strobe
@@ -136,7 +139,7 @@ while c <= last
   echo "code_applied_c$&c = $&applied"
   echo "skew_ps_c$&c = $&skew"
   destroy all
-  let c = c + 1
+  let c = c + step
 end
 .endc
 .end
