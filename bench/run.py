@@ -19,11 +19,15 @@ from dolmen import bathtub, eye, lane_io, model_fit, noise, spice, train  # noqa
 
 BLOCK_BENCHES = ["channel", "esd", "term", "bias", "ctle", "dqs_rx", "dqs_gate", "strobe_dly",
                  "slicer", "deser", "strobe_chain"]
-# The shorter block benches, longest first, after the sweep, the route pulses and the chain
-LONGEST_FIRST = ["deser", "dqs_gate", "dqs_rx", "ctle", "channel", "slicer", "bias", "esd"]
-# Those whose figures or runs the model's fit takes, for the lane bench; a bench with a
-# measure_fit runs only its fit's decks there, and dqs_rx and the slicer need every deck they run
-FIT_BLOCKS = ["deser", "dqs_gate", "dqs_rx", "ctle", "channel", "slicer"]
+# Units of the blocks bench after the termination and the ESD, the longest chains first: the
+# CTLE with the slicer aperture behind it, the deser's six runs and the 128-code sweep
+BLOCKS_ORDER = ["ctle", "deser", "strobe_dly", "route_step", "route_pulse", "strobe_chain",
+                "dqs_gate", "dqs_rx", "channel", "slicer", "bias", "esd", "noise"]
+# Units whose figures or runs the model's fit takes, for the lane bench, longest first; a bench
+# with a measure_fit runs only its fit's decks there, and dqs_rx and the slicer need every deck
+# they run
+FIT_ORDER = ["ctle", "deser", "dqs_gate", "strobe_chain", "route_step", "strobe_dly", "dqs_rx",
+             "slicer", "route_pulse", "channel"]
 UI = 500e-12
 PAD_AND_ESD = 200e-15
 # The lane's DQ and its strobe take equal routes, so the lane bench trains every DQ of the
@@ -32,6 +36,8 @@ LANE_DQ = 7
 WORKERS = 3
 # Niceness by corner under signoff, the slow corner's chain first
 CORNER_NICE = {"ss": 0, "tt": 4, "ff": 8}
+# Start of the bench, for its wall time
+STARTED = time.monotonic()
 
 
 def log(text):
@@ -43,6 +49,14 @@ def bench_cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     runs = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
+def emit_times(name):
+    """The bench's CPU and wall time, as its last figures."""
+    cpu = bench_cpu_seconds()
+    wall = time.monotonic() - STARTED
+    log(f"{name}: {cpu:.0f} CPU s in {wall:.0f} s")
+    emit({"cpu_s": cpu, "wall_s": wall})
 
 
 def emit(figures):
@@ -95,6 +109,16 @@ def measure_blocks(corner, root, fit_only=False):
     def block(name, at=corner):
         return lambda folder: measure_block(name, at, folder.parent, folder.name, fit_only)
 
+    # Measure the slicers' offset and aperture at the CTLE's output common mode, which only the
+    # CTLE's run gives, so both go in one unit
+    def ctle_and_aperture(folder):
+        figures = measure_block("ctle", corner, folder.parent, folder.name, fit_only)
+        vcm = round(figures["ctle_op_cm_v"], 3)
+        log(f"slicer offset and aperture at {corner}, {vcm:.3f} V from the CTLE")
+        figures.update(slicer.measure_aperture(corner, root / "slicer", vcm))
+        figures["slicer_aperture_cm_v"] = vcm
+        return figures
+
     esd_folder = "esd" if corner == "tt" else "esd_tt"
     first = run_units([("term", "term", block("term")), ("esd_tt", esd_folder, block("esd", "tt"))],
                       root)
@@ -125,13 +149,13 @@ def measure_blocks(corner, root, fit_only=False):
         return strobe_chain.measure_drift(corner, folder, workers=len(strobe_chain.DRIFT),
                                           params=dict(chain_params))
 
-    units = [("strobe_dly", "strobe_dly", block("strobe_dly")),
-             ("route_step", "model_pulse/step", pulse("step")),
-             ("route_pulse", "model_pulse/pulse", pulse("pulse")),
-             ("strobe_chain", "strobe_chain", chain)]
-    units += [(name, name, block(name)) for name in (FIT_BLOCKS if fit_only else LONGEST_FIRST)]
-    if not fit_only:
-        units.append(("noise", "noise", noise_runs))
+    special = {"ctle": ("ctle", ctle_and_aperture),
+               "route_step": ("model_pulse/step", pulse("step")),
+               "route_pulse": ("model_pulse/pulse", pulse("pulse")),
+               "strobe_chain": ("strobe_chain", chain),
+               "noise": ("noise", noise_runs)}
+    units = [(name,) + special.get(name, (name, block(name)))
+             for name in (FIT_ORDER if fit_only else BLOCKS_ORDER)]
     if corner == "tt":
         units = [unit for unit in units if unit[0] != "esd"]
 
@@ -147,13 +171,6 @@ def measure_blocks(corner, root, fit_only=False):
             figures.update(result)
     if corner == "tt":
         figures.update(first["esd_tt"])
-
-    # The slicers' offset and aperture at the CTLE's output common mode, which only the CTLE's
-    # run gives
-    vcm = figures["ctle_op_cm_v"]
-    log(f"slicer offset and aperture at {corner}, {vcm:.3f} V from the CTLE")
-    figures.update(slicer.measure_aperture(corner, root / "slicer", round(vcm, 3)))
-    figures["slicer_aperture_cm_v"] = round(vcm, 3)
     return figures, root / "model_pulse"
 
 
@@ -174,11 +191,12 @@ def run_lane(corner, folder, bursts, params):
     run = dict(params)
     run.update(tstop=f"{schedule.stop:.4g}")
     log(f"lane at {corner}: {bursts} bursts, {schedule.stop * 1e9:.0f} ns, codes {params}")
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run_deck(ROOT / "bench" / "lane_tb.sp", folder, corner, run,
                    files={"stim.spice": lane_io.stimulus_text(schedule)}, expect=["lane_tstop"],
                    timeout=4800)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+    # Take ngspice's own CPU time, since the model's eye builds on another thread meanwhile
+    cpu = spice.LAST_RUN.cpu
     bits = bursts * 16
     log(f"lane done in {cpu:.0f} CPU s, {cpu / bits:.2f} s per bit carried")
     waves = lane_io.read_waves(Path(folder) / "lane.dat")
@@ -246,9 +264,7 @@ def blocks_bench(corner):
     svh = root / "model_params" / f"{corner}.svh"
     executable = root / "model_train" / "obj_train_tb" / "train_tb"
     emit(error_rate_8db(corner, root, svh, figures, executable))
-    cpu = bench_cpu_seconds()
-    log(f"blocks bench at {corner}: {cpu:.0f} CPU s")
-    emit({"cpu_s": cpu})
+    emit_times(f"blocks bench at {corner}")
 
 
 def error_rate_8db(corner, root, svh, jitters, executable=None, plot=None):
@@ -276,9 +292,7 @@ def ber_bench(corner, params=None, plot=None):
     jitters = noise.run(corner, root / "noise")
     emit(jitters)
     emit(error_rate_8db(corner, root, svh, jitters, plot=plot))
-    cpu = bench_cpu_seconds()
-    log(f"error-rate estimate at {corner}: {cpu:.0f} CPU s")
-    emit({"cpu_s": cpu})
+    emit_times(f"error-rate estimate at {corner}")
 
 
 def lane_bench(corner, bursts=8, plot=None):
@@ -299,15 +313,17 @@ def lane_bench(corner, bursts=8, plot=None):
     emit(dict(codes, slip=2 - codes["skip"], train_word_clocks=trained["train_word_clocks"],
               train_bits_locked=trained["train_bits_locked"]))
 
-    # Run the transistor lane on the trained codes
-    params = dict(codes, cpad_near=f"{PAD_AND_ESD - figures['pad_esd_cap_tt_ff'] * 1e-15:.4g}")
-    schedule, waves = run_lane(corner, root / "prbs", bursts, params)
+    # Run the model's eye on the same codes and pattern beside the transistor lane
+    model_codes = {"ctle": codes["ctle_code"], "delay": codes["delay_code"], "skip": codes["skip"]}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_run = pool.submit(train.model_eye, svh, model_codes, bursts, root / "model_eye")
+        params = dict(codes, cpad_near=f"{PAD_AND_ESD - figures['pad_esd_cap_tt_ff'] * 1e-15:.4g}")
+        schedule, waves = run_lane(corner, root / "prbs", bursts, params)
+        modelled = model_run.result()
     lane, result = lane_figures(schedule, waves, codes["skip"], vdd, vddq)
     lane["cpu_s_per_bit"] = waves.cpu_seconds / lane["bits_checked"]
 
-    # Compare the model's eye on the same codes and pattern
-    modelled = train.model_eye(svh, {"ctle": codes["ctle_code"], "delay": codes["delay_code"],
-                                     "skip": codes["skip"]}, bursts, root / "model_eye")
+    # Compare the model's eye height with the transistors'
     lane["model_eye_height_mv"] = modelled.height * 1e3
     if lane["eye_height_mv"] <= 0:
         log("the transistor eye is closed, so the model has no height to be compared with")
@@ -323,9 +339,7 @@ def lane_bench(corner, bursts=8, plot=None):
         lane_io.plot_eye(waves, result, schedule, path, f"DQ lane at {corner}, {view}, "
                          f"{int(lane['bits_checked'])} bits, trained codes")
         log(f"eye plot written to {path}")
-    cpu = bench_cpu_seconds()
-    log(f"lane bench at {corner}: {cpu:.0f} CPU s")
-    emit({"cpu_s": cpu})
+    emit_times(f"lane bench at {corner}")
 
 
 def yield_to_slow_corner(corner):

@@ -40,3 +40,20 @@ def test_failure_drops_the_units_not_started(tmp_path):
     with pytest.raises(RuntimeError, match="simulation failed"):
         run.run_units(units, tmp_path)
     assert len(started) < 12
+
+
+def test_blocks_bench_runs_every_block():
+    print("every block bench but the termination, which runs first, is a unit of the blocks bench")
+    assert set(run.BLOCK_BENCHES) - set(run.BLOCKS_ORDER) == {"term"}
+    assert len(run.BLOCKS_ORDER) == len(set(run.BLOCKS_ORDER))
+    assert set(run.FIT_ORDER) <= set(run.BLOCKS_ORDER)
+
+
+def test_times_are_the_last_figures(capsys):
+    print("the bench ends with its CPU and wall time as figures")
+    header = capsys.readouterr().out
+    run.emit_times("a bench")
+    lines = capsys.readouterr().out.splitlines()
+    print(header + "  " + ", ".join(lines))
+    assert [line.split(" = ")[0] for line in lines] == ["cpu_s", "wall_s"]
+    assert all(float(line.split(" = ")[1]) >= 0 for line in lines)
