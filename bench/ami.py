@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -255,6 +256,7 @@ def measure(corner, run_root):
 
 
 def main(argv=None):
+    started = time.monotonic()
     parser = argparse.ArgumentParser(description="Compare the AMI model with the CTLE's step.")
     parser.add_argument("--corner", default=spice.current_corner())
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR or build/run/ami_CORNER)")
@@ -265,6 +267,12 @@ def main(argv=None):
     except (BenchError, spice.SpiceError, OSError, ValueError) as error:
         log(f"failed: {error}")
         return 1
+    # Report the bench's CPU, its own and its runs', and its time
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+    figures["wall_s"] = time.monotonic() - started
+    log(f"ami bench at {args.corner}: {figures['cpu_s']:.0f} CPU s in {figures['wall_s']:.0f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     return 0

@@ -3,9 +3,11 @@
 import json
 import os
 import re
+import resource
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -117,13 +119,20 @@ def simulate(corner, root):
     measured = {"corner": corner, "term_code": code, "term_ohm": ohm, "source": source,
                 "netlist": "sign-off" if os.environ.get("SIGNOFF_NETLIST") else "schematics",
                 "fcomp_hz": FCOMP, "models": {}}
-    for odt, term_code in ((False, 0), (True, code)):
+
+    def sweep(odt, term_code):
         folder = root / ("pad_odt" if odt else "pad_off")
         log(f"pad sweeps at {corner} with termination code {term_code}")
         expect = [f"{pad}_c_comp_ff" for pad in PADS] + ["pad_vddq"]
         found = spice.run_deck(DECK, folder, corner, expect=expect, cells=cells,
                                params={"term_code": term_code, "ctle_code": CTLE_CODE,
                                        "fcomp": FCOMP})
+        return folder, found
+
+    # Sweep with the termination off and on side by side, each ngspice on one thread
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(sweep, (False, True), (0, code)))
+    for odt, (folder, found) in zip((False, True), runs):
         measured["vddq"] = found["pad_vddq"]
         for pad in PADS:
             tables = clamp_tables(read_sweep(folder / f"ibis_{pad}_gnd.txt"),
@@ -291,6 +300,7 @@ def run_root(corner):
 
 
 def main():
+    started = time.monotonic()
     corner = spice.current_corner()
     if corner not in COLUMNS:
         raise RuntimeError(f"no IBIS column for corner {corner}")
@@ -315,6 +325,15 @@ def main():
 
     for key, value in figures(measured, mismatches).items():
         print(f"{key} = {value:.6g}", flush=True)
+
+    # Report the bench's CPU, its own and its runs', and its time
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+    wall = time.monotonic() - started
+    log(f"ibis bench at {corner}: {cpu:.0f} CPU s in {wall:.0f} s")
+    print(f"cpu_s = {cpu:.6g}", flush=True)
+    print(f"wall_s = {wall:.6g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -119,6 +119,7 @@ def run_model_case(binary, folder, corner, name, plusargs):
 
 
 def main():
+    started = time.monotonic()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sets", default=",".join(PARAM_SETS),
                         help="model parameter sets from model/params, comma-separated")
@@ -247,10 +248,12 @@ def main():
     if unlisted:
         log("failed cases: " + ", ".join(unlisted))
 
-    # Count this bench's CPU, its own and that of every build and run it waited for
+    # Count this bench's CPU, its own and that of every build and run it waited for, and its time
     own = resource.getrusage(resource.RUSAGE_SELF)
     runs = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = round(own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime, 1)
+    result["wall_s"] = round(time.monotonic() - started, 1)
+    log(f"logic bench: {result['cpu_s']:.0f} CPU s in {result['wall_s']:.0f} s")
     for name, value in result.items():
         print(f"{name} = {value}", flush=True)
     return 1 if missing else 0
