@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from bench import offset
 from dolmen import spice
 
 DECK = Path(__file__).resolve().parent.parent / "bench" / "offset.sp"
@@ -21,11 +22,9 @@ def control_value(name):
 
 
 def run_copy(folder, text):
-    """Run a copy of the deck with the kit at tt and no mismatch, as signoff would feed it."""
-    lines = text.splitlines()
-    body = [lines[0], ".include corner.spice", ".include cells.spice"] + lines[1:]
+    """Run a copy of the deck with the kit at tt and no mismatch, as the bench feeds it."""
     path = Path(folder) / "offset.sp"
-    path.write_text("\n".join(body) + "\n")
+    path.write_text(offset.deck_text(text))
     return spice.run_deck(path, Path(folder) / "run", "tt",
                           expect=["offset_mv", "offset_f_mv"], timeout=600)
 
@@ -64,12 +63,25 @@ def test_search_spans_60_mv_to_a_tenth():
     assert width <= 0.1e-3
 
 
-def test_offset_is_centred_without_mismatch(tmp_path, own_start_up):
-    print("symmetric slicers at tt without mismatch")
-    figures = run_copy(tmp_path, deck_text())
-    print(f"  r {figures['offset_mv']:+.3f} mV, f {figures['offset_f_mv']:+.3f} mV")
+def test_offset_is_centred_without_mismatch(tmp_path, own_start_up, monkeypatch, capsys):
+    print("symmetric slicers at tt without mismatch, through the bench's entry")
+    header = capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert offset.main() == 0
+    figures = spice.parse_figures(capsys.readouterr().out)
+    print(header + f"  r {figures['offset_mv']:+.3f} mV, f {figures['offset_f_mv']:+.3f} mV, "
+          f"{figures['cpu_s']:.1f} CPU s in {figures['wall_s']:.1f} s")
     assert abs(figures["offset_mv"]) <= 0.1
     assert abs(figures["offset_f_mv"]) <= 0.1
+    assert figures["cpu_s"] > 0 and figures["wall_s"] > 0
+
+
+def test_entry_feeds_the_deck_unchanged():
+    print("the bench adds the corner and the cells after the title and keeps every deck line")
+    fed = offset.deck_text(deck_text()).splitlines()
+    own = deck_text().splitlines()
+    assert fed[:3] == [own[0], ".include corner.spice", ".include cells.spice"]
+    assert fed[3:] == own[1:]
 
 
 def test_search_without_a_flip_fails(tmp_path, own_start_up):
