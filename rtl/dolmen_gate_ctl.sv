@@ -23,6 +23,16 @@ module dolmen_gate_ctl #(
 
   localparam int MAX_STEP = 2 * HISTORY - 12;
 
+  // Reset release for this module
+  logic reset_n, reset_fall_n;
+
+  dolmen_reset_sync u_reset (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .reset_n     (reset_n),
+    .reset_fall_n(reset_fall_n)
+  );
+
   logic [6:0]         step;
   logic [7:0]         slot;
   logic [5:0]         lead;
@@ -42,8 +52,8 @@ module dolmen_gate_ctl #(
 
   // Schedule each arm when its read goes out. A delay that changes later leaves the reads in
   // flight alone, which the gate sweep relies on. A clear cancels every read in flight.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       on_rise <= '0;
       on_fall <= '0;
       longer  <= '0;
@@ -56,8 +66,8 @@ module dolmen_gate_ctl #(
   // Arm for one word clock, from the falling edge for odd slots. Reads at tCK 2 and 6 lead
   // their burst by 2 ns more than those at tCK 0 and 4 of the same step, so their arm lasts
   // half a word clock longer and is still high at each ninth fall of a seamless run.
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge reset_fall_n)
+    if (!reset_fall_n) begin
       arm_fall    <= 1'b0;
       fall_longer <= 1'b0;
       tail_rise   <= 1'b0;
@@ -67,8 +77,8 @@ module dolmen_gate_ctl #(
       tail_rise   <= on_rise[0] & longer[0];
     end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) tail_fall <= 1'b0;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) tail_fall <= 1'b0;
     else tail_fall <= fall_longer;
 
   assign arm       = on_rise[0] | arm_fall | tail_rise | tail_fall;
@@ -82,13 +92,13 @@ module dolmen_gate_ctl #(
   assign load_rise = on_rise[1];
 
   // Clear at reset and on request
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) clr <= 1'b1;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) clr <= 1'b1;
     else clr <= clear;
 
   // Synchronise open
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       open_meta <= '0;
       open_last <= 1'b0;
     end else begin
@@ -102,30 +112,22 @@ module dolmen_gate_ctl #(
   // Attribute each opening to the read whose arm window it fell in. The window is carried down
   // a pipeline, because reads two word clocks apart have overlapping windows. A seamless read
   // finds the gate already open, so its result is the gate being open in its window.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      armed   <= '0;
-      chained <= '0;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      armed        <= '0;
+      result_valid <= 1'b0;
     end else begin
-      armed   <= {armed[4:0], arm_start};
-      chained <= {chained[4:0], arm_start & armed[0]};
+      armed        <= {armed[4:0], arm_start};
+      result_valid <= armed[SYNC_LAG+2];
     end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      seen_first   <= 1'b0;
-      seen_both    <= 1'b0;
-      held_first   <= 1'b0;
-      held_both    <= 1'b0;
-      result_valid <= 1'b0;
-      result_open  <= 1'b0;
-    end else begin
-      seen_first   <= armed[SYNC_LAG] & open_rise;
-      seen_both    <= seen_first | (armed[SYNC_LAG+1] & open_rise);
-      held_first   <= chained[SYNC_LAG] & open_meta[1];
-      held_both    <= held_first | (chained[SYNC_LAG+1] & open_meta[1]);
-      result_valid <= armed[SYNC_LAG+2];
-      if (armed[SYNC_LAG+2]) result_open <= chained[SYNC_LAG+2] ? held_both : seen_both;
-    end
+  always_ff @(posedge clk) begin
+    chained    <= {chained[4:0], arm_start & armed[0]};
+    seen_first <= armed[SYNC_LAG] & open_rise;
+    seen_both  <= seen_first | (armed[SYNC_LAG+1] & open_rise);
+    held_first <= chained[SYNC_LAG] & open_meta[1];
+    held_both  <= held_first | (chained[SYNC_LAG+1] & open_meta[1]);
+    if (armed[SYNC_LAG+2]) result_open <= chained[SYNC_LAG+2] ? held_both : seen_both;
+  end
 
 endmodule

@@ -54,14 +54,18 @@ module dolmen_rd (
   logic [15:0]       check_bursts;
   logic [1:0][3:0]   reg_ctle, trained_ctle;
   logic [1:0][7:0]   reg_arm, trained_arm;
-  logic [15:0][6:0]  reg_dly, trained_dly;
-  logic [15:0][1:0]  reg_skip, trained_skip;
+  logic [15:0][6:0]  reg_dly;
+  logic [15:0][1:0]  reg_skip;
+  logic [1:0][6:0]   trained_dly;
+  logic [1:0][1:0]   trained_skip;
+  logic [2:0]        write_lane;
+  logic              quiet;
   logic              busy, done, timeout, check_done, write_arm, write_ctle, write_dq;
   logic              reads_idle;
   logic [1:0]        timeout_stage;
   logic [1:0]        load, load_rise, gate_valid, gate_open;
   logic              seq_rd, clear, any_rd;
-  logic [1:0][7:0]   arm_delay, seq_arm_delay;
+  logic [1:0][7:0]   arm_delay;
   logic              port_rd, refused, missed, port_idle, running, bus_quiet;
   logic [2:0]        port_phase, seq_phase;
   logic [5:0]        read_latency;
@@ -172,12 +176,11 @@ module dolmen_rd (
 
   assign any_rd    = seq_rd | port_rd;
   assign rd_phase  = seq_rd ? seq_phase : port_phase;
-  assign arm_delay = running ? seq_arm_delay : reg_arm;
 
   for (genvar b = 0; b < 2; b++) begin : g_byte
     dolmen_gate_ctl u_gate (
       .clk         (clk),
-      .rst_n       (reset_n),
+      .rst_n       (rst_n),
       .rd          (any_rd),
       .rd_phase    (rd_phase),
       .delay       (arm_delay[b]),
@@ -229,7 +232,7 @@ module dolmen_rd (
     .READ_TCK     (READ_TCK)
   ) u_seq (
     .clk          (clk),
-    .rst_n        (reset_n),
+    .rst_n        (rst_n),
     .train_req    (train_req),
     .recentre_req (recentre_req),
     .check_req    (check_req),
@@ -250,7 +253,7 @@ module dolmen_rd (
     .flush        (seq_flush),
     .restart      (restart),
     .free_run     (free_run),
-    .arm_delay    (seq_arm_delay),
+    .arm_delay    (arm_delay),
     .load         (load),
     .load_rise    (load_rise),
     .gate_valid   (gate_valid),
@@ -270,11 +273,13 @@ module dolmen_rd (
     .write_arm    (write_arm),
     .write_ctle   (write_ctle),
     .write_dq     (write_dq),
+    .write_lane   (write_lane),
     .trained_arm  (trained_arm),
     .trained_ctle (trained_ctle),
     .trained_dly  (trained_dly),
     .trained_skip (trained_skip),
     .running      (running),
+    .quiet        (quiet),
     .read_latency (read_latency)
   );
 
@@ -287,7 +292,7 @@ module dolmen_rd (
     .TIMEOUT_DESKEW(16'((5 * LEN_DESKEW + 3) / 4))
   ) u_regs (
     .clk          (clk),
-    .rst_n        (reset_n),
+    .rst_n        (rst_n),
     .psel         (psel),
     .penable      (penable),
     .pwrite       (pwrite),
@@ -321,6 +326,8 @@ module dolmen_rd (
     .write_arm    (write_arm),
     .write_ctle   (write_ctle),
     .write_dq     (write_dq),
+    .write_lane   (write_lane),
+    .quiet        (quiet),
     .trained_arm  (trained_arm),
     .trained_ctle (trained_ctle),
     .trained_dly  (trained_dly),

@@ -42,23 +42,40 @@ module dolmen_regs #(
   input  logic              write_arm,
   input  logic              write_ctle,
   input  logic              write_dq,
+  input  logic [2:0]        write_lane,
+  input  logic              quiet,
   input  logic [1:0][7:0]   trained_arm,
   input  logic [1:0][3:0]   trained_ctle,
-  input  logic [15:0][6:0]  trained_dly,
-  input  logic [15:0][1:0]  trained_skip,
+  input  logic [1:0][6:0]   trained_dly,
+  input  logic [1:0][1:0]   trained_skip,
   input  logic [15:0][15:0] errors,
   input  logic [15:0]       bits_checked
 );
 
-  logic write, overflow_seen, missed_seen, refused_seen;
+  // Reset release for this module
+  logic reset_n;
 
-  assign write   = psel & penable & pwrite;
-  assign pready  = 1'b1;
-  assign pslverr = 1'b0;
+  dolmen_reset_sync u_reset (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .reset_n     (reset_n),
+    .reset_fall_n()
+  );
+
+  // Hold a write of a forced code until no burst can be in flight. The sequencer drives the
+  // register codes straight to the lanes, so a code written during reads would change inside a
+  // burst.
+  logic access, write, code_address, overflow_seen, missed_seen, refused_seen;
+
+  assign access       = psel & penable & pwrite;
+  assign code_address = paddr == 8'h20 || (paddr[7:6] == 2'b01 && paddr[1:0] == 2'b00);
+  assign pready       = !(access && force_codes && code_address && !quiet);
+  assign write        = access & pready;
+  assign pslverr      = 1'b0;
 
   // Control and limits
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       train_req     <= 1'b0;
       recentre_req  <= 1'b0;
       check_req     <= 1'b0;
@@ -95,9 +112,10 @@ module dolmen_regs #(
       else if (write && paddr == 8'h04 && pwdata[9]) refused_seen <= 1'b0;
     end
 
-  // Codes, trained or written while forced
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  // Codes, trained or written while forced. A forced write is held back while the sequencer
+  // runs, so it never meets a trained one.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       ctle_codes <= {2{4'd8}};
       arm_delay  <= '0;
     end else begin
@@ -108,15 +126,24 @@ module dolmen_regs #(
       else if (write && force_codes && paddr == 8'h24) arm_delay <= pwdata[15:0];
     end
 
+  // Trained codes arrive a lane of both bytes at a time
+  logic       dq_write;
+  logic [3:0] dq_index;
+
+  assign dq_write = write && force_codes && paddr[7:6] == 2'b01 && paddr[1:0] == 2'b00;
+  assign dq_index = paddr[5:2];
+
   for (genvar i = 0; i < 16; i++) begin : g_dq
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
+    localparam int B = i / 8;
+
+    always_ff @(posedge clk or negedge reset_n)
+      if (!reset_n) begin
         dly_codes[i] <= '0;
         skips[i]     <= 2'd1;
-      end else if (write_dq) begin
-        dly_codes[i] <= trained_dly[i];
-        skips[i]     <= trained_skip[i];
-      end else if (write && force_codes && paddr == 8'(8'h40 + 4 * i)) begin
+      end else if (write_dq && write_lane == 3'(i % 8)) begin
+        dly_codes[i] <= trained_dly[B];
+        skips[i]     <= trained_skip[B];
+      end else if (dq_write && dq_index == 4'(i)) begin
         dly_codes[i] <= pwdata[6:0];
         skips[i]     <= pwdata[9:8];
       end
