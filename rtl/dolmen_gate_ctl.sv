@@ -1,7 +1,7 @@
 // Gate arm and clear for one byte
 
 module dolmen_gate_ctl #(
-  parameter int HISTORY = 40,
+  parameter int MAX_STEP = 68,
   parameter int SYNC_LAG = 1
 ) (
   input  logic       clk,
@@ -21,7 +21,7 @@ module dolmen_gate_ctl #(
   output logic       pending
 );
 
-  localparam int MAX_STEP = 2 * HISTORY - 12;
+  localparam int HISTORY = (MAX_STEP + 13) / 2;
 
   // Reset release for this module
   logic reset_n, reset_fall_n;

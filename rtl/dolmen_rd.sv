@@ -34,7 +34,9 @@ module dolmen_rd (
 
   // Stage lengths in word clocks and their time-outs. Reads at the minimum gap are 22 tCK
   // apart, 2.75 word clocks, and a seamless pair with its gap takes 30 tCK. The deskew stage
-  // ends with a seamless pair at the trained codes that times the read latency.
+  // ends with a seamless pair at the trained codes that times the read latency. After its last
+  // result the sequencer takes a clock to pick the arm step, five to tally the last CTLE code,
+  // and two to judge the last delay code and sixteen to store every DQ's codes.
   localparam int START_CLOCKS = 2;
   localparam int DRAIN_CLOCKS = 16;
   localparam int SWEEP_STEPS = 12;
@@ -42,11 +44,19 @@ module dolmen_rd (
   localparam int CONFIRM_READS = 4;
   localparam int READ_TCK = 22;
   localparam int PAIR_TCK = 8 + READ_TCK;
+  localparam int PICK_CLOCKS = 1;
+  localparam int TALLY_CLOCKS = 5;
+  localparam int STORE_CLOCKS = 2 + 16;
   localparam int LEN_GATE = 2 * START_CLOCKS + SWEEP_STEPS * SWEEP_SPACING
-                            + (CONFIRM_READS * READ_TCK + 7) / 8 + 2 * DRAIN_CLOCKS;
+                            + (CONFIRM_READS * READ_TCK + 7) / 8 + 2 * DRAIN_CLOCKS + PICK_CLOCKS;
   localparam int LEN_CTLE = START_CLOCKS + (16 * (PAIR_TCK + 15 * READ_TCK) + 7) / 8
-                            + DRAIN_CLOCKS;
-  localparam int LEN_DESKEW = 2 * START_CLOCKS + (128 * PAIR_TCK + 7) / 8 + 2 + 2 * DRAIN_CLOCKS;
+                            + DRAIN_CLOCKS + TALLY_CLOCKS;
+  localparam int LEN_DESKEW = 2 * START_CLOCKS + (128 * PAIR_TCK + 7) / 8 + 2 + 2 * DRAIN_CLOCKS
+                              + STORE_CLOCKS;
+
+  // Longest arm delay the gates take, in half word clocks: twice what the gate sweep can train,
+  // and four steps more. The gates schedule arms that far ahead and hold longer delays there.
+  localparam int ARM_STEPS = 2 * SWEEP_STEPS + 4;
 
   // Sequencer and register signals
   logic              train_req, recentre_req, check_req, force_codes;
@@ -58,7 +68,7 @@ module dolmen_rd (
   logic [15:0][1:0]  reg_skip;
   logic [1:0][6:0]   trained_dly;
   logic [1:0][1:0]   trained_skip;
-  logic [2:0]        write_lane;
+  logic [7:0]        write_lanes;
   logic              quiet;
   logic              busy, done, timeout, check_done, write_arm, write_ctle, write_dq;
   logic              reads_idle;
@@ -178,7 +188,9 @@ module dolmen_rd (
   assign rd_phase  = seq_rd ? seq_phase : port_phase;
 
   for (genvar b = 0; b < 2; b++) begin : g_byte
-    dolmen_gate_ctl u_gate (
+    dolmen_gate_ctl #(
+      .MAX_STEP(ARM_STEPS)
+    ) u_gate (
       .clk         (clk),
       .rst_n       (rst_n),
       .rd          (any_rd),
@@ -273,7 +285,7 @@ module dolmen_rd (
     .write_arm    (write_arm),
     .write_ctle   (write_ctle),
     .write_dq     (write_dq),
-    .write_lane   (write_lane),
+    .write_lanes  (write_lanes),
     .trained_arm  (trained_arm),
     .trained_ctle (trained_ctle),
     .trained_dly  (trained_dly),
@@ -326,7 +338,7 @@ module dolmen_rd (
     .write_arm    (write_arm),
     .write_ctle   (write_ctle),
     .write_dq     (write_dq),
-    .write_lane   (write_lane),
+    .write_lanes  (write_lanes),
     .quiet        (quiet),
     .trained_arm  (trained_arm),
     .trained_ctle (trained_ctle),

@@ -42,7 +42,7 @@ module dolmen_regs #(
   input  logic              write_arm,
   input  logic              write_ctle,
   input  logic              write_dq,
-  input  logic [2:0]        write_lane,
+  input  logic [7:0]        write_lanes,
   input  logic              quiet,
   input  logic [1:0][7:0]   trained_arm,
   input  logic [1:0][3:0]   trained_ctle,
@@ -82,8 +82,6 @@ module dolmen_regs #(
       force_codes   <= 1'b0;
       pd            <= 1'b0;
       term_code     <= 4'd8;
-      timeout_limit <= {TIMEOUT_DESKEW, TIMEOUT_CTLE, TIMEOUT_GATE};
-      check_bursts  <= 16'd8;
       overflow_seen <= 1'b0;
       missed_seen   <= 1'b0;
       refused_seen  <= 1'b0;
@@ -98,11 +96,6 @@ module dolmen_regs #(
         pd          <= pwdata[4];
         term_code   <= pwdata[11:8];
       end
-      if (write && paddr == 8'h08) timeout_limit[0] <= pwdata[15:0];
-      if (write && paddr == 8'h0c) timeout_limit[1] <= pwdata[15:0];
-      if (write && paddr == 8'h10) timeout_limit[2] <= pwdata[15:0];
-      if (write && paddr == 8'h28) check_bursts <= pwdata[15:0];
-
       // Sticky flags, each cleared by writing its own bit
       if (overflow) overflow_seen <= 1'b1;
       else if (write && paddr == 8'h04 && pwdata[6]) overflow_seen <= 1'b0;
@@ -111,6 +104,24 @@ module dolmen_regs #(
       if (refused) refused_seen <= 1'b1;
       else if (write && paddr == 8'h04 && pwdata[9]) refused_seen <= 1'b0;
     end
+
+  // Load the limits' reset values through the write data while reset is asserted, as for the
+  // codes below. Each bit takes the data forced low or high by reset, as its reset value asks.
+  logic [15:0] data_low, data_high;
+
+  assign data_low  = reset_n ? pwdata[15:0] : 16'h0000;
+  assign data_high = reset_n ? pwdata[15:0] : 16'hffff;
+
+  function automatic logic [15:0] with_reset(input logic [15:0] value);
+    return (value & data_high) | (~value & data_low);
+  endfunction
+
+  always_ff @(posedge clk) begin
+    if (!reset_n || (write && paddr == 8'h08)) timeout_limit[0] <= with_reset(TIMEOUT_GATE);
+    if (!reset_n || (write && paddr == 8'h0c)) timeout_limit[1] <= with_reset(TIMEOUT_CTLE);
+    if (!reset_n || (write && paddr == 8'h10)) timeout_limit[2] <= with_reset(TIMEOUT_DESKEW);
+    if (!reset_n || (write && paddr == 8'h28)) check_bursts <= with_reset(16'd8);
+  end
 
   // Codes, trained or written while forced. A forced write is held back while the sequencer
   // runs, so it never meets a trained one.
@@ -126,54 +137,63 @@ module dolmen_regs #(
       else if (write && force_codes && paddr == 8'h24) arm_delay <= pwdata[15:0];
     end
 
-  // Trained codes arrive a lane of both bytes at a time
-  logic       dq_write;
-  logic [3:0] dq_index;
+  // Hold each DQ code in one register with no reset of its own. While reset is asserted every
+  // code loads its reset value through the byte's write bus, which trained and forced codes
+  // share, so the 144 bits need no reset pin and no hold path each.
+  logic            dq_write;
+  logic [1:0][8:0] code_bus;
+  logic [15:0]     code_load;
 
   assign dq_write = write && force_codes && paddr[7:6] == 2'b01 && paddr[1:0] == 2'b00;
-  assign dq_index = paddr[5:2];
+
+  for (genvar b = 0; b < 2; b++) begin : g_bus
+    assign code_bus[b] = !reset_n ? {2'd1, 7'd0}
+                         : write_dq ? {trained_skip[b], trained_dly[b]}
+                         : {pwdata[9:8], pwdata[6:0]};
+  end
 
   for (genvar i = 0; i < 16; i++) begin : g_dq
-    localparam int B = i / 8;
+    assign code_load[i] = !reset_n || (write_dq && write_lanes[i % 8])
+                          || (dq_write && paddr[5:2] == 4'(i));
 
-    always_ff @(posedge clk or negedge reset_n)
-      if (!reset_n) begin
-        dly_codes[i] <= '0;
-        skips[i]     <= 2'd1;
-      end else if (write_dq && write_lane == 3'(i % 8)) begin
-        dly_codes[i] <= trained_dly[B];
-        skips[i]     <= trained_skip[B];
-      end else if (dq_write && dq_index == 4'(i)) begin
-        dly_codes[i] <= pwdata[6:0];
-        skips[i]     <= pwdata[9:8];
-      end
+    always_ff @(posedge clk)
+      if (code_load[i]) {skips[i], dly_codes[i]} <= code_bus[i / 8];
   end
 
-  // Read back
+  // Read back. The data are registered in the setup phase, so that the access phase drives
+  // prdata from a flop and no path runs from paddr to prdata within a clock.
+  logic [15:0] read_word, read_data;
+
   always_comb begin
-    prdata = '0;
-    if (psel && paddr[7:6] == 2'b01)
-      prdata = {22'd0, skips[paddr[5:2]], 1'b0, dly_codes[paddr[5:2]]};
-    else if (psel && paddr[7:6] == 2'b10)
-      prdata = {16'd0, errors[paddr[5:2]]};
-    else if (psel)
-      case (paddr)
-        8'h00: prdata = {20'd0, term_code, 3'd0, pd, force_codes, 3'd0};
-        8'h04: prdata = {22'd0, refused_seen, missed_seen, check_done, overflow_seen, timeout_stage,
-                         1'b0, timeout, done, busy};
-        8'h08: prdata = {16'd0, timeout_limit[0]};
-        8'h0c: prdata = {16'd0, timeout_limit[1]};
-        8'h10: prdata = {16'd0, timeout_limit[2]};
-        8'h14: prdata = {16'd0, word_clocks[0]};
-        8'h18: prdata = {16'd0, word_clocks[1]};
-        8'h1c: prdata = {16'd0, word_clocks[2]};
-        8'h20: prdata = {24'd0, ctle_codes};
-        8'h24: prdata = {16'd0, arm_delay};
-        8'h28: prdata = {16'd0, check_bursts};
-        8'h2c: prdata = {26'd0, tphy_rdlat};
-        8'hc0: prdata = {16'd0, bits_checked};
-        default: prdata = '0;
-      endcase
+    read_word = '0;
+    case (paddr[7:6])
+      2'b00:
+        case (paddr[5:2])
+          4'h0: read_word[11:0] = {term_code, 3'd0, pd, force_codes, 3'd0};
+          4'h1: read_word[9:0]  = {refused_seen, missed_seen, check_done, overflow_seen,
+                                   timeout_stage, 1'b0, timeout, done, busy};
+          4'h2: read_word = timeout_limit[0];
+          4'h3: read_word = timeout_limit[1];
+          4'h4: read_word = timeout_limit[2];
+          4'h5: read_word = word_clocks[0];
+          4'h6: read_word = word_clocks[1];
+          4'h7: read_word = word_clocks[2];
+          4'h8: read_word[7:0] = ctle_codes;
+          4'h9: read_word = arm_delay;
+          4'ha: read_word = check_bursts;
+          4'hb: read_word[5:0] = tphy_rdlat;
+          default: ;
+        endcase
+      2'b01: read_word[9:0] = {skips[paddr[5:2]], 1'b0, dly_codes[paddr[5:2]]};
+      2'b10: read_word = errors[paddr[5:2]];
+      default: if (paddr[5:2] == 4'h0) read_word = bits_checked;
+    endcase
   end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) read_data <= '0;
+    else read_data <= psel ? read_word : '0;
+
+  assign prdata = {16'd0, read_data};
 
 endmodule

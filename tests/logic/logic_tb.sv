@@ -235,14 +235,33 @@ module logic_tb;
     end
   endtask
 
-  function automatic bit in_first_run(input logic [11:0] steps, input int step);
+  // First run of opening arm steps that the sequencer's sweep found in a byte
+  typedef struct {
+    bit found;
     int first;
-    first = 0;
-    while (first < 12 && !steps[first]) first++;
-    if (step < first || step > 11) return 1'b0;
-    for (int k = first; k <= step; k++)
-      if (!steps[k]) return 1'b0;
-    return 1'b1;
+    int last;
+  } steps_t;
+
+  function automatic steps_t sweep_run(input int b);
+    steps_t run;
+    if (b == 0) begin
+      run.found = u_rd.u_seq.g_byte[0].run_found;
+      run.first = int'(u_rd.u_seq.g_byte[0].run_first);
+      run.last  = int'(u_rd.u_seq.g_byte[0].run_last);
+    end else begin
+      run.found = u_rd.u_seq.g_byte[1].run_found;
+      run.first = int'(u_rd.u_seq.g_byte[1].run_first);
+      run.last  = int'(u_rd.u_seq.g_byte[1].run_last);
+    end
+    return run;
+  endfunction
+
+  function automatic bit in_first_run(input steps_t run, input int step);
+    return run.found && step >= run.first && step <= run.last;
+  endfunction
+
+  function automatic string run_text(input steps_t run);
+    return run.found ? $sformatf("%0d to %0d", run.first, run.last) : "none";
   endfunction
 
   // Train and check at each phase of the model's read clock
@@ -260,8 +279,8 @@ module logic_tb;
       apb_read(ARM_DELAY, value);
       detail = {detail, $sformatf("%0d ns: arm %0d/%0d, %0d errors in %0d bits; ", shift,
                                   value[7:0], value[15:8], result.total, result.bits)};
-      $display("bench: read clock %0d ns late, sweep opened at %b and %b", shift,
-               u_rd.u_seq.g_byte[0].sweep_pass, u_rd.u_seq.g_byte[1].sweep_pass);
+      $display("bench: read clock %0d ns late, sweep opened at steps %s and %s", shift,
+               run_text(sweep_run(0)), run_text(sweep_run(1)));
       if (!training.done || !clean(result, CHECK_LENGTH)) pass = 1'b0;
     end
   endtask
@@ -379,7 +398,7 @@ module logic_tb;
     last_wclk = $realtime;
 
   // Cases
-  logic [11:0] sweep [2];
+  steps_t sweep [2];
   string name;
   training_t training, again;
   check_t result, shifted;
@@ -454,9 +473,10 @@ module logic_tb;
           apb_read(ARM_DELAY, value);
           arm_trained[0] = int'(value[7:0]);
           arm_trained[1] = int'(value[15:8]);
-          sweep[0] = u_rd.u_seq.g_byte[0].sweep_pass;
-          sweep[1] = u_rd.u_seq.g_byte[1].sweep_pass;
-          $display("bench: gate sweep opened at steps %b and %b", sweep[0], sweep[1]);
+          sweep[0] = sweep_run(0);
+          sweep[1] = sweep_run(1);
+          $display("bench: gate sweep opened at steps %s and %s", run_text(sweep[0]),
+                   run_text(sweep[1]));
           apb_write(CTRL, FORCE | TERM);
           for (int step = -1; step <= 1; step++) begin
             opening = in_first_run(sweep[0], arm_trained[0] + step)
