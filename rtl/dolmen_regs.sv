@@ -62,13 +62,19 @@ module dolmen_regs #(
     .reset_fall_n()
   );
 
+  // Take the address from a register. It is stable from the setup phase through the access
+  // phase, and a register leaves the decode its whole clock.
+  logic [7:0] address;
+
+  always_ff @(posedge clk) address <= paddr;
+
   // Hold a write of a forced code until no burst can be in flight. The sequencer drives the
   // register codes straight to the lanes, so a code written during reads would change inside a
   // burst.
   logic access, write, code_address, overflow_seen, missed_seen, refused_seen;
 
   assign access       = psel & penable & pwrite;
-  assign code_address = paddr == 8'h20 || (paddr[7:6] == 2'b01 && paddr[1:0] == 2'b00);
+  assign code_address = address == 8'h20 || (address[7:6] == 2'b01 && address[1:0] == 2'b00);
   assign pready       = !(access && force_codes && code_address && !quiet);
   assign write        = access & pready;
   assign pslverr      = 1'b0;
@@ -88,21 +94,21 @@ module dolmen_regs #(
     end else begin
       // Start bits have their own register and clear themselves, so a start leaves every
       // field of the control register as it was
-      train_req    <= write && paddr == 8'h30 && pwdata[0];
-      recentre_req <= write && paddr == 8'h30 && pwdata[1];
-      check_req    <= write && paddr == 8'h30 && pwdata[2];
-      if (write && paddr == 8'h00) begin
+      train_req    <= write && address == 8'h30 && pwdata[0];
+      recentre_req <= write && address == 8'h30 && pwdata[1];
+      check_req    <= write && address == 8'h30 && pwdata[2];
+      if (write && address == 8'h00) begin
         force_codes <= pwdata[3];
         pd          <= pwdata[4];
         term_code   <= pwdata[11:8];
       end
       // Sticky flags, each cleared by writing its own bit
       if (overflow) overflow_seen <= 1'b1;
-      else if (write && paddr == 8'h04 && pwdata[6]) overflow_seen <= 1'b0;
+      else if (write && address == 8'h04 && pwdata[6]) overflow_seen <= 1'b0;
       if (missed) missed_seen <= 1'b1;
-      else if (write && paddr == 8'h04 && pwdata[8]) missed_seen <= 1'b0;
+      else if (write && address == 8'h04 && pwdata[8]) missed_seen <= 1'b0;
       if (refused) refused_seen <= 1'b1;
-      else if (write && paddr == 8'h04 && pwdata[9]) refused_seen <= 1'b0;
+      else if (write && address == 8'h04 && pwdata[9]) refused_seen <= 1'b0;
     end
 
   // Load the limits' reset values through the write data while reset is asserted, as for the
@@ -117,10 +123,10 @@ module dolmen_regs #(
   endfunction
 
   always_ff @(posedge clk) begin
-    if (!reset_n || (write && paddr == 8'h08)) timeout_limit[0] <= with_reset(TIMEOUT_GATE);
-    if (!reset_n || (write && paddr == 8'h0c)) timeout_limit[1] <= with_reset(TIMEOUT_CTLE);
-    if (!reset_n || (write && paddr == 8'h10)) timeout_limit[2] <= with_reset(TIMEOUT_DESKEW);
-    if (!reset_n || (write && paddr == 8'h28)) check_bursts <= with_reset(16'd8);
+    if (!reset_n || (write && address == 8'h08)) timeout_limit[0] <= with_reset(TIMEOUT_GATE);
+    if (!reset_n || (write && address == 8'h0c)) timeout_limit[1] <= with_reset(TIMEOUT_CTLE);
+    if (!reset_n || (write && address == 8'h10)) timeout_limit[2] <= with_reset(TIMEOUT_DESKEW);
+    if (!reset_n || (write && address == 8'h28)) check_bursts <= with_reset(16'd8);
   end
 
   // Codes, trained or written while forced. A forced write is held back while the sequencer
@@ -131,10 +137,10 @@ module dolmen_regs #(
       arm_delay  <= '0;
     end else begin
       if (write_ctle) ctle_codes <= trained_ctle;
-      else if (write && force_codes && paddr == 8'h20) ctle_codes <= pwdata[7:0];
+      else if (write && force_codes && address == 8'h20) ctle_codes <= pwdata[7:0];
 
       if (write_arm) arm_delay <= trained_arm;
-      else if (write && force_codes && paddr == 8'h24) arm_delay <= pwdata[15:0];
+      else if (write && force_codes && address == 8'h24) arm_delay <= pwdata[15:0];
     end
 
   // Hold each DQ code in one register with no reset of its own. While reset is asserted every
@@ -144,7 +150,7 @@ module dolmen_regs #(
   logic [1:0][8:0] code_bus;
   logic [15:0]     code_load;
 
-  assign dq_write = write && force_codes && paddr[7:6] == 2'b01 && paddr[1:0] == 2'b00;
+  assign dq_write = write && force_codes && address[7:6] == 2'b01 && address[1:0] == 2'b00;
 
   for (genvar b = 0; b < 2; b++) begin : g_bus
     assign code_bus[b] = !reset_n ? {2'd1, 7'd0}
@@ -154,21 +160,20 @@ module dolmen_regs #(
 
   for (genvar i = 0; i < 16; i++) begin : g_dq
     assign code_load[i] = !reset_n || (write_dq && write_lanes[i % 8])
-                          || (dq_write && paddr[5:2] == 4'(i));
+                          || (dq_write && address[5:2] == 4'(i));
 
     always_ff @(posedge clk)
       if (code_load[i]) {skips[i], dly_codes[i]} <= code_bus[i / 8];
   end
 
-  // Read back. The data are registered in the setup phase, so that the access phase drives
-  // prdata from a flop and no path runs from paddr to prdata within a clock.
-  logic [15:0] read_word, read_data;
+  // Read back during the access phase
+  logic [15:0] read_word;
 
   always_comb begin
     read_word = '0;
-    case (paddr[7:6])
+    case (address[7:6])
       2'b00:
-        case (paddr[5:2])
+        case (address[5:2])
           4'h0: read_word[11:0] = {term_code, 3'd0, pd, force_codes, 3'd0};
           4'h1: read_word[9:0]  = {refused_seen, missed_seen, check_done, overflow_seen,
                                    timeout_stage, 1'b0, timeout, done, busy};
@@ -184,16 +189,12 @@ module dolmen_regs #(
           4'hb: read_word[5:0] = tphy_rdlat;
           default: ;
         endcase
-      2'b01: read_word[9:0] = {skips[paddr[5:2]], 1'b0, dly_codes[paddr[5:2]]};
-      2'b10: read_word = errors[paddr[5:2]];
-      default: if (paddr[5:2] == 4'h0) read_word = bits_checked;
+      2'b01: read_word[9:0] = {skips[address[5:2]], 1'b0, dly_codes[address[5:2]]};
+      2'b10: read_word = errors[address[5:2]];
+      default: if (address[5:2] == 4'h0) read_word = bits_checked;
     endcase
   end
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) read_data <= '0;
-    else read_data <= psel ? read_word : '0;
-
-  assign prdata = {16'd0, read_data};
+  assign prdata = {16'd0, psel ? read_word : 16'd0};
 
 endmodule

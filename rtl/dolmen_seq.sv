@@ -152,7 +152,7 @@ module dolmen_seq #(
   logic [3:0]  sweep_step;
   logic [7:0]  store_lane;
   logic        store_second;
-  logic        read_odd, first_read, seamless;
+  logic        read_odd, first_read, seamless, sweeping;
   logic [6:0]  latency_clocks;
   logic [1:0]  latency_seen;
   logic [5:0]  latency_max;
@@ -408,7 +408,7 @@ module dolmen_seq #(
 
   assign check_next     = state == IDLE && !train_wanted && !recentre_wanted;
   assign restart_clocks = (state == IDLE && starting)
-                          || (state == FINISH && !stage_failed && (phase == CONFIRM || phase == CTLE));
+                          || (state == FINISH && (phase == CONFIRM || phase == CTLE));
   assign limit_next     = stage_limit(state != IDLE ? (phase == CONFIRM ? STAGE_CTLE : STAGE_DESKEW)
                                       : train_wanted ? STAGE_GATE
                                       : recentre_wanted ? STAGE_DESKEW : 2'd0);
@@ -417,14 +417,16 @@ module dolmen_seq #(
   // compare the count with the limit registered at the stage start. The time-out holds once
   // reached, for a count that passes its limit outside the states that check it.
   always_ff @(posedge clk)
+    if (state == IDLE || pace == 2'(CHECK_PACE - 1)) pace <= '0;
+    else pace <= pace + 2'd1;
+
+  always_ff @(posedge clk)
     if (restart_clocks) begin
       clocks  <= (check_next && state == IDLE) ? 16'(-CHECK_MARGIN) : '0;
-      pace    <= '0;
       limit   <= limit_next;
       expired <= 1'b0;
     end else begin
       if (clocks == limit) expired <= 1'b1;
-      pace <= (stage == 2'd0 && pace != 2'(CHECK_PACE - 1)) ? pace + 2'd1 : 2'd0;
       if (stage != 2'd0 ? clocks != 16'hffff : pace == 2'(CHECK_PACE - 1)) begin
         clocks[7:0] <= clocks[7:0] + 8'd1;
         if (&clocks[7:0]) clocks[15:8] <= clocks[15:8] + 8'd1;
@@ -513,7 +515,12 @@ module dolmen_seq #(
   end
 
   // Sweep arm steps in turn, one pair of reads per step
-  assign arm_delay = (running && phase == SWEEP) ? {2{8'(sweep_step)}} : reg_arm;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) sweeping <= 1'b0;
+    else sweeping <= phase == SWEEP && state != IDLE && !out_of_time
+                     && !(state == FINISH && phase == SWEEP);
+
+  assign arm_delay = sweeping ? {2{8'(sweep_step)}} : reg_arm;
 
   // Idle long enough that no burst can be in flight
   logic [5:0] idle_count;
