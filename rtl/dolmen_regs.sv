@@ -62,11 +62,22 @@ module dolmen_regs #(
     .reset_fall_n()
   );
 
-  // Take the address from a register. It is stable from the setup phase through the access
-  // phase, and a register leaves the decode its whole clock.
-  logic [7:0] address;
+  // Take the address from registers, its block, its alignment and its word decoded one-hot.
+  // The address is stable from the setup phase through the access phase, so the decode and the
+  // read-back have a whole clock from a register.
+  logic [1:0]  block;
+  logic        aligned;
+  logic [15:0] word;
 
-  always_ff @(posedge clk) address <= paddr;
+  always_ff @(posedge clk) begin
+    block   <= paddr[7:6];
+    aligned <= paddr[1:0] == 2'b00;
+    word    <= 16'd1 << paddr[5:2];
+  end
+
+  function automatic logic at(input logic [7:0] address);
+    return block == address[7:6] && aligned == (address[1:0] == 2'b00) && word[address[5:2]];
+  endfunction
 
   // Hold a write of a forced code until no burst can be in flight. The sequencer drives the
   // register codes straight to the lanes, so a code written during reads would change inside a
@@ -74,7 +85,7 @@ module dolmen_regs #(
   logic access, write, code_address, overflow_seen, missed_seen, refused_seen;
 
   assign access       = psel & penable & pwrite;
-  assign code_address = address == 8'h20 || (address[7:6] == 2'b01 && address[1:0] == 2'b00);
+  assign code_address = at(8'h20) || (block == 2'b01 && aligned);
   assign pready       = !(access && force_codes && code_address && !quiet);
   assign write        = access & pready;
   assign pslverr      = 1'b0;
@@ -94,21 +105,21 @@ module dolmen_regs #(
     end else begin
       // Start bits have their own register and clear themselves, so a start leaves every
       // field of the control register as it was
-      train_req    <= write && address == 8'h30 && pwdata[0];
-      recentre_req <= write && address == 8'h30 && pwdata[1];
-      check_req    <= write && address == 8'h30 && pwdata[2];
-      if (write && address == 8'h00) begin
+      train_req    <= write && at(8'h30) && pwdata[0];
+      recentre_req <= write && at(8'h30) && pwdata[1];
+      check_req    <= write && at(8'h30) && pwdata[2];
+      if (write && at(8'h00)) begin
         force_codes <= pwdata[3];
         pd          <= pwdata[4];
         term_code   <= pwdata[11:8];
       end
       // Sticky flags, each cleared by writing its own bit
       if (overflow) overflow_seen <= 1'b1;
-      else if (write && address == 8'h04 && pwdata[6]) overflow_seen <= 1'b0;
+      else if (write && at(8'h04) && pwdata[6]) overflow_seen <= 1'b0;
       if (missed) missed_seen <= 1'b1;
-      else if (write && address == 8'h04 && pwdata[8]) missed_seen <= 1'b0;
+      else if (write && at(8'h04) && pwdata[8]) missed_seen <= 1'b0;
       if (refused) refused_seen <= 1'b1;
-      else if (write && address == 8'h04 && pwdata[9]) refused_seen <= 1'b0;
+      else if (write && at(8'h04) && pwdata[9]) refused_seen <= 1'b0;
     end
 
   // Load the limits' reset values through the write data while reset is asserted, as for the
@@ -123,10 +134,10 @@ module dolmen_regs #(
   endfunction
 
   always_ff @(posedge clk) begin
-    if (!reset_n || (write && address == 8'h08)) timeout_limit[0] <= with_reset(TIMEOUT_GATE);
-    if (!reset_n || (write && address == 8'h0c)) timeout_limit[1] <= with_reset(TIMEOUT_CTLE);
-    if (!reset_n || (write && address == 8'h10)) timeout_limit[2] <= with_reset(TIMEOUT_DESKEW);
-    if (!reset_n || (write && address == 8'h28)) check_bursts <= with_reset(16'd8);
+    if (!reset_n || (write && at(8'h08))) timeout_limit[0] <= with_reset(TIMEOUT_GATE);
+    if (!reset_n || (write && at(8'h0c))) timeout_limit[1] <= with_reset(TIMEOUT_CTLE);
+    if (!reset_n || (write && at(8'h10))) timeout_limit[2] <= with_reset(TIMEOUT_DESKEW);
+    if (!reset_n || (write && at(8'h28))) check_bursts <= with_reset(16'd8);
   end
 
   // Codes, trained or written while forced. A forced write is held back while the sequencer
@@ -137,10 +148,10 @@ module dolmen_regs #(
       arm_delay  <= '0;
     end else begin
       if (write_ctle) ctle_codes <= trained_ctle;
-      else if (write && force_codes && address == 8'h20) ctle_codes <= pwdata[7:0];
+      else if (write && force_codes && at(8'h20)) ctle_codes <= pwdata[7:0];
 
       if (write_arm) arm_delay <= trained_arm;
-      else if (write && force_codes && address == 8'h24) arm_delay <= pwdata[15:0];
+      else if (write && force_codes && at(8'h24)) arm_delay <= pwdata[15:0];
     end
 
   // Hold each DQ code in one register with no reset of its own. While reset is asserted every
@@ -150,7 +161,7 @@ module dolmen_regs #(
   logic [1:0][8:0] code_bus;
   logic [15:0]     code_load;
 
-  assign dq_write = write && force_codes && address[7:6] == 2'b01 && address[1:0] == 2'b00;
+  assign dq_write = write && force_codes && block == 2'b01 && aligned;
 
   for (genvar b = 0; b < 2; b++) begin : g_bus
     assign code_bus[b] = !reset_n ? {2'd1, 7'd0}
@@ -160,38 +171,47 @@ module dolmen_regs #(
 
   for (genvar i = 0; i < 16; i++) begin : g_dq
     assign code_load[i] = !reset_n || (write_dq && write_lanes[i % 8])
-                          || (dq_write && address[5:2] == 4'(i));
+                          || (dq_write && word[i]);
 
     always_ff @(posedge clk)
       if (code_load[i]) {skips[i], dly_codes[i]} <= code_bus[i / 8];
   end
 
   // Read back during the access phase
-  logic [15:0] read_word;
+  logic [15:0][15:0] low_words;
+  logic [15:0]       low_word, code_word, error_word, read_word;
 
   always_comb begin
-    read_word = '0;
-    case (address[7:6])
-      2'b00:
-        case (address[5:2])
-          4'h0: read_word[11:0] = {term_code, 3'd0, pd, force_codes, 3'd0};
-          4'h1: read_word[9:0]  = {refused_seen, missed_seen, check_done, overflow_seen,
-                                   timeout_stage, 1'b0, timeout, done, busy};
-          4'h2: read_word = timeout_limit[0];
-          4'h3: read_word = timeout_limit[1];
-          4'h4: read_word = timeout_limit[2];
-          4'h5: read_word = word_clocks[0];
-          4'h6: read_word = word_clocks[1];
-          4'h7: read_word = word_clocks[2];
-          4'h8: read_word[7:0] = ctle_codes;
-          4'h9: read_word = arm_delay;
-          4'ha: read_word = check_bursts;
-          4'hb: read_word[5:0] = tphy_rdlat;
-          default: ;
-        endcase
-      2'b01: read_word[9:0] = {skips[address[5:2]], 1'b0, dly_codes[address[5:2]]};
-      2'b10: read_word = errors[address[5:2]];
-      default: if (address[5:2] == 4'h0) read_word = bits_checked;
+    low_words = '0;
+    low_words[0][11:0] = {term_code, 3'd0, pd, force_codes, 3'd0};
+    low_words[1][9:0]  = {refused_seen, missed_seen, check_done, overflow_seen, timeout_stage,
+                          1'b0, timeout, done, busy};
+    low_words[2]       = timeout_limit[0];
+    low_words[3]       = timeout_limit[1];
+    low_words[4]       = timeout_limit[2];
+    low_words[5]       = word_clocks[0];
+    low_words[6]       = word_clocks[1];
+    low_words[7]       = word_clocks[2];
+    low_words[8][7:0]  = ctle_codes;
+    low_words[9]       = arm_delay;
+    low_words[10]      = check_bursts;
+    low_words[11][5:0] = tphy_rdlat;
+
+    low_word   = '0;
+    code_word  = '0;
+    error_word = '0;
+    for (int k = 0; k < 16; k++)
+      if (word[k]) begin
+        low_word   = low_word | low_words[k];
+        code_word  = code_word | {6'd0, skips[k], 1'b0, dly_codes[k]};
+        error_word = error_word | errors[k];
+      end
+
+    case (block)
+      2'b00:   read_word = low_word;
+      2'b01:   read_word = code_word;
+      2'b10:   read_word = error_word;
+      default: read_word = word[0] ? bits_checked : '0;
     endcase
   end
 
