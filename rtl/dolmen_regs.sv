@@ -113,6 +113,7 @@ module dolmen_regs #(
         pd          <= pwdata[4];
         term_code   <= pwdata[11:8];
       end
+
       // Sticky flags, each cleared by writing its own bit
       if (overflow) overflow_seen <= 1'b1;
       else if (write && at(8'h04) && pwdata[6]) overflow_seen <= 1'b0;
@@ -156,7 +157,7 @@ module dolmen_regs #(
 
   // Hold each DQ code in one register with no reset of its own. While reset is asserted every
   // code loads its reset value through the byte's write bus, which trained and forced codes
-  // share, so the 144 bits need no reset pin and no hold path each.
+  // share, so the 144 bits need no reset pin and share one input multiplexer a byte.
   logic            dq_write;
   logic [1:0][8:0] code_bus;
   logic [15:0]     code_load;

@@ -104,8 +104,8 @@ module dolmen_seq #(
   endfunction
 
   // Lowest of eight runs, bit by bit from the top: a bit of the minimum is set when every run
-  // still level with it has that bit set. The top three bits are taken in one clock with the
-  // runs still level, and the last two in the next.
+  // still level with it has that bit set. The top three bits and the runs still level with them
+  // are found in one clock, the last two bits in the next.
   function automatic logic [10:0] lowest_top(input logic [55:0] runs);
     logic [7:0] level;
     logic [2:0] low;
@@ -281,7 +281,7 @@ module dolmen_seq #(
           if (reads_idle) state <= START;
 
         // Clear the gates at a stage start, empty the FIFOs and restart the pattern. The first
-        // read may follow at once: its words cannot reach the FIFOs in_run five word clocks.
+        // read may follow at once: its words cannot reach the FIFOs within five word clocks.
         START: begin
           free_run <= phase == CHECK;
           if (phase != CONFIRM && phase != CHECK && phase != LATENCY) clear <= 1'b1;
@@ -292,7 +292,7 @@ module dolmen_seq #(
           if (start_count == 2'(START_CLOCKS - 1)) state <= ISSUE;
         end
 
-        // Issue reads on the tCK, each at its phase in_run the word clock
+        // Issue reads on the tCK, each at its phase within the word clock
         ISSUE:
           if (issuing) begin
             rd <= 1'b1;
@@ -329,7 +329,7 @@ module dolmen_seq #(
           if (!stage_failed)
             case (phase)
               // Close the gates once the sweep's last result is in. A late step's arm can rise
-              // in_run the other read's burst and open the gate on its postamble, which no
+              // inside the other read's burst and open the gate on its postamble, which no
               // strobe edge follows, so the bus would never go quiet.
               SWEEP: begin
                 phase <= CONFIRM;
@@ -422,7 +422,7 @@ module dolmen_seq #(
 
   always_ff @(posedge clk)
     if (restart_clocks) begin
-      clocks  <= (check_next && state == IDLE) ? 16'(-CHECK_MARGIN) : '0;
+      clocks  <= check_next ? 16'(-CHECK_MARGIN) : '0;
       limit   <= limit_next;
       expired <= 1'b0;
     end else begin
@@ -561,9 +561,10 @@ module dolmen_seq #(
   assign fresh_run  = (phase == CTLE) ? result_slot == 5'd1 : result_step[7:1] == 7'd0;
   assign tap_last   = phase == CTLE && result_slot == 5'(SLOTS - 1);
 
-  // Judge each run a clock after it is counted. A CTLE code's tally follows its last judge:
-  // the worst run and the growth of the total are taken a clock later, the total is summed in
-  // the next two, and the code is compared in the fourth. The sweep's pick settles in one.
+  // Judge each run a clock after it is counted. A CTLE code is tallied after its last judge:
+  // in the next clock the worst run's top bits and the count of runs that grew, then the
+  // worst's low bits and the low half of the sum, then the comparison of the worst and the
+  // sum's carry, and in the fourth clock the choice. The sweep's pick settles in one clock.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       judge  <= 1'b0;
@@ -591,8 +592,8 @@ module dolmen_seq #(
 
   // Track each DQ's longest passing run at one shift. No two shifts of a PRBS7 word can match
   // at once, because no 15 bits of the sequence are equal and none alternate for 16, so one run
-  // with its shift stands for all three. A run cannot pass 127 codes, which span more than the
-  // strobe delay's 1.5 UI, since the bits then slip to the next shift.
+  // with its shift stands for all three. Seven bits hold a run: the codes span at least 1.5 UI
+  // of delay, and a run at one shift ends within 1 UI, where the sampled bits move on by one.
   logic [15:0][6:0] best, best_end;
   logic [15:0][1:0] best_hit;
   logic [15:0]      raised;
@@ -681,8 +682,8 @@ module dolmen_seq #(
     assign trained_arm[b] = 8'(pick);
 
     // Widest worst-bit eye over the CTLE codes, ties to the widest eyes in sum. The worst of the
-    // byte's eight best runs comes from a tree in one clock. Their sum is kept as the runs grow:
-    // each judge raises a few by one, and their count is added over the next two clocks.
+    // byte's eight best runs is found bit by bit over two clocks. Their sum is kept as the runs
+    // grow: each judge raises a few by one, and their count is added over the next two clocks.
     logic [4:0] worst, worst_best;
     logic [7:0] worst_level;
     logic       worst_more, worst_same;
@@ -760,6 +761,7 @@ module dolmen_seq #(
     logic [1:0] use_scan, use_scan_fall;
     logic       from_rise;
 
+    // Change codes only on this byte's load edge, between bursts, or when idle
     assign scanning = load[b] && counting;
 
     always_ff @(posedge clk)
@@ -791,7 +793,7 @@ module dolmen_seq #(
       else if (scanning || quiet) use_scan <= 2'b00;
       else if (state == START && phase == DESKEW) use_scan[0] <= 1'b0;
 
-    // Codes for arms on the falling edge change half a word clock later, still ahead of arm.
+    // Codes for arms raised on the falling edge change on that edge, from copies taken there.
     // Switch copies half a clock before the load, while both still hold the same codes.
     always_ff @(negedge clk or negedge reset_fall_n)
       if (!reset_fall_n) begin
