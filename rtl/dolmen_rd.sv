@@ -34,7 +34,9 @@ module dolmen_rd (
 
   // Stage lengths in word clocks and their time-outs. Reads at the minimum gap are 22 tCK
   // apart, 2.75 word clocks, and a seamless pair with its gap takes 30 tCK. The deskew stage
-  // ends with a seamless pair at the trained codes that times the read latency.
+  // ends with a seamless pair at the trained codes that times the read latency. After its last
+  // result the sequencer takes a clock to pick the arm step, five to tally the last CTLE code,
+  // and two to judge the last delay code and sixteen to store every DQ's codes.
   localparam int START_CLOCKS = 2;
   localparam int DRAIN_CLOCKS = 16;
   localparam int SWEEP_STEPS = 12;
@@ -42,11 +44,19 @@ module dolmen_rd (
   localparam int CONFIRM_READS = 4;
   localparam int READ_TCK = 22;
   localparam int PAIR_TCK = 8 + READ_TCK;
+  localparam int PICK_CLOCKS = 1;
+  localparam int TALLY_CLOCKS = 5;
+  localparam int STORE_CLOCKS = 2 + 16;
   localparam int LEN_GATE = 2 * START_CLOCKS + SWEEP_STEPS * SWEEP_SPACING
-                            + (CONFIRM_READS * READ_TCK + 7) / 8 + 2 * DRAIN_CLOCKS;
+                            + (CONFIRM_READS * READ_TCK + 7) / 8 + 2 * DRAIN_CLOCKS + PICK_CLOCKS;
   localparam int LEN_CTLE = START_CLOCKS + (16 * (PAIR_TCK + 15 * READ_TCK) + 7) / 8
-                            + DRAIN_CLOCKS;
-  localparam int LEN_DESKEW = 2 * START_CLOCKS + (128 * PAIR_TCK + 7) / 8 + 2 + 2 * DRAIN_CLOCKS;
+                            + DRAIN_CLOCKS + TALLY_CLOCKS;
+  localparam int LEN_DESKEW = 2 * START_CLOCKS + (128 * PAIR_TCK + 7) / 8 + 2 + 2 * DRAIN_CLOCKS
+                              + STORE_CLOCKS;
+
+  // Longest arm delay the gates take, in half word clocks: twice what the gate sweep can train,
+  // and four steps more. The gates schedule arms that far ahead and hold longer delays there.
+  localparam int ARM_STEPS = 2 * SWEEP_STEPS + 4;
 
   // Sequencer and register signals
   logic              train_req, recentre_req, check_req, force_codes;
@@ -54,14 +64,18 @@ module dolmen_rd (
   logic [15:0]       check_bursts;
   logic [1:0][3:0]   reg_ctle, trained_ctle;
   logic [1:0][7:0]   reg_arm, trained_arm;
-  logic [15:0][6:0]  reg_dly, trained_dly;
-  logic [15:0][1:0]  reg_skip, trained_skip;
+  logic [15:0][6:0]  reg_dly;
+  logic [15:0][1:0]  reg_skip;
+  logic [1:0][6:0]   trained_dly;
+  logic [1:0][1:0]   trained_skip;
+  logic [7:0]        write_lanes;
+  logic              quiet;
   logic              busy, done, timeout, check_done, write_arm, write_ctle, write_dq;
   logic              reads_idle;
   logic [1:0]        timeout_stage;
   logic [1:0]        load, load_rise, gate_valid, gate_open;
   logic              seq_rd, clear, any_rd;
-  logic [1:0][7:0]   arm_delay, seq_arm_delay;
+  logic [1:0][7:0]   arm_delay;
   logic              port_rd, refused, missed, port_idle, running, bus_quiet;
   logic [2:0]        port_phase, seq_phase;
   logic [5:0]        read_latency;
@@ -172,12 +186,13 @@ module dolmen_rd (
 
   assign any_rd    = seq_rd | port_rd;
   assign rd_phase  = seq_rd ? seq_phase : port_phase;
-  assign arm_delay = running ? seq_arm_delay : reg_arm;
 
   for (genvar b = 0; b < 2; b++) begin : g_byte
-    dolmen_gate_ctl u_gate (
+    dolmen_gate_ctl #(
+      .MAX_STEP(ARM_STEPS)
+    ) u_gate (
       .clk         (clk),
-      .rst_n       (reset_n),
+      .rst_n       (rst_n),
       .rd          (any_rd),
       .rd_phase    (rd_phase),
       .delay       (arm_delay[b]),
@@ -229,7 +244,7 @@ module dolmen_rd (
     .READ_TCK     (READ_TCK)
   ) u_seq (
     .clk          (clk),
-    .rst_n        (reset_n),
+    .rst_n        (rst_n),
     .train_req    (train_req),
     .recentre_req (recentre_req),
     .check_req    (check_req),
@@ -250,7 +265,7 @@ module dolmen_rd (
     .flush        (seq_flush),
     .restart      (restart),
     .free_run     (free_run),
-    .arm_delay    (seq_arm_delay),
+    .arm_delay    (arm_delay),
     .load         (load),
     .load_rise    (load_rise),
     .gate_valid   (gate_valid),
@@ -270,11 +285,13 @@ module dolmen_rd (
     .write_arm    (write_arm),
     .write_ctle   (write_ctle),
     .write_dq     (write_dq),
+    .write_lanes  (write_lanes),
     .trained_arm  (trained_arm),
     .trained_ctle (trained_ctle),
     .trained_dly  (trained_dly),
     .trained_skip (trained_skip),
     .running      (running),
+    .quiet        (quiet),
     .read_latency (read_latency)
   );
 
@@ -287,7 +304,7 @@ module dolmen_rd (
     .TIMEOUT_DESKEW(16'((5 * LEN_DESKEW + 3) / 4))
   ) u_regs (
     .clk          (clk),
-    .rst_n        (reset_n),
+    .rst_n        (rst_n),
     .psel         (psel),
     .penable      (penable),
     .pwrite       (pwrite),
@@ -321,6 +338,8 @@ module dolmen_rd (
     .write_arm    (write_arm),
     .write_ctle   (write_ctle),
     .write_dq     (write_dq),
+    .write_lanes  (write_lanes),
+    .quiet        (quiet),
     .trained_arm  (trained_arm),
     .trained_ctle (trained_ctle),
     .trained_dly  (trained_dly),

@@ -42,111 +42,180 @@ module dolmen_regs #(
   input  logic              write_arm,
   input  logic              write_ctle,
   input  logic              write_dq,
+  input  logic [7:0]        write_lanes,
+  input  logic              quiet,
   input  logic [1:0][7:0]   trained_arm,
   input  logic [1:0][3:0]   trained_ctle,
-  input  logic [15:0][6:0]  trained_dly,
-  input  logic [15:0][1:0]  trained_skip,
+  input  logic [1:0][6:0]   trained_dly,
+  input  logic [1:0][1:0]   trained_skip,
   input  logic [15:0][15:0] errors,
   input  logic [15:0]       bits_checked
 );
 
-  logic write, overflow_seen, missed_seen, refused_seen;
+  // Reset release for this module
+  logic reset_n;
 
-  assign write   = psel & penable & pwrite;
-  assign pready  = 1'b1;
-  assign pslverr = 1'b0;
+  dolmen_reset_sync u_reset (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .reset_n     (reset_n),
+    .reset_fall_n()
+  );
+
+  // Take the address from registers, its block, its alignment and its word decoded one-hot.
+  // The address is stable from the setup phase through the access phase, so the decode and the
+  // read-back have a whole clock from a register.
+  logic [1:0]  block;
+  logic        aligned;
+  logic [15:0] word;
+
+  always_ff @(posedge clk) begin
+    block   <= paddr[7:6];
+    aligned <= paddr[1:0] == 2'b00;
+    word    <= 16'd1 << paddr[5:2];
+  end
+
+  function automatic logic at(input logic [7:0] address);
+    return block == address[7:6] && aligned == (address[1:0] == 2'b00) && word[address[5:2]];
+  endfunction
+
+  // Hold a write of a forced code until no burst can be in flight. The sequencer drives the
+  // register codes straight to the lanes, so a code written during reads would change inside a
+  // burst.
+  logic access, write, code_address, overflow_seen, missed_seen, refused_seen;
+
+  assign access       = psel & penable & pwrite;
+  assign code_address = at(8'h20) || (block == 2'b01 && aligned);
+  assign pready       = !(access && force_codes && code_address && !quiet);
+  assign write        = access & pready;
+  assign pslverr      = 1'b0;
 
   // Control and limits
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       train_req     <= 1'b0;
       recentre_req  <= 1'b0;
       check_req     <= 1'b0;
       force_codes   <= 1'b0;
       pd            <= 1'b0;
       term_code     <= 4'd8;
-      timeout_limit <= {TIMEOUT_DESKEW, TIMEOUT_CTLE, TIMEOUT_GATE};
-      check_bursts  <= 16'd8;
       overflow_seen <= 1'b0;
       missed_seen   <= 1'b0;
       refused_seen  <= 1'b0;
     end else begin
       // Start bits have their own register and clear themselves, so a start leaves every
       // field of the control register as it was
-      train_req    <= write && paddr == 8'h30 && pwdata[0];
-      recentre_req <= write && paddr == 8'h30 && pwdata[1];
-      check_req    <= write && paddr == 8'h30 && pwdata[2];
-      if (write && paddr == 8'h00) begin
+      train_req    <= write && at(8'h30) && pwdata[0];
+      recentre_req <= write && at(8'h30) && pwdata[1];
+      check_req    <= write && at(8'h30) && pwdata[2];
+      if (write && at(8'h00)) begin
         force_codes <= pwdata[3];
         pd          <= pwdata[4];
         term_code   <= pwdata[11:8];
       end
-      if (write && paddr == 8'h08) timeout_limit[0] <= pwdata[15:0];
-      if (write && paddr == 8'h0c) timeout_limit[1] <= pwdata[15:0];
-      if (write && paddr == 8'h10) timeout_limit[2] <= pwdata[15:0];
-      if (write && paddr == 8'h28) check_bursts <= pwdata[15:0];
 
       // Sticky flags, each cleared by writing its own bit
       if (overflow) overflow_seen <= 1'b1;
-      else if (write && paddr == 8'h04 && pwdata[6]) overflow_seen <= 1'b0;
+      else if (write && at(8'h04) && pwdata[6]) overflow_seen <= 1'b0;
       if (missed) missed_seen <= 1'b1;
-      else if (write && paddr == 8'h04 && pwdata[8]) missed_seen <= 1'b0;
+      else if (write && at(8'h04) && pwdata[8]) missed_seen <= 1'b0;
       if (refused) refused_seen <= 1'b1;
-      else if (write && paddr == 8'h04 && pwdata[9]) refused_seen <= 1'b0;
+      else if (write && at(8'h04) && pwdata[9]) refused_seen <= 1'b0;
     end
 
-  // Codes, trained or written while forced
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  // Load the limits' reset values through the write data while reset is asserted, as for the
+  // codes below. Each bit takes the data forced low or high by reset, as its reset value asks.
+  logic [15:0] data_low, data_high;
+
+  assign data_low  = reset_n ? pwdata[15:0] : 16'h0000;
+  assign data_high = reset_n ? pwdata[15:0] : 16'hffff;
+
+  function automatic logic [15:0] with_reset(input logic [15:0] value);
+    return (value & data_high) | (~value & data_low);
+  endfunction
+
+  always_ff @(posedge clk) begin
+    if (!reset_n || (write && at(8'h08))) timeout_limit[0] <= with_reset(TIMEOUT_GATE);
+    if (!reset_n || (write && at(8'h0c))) timeout_limit[1] <= with_reset(TIMEOUT_CTLE);
+    if (!reset_n || (write && at(8'h10))) timeout_limit[2] <= with_reset(TIMEOUT_DESKEW);
+    if (!reset_n || (write && at(8'h28))) check_bursts <= with_reset(16'd8);
+  end
+
+  // Codes, trained or written while forced. A forced write is held back while the sequencer
+  // runs, so it never meets a trained one.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       ctle_codes <= {2{4'd8}};
       arm_delay  <= '0;
     end else begin
       if (write_ctle) ctle_codes <= trained_ctle;
-      else if (write && force_codes && paddr == 8'h20) ctle_codes <= pwdata[7:0];
+      else if (write && force_codes && at(8'h20)) ctle_codes <= pwdata[7:0];
 
       if (write_arm) arm_delay <= trained_arm;
-      else if (write && force_codes && paddr == 8'h24) arm_delay <= pwdata[15:0];
+      else if (write && force_codes && at(8'h24)) arm_delay <= pwdata[15:0];
     end
 
-  for (genvar i = 0; i < 16; i++) begin : g_dq
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
-        dly_codes[i] <= '0;
-        skips[i]     <= 2'd1;
-      end else if (write_dq) begin
-        dly_codes[i] <= trained_dly[i];
-        skips[i]     <= trained_skip[i];
-      end else if (write && force_codes && paddr == 8'(8'h40 + 4 * i)) begin
-        dly_codes[i] <= pwdata[6:0];
-        skips[i]     <= pwdata[9:8];
-      end
+  // Hold each DQ code in one register with no reset of its own. While reset is asserted every
+  // code loads its reset value through the byte's write bus, which trained and forced codes
+  // share, so the 144 bits need no reset pin and share one input multiplexer a byte.
+  logic            dq_write;
+  logic [1:0][8:0] code_bus;
+  logic [15:0]     code_load;
+
+  assign dq_write = write && force_codes && block == 2'b01 && aligned;
+
+  for (genvar b = 0; b < 2; b++) begin : g_bus
+    assign code_bus[b] = !reset_n ? {2'd1, 7'd0}
+                         : write_dq ? {trained_skip[b], trained_dly[b]}
+                         : {pwdata[9:8], pwdata[6:0]};
   end
 
-  // Read back
-  always_comb begin
-    prdata = '0;
-    if (psel && paddr[7:6] == 2'b01)
-      prdata = {22'd0, skips[paddr[5:2]], 1'b0, dly_codes[paddr[5:2]]};
-    else if (psel && paddr[7:6] == 2'b10)
-      prdata = {16'd0, errors[paddr[5:2]]};
-    else if (psel)
-      case (paddr)
-        8'h00: prdata = {20'd0, term_code, 3'd0, pd, force_codes, 3'd0};
-        8'h04: prdata = {22'd0, refused_seen, missed_seen, check_done, overflow_seen, timeout_stage,
-                         1'b0, timeout, done, busy};
-        8'h08: prdata = {16'd0, timeout_limit[0]};
-        8'h0c: prdata = {16'd0, timeout_limit[1]};
-        8'h10: prdata = {16'd0, timeout_limit[2]};
-        8'h14: prdata = {16'd0, word_clocks[0]};
-        8'h18: prdata = {16'd0, word_clocks[1]};
-        8'h1c: prdata = {16'd0, word_clocks[2]};
-        8'h20: prdata = {24'd0, ctle_codes};
-        8'h24: prdata = {16'd0, arm_delay};
-        8'h28: prdata = {16'd0, check_bursts};
-        8'h2c: prdata = {26'd0, tphy_rdlat};
-        8'hc0: prdata = {16'd0, bits_checked};
-        default: prdata = '0;
-      endcase
+  for (genvar i = 0; i < 16; i++) begin : g_dq
+    assign code_load[i] = !reset_n || (write_dq && write_lanes[i % 8])
+                          || (dq_write && word[i]);
+
+    always_ff @(posedge clk)
+      if (code_load[i]) {skips[i], dly_codes[i]} <= code_bus[i / 8];
   end
+
+  // Read back during the access phase
+  logic [15:0][15:0] low_words;
+  logic [15:0]       low_word, code_word, error_word, read_word;
+
+  always_comb begin
+    low_words = '0;
+    low_words[0][11:0] = {term_code, 3'd0, pd, force_codes, 3'd0};
+    low_words[1][9:0]  = {refused_seen, missed_seen, check_done, overflow_seen, timeout_stage,
+                          1'b0, timeout, done, busy};
+    low_words[2]       = timeout_limit[0];
+    low_words[3]       = timeout_limit[1];
+    low_words[4]       = timeout_limit[2];
+    low_words[5]       = word_clocks[0];
+    low_words[6]       = word_clocks[1];
+    low_words[7]       = word_clocks[2];
+    low_words[8][7:0]  = ctle_codes;
+    low_words[9]       = arm_delay;
+    low_words[10]      = check_bursts;
+    low_words[11][5:0] = tphy_rdlat;
+
+    low_word   = '0;
+    code_word  = '0;
+    error_word = '0;
+    for (int k = 0; k < 16; k++)
+      if (word[k]) begin
+        low_word   = low_word | low_words[k];
+        code_word  = code_word | {6'd0, skips[k], 1'b0, dly_codes[k]};
+        error_word = error_word | errors[k];
+      end
+
+    case (block)
+      2'b00:   read_word = low_word;
+      2'b01:   read_word = code_word;
+      2'b10:   read_word = error_word;
+      default: read_word = word[0] ? bits_checked : '0;
+    endcase
+  end
+
+  assign prdata = {16'd0, psel ? read_word : 16'd0};
 
 endmodule
