@@ -21,8 +21,8 @@ UI = 500e-12
 MODEL_SOURCES = ["dolmen_params", "dolmen_memory", "dolmen_route", "dolmen_ctle", "dolmen_slicer",
                  "dolmen_dqs_rx", "dolmen_dqs_gate", "dolmen_strobe_dly", "dolmen_deser",
                  "dolmen_model"]
-LOGIC_SOURCES = ["dolmen_gear", "dolmen_fifo", "dolmen_gate_ctl", "dolmen_port", "dolmen_prbs7",
-                 "dolmen_seq", "dolmen_regs", "dolmen_rd"]
+LOGIC_SOURCES = ["dolmen_reset_sync", "dolmen_gear", "dolmen_fifo", "dolmen_gate_ctl",
+                 "dolmen_port", "dolmen_prbs7", "dolmen_seq", "dolmen_regs", "dolmen_rd"]
 BUILD_TIMEOUT = 1800
 RUN_TIMEOUT = 900
 BURSTS_CHECKED = 16

@@ -2,39 +2,56 @@
 
 module dolmen_fifo (
   input  logic        wclk,
-  input  logic        wrst_n,
+  input  logic        rst_n,
   input  logic        write,
   input  logic [15:0] wdata,
   input  logic        clk,
-  input  logic        rst_n,
   input  logic        read,
   input  logic        flush,
   output logic [15:0] rdata,
   output logic        ready,
-  output logic [3:0]  fill,
+  output logic [2:0]  fill,
   output logic        overflow
 );
 
+  logic             reset_n;
   logic [3:0][15:0] memory;
-  logic [3:0]       write_bin, write_gray;
-  logic [3:0]       write_sync1, write_sync2;
-  logic [3:0]       read_bin, seen_bin;
+  logic [2:0]       write_gray, write_bin, write_sync1, write_sync2;
+  logic [2:0]       read_gray, read_bin, read_next, next_bin, seen_bin;
+
+  // The pointers count eight words in Gray code over the four slots, so that a fifth word
+  // held shows as a fill above four
+  function automatic logic [2:0] to_bin(input logic [2:0] gray);
+    return {gray[2], ^gray[2:1], ^gray[2:0]};
+  endfunction
+
+  function automatic logic [2:0] gray_step(input logic [2:0] gray);
+    logic [2:0] bin;
+    bin = to_bin(gray) + 3'd1;
+    return bin ^ (bin >> 1);
+  endfunction
 
   // Write side on wclk
-  always_ff @(posedge wclk or negedge wrst_n)
-    if (!wrst_n) begin
-      memory     <= '0;
-      write_bin  <= '0;
-      write_gray <= '0;
-    end else if (write) begin
-      memory[write_bin[1:0]] <= wdata;
-      write_bin  <= write_bin + 4'd1;
-      write_gray <= (write_bin + 4'd1) ^ ((write_bin + 4'd1) >> 1);
-    end
+  assign write_bin = to_bin(write_gray);
 
-  // Synchronise the Gray write pointer
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge wclk or negedge rst_n)
+    if (!rst_n) write_gray <= '0;
+    else if (write) write_gray <= gray_step(write_gray);
+
+  always_ff @(posedge wclk)
+    if (write) memory[write_bin[1:0]] <= wdata;
+
+  // Read side on clk
+  dolmen_reset_sync u_reset (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .reset_n     (reset_n),
+    .reset_fall_n()
+  );
+
+  // Synchronise the write pointer
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       write_sync1 <= '0;
       write_sync2 <= '0;
     end else begin
@@ -42,18 +59,33 @@ module dolmen_fifo (
       write_sync2 <= write_sync1;
     end
 
-  assign seen_bin = {write_sync2[3], ^write_sync2[3:2], ^write_sync2[3:1], ^write_sync2[3:0]};
+  // Compare the pointers in Gray code
+  assign ready = write_sync2 != read_gray;
 
-  // The pointers count to 16 over four slots, so a fifth word in the FIFO shows as a fill above
-  // four and is flagged, the slot it overwrote being lost.
-  assign fill     = seen_bin - read_bin;
-  assign ready    = fill != 4'd0;
-  assign overflow = fill > 4'd4;
-  assign rdata    = memory[read_bin[1:0]];
+  always_comb
+    if (flush) read_next = write_sync2;
+    else if (read) read_next = gray_step(read_gray);
+    else read_next = read_gray;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) read_bin <= '0;
-    else if (flush) read_bin <= seen_bin;
-    else if (read && ready) read_bin <= read_bin + 4'd1;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) read_gray <= '0;
+    else read_gray <= read_next;
+
+  // Read one word into the output register
+  assign read_bin = to_bin(read_gray);
+
+  always_ff @(posedge clk)
+    if (read) rdata <= memory[read_bin[1:0]];
+
+  // Register the fill. It counts the words that the synchroniser showed a clock earlier and
+  // that are still held, so it lags ready by a clock.
+  assign seen_bin = to_bin(write_sync2);
+  assign next_bin = to_bin(read_next);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) fill <= '0;
+    else fill <= seen_bin - next_bin;
+
+  assign overflow = fill > 3'd4;
 
 endmodule

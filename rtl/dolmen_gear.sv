@@ -2,7 +2,6 @@
 
 module dolmen_gear (
   input  logic        wclk,
-  input  logic        rst_n,
   input  logic [7:0]  d,
   input  logic        half,
   output logic [15:0] word,
@@ -13,9 +12,8 @@ module dolmen_gear (
 
   // Take the group's place from half. A phase reset from open_d is avoided because open_d can
   // fall before the burst's second wclk has crossed the clock tree.
-  always_ff @(posedge wclk or negedge rst_n)
-    if (!rst_n) low <= '0;
-    else if (!half) low <= d;
+  always_ff @(posedge wclk)
+    if (!half) low <= d;
 
   assign word  = {d, low};
   assign write = half;

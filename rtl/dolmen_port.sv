@@ -9,7 +9,7 @@ module dolmen_port #(
   input  logic             training,
   input  logic [5:0]       tphy_rdlat,
   input  logic             read_all,
-  input  logic [15:0][3:0] fills,
+  input  logic [15:0][2:0] fills,
   input  logic             bus_quiet,
   input  logic [1:0]       gate_valid,
   input  logic [1:0]       gate_open,
@@ -22,11 +22,19 @@ module dolmen_port #(
   output logic             idle
 );
 
+  logic               reset_n;
   logic [HORIZON-1:0] due;
-  logic [5:0]         issued, expired, taken, expired_next;
+  logic [5:0]         issued, expired, taken, expired_next, ahead;
   logic [5:0]         bound;
   logic               take, expire, short, recover, unopened;
   logic [1:0]         lane;
+
+  dolmen_reset_sync u_reset (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .reset_n     (reset_n),
+    .reset_fall_n()
+  );
 
   // Take one read a clock, on the lowest even phase that asks. The sequencer owns the gates
   // while it trains, so an enable then is refused and flagged.
@@ -38,8 +46,8 @@ module dolmen_port #(
 
   assign take = (|dfi_rddata_en) && !training;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       rd       <= 1'b0;
       rd_phase <= '0;
       refused  <= 1'b0;
@@ -58,19 +66,22 @@ module dolmen_port #(
   assign expired_next = expired + 6'(expire);
 
   // A burst that has not reached every FIFO by its bound is missed. Words in FIFO i since the
-  // last flush are the words taken out plus its fill.
+  // last flush are the words taken out plus its fill. The fills are registered, so at the bound
+  // they show the FIFOs a clock earlier, the last clock at which the word can leave in time.
+  assign ahead = taken - expired_next;
+
   always_comb begin
     short = 1'b0;
     for (int i = 0; i < 16; i++)
-      if ($signed(taken + 6'(fills[i]) - expired_next) < 0) short = 1'b1;
+      if ($signed(ahead + 6'(fills[i])) < 0) short = 1'b1;
   end
 
   // A byte whose gate did not open for a read has lost that burst
   assign unopened = !training
                     && ((gate_valid[0] && !gate_open[0]) || (gate_valid[1] && !gate_open[1]));
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       due     <= '0;
       issued  <= '0;
       expired <= '0;

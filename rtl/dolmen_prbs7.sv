@@ -35,11 +35,19 @@ module dolmen_prbs7 #(
 
   localparam logic [15:0] FIRST = first_word(SEED);
 
+  logic        reset_n;
   logic [15:0] expected;
 
+  dolmen_reset_sync u_reset (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .reset_n     (reset_n),
+    .reset_fall_n()
+  );
+
   // Generator for rd_word, checker copy stepped per received word
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       word     <= FIRST;
       expected <= FIRST;
     end else begin
@@ -50,66 +58,91 @@ module dolmen_prbs7 #(
       else if (rx_valid) expected <= next_word(expected);
     end
 
-  // Compare bits 1 to 14 with the expected word shifted by -1, 0 and +1 UI. Bits 0 and 15 are
-  // left out because at a wrong slip they are sampled from the preamble or the postamble.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) aligned_valid <= 1'b0;
-    else aligned_valid <= rx_valid & ~restart;
+  // Flag the bits that break the recurrence, each predicted from the seven received before it
+  logic primed, counted;
+  logic [LANES-1:0][15:0] wrong;
 
-  for (genvar i = 0; i < LANES; i++) begin : g_aligned
-    logic [15:0] received;
-    assign received = rx_word[i];
+  for (genvar i = 0; i < LANES; i++) begin : g_flags
+    logic [22:0] stream;
+    logic [6:0]  history;
 
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) aligned_pass[i] <= '0;
-      else aligned_pass[i] <= {received[14:1] == expected[13:0], received[14:1] == expected[14:1],
-                               received[14:1] == expected[15:2]};
+    assign stream = {rx_word[i], history};
+
+    always_ff @(posedge clk)
+      if (rx_valid) history <= rx_word[i][15:9];
+
+    // Leave out the bits predicted from the last word until one has been received
+    for (genvar n = 7; n < 23; n++) begin : g_bit
+      if (n < 14) begin : g_history
+        assign wrong[i][n-7] = primed && (stream[n] ^ stream[n-7] ^ stream[n-6]);
+      end else begin : g_word
+        assign wrong[i][n-7] = stream[n] ^ stream[n-7] ^ stream[n-6];
+      end
+    end
   end
 
-  // Predict each bit from the seven received before it
-  logic primed;
+  // Compare bits 1 to 14 with the expected word shifted by -1, 0 and +1 UI. Bits 0 and 15 are
+  // left out because at a wrong slip they are sampled from the preamble or the postamble.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) aligned_valid <= 1'b0;
+    else aligned_valid <= rx_valid & ~restart;
 
-  function automatic logic [4:0] wrong_bits(input logic [6:0] past, input logic [15:0] bits,
-                                            input logic full);
-    logic [22:0] stream;
-    logic [4:0]  count;
-    stream = {bits, past};
-    count  = '0;
-    for (int n = 7; n < 23; n++)
-      if ((full || n >= 14) && (stream[n] != (stream[n-7] ^ stream[n-6]))) count = count + 5'd1;
-    return count;
-  endfunction
+  // Match bits 1 to 7 and require bits 8 to 14 to follow the recurrence. As the expected word
+  // follows it too, this is the same as matching all fourteen, with a third of the compares.
+  for (genvar i = 0; i < LANES; i++) begin : g_aligned
+    logic [7:1] head;
+    logic       follows;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    assign head    = rx_word[i][7:1];
+    assign follows = ~|wrong[i][14:8];
+
+    always_ff @(posedge clk)
+      aligned_pass[i] <= {3{follows}} & {head == expected[6:0], head == expected[7:1],
+                                         head == expected[8:2]};
+  end
+
+  // Count the bits of the free-running check
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       primed       <= 1'b0;
+      counted      <= 1'b0;
       bits_checked <= '0;
-    end else if (restart) begin
-      primed       <= 1'b0;
-      bits_checked <= '0;
-    end else if (rx_valid && free_run) begin
-      primed       <= 1'b1;
-      bits_checked <= (bits_checked > 16'hffe0) ? 16'hffff
-                      : bits_checked + (primed ? 16'd16 : 16'd9);
+    end else begin
+      counted <= rx_valid && free_run && !restart;
+      if (restart) begin
+        primed       <= 1'b0;
+        bits_checked <= '0;
+      end else if (rx_valid && free_run) begin
+        primed       <= 1'b1;
+        bits_checked <= (bits_checked > 16'hffe0) ? 16'hffff
+                        : bits_checked + (primed ? 16'd16 : 16'd9);
+      end
     end
 
-  for (genvar i = 0; i < LANES; i++) begin : g_free
-    logic [15:0] received;
-    logic [6:0]  history;
-    assign received = rx_word[i];
+  // Count each word's errors in a tree, and add the count a clock later until the total nears
+  // the top of its range
+  function automatic logic [4:0] ones(input logic [15:0] bits);
+    logic [7:0][1:0] pairs;
+    logic [3:0][2:0] quads;
+    logic [1:0][3:0] octets;
+    for (int k = 0; k < 8; k++) pairs[k] = {1'b0, bits[2*k]} + {1'b0, bits[2*k+1]};
+    for (int k = 0; k < 4; k++) quads[k] = {1'b0, pairs[2*k]} + {1'b0, pairs[2*k+1]};
+    for (int k = 0; k < 2; k++) octets[k] = {1'b0, quads[2*k]} + {1'b0, quads[2*k+1]};
+    return {1'b0, octets[0]} + {1'b0, octets[1]};
+  endfunction
 
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
-        history   <= '0;
-        errors[i] <= '0;
-      end else if (restart) begin
-        history   <= '0;
-        errors[i] <= '0;
-      end else if (rx_valid && free_run) begin
-        history <= received[15:9];
-        if (errors[i] < 16'hffe0)
-          errors[i] <= errors[i] + {11'd0, wrong_bits(history, received, primed)};
-      end
+  for (genvar i = 0; i < LANES; i++) begin : g_errors
+    logic [4:0] count, addend;
+
+    always_ff @(posedge clk)
+      count <= ones(wrong[i]);
+
+    assign addend = (counted && !(&errors[i][15:5])) ? count : 5'd0;
+
+    always_ff @(posedge clk or negedge reset_n)
+      if (!reset_n) errors[i] <= '0;
+      else if (restart) errors[i] <= '0;
+      else errors[i] <= errors[i] + 16'(addend);
   end
 
 endmodule

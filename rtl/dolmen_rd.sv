@@ -68,19 +68,18 @@ module dolmen_rd (
   logic [1:0]        gates_pending, open_sync, quiet_count;
 
   // Synchronise the reset release
-  logic [1:0] reset_meta;
-  logic       reset_n;
+  logic reset_n;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_meta <= '0;
-    else reset_meta <= {reset_meta[0], 1'b1};
-
-  assign reset_n = reset_meta[1];
+  dolmen_reset_sync u_reset (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .reset_n     (reset_n),
+    .reset_fall_n()
+  );
 
   // Gear and FIFO per DQ
   logic [15:0]        ready, overflows;
-  logic [15:0][15:0]  words;
-  logic [15:0][3:0]   fills;
+  logic [15:0][2:0]   fills;
   logic               read_all, flush, seq_flush, port_flush;
   logic [15:0][15:0]  rdata;
   logic               rvalid;
@@ -89,15 +88,14 @@ module dolmen_rd (
 
   assign read_all = &ready;
 
-  // The wclk domains take rst_n unsynchronised, because wclk pulses only during bursts and no
-  // burst is read while reset is asserted or just released.
+  // The wclk side takes rst_n unsynchronised, because wclk pulses only during bursts and no
+  // burst is read while reset is asserted or just released
   for (genvar i = 0; i < 16; i++) begin : g_dq
     logic [15:0] word;
     logic        write;
 
     dolmen_gear u_gear (
       .wclk (wclk[i]),
-      .rst_n(rst_n),
       .d    (d[i]),
       .half (half[i]),
       .word (word),
@@ -106,35 +104,34 @@ module dolmen_rd (
 
     dolmen_fifo u_fifo (
       .wclk    (wclk[i]),
-      .wrst_n  (rst_n),
+      .rst_n   (rst_n),
       .write   (write),
       .wdata   (word),
       .clk     (clk),
-      .rst_n   (reset_n),
       .read    (read_all),
       .flush   (flush),
-      .rdata   (words[i]),
+      .rdata   (rdata[i]),
       .ready   (ready[i]),
       .fill    (fills[i]),
       .overflow(overflows[i])
     );
   end
 
-  // Read all sixteen together
+  // Read all sixteen together into their output registers
   logic port_word;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       rvalid           <= 1'b0;
-      rdata            <= '0;
       dfi_rddata_valid <= 1'b0;
     end else begin
       rvalid           <= read_all & ~flush;
       dfi_rddata_valid <= read_all & ~flush & port_word;
-      if (read_all && !flush) rdata <= words;
     end
 
-  assign dfi_rddata = rdata;
+  // Show zeros while no port word is valid. The read registers have no reset, so they would
+  // otherwise show unknown data until the first read.
+  assign dfi_rddata = rdata & {256{dfi_rddata_valid}};
 
   // Read port
 
@@ -142,7 +139,7 @@ module dolmen_rd (
 
   dolmen_port u_port (
     .clk          (clk),
-    .rst_n        (reset_n),
+    .rst_n        (rst_n),
     .dfi_rddata_en(dfi_rddata_en),
     .training     (running),
     .tphy_rdlat   (tphy_rdlat),
@@ -202,7 +199,7 @@ module dolmen_rd (
 
   dolmen_prbs7 u_prbs7 (
     .clk          (clk),
-    .rst_n        (reset_n),
+    .rst_n        (rst_n),
     .restart      (restart),
     .advance      (seq_rd),
     .word         (rd_word),
