@@ -9,7 +9,9 @@ module dolmen_reset_sync (
 
   logic [1:0] meta;
 
-  // Assert at once, release two rising edges later
+  // Assert at once, release two rising edges later. The registers are kept, because synthesis
+  // otherwise merges every module's synchroniser into one that drives the whole reset net.
+  (* keep *)
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) meta <= '0;
     else meta <= {meta[0], 1'b1};
