@@ -2,10 +2,11 @@
 
 module dolmen_fifo (
   input  logic        wclk,
-  input  logic        rst_n,
+  input  logic        wrst_n,
   input  logic        write,
   input  logic [15:0] wdata,
   input  logic        clk,
+  input  logic        rst_n,
   input  logic        read,
   input  logic        flush,
   output logic [15:0] rdata,
@@ -14,10 +15,9 @@ module dolmen_fifo (
   output logic        overflow
 );
 
-  logic             reset_n;
   logic [3:0][15:0] memory;
   logic [2:0]       write_gray, write_bin, write_sync1, write_sync2;
-  logic [2:0]       read_gray, read_bin, read_next, next_bin, seen_bin;
+  logic [2:0]       read_gray, read_bin, read_next, seen_bin;
 
   // The pointers count eight words in Gray code over the four slots, so that a fifth word
   // held shows as a fill above four
@@ -34,30 +34,19 @@ module dolmen_fifo (
   // Write side on wclk
   assign write_bin = to_bin(write_gray);
 
-  always_ff @(posedge wclk or negedge rst_n)
-    if (!rst_n) write_gray <= '0;
+  always_ff @(posedge wclk or negedge wrst_n)
+    if (!wrst_n) write_gray <= '0;
     else if (write) write_gray <= gray_step(write_gray);
 
   always_ff @(posedge wclk)
     if (write) memory[write_bin[1:0]] <= wdata;
 
-  // Read side on clk
-  dolmen_reset_sync u_reset (
-    .clk         (clk),
-    .rst_n       (rst_n),
-    .reset_n     (reset_n),
-    .reset_fall_n()
-  );
-
-  // Synchronise the write pointer
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      write_sync1 <= '0;
-      write_sync2 <= '0;
-    end else begin
-      write_sync1 <= write_gray;
-      write_sync2 <= write_sync1;
-    end
+  // Synchronise the write pointer. These registers need no reset, because the write pointer
+  // is held at zero through reset and the read side leaves reset two clocks after it.
+  always_ff @(posedge clk) begin
+    write_sync1 <= write_gray;
+    write_sync2 <= write_sync1;
+  end
 
   // Compare the pointers in Gray code
   assign ready = write_sync2 != read_gray;
@@ -67,24 +56,27 @@ module dolmen_fifo (
     else if (read) read_next = gray_step(read_gray);
     else read_next = read_gray;
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) read_gray <= '0;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) read_gray <= '0;
     else read_gray <= read_next;
 
-  // Read one word into the output register
+  // Load the oldest word into the output register while there is one, so that it holds the
+  // word read out in the clock after the read. The slot is settled, as the synchronised
+  // pointer shows it only after it was written.
   assign read_bin = to_bin(read_gray);
 
   always_ff @(posedge clk)
-    if (read) rdata <= memory[read_bin[1:0]];
+    if (ready) rdata <= memory[read_bin[1:0]];
 
-  // Register the fill. It counts the words that the synchroniser showed a clock earlier and
-  // that are still held, so it lags ready by a clock.
+  // Register the fill as the words held a clock earlier, counting a word read in that clock
+  // as still held. The port pairs it with its own count of words taken a clock earlier, so
+  // that the read, which comes from all sixteen FIFOs, is left out of both.
   assign seen_bin = to_bin(write_sync2);
-  assign next_bin = to_bin(read_next);
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) fill <= '0;
-    else fill <= seen_bin - next_bin;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) fill <= '0;
+    else if (flush) fill <= '0;
+    else fill <= seen_bin - read_bin;
 
   assign overflow = fill > 3'd4;
 

@@ -24,9 +24,9 @@ module dolmen_port #(
 
   logic               reset_n;
   logic [HORIZON-1:0] due;
-  logic [5:0]         issued, expired, taken, expired_next, ahead;
-  logic [5:0]         bound;
-  logic               take, expire, short, recover, unopened;
+  logic [5:0]         issued, taken, shortfall;
+  logic [4:0]         position;
+  logic               take, took, took_before, expire, short, recover, unopened;
   logic [1:0]         lane;
 
   dolmen_reset_sync u_reset (
@@ -59,21 +59,27 @@ module dolmen_port #(
     end
 
   // Each read's bound expires tphy_rdlat - 1 clocks after it is taken, at the edge where its
-  // word must leave the FIFOs at the latest.
-  assign bound        = (tphy_rdlat < 6'd2) ? 6'd2
-                        : (tphy_rdlat > 6'(HORIZON + 1)) ? 6'(HORIZON + 1) : tphy_rdlat;
-  assign expire       = due[0];
-  assign expired_next = expired + 6'(expire);
+  // word must leave the FIFOs at the latest. Its place in the due line is registered, as
+  // tphy_rdlat changes only when training measures it.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) position <= '0;
+    else if (tphy_rdlat < 6'd2) position <= '0;
+    else if (tphy_rdlat > 6'(HORIZON + 1)) position <= 5'(HORIZON - 1);
+    else position <= 5'(tphy_rdlat - 6'd2);
 
-  // A burst that has not reached every FIFO by its bound is missed. Words in FIFO i since the
-  // last flush are the words taken out plus its fill. The fills are registered, so at the bound
-  // they show the FIFOs a clock earlier, the last clock at which the word can leave in time.
-  assign ahead = taken - expired_next;
+  assign expire = due[0];
+  assign took   = read_all && taken != issued;
 
+  // A burst that has not reached every FIFO by its bound is missed. The words in FIFO i since
+  // the last flush are the words taken out plus its fill, so at a bound every fill must reach
+  // the reads expired by then, this one included, less the words taken. That difference is
+  // kept as the shortfall. The fills show the FIFOs a clock earlier, so the shortfall counts
+  // the words taken up to that clock, and the bound then asks for each word a clock before
+  // the last at which it can leave in time.
   always_comb begin
-    short = 1'b0;
+    short = !shortfall[5] && shortfall[4:3] != 2'd0;
     for (int i = 0; i < 16; i++)
-      if ($signed(ahead + 6'(fills[i])) < 0) short = 1'b1;
+      if (!shortfall[5] && fills[i] < shortfall[2:0]) short = 1'b1;
   end
 
   // A byte whose gate did not open for a read has lost that burst
@@ -82,30 +88,33 @@ module dolmen_port #(
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      due     <= '0;
-      issued  <= '0;
-      expired <= '0;
-      taken   <= '0;
-      missed  <= 1'b0;
-      recover <= 1'b0;
-      flush   <= 1'b0;
+      due         <= '0;
+      issued      <= '0;
+      taken       <= '0;
+      took_before <= 1'b0;
+      shortfall   <= 6'd1;
+      missed      <= 1'b0;
+      recover     <= 1'b0;
+      flush       <= 1'b0;
     end else begin
-      due     <= (due >> 1) | (HORIZON'(rd) << (bound - 6'd2));
-      issued  <= issued + 6'(rd);
-      expired <= expired_next;
-      missed  <= (expire && short) || unopened;
-      flush   <= 1'b0;
-      if (read_all && taken != issued) taken <= taken + 6'd1;
+      due         <= (due >> 1) | (HORIZON'(rd) << position);
+      issued      <= issued + 6'(rd);
+      took_before <= took;
+      shortfall   <= shortfall + 6'(expire) - 6'(took_before);
+      missed      <= (expire && short) || unopened;
+      flush       <= 1'b0;
+      if (took) taken <= taken + 6'd1;
       if ((expire && short) || unopened) recover <= 1'b1;
 
       // Empty all sixteen once no read is in flight, so a lost burst cannot pair the bytes
       // wrongly from then on
       if (recover && due == '0 && !rd && bus_quiet) begin
-        recover <= 1'b0;
-        flush   <= 1'b1;
-        issued  <= '0;
-        expired <= '0;
-        taken   <= '0;
+        recover     <= 1'b0;
+        flush       <= 1'b1;
+        issued      <= '0;
+        taken       <= '0;
+        took_before <= 1'b0;
+        shortfall   <= 6'd1;
       end
     end
 

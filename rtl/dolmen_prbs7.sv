@@ -18,25 +18,18 @@ module dolmen_prbs7 #(
   output logic [15:0]            bits_checked
 );
 
-  // Bit k of a word is the k-th UI, with b[n] = b[n-7] ^ b[n-6] and the seed in bits 0 to 6
-  function automatic logic [15:0] first_word(input logic [6:0] seed);
-    logic [15:0] bits;
-    bits[6:0] = seed;
-    for (int n = 7; n < 16; n++) bits[n] = bits[n-7] ^ bits[n-6];
+  // Bit k of a word is the k-th UI, with b[n] = b[n-7] ^ b[n-6]. Each pattern is kept as the
+  // first seven bits of its word, which set the rest, and steps sixteen bits a word.
+  function automatic logic [22:0] stream_of(input logic [6:0] state);
+    logic [22:0] bits;
+    bits[6:0] = state;
+    for (int n = 7; n < 23; n++) bits[n] = bits[n-7] ^ bits[n-6];
     return bits;
   endfunction
 
-  function automatic logic [15:0] next_word(input logic [15:0] last);
-    logic [31:0] bits;
-    bits[15:0] = last;
-    for (int n = 16; n < 32; n++) bits[n] = bits[n-7] ^ bits[n-6];
-    return bits[31:16];
-  endfunction
-
-  localparam logic [15:0] FIRST = first_word(SEED);
-
   logic        reset_n;
-  logic [15:0] expected;
+  logic [6:0]  word_state, expected_state;
+  logic [22:0] word_stream, expected_stream;
 
   dolmen_reset_sync u_reset (
     .clk         (clk),
@@ -45,17 +38,21 @@ module dolmen_prbs7 #(
     .reset_fall_n()
   );
 
-  // Generator for rd_word, checker copy stepped per received word
+  assign word_stream     = stream_of(word_state);
+  assign expected_stream = stream_of(expected_state);
+  assign word            = word_stream[15:0];
+
+  // Step the generator per read and the checker's copy per received word
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      word     <= FIRST;
-      expected <= FIRST;
+      word_state     <= SEED;
+      expected_state <= SEED;
     end else begin
-      if (restart) word <= FIRST;
-      else if (advance) word <= next_word(word);
+      if (restart) word_state <= SEED;
+      else if (advance) word_state <= word_stream[22:16];
 
-      if (restart) expected <= FIRST;
-      else if (rx_valid) expected <= next_word(expected);
+      if (restart) expected_state <= SEED;
+      else if (rx_valid) expected_state <= expected_stream[22:16];
     end
 
   // Flag the bits that break the recurrence, each predicted from the seven received before it
@@ -71,13 +68,8 @@ module dolmen_prbs7 #(
     always_ff @(posedge clk)
       if (rx_valid) history <= rx_word[i][15:9];
 
-    // Leave out the bits predicted from the last word until one has been received
     for (genvar n = 7; n < 23; n++) begin : g_bit
-      if (n < 14) begin : g_history
-        assign wrong[i][n-7] = primed && (stream[n] ^ stream[n-7] ^ stream[n-6]);
-      end else begin : g_word
-        assign wrong[i][n-7] = stream[n] ^ stream[n-7] ^ stream[n-6];
-      end
+      assign wrong[i][n-7] = stream[n] ^ stream[n-7] ^ stream[n-6];
     end
   end
 
@@ -97,52 +89,103 @@ module dolmen_prbs7 #(
     assign follows = ~|wrong[i][14:8];
 
     always_ff @(posedge clk)
-      aligned_pass[i] <= {3{follows}} & {head == expected[6:0], head == expected[7:1],
-                                         head == expected[8:2]};
+      aligned_pass[i] <= {3{follows}} & {head == expected_stream[6:0],
+                                         head == expected_stream[7:1],
+                                         head == expected_stream[8:2]};
   end
 
-  // Count the bits of the free-running check
+  // Count the words of the free-running check after its first. The first word checks nine
+  // bits and each later one sixteen, so the bit count's low four bits stay at nine until the
+  // word count stops at its top, where the bit count shows 0xffff.
+  logic [11:0] later_words;
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      primed       <= 1'b0;
-      counted      <= 1'b0;
-      bits_checked <= '0;
+      primed      <= 1'b0;
+      counted     <= 1'b0;
+      later_words <= '0;
     end else begin
       counted <= rx_valid && free_run && !restart;
       if (restart) begin
-        primed       <= 1'b0;
-        bits_checked <= '0;
+        primed      <= 1'b0;
+        later_words <= '0;
       end else if (rx_valid && free_run) begin
-        primed       <= 1'b1;
-        bits_checked <= (bits_checked > 16'hffe0) ? 16'hffff
-                        : bits_checked + (primed ? 16'd16 : 16'd9);
+        primed <= 1'b1;
+        if (primed && !(&later_words)) later_words <= later_words + 12'd1;
       end
     end
 
-  // Count each word's errors in a tree, and add the count a clock later until the total nears
-  // the top of its range
-  function automatic logic [4:0] ones(input logic [15:0] bits);
-    logic [7:0][1:0] pairs;
-    logic [3:0][2:0] quads;
-    logic [1:0][3:0] octets;
-    for (int k = 0; k < 8; k++) pairs[k] = {1'b0, bits[2*k]} + {1'b0, bits[2*k+1]};
-    for (int k = 0; k < 4; k++) quads[k] = {1'b0, pairs[2*k]} + {1'b0, pairs[2*k+1]};
-    for (int k = 0; k < 2; k++) octets[k] = {1'b0, quads[2*k]} + {1'b0, quads[2*k+1]};
-    return {1'b0, octets[0]} + {1'b0, octets[1]};
+  assign bits_checked = !primed ? 16'd0 : {later_words, (&later_words) ? 4'hf : 4'h9};
+
+  // Count each word's errors in two parts, each a tree of full adders, and add both to the
+  // total a clock later. The first part holds the seven bits predicted from the last word and
+  // is left out until a word has been received. The total's upper bits take the carry of its
+  // lower five as an enable, and it stops short of its top.
+  function automatic logic [1:0] full(input logic a, input logic b, input logic c);
+    return {(a & b) | (a & c) | (b & c), a ^ b ^ c};
   endfunction
 
+  function automatic logic [2:0] ones_of_seven(input logic [6:0] bits);
+    logic [1:0] first, second, ones, twos;
+    first  = full(bits[0], bits[1], bits[2]);
+    second = full(bits[3], bits[4], bits[5]);
+    ones   = full(first[0], second[0], bits[6]);
+    twos   = full(first[1], second[1], ones[1]);
+    return {twos[1], twos[0], ones[0]};
+  endfunction
+
+  function automatic logic [3:0] ones_of_nine(input logic [8:0] bits);
+    logic [1:0] first, second, third, ones, twos, merged;
+    first  = full(bits[0], bits[1], bits[2]);
+    second = full(bits[3], bits[4], bits[5]);
+    third  = full(bits[6], bits[7], bits[8]);
+    ones   = full(first[0], second[0], third[0]);
+    twos   = full(first[1], second[1], third[1]);
+    merged = {twos[0] & ones[1], twos[0] ^ ones[1]};
+    return {twos[1] & merged[1], twos[1] ^ merged[1], merged[0], ones[0]};
+  endfunction
+
+  logic clear;
+
+  assign clear = restart || !reset_n;
+
   for (genvar i = 0; i < LANES; i++) begin : g_errors
-    logic [4:0] count, addend;
+    logic [2:0]      carried;
+    logic [3:0]      own;
+    logic [3:0][1:0] column;
+    logic [5:0]      low;
+    logic [4:0]      total_low;
+    logic [10:0]     total_high;
+    logic            adding, carry, saturated;
+
+    always_ff @(posedge clk) begin
+      carried <= primed ? ones_of_seven(wrong[i][6:0]) : 3'd0;
+      own     <= ones_of_nine(wrong[i][15:7]);
+    end
+
+    // Add both parts to the lower five bits in carry-save form
+    for (genvar k = 0; k < 3; k++) begin : g_column
+      assign column[k] = full(total_low[k], carried[k], own[k]);
+    end
+    assign column[3] = {total_low[3] & own[3], total_low[3] ^ own[3]};
+
+    assign low    = {1'b0, total_low[4], column[3][0], column[2][0], column[1][0], column[0][0]}
+                    + {1'b0, column[3][1], column[2][1], column[1][1], column[0][1], 1'b0};
+    assign adding = counted && !saturated;
+    assign carry  = adding && low[5];
 
     always_ff @(posedge clk)
-      count <= ones(wrong[i]);
+      if (clear || adding) total_low <= clear ? 5'd0 : low[4:0];
 
-    assign addend = (counted && !(&errors[i][15:5])) ? count : 5'd0;
+    always_ff @(posedge clk)
+      if (clear || carry) total_high <= clear ? 11'd0 : total_high + 11'd1;
 
-    always_ff @(posedge clk or negedge reset_n)
-      if (!reset_n) errors[i] <= '0;
-      else if (restart) errors[i] <= '0;
-      else errors[i] <= errors[i] + 16'(addend);
+    // Keep the saturation as a register, set with the carry that takes the upper bits to all
+    // ones. Decoding it from them shares the incrementer's carry chain and is too slow.
+    always_ff @(posedge clk)
+      saturated <= !clear && (saturated || (carry && total_high == 11'h7fe));
+
+    assign errors[i] = {total_high, total_low};
   end
 
 endmodule

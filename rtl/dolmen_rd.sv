@@ -67,7 +67,7 @@ module dolmen_rd (
   logic [5:0]        read_latency;
   logic [1:0]        gates_pending, open_sync, quiet_count;
 
-  // Synchronise the reset release
+  // Synchronise the reset release, here and on the FIFOs' read side
   logic reset_n;
 
   dolmen_reset_sync u_reset (
@@ -104,10 +104,11 @@ module dolmen_rd (
 
     dolmen_fifo u_fifo (
       .wclk    (wclk[i]),
-      .rst_n   (rst_n),
+      .wrst_n  (rst_n),
       .write   (write),
       .wdata   (word),
       .clk     (clk),
+      .rst_n   (reset_n),
       .read    (read_all),
       .flush   (flush),
       .rdata   (rdata[i]),
