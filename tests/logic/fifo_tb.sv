@@ -78,6 +78,11 @@ module fifo_tb;
       next_burst++;
     end
 
+  // Read data must show zeros whenever no port word is valid
+  int shown = 0;
+  always @(posedge clk)
+    if (rst_n && !dfi_rddata_valid && dfi_rddata !== '0) shown++;
+
   int failures = 0;
 
   task automatic verdict(input string name, input bit pass, input string detail);
@@ -155,6 +160,10 @@ module fifo_tb;
     #1 psel = 1'b0;
     penable = 1'b0;
     verdict("overflow", status[6] === 1'b1, $sformatf("STATUS %08h", status));
+
+    // Every word above was read with dfi_rddata_valid low
+    verdict("rddata_zero", shown == 0,
+            $sformatf("%0d clocks with dfi_rddata not zero while dfi_rddata_valid is low", shown));
 
     $display("case_failures = %0d", failures);
     $finish;
