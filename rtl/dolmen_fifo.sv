@@ -41,8 +41,9 @@ module dolmen_fifo (
   always_ff @(posedge wclk)
     if (write) memory[write_bin[1:0]] <= wdata;
 
-  // Synchronise the write pointer. These registers need no reset, because the write pointer
-  // is held at zero through reset and the read side leaves reset two clocks after it.
+  // Synchronise the write pointer. These registers need no reset: the write pointer is held
+  // at zero through reset, and the read side's reset releases two clock edges after rst_n,
+  // on which they take that zero.
   always_ff @(posedge clk) begin
     write_sync1 <= write_gray;
     write_sync2 <= write_sync1;

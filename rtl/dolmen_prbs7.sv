@@ -75,12 +75,12 @@ module dolmen_prbs7 #(
 
   // Compare bits 1 to 14 with the expected word shifted by -1, 0 and +1 UI. Bits 0 and 15 are
   // left out because at a wrong slip they are sampled from the preamble or the postamble.
+  // Bits 1 to 7 are matched and bits 8 to 14 must follow the recurrence, which equals matching
+  // all fourteen because the expected word follows it too, with a third of the compares.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) aligned_valid <= 1'b0;
     else aligned_valid <= rx_valid & ~restart;
 
-  // Match bits 1 to 7 and require bits 8 to 14 to follow the recurrence. As the expected word
-  // follows it too, this is the same as matching all fourteen, with a third of the compares.
   for (genvar i = 0; i < LANES; i++) begin : g_aligned
     logic [7:1] head;
     logic       follows;
@@ -120,7 +120,7 @@ module dolmen_prbs7 #(
   // Count each word's errors in two parts, each a tree of full adders, and add both to the
   // total a clock later. The first part holds the seven bits predicted from the last word and
   // is left out until a word has been received. The total's upper bits take the carry of its
-  // lower five as an enable, and it stops short of its top.
+  // lower five as an enable, and the total stops adding once it reaches 0xffe0.
   function automatic logic [1:0] full(input logic a, input logic b, input logic c);
     return {(a & b) | (a & c) | (b & c), a ^ b ^ c};
   endfunction
@@ -158,6 +158,7 @@ module dolmen_prbs7 #(
     logic [10:0]     total_high;
     logic            adding, carry, saturated;
 
+    // Register both parts of the count
     always_ff @(posedge clk) begin
       carried <= primed ? ones_of_seven(wrong[i][6:0]) : 3'd0;
       own     <= ones_of_nine(wrong[i][15:7]);
@@ -174,6 +175,7 @@ module dolmen_prbs7 #(
     assign adding = counted && !saturated;
     assign carry  = adding && low[5];
 
+    // Clear or add
     always_ff @(posedge clk)
       if (clear || adding) total_low <= clear ? 5'd0 : low[4:0];
 
