@@ -52,8 +52,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/ctle.py
 	klayout -zz -r layout/ctle_view.py
 
-# logic through the stock OpenROAD flow, routed and timed at slow and fast, in build/flow;
-# not in CI, as it runs past 80 minutes on 25,325 cells
+# logic through the stock OpenROAD flow, routed and timed at slow and fast, in build/flow
 flow: setup
 	$(PYTHON) bench/flow.py
 

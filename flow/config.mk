@@ -24,6 +24,17 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export REMOVE_ABC_BUFFERS = 1
 
+# Keep the side pins clear of the power grid. With the default margin of 1 um the grid's last met4
+# strap lies at the core edge, and the met3 vias down to each rail sat within spacing of the met3
+# pins beside them, which the router could not clear.
+export CORE_MARGIN = 4
+
+# Keep the delay cells out of repair. The resizer took clkdlybuf4s15_1, about 1 ns at the slow
+# corner, for every port buffer and most fan-out buffers, and with matching footprints it could
+# never size them up. The wclk delay line below places its cells by name.
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate4sd* \
+  sky130_fd_sc_hd__dlymetal6s*
+
 # Place without timing, which took 7 of the 9 placement minutes and gained nothing against the
 # paths that fail
 export GPL_TIMING_DRIVEN = 0
@@ -38,10 +49,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DOLMEN_FLOW)/post_cts.tcl
 export DOLMEN_SDC = $(DOLMEN_FLOW)/constraint.sdc
 
-# Repair setup on the worst path alone. Over every endpoint, the post-CTS repair spent its first
-# 860 iterations on the sequencer's CTLE choice, which the RTL makes 20 ns long, and fixed none.
-export TNS_END_PERCENT = 0
-export SKIP_LAST_GASP = 1
+# Antenna diodes ahead of detailed routing
+export POST_GLOBAL_ROUTE_TCL = $(DOLMEN_FLOW)/post_grt.tcl
 
 # The platform's DRC deck asks for four threads: keep KLayout on two of this run's cores
 DOLMEN_CPUS := $(shell python3 -c "import os; print(','.join(map(str, sorted(os.sched_getaffinity(0))[:2])))")

@@ -40,21 +40,45 @@ for {set i 0} {$i < 16} {incr i} {
 
 # Ports on the system clock, 30 % of the period from the mean arrival at the registers
 set outside [at_mean_arrival clk]
-set clk_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*] dfi_rddata_en[*] open[*]}]
+set clk_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*] dfi_rddata_en[*]}]
 set clk_outputs [get_ports {prdata[*] pready pslverr dfi_rddata[*] dfi_rddata_valid tphy_rdlat[*]
-  arm[*] clr[*] ctle_code[*] dly_code[*] skip[*] term_code[*] pd rd rd_word[*] rd_phase[*] irq}]
+  term_code[*] pd rd rd_word[*] rd_phase[*] irq}]
 set_input_delay {*}$outside -max [expr {0.3 * $clk_period}] $clk_inputs
 set_input_delay {*}$outside -min 0.0 $clk_inputs
 set_output_delay {*}$outside -max [expr {0.3 * $clk_period}] $clk_outputs
 set_output_delay {*}$outside -min 0.0 $clk_outputs
 
+# Gate and strobe delay controls, bounded from their registers
+# arm and the codes leave on whichever clock edge raises arm, and the gate and the delay lines
+# take them as levels, on no clock edge. A code must settle before the gate can open, a whole
+# timer after arm rises (at least 0.81 tCK, at ff), so each control is bounded to 30 % of the
+# period from its register's clock pin. Timed against the next rising edge instead, a control
+# launched on the falling edge would have had half a period less.
+set controls [get_ports {arm[*] clr[*] ctle_code[*] dly_code[*] skip[*]}]
+set_output_delay -clock clk -max 0.0 $controls
+set_output_delay -clock clk -min 0.0 $controls
+set_max_delay -ignore_clock_latency -from [get_clocks clk] -to $controls \
+  [expr {0.3 * $clk_period}]
+
 # Reset, asserted asynchronously
-# The wclk registers take rst_n unsynchronised and clk's through a two-register synchroniser, and
-# no burst arrives while it is asserted or just released. Its release is bounded to one clk period
-# from the port at every register, and has no hold check.
+# The clk registers are released through two-register reset synchronisers, and the wclk registers
+# take rst_n raw, as no burst arrives while it is asserted or just released. The port's paths are
+# therefore bounded to one clk period at every register, with no hold check.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay -ignore_clock_latency -from [get_ports rst_n] $clk_period
 set_false_path -hold -from [get_ports rst_n]
+
+# Gate open, asynchronous into its synchroniser
+# open rises and falls with the strobe, on no edge of clk. Its first synchroniser register takes
+# it within a bound of one clk period, and a hold check against clk means nothing.
+set_input_delay -clock clk 0.0 [get_ports {open[*]}]
+set_max_delay -ignore_clock_latency -from [get_ports {open[*]}] $clk_period
+set_false_path -hold -from [get_ports {open[*]}]
+
+# Fan-out limit
+# Buffer reset and the other wide nets as trees. Without a limit the repair chained ten buf_16
+# on the reset net.
+set_max_fanout 16 [current_design]
 
 # FIFO crossings from each wclk to clk
 # The Gray write pointers and the slots they cover cross to clk. The pointer takes two clk

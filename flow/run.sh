@@ -17,4 +17,4 @@ esac
 
 cd "$run"
 exec make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" \
-  FLOW_HOME="$FLOW_HOME" NUM_CORES=2 "${targets[@]}"
+  FLOW_HOME="$FLOW_HOME" NUM_CORES="${NUM_CORES:-2}" "${targets[@]}"

@@ -16,11 +16,43 @@ report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -dig
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_clock_skew -digits 3
 
+# Report the deser's inputs against their wclk trees
+set deser [get_ports {d[*] half[*]}]
+report_checks -from $deser -path_delay max -fields {slew cap fanout} -digits 3
+report_checks -from $deser -path_delay min -fields {slew cap fanout} -digits 3
+
+# Find the worst slack on the paths from some ports
+proc worst_from {ports side} {
+  set worst ""
+  foreach path [find_timing_paths -from $ports -path_delay $side -group_path_count 1] {
+    set slack [sta::time_sta_ui [$path slack]]
+    if {$worst eq "" || $slack < $worst} { set worst $slack }
+  }
+  if {$worst eq ""} { error "no $side path from the deser's inputs" }
+  return $worst
+}
+
 # Check the antenna rule on the routed nets
 check_antennas
 
-# Print the worst slacks and the antenna count
+# Count the cells and flops, leaving out fill and tap cells
+set cells 0
+foreach inst [[ord::get_db_block] getInsts] {
+  set master [[$inst getMaster] getName]
+  set left_out 0
+  foreach pattern $::env(FLOW_LEFT_OUT) {
+    if {[string match $pattern $master]} { set left_out 1 }
+  }
+  if {!$left_out} { incr cells }
+}
+set flops [llength [all_registers -edge_triggered -cells]]
+
+# Print the worst slacks, the antenna count and the cell counts
 puts "corner $::env(FLOW_CORNER)"
 puts "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns [format %.4f [worst_slack -min]]"
+puts "input_setup_slack_ns [format %.4f [worst_from $deser max]]"
+puts "input_hold_slack_ns [format %.4f [worst_from $deser min]]"
 puts "antenna_nets [ant::antenna_violation_count]"
+puts "cells $cells"
+puts "flops $flops"

@@ -172,10 +172,18 @@ module dolmen_rd (
     .idle         (port_idle)
   );
 
+  // Take the gates' activity a clock late, as part of it leaves falling-edge registers. The read
+  // that raises it clears the count itself, and the count must reach three.
+  logic gates_busy;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) gates_busy <= 1'b0;
+    else gates_busy <= |gates_pending || |open_sync;
+
   // Count the quiet clocks with no read, arm or open gate
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) quiet_count <= '0;
-    else if (seq_rd || port_rd || |gates_pending || |open_sync) quiet_count <= '0;
+    else if (seq_rd || port_rd || gates_busy) quiet_count <= '0;
     else if (quiet_count != 2'd3) quiet_count <= quiet_count + 2'd1;
 
   assign bus_quiet = quiet_count == 2'd3;

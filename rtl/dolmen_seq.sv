@@ -810,15 +810,34 @@ module dolmen_seq #(
     end
 
     // Drive the byte's codes
-    logic       dly_from_scan;
-    logic [6:0] byte_dly;
+    assign ctle_code[b] = !(from_rise ? use_scan[0] : use_scan_fall[0]) ? reg_ctle[b]
+                          : from_rise ? scan_ctle : scan_ctle_fall;
 
-    assign dly_from_scan = from_rise ? use_scan[1] : use_scan_fall[1];
-    assign byte_dly      = from_rise ? scan_dly : scan_dly_fall;
-    assign ctle_code[b]  = !(from_rise ? use_scan[0] : use_scan_fall[0]) ? reg_ctle[b]
-                           : from_rise ? scan_ctle : scan_ctle_fall;
-
+    // Each DQ selects its code with its own copy of the selects. Shared by the byte, they
+    // fanned out to 80 multiplexers and left the codes 1 ns behind arm at the slow corner,
+    // longer than the gate's shortest timer allows. The copies are kept apart from synthesis,
+    // which would merge them again.
     for (genvar k = 0; k < 8; k++) begin : g_code
+      (* keep *) logic rise_copy, scan_copy, scan_fall_copy;
+      logic       dly_from_scan;
+      logic [6:0] byte_dly;
+
+      always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) scan_copy <= 1'b0;
+        else if (scanning && (phase == CTLE || phase == DESKEW)) scan_copy <= 1'b1;
+        else if (scanning || quiet) scan_copy <= 1'b0;
+
+      always_ff @(negedge clk or negedge reset_fall_n)
+        if (!reset_fall_n) begin
+          scan_fall_copy <= 1'b0;
+          rise_copy      <= 1'b0;
+        end else begin
+          scan_fall_copy <= scan_copy;
+          if (load[b]) rise_copy <= load_rise[b];
+        end
+
+      assign dly_from_scan = rise_copy ? scan_copy : scan_fall_copy;
+      assign byte_dly      = rise_copy ? scan_dly : scan_dly_fall;
       assign dly_code[L+k] = dly_from_scan ? byte_dly : reg_dly[L+k];
       assign skip[L+k]     = dly_from_scan ? 2'd1 : reg_skip[L+k];
     end

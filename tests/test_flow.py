@@ -97,3 +97,59 @@ def test_libraries_one_per_corner():
         flow.parse_libraries("SLOW_LIB_FILES: /lib/ss.lib\nFAST_LIB_FILES: \n")
     with pytest.raises(flow.FlowError, match="slow"):
         flow.parse_libraries("SLOW_LIB_FILES: /lib/a.lib /lib/b.lib\nFAST_LIB_FILES: /lib/ff.lib\n")
+
+
+def test_deser_input_slacks():
+    print("setup and hold slack on the paths from the deser's inputs")
+    assert flow.parse_input_slacks(case("flow_sta_slow.rpt")) == (1.89, 0.331)
+    assert flow.parse_input_slacks(case("flow_sta_fast.rpt")) == (0.612, -0.044)
+    with pytest.raises(flow.FlowError, match="no input_setup slack"):
+        flow.parse_input_slacks(case("flow_sta_no_input.rpt"))
+
+
+def test_final_counts():
+    print("cells and flops of the final layout")
+    assert flow.parse_counts(case("flow_sta_slow.rpt")) == (11482, 2310)
+    with pytest.raises(flow.FlowError, match="more than one cells"):
+        flow.parse_counts(case("flow_sta_two_counts.rpt"))
+    with pytest.raises(flow.FlowError, match="no cells count"):
+        flow.parse_counts(case("flow_sta_no_hold.rpt"))
+
+
+def test_synth_counts():
+    print("cells and flops after synthesis, latches and delay cells not counted as flops")
+    assert flow.parse_synth_stat(case("flow_synth_stat.rpt")) == (14, 5)
+
+
+@pytest.mark.parametrize("text, message", [
+    (case("flow_synth_stat_cut.rpt"), "against a total of 14"),
+    ("", "0 cell totals"),
+    (case("flow_synth_stat.rpt") * 2, "2 cell totals"),
+])
+def test_bad_synth_stat_raises(text, message):
+    print("cut, empty or doubled synthesis statistics")
+    with pytest.raises(flow.FlowError, match=message):
+        flow.parse_synth_stat(text)
+
+
+def test_step_times():
+    print("wall and CPU time of a step, in minutes and in hours")
+    wall, cpu = flow.parse_step_time(case("flow_step.log"))
+    assert wall == pytest.approx(1059.46) and cpu == pytest.approx(3043.95)
+    wall, cpu = flow.parse_step_time(case("flow_step_hours.log"))
+    assert wall == pytest.approx(3723.5) and cpu == pytest.approx(7013.0)
+
+
+def test_unfinished_step_raises():
+    print("step log without its elapsed time")
+    with pytest.raises(flow.FlowError, match="0 elapsed times"):
+        flow.parse_step_time(case("flow_step_unfinished.log"))
+
+
+def test_variables_as_printed():
+    print("the flow's settings as make prints them")
+    text = ("SLOW_LIB_FILES: /lib/ss.lib\nFAST_LIB_FILES: /lib/ff.lib\n"
+            "FILL_CELLS: fill_1 fill_2\nTAP_CELL_NAME: tap_1\n")
+    assert flow.parse_variables(text)["FILL_CELLS"] == ["fill_1", "fill_2"]
+    with pytest.raises(flow.FlowError, match="TAP_CELL_NAME"):
+        flow.parse_variables(text.replace("TAP_CELL_NAME", "TAP_CELL"))

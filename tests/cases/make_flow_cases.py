@@ -1,4 +1,4 @@
-"""Generate the flow bench's report cases in this folder (flow_*.rpt), read by tests/test_flow.py."""
+"""Generate the flow bench's report cases in this folder (flow_*), read by tests/test_flow.py."""
 
 from pathlib import Path
 
@@ -156,7 +156,11 @@ CASES = {
         'corner fast',
         'setup_slack_ns 1.4020',
         'hold_slack_ns -0.0440',
+        'input_setup_slack_ns 0.6120',
+        'input_hold_slack_ns -0.0440',
         'antenna_nets 2',
+        'cells 11482',
+        'flops 2310',
     ],
     "flow_sta_garbled.rpt": [
         '# {note}',
@@ -187,7 +191,32 @@ CASES = {
         'corner slow',
         'setup_slack_ns -2.2350',
         'hold_slack_ns 0.1875',
+        'input_setup_slack_ns 1.8900',
+        'input_hold_slack_ns 0.3310',
         'antenna_nets 0',
+        'cells 11482',
+        'flops 2310',
+    ],
+    "flow_sta_no_input.rpt": [
+        '# {note}',
+        'corner slow',
+        'setup_slack_ns 0.3100',
+        'hold_slack_ns 0.0500',
+        'antenna_nets 0',
+        'cells 11482',
+        'flops 2310',
+    ],
+    "flow_sta_two_counts.rpt": [
+        '# {note}',
+        'corner slow',
+        'setup_slack_ns 0.3100',
+        'hold_slack_ns 0.0500',
+        'input_setup_slack_ns 1.8900',
+        'input_hold_slack_ns 0.3310',
+        'antenna_nets 0',
+        'cells 11482',
+        'flops 2310',
+        'cells 11482',
     ],
     "flow_sta_untimed.rpt": [
         '# {note}',
@@ -195,6 +224,53 @@ CASES = {
         'setup_slack_ns 1000000000000000019884624838656.0000',
         'hold_slack_ns 1000000000000000019884624838656.0000',
         'antenna_nets 0',
+    ],
+    "flow_step.log": [
+        '# {note}',
+        'detailed_route -output_drc 5_route_drc.rpt -verbose 1',
+        '[INFO DRT-0199]   Number of violations = 0.',
+        'Elapsed time: 17:39.46[h:]min:sec. CPU time: user 3034.57 sys 9.38 (287%). '
+        'Peak memory: 2090224KB.',
+    ],
+    "flow_step_hours.log": [
+        '# {note}',
+        'Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 7000.25 sys 12.75 (188%). '
+        'Peak memory: 2090224KB.',
+    ],
+    "flow_step_unfinished.log": [
+        '# {note}',
+        'detailed_route -output_drc 5_route_drc.rpt -verbose 1',
+        '[INFO DRT-0195] Start 0th optimization iteration.',
+    ],
+    "flow_synth_stat.rpt": [
+        '# {note}',
+        '20. Printing statistics.',
+        '',
+        '=== dolmen_rd ===',
+        '',
+        '        +----------Local Count, excluding submodules.',
+        '        |        +-Local Area, excluding submodules.',
+        '        |        | ',
+        '      530        - wires',
+        '      601        - wire bits',
+        '       29        - ports',
+        '      690        - port bits',
+        '       14  170.164 cells',
+        '        4   20.019   sky130_fd_sc_hd__a21oi_1',
+        '        3   75.072   sky130_fd_sc_hd__dfrtp_1',
+        '        1   25.024   sky130_fd_sc_hd__dfrtn_1',
+        '        2    7.507   sky130_fd_sc_hd__clkbuf_1',
+        '        1   30.029   sky130_fd_sc_hd__edfxtp_1',
+        '        1   10.010   sky130_fd_sc_hd__dlygate4sd3_1',
+        '        2    2.503   sky130_fd_sc_hd__conb_1',
+    ],
+    "flow_synth_stat_cut.rpt": [
+        '# {note}',
+        '=== dolmen_rd ===',
+        '',
+        '       14  170.164 cells',
+        '        4   20.019   sky130_fd_sc_hd__a21oi_1',
+        '        3   75.072   sky130_fd_sc_hd__dfrtp_1',
     ],
 }
 
