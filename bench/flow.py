@@ -27,6 +27,7 @@ COUNT_LINE = re.compile(r"^(cells|flops) (\S+)$", re.M)
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTE_ENTRY = re.compile(r"^\s*violation type:", re.M)
 ANTENNA_LINE = re.compile(r"^antenna_nets (\S+)$", re.M)
+SKEW_LINE = re.compile(r"^control_skew_ns (\S+)$", re.M)
 STEP_TIME = re.compile(r"^Elapsed time: ((?:\d+:)?\d+:\d+(?:\.\d+)?)\[h:\]min:sec\. "
                        r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ", re.M)
 STAT_TOTAL = re.compile(r"^\s*(\d+)\s+\S+\s+cells$", re.M)
@@ -123,6 +124,20 @@ def parse_slack_lines(text):
         if not abs(found[kind]) < UNTIMED_NS:
             raise FlowError(f"{kind} slack {found[kind]} ns: no path was timed")
     return found
+
+
+def parse_control_skew(text):
+    """Return how far in ns the latest gate or delay code settles behind the earliest arm."""
+    found = SKEW_LINE.findall(text)
+    if len(found) != 1:
+        raise FlowError(f"timing report gives {len(found)} control skews, not one")
+    try:
+        skew = float(found[0])
+    except ValueError:
+        raise FlowError(f"unreadable control skew '{found[0]}'") from None
+    if not abs(skew) < UNTIMED_NS:
+        raise FlowError(f"control skew {skew} ns: no path was timed")
+    return skew
 
 
 def parse_counts(text):
@@ -238,6 +253,7 @@ def main():
     inputs = {}
     antenna = {}
     counts = {}
+    skews = {}
     for corner in CORNERS:
         env = dict(os.environ, FLOW_CORNER=corner, FLOW_RESULTS=str(results),
                    FLOW_SDC=str(FLOW / "constraint.sdc"), FLOW_LIB=libraries[corner],
@@ -253,9 +269,10 @@ def main():
         inputs[corner] = parse_input_slacks(text)
         antenna[corner] = parse_antenna_violations(text)
         counts[corner] = parse_counts(text)
+        skews[corner] = parse_control_skew(text)
         log(f"{corner}: setup {slacks[corner][0]:+.3f} ns, hold {slacks[corner][1]:+.3f} ns, "
-            f"from the deser setup {inputs[corner][0]:+.3f} ns, hold {inputs[corner][1]:+.3f} ns "
-            f"({seconds:.0f} s)")
+            f"from the deser setup {inputs[corner][0]:+.3f} ns, hold {inputs[corner][1]:+.3f} ns, "
+            f"codes {skews[corner]:.3f} ns behind arm ({seconds:.0f} s)")
     setup, hold = worst_slacks(slacks)
     if len(set(antenna.values())) != 1 or len(set(counts.values())) != 1:
         raise FlowError("the two corners' sessions read different layouts")
@@ -280,6 +297,8 @@ def main():
     for corner in CORNERS:
         result[f"input_setup_slack_{corner}_ns"] = round(inputs[corner][0], 4)
         result[f"input_hold_slack_{corner}_ns"] = round(inputs[corner][1], 4)
+    for corner in CORNERS:
+        result[f"control_skew_{corner}_ns"] = round(skews[corner], 4)
     result["route_violations"] = route
     result["klayout_violations"] = klayout
     result["antenna_violations"] = antenna

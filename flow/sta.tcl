@@ -32,6 +32,34 @@ proc worst_from {ports side} {
   return $worst
 }
 
+# Find how far the codes settle behind arm
+# arm and the codes leave on the edge that raises arm, and a code must settle before the gate can
+# open, a whole timer after arm reaches it. Over each launching edge, take the latest code's
+# arrival less the earliest arm's, both counted from the clock edge through the tree.
+proc control_skew {} {
+  set arm [get_ports {arm[*]}]
+  set codes [get_ports {ctle_code[*] dly_code[*] skip[*]}]
+  set worst ""
+  foreach edge {rise fall} {
+    set late ""
+    foreach path [find_timing_paths -${edge}_from [get_clocks clk] -to $codes -path_delay max \
+                    -group_path_count 1000 -endpoint_path_count 1] {
+      set arrival [sta::time_sta_ui [[$path path] arrival]]
+      if {$late eq "" || $arrival > $late} { set late $arrival }
+    }
+    set early ""
+    foreach path [find_timing_paths -${edge}_from [get_clocks clk] -to $arm -path_delay min \
+                    -group_path_count 100 -endpoint_path_count 1] {
+      set arrival [sta::time_sta_ui [[$path path] arrival]]
+      if {$early eq "" || $arrival < $early} { set early $arrival }
+    }
+    if {$late eq "" || $early eq ""} { error "no path from the $edge edge to arm or the codes" }
+    set skew [expr {$late - $early}]
+    if {$worst eq "" || $skew > $worst} { set worst $skew }
+  }
+  return $worst
+}
+
 # Check the antenna rule on the routed nets
 check_antennas
 
@@ -53,6 +81,7 @@ puts "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns [format %.4f [worst_slack -min]]"
 puts "input_setup_slack_ns [format %.4f [worst_from $deser max]]"
 puts "input_hold_slack_ns [format %.4f [worst_from $deser min]]"
+puts "control_skew_ns [format %.4f [control_skew]]"
 puts "antenna_nets [ant::antenna_violation_count]"
 puts "cells $cells"
 puts "flops $flops"

@@ -813,20 +813,22 @@ module dolmen_seq #(
     assign ctle_code[b] = !(from_rise ? use_scan[0] : use_scan_fall[0]) ? reg_ctle[b]
                           : from_rise ? scan_ctle : scan_ctle_fall;
 
-    // Each DQ selects its code with its own copy of the selects. Shared by the byte, they
-    // fanned out to 80 multiplexers and left the codes 1 ns behind arm at the slow corner,
-    // longer than the gate's shortest timer allows. The copies are kept apart from synthesis,
-    // which would merge them again.
+    // Each DQ chooses its code with its own copy of the choice's registers and its own
+    // multiplexers. Shared by the byte, the choice fanned out to 80 multiplexers and left the
+    // codes 1 ns behind arm at the slow corner, longer than the gate's shortest timer allows.
+    // The copies are kept, because synthesis otherwise merges them back into one a byte.
     for (genvar k = 0; k < 8; k++) begin : g_code
-      (* keep *) logic rise_copy, scan_copy, scan_fall_copy;
-      logic       dly_from_scan;
-      logic [6:0] byte_dly;
+      logic       rise_copy, scan_copy, scan_fall_copy;
+      logic [6:0] rise_dly, fall_dly;
+      logic [1:0] rise_skip, fall_skip;
 
+      (* keep *)
       always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) scan_copy <= 1'b0;
         else if (scanning && (phase == CTLE || phase == DESKEW)) scan_copy <= 1'b1;
         else if (scanning || quiet) scan_copy <= 1'b0;
 
+      (* keep *)
       always_ff @(negedge clk or negedge reset_fall_n)
         if (!reset_fall_n) begin
           scan_fall_copy <= 1'b0;
@@ -836,10 +838,14 @@ module dolmen_seq #(
           if (load[b]) rise_copy <= load_rise[b];
         end
 
-      assign dly_from_scan = rise_copy ? scan_copy : scan_fall_copy;
-      assign byte_dly      = rise_copy ? scan_dly : scan_dly_fall;
-      assign dly_code[L+k] = dly_from_scan ? byte_dly : reg_dly[L+k];
-      assign skip[L+k]     = dly_from_scan ? 2'd1 : reg_skip[L+k];
+      // The codes as they stand after a rising and after a falling edge, and the edge that
+      // loaded last chooses between them in the last multiplexer
+      assign rise_dly      = scan_copy ? scan_dly : reg_dly[L+k];
+      assign fall_dly      = scan_fall_copy ? scan_dly_fall : reg_dly[L+k];
+      assign rise_skip     = scan_copy ? 2'd1 : reg_skip[L+k];
+      assign fall_skip     = scan_fall_copy ? 2'd1 : reg_skip[L+k];
+      assign dly_code[L+k] = rise_copy ? rise_dly : fall_dly;
+      assign skip[L+k]     = rise_copy ? rise_skip : fall_skip;
     end
   end
 

@@ -52,6 +52,14 @@ def test_antenna_count():
         flow.parse_antenna_violations(case("flow_sta_no_hold.rpt"))
 
 
+def test_control_skew():
+    print("codes behind arm at each corner, and a report without the figure")
+    assert flow.parse_control_skew(case("flow_sta_slow.rpt")) == 1.036
+    assert flow.parse_control_skew(case("flow_sta_fast.rpt")) == 0.412
+    with pytest.raises(flow.FlowError, match="0 control skews"):
+        flow.parse_control_skew(case("flow_sta_no_skew.rpt"))
+
+
 def test_route_count_is_the_last_iteration():
     print("detailed router count after its last iteration, against its report")
     assert flow.parse_route_violations(case("flow_route_log.rpt"), case("flow_route_drc.rpt")) == 2
