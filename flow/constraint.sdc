@@ -49,16 +49,29 @@ set_output_delay {*}$outside -max [expr {0.3 * $clk_period}] $clk_outputs
 set_output_delay {*}$outside -min 0.0 $clk_outputs
 
 # Gate and strobe delay controls, bounded from their registers
-# arm and the codes leave on whichever clock edge raises arm, and the gate and the delay lines
-# take them as levels, on no clock edge. A code must settle before the gate can open, a whole
-# timer after arm rises (at least 0.81 tCK, at ff), so each control is bounded to 30 % of the
-# period from its register's clock pin. Timed against the next rising edge instead, a control
-# launched on the falling edge would have had half a period less.
+# arm and the codes leave on the clock edge that raises arm, and the gate and the delay lines take
+# them as levels, on no clock edge. Each is bounded to 30 % of the period from its register's
+# clock pin, as the other outputs are from the mean arrival; timed against the next rising edge
+# instead, a control launched on the falling edge would have had half a period less. A code must
+# also settle before the gate can open, a whole timer after arm reaches it: the flow bench prints
+# how far the codes settle behind arm at each corner.
 set controls [get_ports {arm[*] clr[*] ctle_code[*] dly_code[*] skip[*]}]
 set_output_delay -clock clk -max 0.0 $controls
 set_output_delay -clock clk -min 0.0 $controls
 set_max_delay -ignore_clock_latency -from [get_clocks clk] -to $controls \
   [expr {0.3 * $clk_period}]
+
+# Choice between the rising and falling copies of the codes
+# Each DQ's choice between its copies, and each byte's for its CTLE code, switch on a falling
+# edge, at which the falling copies take the rising ones. Either both copies then hold the same
+# codes, or the falling copy brings the codes that change at that edge, so the outputs settle
+# through the copies' own paths, and the choices have half a period more, up to the next edge at
+# which a rising copy can change.
+set copy_choices [get_cells -quiet {*rise_copy* *from_rise*}]
+if {[llength $copy_choices] != 18} {
+  error "found [llength $copy_choices] registers choosing the codes' copies, not 18"
+}
+set_max_delay -ignore_clock_latency -from $copy_choices -to $controls [expr {0.8 * $clk_period}]
 
 # Reset, asserted asynchronously
 # The clk registers are released through two-register reset synchronisers, and the wclk registers

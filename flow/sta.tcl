@@ -35,21 +35,36 @@ proc worst_from {ports side} {
 # Find how far the codes settle behind arm
 # arm and the codes leave on the edge that raises arm, and a code must settle before the gate can
 # open, a whole timer after arm reaches it. Over each launching edge, take the latest code's
-# arrival less the earliest arm's, both counted from the clock edge through the tree.
+# arrival less the earliest rise of arm from the registers that raise it (each gate's on_rise[0]
+# and arm_fall; the tail registers only hold arm high), both counted from the clock edge through
+# the tree. Paths from the choices between the codes' copies, which the constraints give half a
+# period more, are left out: they change no code at the edge that raises arm.
 proc control_skew {} {
+  if {![info exists ::copy_choices]} { error "the constraints name no copy choices" }
+  set choices [dict create]
+  foreach cell $::copy_choices { dict set choices [get_full_name $cell] 1 }
+  set raisers(rise) [get_cells -quiet {*u_gate.on_rise?0?$*}]
+  set raisers(fall) [get_cells -quiet {*u_gate.arm_fall$*}]
+  foreach edge {rise fall} {
+    if {[llength $raisers($edge)] != 2} {
+      error "found [llength $raisers($edge)] registers raising arm on the $edge edge, not 2"
+    }
+  }
   set arm [get_ports {arm[*]}]
   set codes [get_ports {ctle_code[*] dly_code[*] skip[*]}]
   set worst ""
   foreach edge {rise fall} {
     set late ""
     foreach path [find_timing_paths -${edge}_from [get_clocks clk] -to $codes -path_delay max \
-                    -group_path_count 1000 -endpoint_path_count 1] {
+                    -group_path_count 20000 -endpoint_path_count 20] {
+      set start [get_full_name [[[$path path] start_path] pin]]
+      if {[dict exists $choices [string range $start 0 [string last / $start]-1]]} continue
       set arrival [sta::time_sta_ui [[$path path] arrival]]
       if {$late eq "" || $arrival > $late} { set late $arrival }
     }
     set early ""
-    foreach path [find_timing_paths -${edge}_from [get_clocks clk] -to $arm -path_delay min \
-                    -group_path_count 100 -endpoint_path_count 1] {
+    foreach path [find_timing_paths -from $raisers($edge) -rise_to $arm -path_delay min \
+                    -group_path_count 100 -endpoint_path_count 2] {
       set arrival [sta::time_sta_ui [[$path path] arrival]]
       if {$early eq "" || $arrival < $early} { set early $arrival }
     }

@@ -794,7 +794,9 @@ module dolmen_seq #(
       else if (state == START && phase == DESKEW) use_scan[0] <= 1'b0;
 
     // Codes for arms raised on the falling edge change on that edge, from copies taken there.
-    // Switch copies half a clock before the load, while both still hold the same codes.
+    // Switch copies half a clock before the load, while both still hold the same codes. The
+    // registers are kept apart from the DQ's copies below, which synthesis would merge them into.
+    (* keep *)
     always_ff @(negedge clk or negedge reset_fall_n)
       if (!reset_fall_n) begin
         use_scan_fall <= 2'b00;
@@ -809,9 +811,9 @@ module dolmen_seq #(
       scan_ctle_fall <= scan_ctle;
     end
 
-    // Drive the byte's codes
-    assign ctle_code[b] = !(from_rise ? use_scan[0] : use_scan_fall[0]) ? reg_ctle[b]
-                          : from_rise ? scan_ctle : scan_ctle_fall;
+    // Drive the byte's CTLE code, the edge that loaded last choosing in the last multiplexer
+    assign ctle_code[b] = from_rise ? (use_scan[0] ? scan_ctle : reg_ctle[b])
+                          : (use_scan_fall[0] ? scan_ctle_fall : reg_ctle[b]);
 
     // Each DQ chooses its code with its own copy of the choice's registers and its own
     // multiplexers. Shared by the byte, the choice fanned out to 80 multiplexers and left the
