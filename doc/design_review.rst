@@ -617,3 +617,86 @@ flow and the error-rate estimate were built, each by a failing run of a bench na
      - C_comp under [Model] is ordered by size, and [C Comp Corner] gives it by corner.
      - The ibis bench and ``tests/test_ibis.py``.
      - Yes.
+
+Findings of the review of the built specification: the logic through the flow
+-----------------------------------------------------------------------------
+
+The review of the built specification found the logic too slow and too large for the kit's stock
+flow (U2 to U5), and the review of the plan found its run time unmeetable without sharing (Q4).
+Each row names the test or run that now covers it; the last two were met while closing the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 24 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - U2
+     - At slow, with placement parasitics, the sequencer's CTLE choice is 22.4 ns too long for the
+       8 ns clock, its time-out compare 11.2 ns and its deskew ends 8.2 ns, because each decides
+       in one clock.
+     - The logic cannot run at 125 MHz
+     - Each decision is a registered tree that takes a clock more: the CTLE best kept at the last
+       tap, the byte's worst and total formed over two clocks and then compared, the time-out's
+       limit registered at the stage start, the scan results registered, counters only as wide as
+       their counts. The stages take 132, 736 and 526 word clocks.
+     - The flow bench's setup slack at slow and fast after routing (flow_setup); the logic bench's
+       word clocks per stage.
+     - Yes.
+   * - U3
+     - The PRBS checker's error count misses by 11.9 ns, and the FIFO read decision (Gray decode,
+       fill, miss check, valid) by 8.6 ns.
+     - As U2
+     - Two full-adder trees per lane, registered and added a clock later; a FIFO ready from the
+       synchronised write pointer against the read pointer, with no decode, and a registered read.
+     - The flow bench (flow_setup).
+     - Yes.
+   * - U4
+     - The 3,162-pin reset net is buffered as ten buf_16 in series, and the falling-edge registers
+       fail recovery by 2 ns at slow.
+     - As U2
+     - No reset on data registers; a synchroniser per module, kept apart from synthesis; a release
+       retimed on the falling edge; a fan-out limit of 16, so the buffering forms a tree.
+     - The flow bench, whose timing includes recovery; the logic bench's reset case (0 unknown
+       outputs).
+     - Yes.
+   * - U5
+     - The logic synthesises to 25,325 cells and 4,427 flops, each DQ's codes are held four times,
+       and the flow repairs only its worst path.
+     - The flow runs past CI's time and cannot close
+     - One copy of each code in the registers, the flow's default repair, leaner counters and
+       registers. The logic synthesises to XX cells and XX flops against the budget of 12,000.
+     - The flow bench prints the cells and flops after synthesis and after routing.
+     - Yes.
+   * - Q4
+     - Both the blocks and the lane benches need the strobe delay table, so "the sweep runs once
+       per corner" could hold only by sharing.
+     - An unmeetable budget
+     - The full 128-code sweep in the blocks bench, which prints how far the lane's table lies
+       from it; the lane bench's table from the 16 coarse codes and tap 2's fine steps. Every bench
+       prints its CPU and wall time.
+     - The lane's sample_offset row and the blocks bench's delay_fit_table_error_ps; CI's time
+       in ``signoff/pending``.
+     - Yes.
+   * - F1
+     - arm and the codes leave on the edge that raises arm, but were timed as ordinary outputs
+       against the next rising edge, so those from falling-edge registers had half a period less
+       and failed by 1.05 ns at slow; with the byte's choice fanned out to 80 multiplexers the codes
+       settled about 1 ns behind arm.
+     - Codes moving after the gate can open
+     - Controls bounded from their registers' clock pins; each DQ's own kept choice registers and
+       multiplexers, the loading edge's choice last.
+     - The flow bench's setup slack, and its print of how far the codes settle behind arm at each
+       corner, against the gate's shortest timer at that corner.
+     - XX
+   * - F2
+     - The delay cells that the wclk trees use were open to repair, and the resizer took
+       clkdlybuf4s15_1 for port and fan-out buffers.
+     - About 1 ns lost on each such buffer at slow
+     - The delay cells are kept out of repair; the wclk delay line places its cells by name.
+     - The flow bench's setup slack and the deser input slack.
+     - Yes.

@@ -150,7 +150,12 @@ module dolmen_rd (
 
   // Read port
 
-  assign tphy_rdlat = read_latency + 6'd1;
+  // Keep the bound in a register. Added on the way to the register read-back, the incrementer's
+  // carry chain left prdata 0.3 ns late at the slow corner. The trained latency changes only as
+  // training ends, long before the next port read.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) tphy_rdlat <= 6'd31;
+    else tphy_rdlat <= read_latency + 6'd1;
 
   dolmen_port u_port (
     .clk          (clk),

@@ -122,13 +122,18 @@ refused and flagged.
 | 0x08, 0x0C, 0x10 | TIMEOUT_GATE, TIMEOUT_CTLE, TIMEOUT_DESKEW | Time-outs in word clocks, 1.25 times each stage's computed length at reset |
 | 0x14, 0x18, 0x1C | WC_GATE, WC_CTLE, WC_DESKEW | Word clocks that each stage of the last training used |
 | 0x20 | CTLE_CODES | Trained or forced CTLE code per byte |
-| 0x24 | ARM_DELAY | Trained or forced arm delay per byte, in half word clocks |
+| 0x24 | ARM_DELAY | Trained or forced arm delay per byte, in half word clocks; the gates take at most 28, and a larger forced delay acts as 28 |
 | 0x28 | CHECK_BURSTS | Bursts in a free-running check |
 | 0x2C | TPHY_RDLAT | The port's latency bound |
 | 0x30 | COMMAND | bit 0 train, bit 1 re-centre (deskew alone), bit 2 check; each clears itself, and a write changes no other field |
 | 0x40 + 4 i | DQ_CODES | Delay code (bits 6:0) and skip (bits 9:8) of DQ i |
 | 0x80 + 4 i | ERRORS | Errors of DQ i in the last check |
 | 0xC0 | BITS_CHECKED | Bits checked per DQ in the last check |
+
+With force codes set, an access to CTLE_CODES or DQ_CODES holds pready low until training is idle
+and no read, arm or open gate has been seen for 48 clocks, so that a forced code never changes under
+a burst. DQ_CODES and the error counts have no reset of their own: they take their reset values
+on clock edges while the internal reset is held, which lasts two clock edges after rst_n rises.
 
 With force codes set, the codes written to CTLE_CODES, ARM_DELAY and DQ_CODES are used as they
 are, and training is not needed.
@@ -153,11 +158,11 @@ flight and the last word is out:
 
 | Stage | What it does | Word clocks (logic bench, every parameter set) | Time-out at reset |
 |---|---|---|---|
-| Gate | Sweeps arm until bursts open both gates, then confirms the step with four reads | 131 | 1.25 times its length |
-| CTLE | Scans the 16 codes across the 16 coarse delay taps, one burst each, and keeps the code with the widest worst-bit eye | 731 | 1.25 times its length |
-| Deskew | Sweeps all 128 delay codes of every DQ at once, two bursts each, compares each word with the sent one shifted by -1, 0 and +1 bits, and centres every DQ on its eye with its slip | 508 | 1.25 times its length |
+| Gate | Sweeps arm until bursts open both gates, then confirms the step with four reads | 132 | 1.25 times its length |
+| CTLE | Scans the 16 codes across the 16 coarse delay taps, one burst each, and keeps the code with the widest worst-bit eye | 736 | 1.25 times its length |
+| Deskew | Sweeps all 128 delay codes of every DQ at once, two bursts each, compares each word with the sent one shifted by -1, 0 and +1 bits, and centres every DQ on its eye with its slip | 526 | 1.25 times its length |
 
-The whole training takes 1,370 word clocks (11.0 us). A stage that runs past its time-out, or
+The whole training takes 1,394 word clocks (11.2 us). A stage that runs past its time-out, or
 finds no eye on some bit or byte, ends training with its stage in STATUS, raises irq, cancels every
 read in flight and empties the FIFOs once the bus has been quiet for 3 clocks. A missing preamble
 ends training in the gate stage's time-out, and a 25 dB route in the CTLE stage's.
@@ -180,8 +185,8 @@ moves with supply and temperature after training. At tt the blocks bench measure
 5 % high, +51 ps for VDD 5 % low and +20 ps from 25 to 105 C (strobe chain runs, extracted CTLE).
 The timing budget keeps 130 ps either side of the trained instant and does not include this drift.
 Write 1 to COMMAND bit 1 to re-centre after a supply change, or after the die temperature has moved
-by more than about 40 C since training. The re-centre runs the deskew stage alone (508 word clocks,
-4.1 us) and waits for port reads in flight to finish.
+by more than about 40 C since training. The re-centre runs the deskew stage alone (526 word clocks,
+4.2 us) and waits for port reads in flight to finish.
 
 ## Real-number model
 
@@ -277,8 +282,9 @@ Every block still works at the crossed corners, and every row the block benches 
 there. These budgets of the plan are missed there: dqs_rx's duty-cycle distortion at ss_cold and
 ff_rchigh (10 ps), ck's own duty cycle at ss_cold (15 ps), the strobe lag of 1.50 UI at ss_rclow
 (1.5 UI), which the fixed-slope stage before the split lengthened by about 0.2 UI, and the CTLE's
-switch on-resistance over the corners (20 %). ck against ckb now holds its 15 ps at every corner.
-The slicer's 5 mV decisions fail at every corner (L5). Each is listed under Open items. The
+switch on-resistance over the corners (20 %); each stands in `signoff/pending`. ck against ckb now
+holds its 15 ps at every corner. The slicer's 5 mV decisions fail at every crossed corner in
+these runs (L5), which also stands in `signoff/pending`. The
 strobe_dly rows come from its sweep at ss_cold and ff_hot; at ss_rclow and ff_rchigh codes 0 to 7
 matched ss and ff to 0.0 ps, because the sweep's deck holds no kit resistor or capacitor, and the
 other codes were not run there. The strobe chain's lag at ss_rclow and the deser at ss_cold are

@@ -769,29 +769,88 @@ corner's curves in `build/ibis/` and parses the new file before it writes it.
 
 ## Logic flow
 
-**The logic misses 125 MHz.** The sequencer takes each byte's CTLE choice in one clock: the run
-count, its increment, a three-way maximum, the minimum and sum over eight DQ and the compare with
-the best so far. At global routing with estimated parasitics this path is about 24 ns at the slow
-corner (-16.78 ns of setup slack) and fails at fast too (flow bench, stopped before detailed
-routing). The PRBS7 error count (-10.4 ns), the FIFOs' read_all into dfi_rddata_valid (-5.3 ns) and
-ctle_best (-5.6 ns) fail for the same reason. Open: register the per-byte worst and total before
-the compare, each lane's wrong-bit count before the sum, and each FIFO's ready.
+**The logic missed 125 MHz.** Each decision over many lanes was taken in one clock. The
+sequencer's CTLE choice (run count, increment, three-way maximum, the minimum and sum over eight DQ
+and the compare with the best so far) took about 24 ns at the slow corner with estimated
+parasitics, and the time-out compare, the deskew ends, the PRBS7 error count, the FIFOs' read into
+dfi_rddata_valid and the CTLE best failed for the same reason (flow bench, stopped before detailed
+routing). Fix: each is a registered tree that takes a clock more. The CTLE best is kept at the last
+tap, the byte's worst and total are formed bit by bit over two clocks and then compared, the
+time-out compares its count against a limit registered at the stage start, each lane's wrong bits
+are counted by two full-adder trees, registered and added a clock later, and a FIFO is ready when
+the synchronised Gray write pointer differs from the read pointer, with a registered read. The
+stages now take 132, 736 and 526 word clocks, 1,394 in all, within 200, 748 and 704 (logic bench,
+model).
+
+**Adders as ripple chains of full adders.** The flow's synthesis maps every adder and magnitude
+compare onto the kit's full-adder cells in a ripple chain, about 1 ns a bit at slow, so a 16-bit
+count or compare missed the 8 ns clock on its own. Fix: counters only as wide as their counts,
+longer ones counted in halves with the carry registered (the stage's clock count, the error total),
+compares without a subtractor, and the error total's saturation kept as a register set with the
+carry, where decoding it from the upper bits shared the incrementer's chain (4.8 ns).
 
 **Reset released through a buffer chain.** The resizer built a series chain of eleven buf_16 from
-the reset synchroniser, so recovery at the falling-edge registers failed by 2.8 ns at slow. Open:
-a reset buffer tree.
+the one reset synchroniser, so recovery at the falling-edge registers failed by 2.8 ns at slow.
+Fix: data registers (FIFO memory, read data, histories, the DQ codes) have no reset, each module
+releases its control registers through its own two-register synchroniser, registers on the falling
+edge take a release retimed on that edge, and `set_max_fanout 16` makes the buffering a tree.
+
+**Synchronisers merged.** Synthesis found the modules' reset synchronisers alike and merged them
+into one, which drove the whole reset net again (2,746 pins). Fix: the synchroniser's registers
+carry `keep`.
+
+**Reset values loaded as synchronous resets.** Where a register took its reset value through its
+own write logic, synthesis turned the load into a flip-flop with synchronous reset and a
+multiplexer each, 129 cells more. Fix: while reset is asserted each DQ code loads its reset value
+through the byte's write bus, which trained and forced codes share; the clock must run during reset
+or in the two edges after its release.
+
+**Code choices merged back.** The sequencer chose each byte's delay codes with one register and
+fanned it out to 80 multiplexers, so the codes settled about 1 ns behind arm at slow. Copies of the
+register for each DQ, marked `keep` on their declarations, were merged again by synthesis, which
+keeps the wires and buffers them from one register. Fix: `keep` on the copies' `always_ff` blocks,
+and each DQ's own multiplexers with the loading edge's choice last.
+
+**Controls timed against the next rising edge.** arm and the codes leave on whichever edge raises
+arm, and as ordinary outputs 2.4 ns before the next rising edge, those launched on the falling edge
+had half a period less and failed by 1.05 ns at slow. Fix: the controls are bounded to 2.4 ns from
+their registers' clock pins, and the choice between the rising and falling copies, which changes
+no code at the edge that raises arm, to 6.4 ns. The flow bench prints how far the codes settle
+behind arm, which the gate's timer bounds.
+
+**PRBS7 check in one clock.** A 16-bit popcount in one clock missed by 3.2 ns, the FIFOs' read_all
+was folded into the adders as a carry-in, the port's shortfall ran a 4.5 ns ripple and a read
+register enabled by read_all loaded 256 flip-flops. Fix: the counts as above, dfi_rddata as the
+FIFO's registered word ANDed with valid, and the port's shortfall kept in a register.
+
+**Training bench lost a source.** When each module took its own reset synchroniser, the training
+build's file list in `dolmen/train.py` lacked `dolmen_reset_sync.sv`. Fix: the list names it.
 
 **wclk inputs on 45 ps of setup.** The deser shows d[7:0] and half from 45 ps before wclk, which
 leaves no room for the gear's input logic unless the wclk tree adds delay. Three delay cells at
-each wclk root give 2.55 ns at slow and about 1 ns at fast, and the worst wclk path still reaches
--0.41 ns, because an input buffer drives 22 loads. Open: a capture register straight after the d
-and half ports.
+each wclk root give 2.55 ns at slow and about 1 ns at fast, and the worst wclk path reached
+-0.41 ns, because an input buffer drove 22 loads. Fix: the gear's registers have no reset and its
+input logic is leaner; the deser inputs now keep XX ns of setup at slow and XX ns at fast (flow
+bench in the CI run).
 
-**Flow too long for CI.** The logic synthesises to 25,325 cells with 4,427 flip-flops. Pin access
-ran twice and took about 13 minutes each, global routing 18 minutes and each detailed-routing pass
-11 to 17 minutes, so the flow ran past 80 minutes, and detailed routing still had 5,092 violations
-after three passes, mostly metal 1 shorts. Open: the flow bench is a make target until the logic is
-leaner.
+**Metal 1 shorts in detailed routing.** On the 25,325-cell logic, detailed routing still had 5,092
+violations after three passes, mostly metal 1 shorts and spacing, where a global route showed no
+overflow. A run with two changes routed the same logic to no violation: the core margin widened
+from 1 to 4 um, as with the default the grid's last met4 strap lay at the core edge and its met3
+vias sat within spacing of the met3 side pins, and the delay cells kept out of repair, as the
+resizer had placed clkdlybuf4s15_1 for port and fan-out buffers (about 1 ns each at slow) and could
+not size them up. The runs did not separate which change cleared the metal 1 shorts.
+
+**Antenna repair after detailed routing.** The flow repairs antennas on the global routes, and
+after detailed routing 6 to 14 nets still break the rule; each of the router's further repairs
+takes a new pin access and another route of the changed nets, about 10 CPU minutes each. With a
+second repair of the global routes against 70 % of each ratio, 6 and 14 nets were left in two
+runs, and with diodes alone in that repair, no jumpers, 11 (flow bench, outside CI). No run without
+that repair was made. Not fixed.
+
+**Flow too long for CI.** The logic synthesised to 25,325 cells with 4,427 flip-flops, and the flow
+ran past 80 minutes. Fix: the logic above, which synthesises to XX cells with XX flip-flops; the
+flow takes XX minutes and XX CPU minutes on two threads in CI (flow bench in the CI run).
 
 ## Error-rate estimate
 
