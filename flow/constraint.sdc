@@ -73,6 +73,17 @@ if {[llength $copy_choices] != 18} {
 }
 set_max_delay -ignore_clock_latency -from $copy_choices -to $controls [expr {0.8 * $clk_period}]
 
+# Codes held in the registers
+# The registers' delay, skip and CTLE codes change only while no read is in flight: a forced
+# write waits for a quiet bus, and trained codes are written after a stage's last read. The next
+# arm rises at least two clocks after the next read leaves, so these paths have a period more.
+set register_codes [get_cells -quiet {*u_regs.dly_codes* *u_regs.skips* *u_regs.ctle_codes*}]
+if {[llength $register_codes] != 152} {
+  error "found [llength $register_codes] registers holding codes, not 152"
+}
+set_max_delay -ignore_clock_latency -from $register_codes -to $controls \
+  [expr {1.3 * $clk_period}]
+
 # Reset, asserted asynchronously
 # The clk registers are released through two-register reset synchronisers, and the wclk registers
 # take rst_n raw, as no burst arrives while it is asserted or just released. The port's paths are

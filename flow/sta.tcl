@@ -37,12 +37,17 @@ proc worst_from {ports side} {
 # open, a whole timer after arm reaches it. Over each launching edge, take the latest code's
 # arrival less the earliest rise of arm from the registers that raise it (each gate's on_rise[0]
 # and arm_fall; the tail registers only hold arm high), both counted from the clock edge through
-# the tree. Paths from the choices between the codes' copies, which the constraints give half a
-# period more, are left out: they change no code at the edge that raises arm.
+# the tree. Paths from the choices between the codes' copies and from the codes held in the
+# registers, which the constraints give more time, are left out: they change no code at the edge
+# that raises arm.
 proc control_skew {} {
-  if {![info exists ::copy_choices]} { error "the constraints name no copy choices" }
+  if {![info exists ::copy_choices] || ![info exists ::register_codes]} {
+    error "the constraints name no copy choices or register codes"
+  }
   set choices [dict create]
-  foreach cell $::copy_choices { dict set choices [get_full_name $cell] 1 }
+  foreach cell [concat $::copy_choices $::register_codes] {
+    dict set choices [get_full_name $cell] 1
+  }
   set raisers(rise) [get_cells -quiet {*u_gate.on_rise?0?$*}]
   set raisers(fall) [get_cells -quiet {*u_gate.arm_fall$*}]
   foreach edge {rise fall} {

@@ -67,12 +67,22 @@ module dolmen_regs #(
   // read-back have a whole clock from a register.
   logic [1:0]  block;
   logic        aligned;
-  logic [15:0] word;
+  logic [15:0] word, code_read, error_read;
 
+  (* keep *)
   always_ff @(posedge clk) begin
     block   <= paddr[7:6];
     aligned <= paddr[1:0] == 2'b00;
     word    <= 16'd1 << paddr[5:2];
+  end
+
+  // Copies of the decoded word for the code and error read-back. One decode fanned out to 48
+  // read multiplexers through two buffers and left prdata 0.37 ns late at the slow corner. The
+  // copies and the decode are kept, because synthesis otherwise merges them back into one.
+  (* keep *)
+  always_ff @(posedge clk) begin
+    code_read  <= 16'd1 << paddr[5:2];
+    error_read <= 16'd1 << paddr[5:2];
   end
 
   function automatic logic at(input logic [7:0] address);
@@ -201,12 +211,11 @@ module dolmen_regs #(
     low_word   = '0;
     code_word  = '0;
     error_word = '0;
-    for (int k = 0; k < 16; k++)
-      if (word[k]) begin
-        low_word   = low_word | low_words[k];
-        code_word  = code_word | {6'd0, skips[k], 1'b0, dly_codes[k]};
-        error_word = error_word | errors[k];
-      end
+    for (int k = 0; k < 16; k++) begin
+      if (word[k]) low_word = low_word | low_words[k];
+      if (code_read[k]) code_word = code_word | {6'd0, skips[k], 1'b0, dly_codes[k]};
+      if (error_read[k]) error_word = error_word | errors[k];
+    end
 
     case (block)
       2'b00:   read_word = low_word;

@@ -168,6 +168,7 @@ configuration in `signoff/`.
 | `make params` | The blocks bench at `CORNER` under `signoff sim`, with the CTLE extracted, then copies the fitted parameters to `model/params/CORNER.svh` |
 | `make layout` | Draws the CTLE into `build/layout/ctle.gds` and its picture |
 | `make logic` | The logic bench with the model on the tt, ss and ff parameters, and the Icarus reset test |
+| `make flow` | The logic through the kit's stock OpenROAD flow (`flow/run.sh`) into `build/flow`, routed, then timed at the slow and fast corners, with the routed, antenna and KLayout violations and the cells and flops; the sign-off runs it as its flow bench |
 | `make channel`, `make esd`, ... `make deser`, `make strobe_chain` | One block's bench at `CORNER` |
 | `make r2` | The deser bench at ss and ff, which drives the deser through strobe_dly at codes 0 and 127 |
 | `make r5` | dqs_gate through the 6 and 25 dB routes at tt and ff, arm high across a postamble, then a burst with no preamble |
@@ -177,13 +178,18 @@ configuration in `signoff/`.
 
 Each bench simulates every run it needs in its own run folder and caches nothing. The lane bench
 runs only the block runs that the model's fit takes: the termination, the ESD at tt, the strobe
-delay sweep, the route pulses, the strobe chain at code 0, the CTLE's AC response, dqs_rx,
+delay at the 16 coarse codes and tap 2's seven fine steps (codes 0, 8, ..., 120 and 17 to 23), from
+which its delay table is fitted, the route pulses, the strobe chain at code 0, the CTLE's AC response, dqs_rx,
 dqs_gate with its sweep of the shortest opening low, the slicer with its aperture sweep, the deser
 at code 0 and skip 0, and the routes' loss and driver resistance. The strobe
 chain's drift runs at tt are the blocks bench's alone. Under signoff all corners run at once, and
 the tt and ff benches run at a lower priority than ss, whose sweep, fit and lane transient are the
-longest chain. Each bench prints its own CPU seconds (`cpu_s`), its own and those of every
-simulation and build that it waited for.
+longest chain. Each bench, the flow, ami, ibis and offset benches too, prints its CPU seconds
+(`cpu_s`), its own and those of every simulation and build that it waited for, and its wall time
+(`wall_s`).
+
+The blocks bench alone runs the full 128-code sweep, and prints how far the lane bench's fitted
+table lies from it (`delay_fit_table_error_ps`); the lane's sampling-offset row guards the fit.
 
 The strobe delay sweep simulates every one of the 128 codes from idle, each with its code static.
 It holds the selects and the strobe path of strobe_dly with the slicers' and deser's clock inputs
