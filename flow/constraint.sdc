@@ -62,14 +62,14 @@ set_max_delay -ignore_clock_latency -from [get_clocks clk] -to $controls \
   [expr {0.3 * $clk_period}]
 
 # Choice between the rising and falling copies of the codes
-# Each DQ's choice between its copies, and each byte's for its CTLE code, switch on a falling
+# Each byte's choice between the rising and falling copies of its codes switches on a falling
 # edge, at which the falling copies take the rising ones. Either both copies then hold the same
 # codes, or the falling copy brings the codes that change at that edge, so the outputs settle
-# through the copies' own paths, and the choices have half a period more, up to the next edge at
+# through the copies' own paths, and the choice has half a period more, up to the next edge at
 # which a rising copy can change.
-set copy_choices [get_cells -quiet {*rise_copy* *from_rise*}]
-if {[llength $copy_choices] != 18} {
-  error "found [llength $copy_choices] registers choosing the codes' copies, not 18"
+set copy_choices [get_cells -quiet {*from_rise*}]
+if {[llength $copy_choices] != 2} {
+  error "found [llength $copy_choices] registers choosing the codes' copies, not 2"
 }
 set_max_delay -ignore_clock_latency -from $copy_choices -to $controls [expr {0.8 * $clk_period}]
 

@@ -754,49 +754,67 @@ module dolmen_seq #(
 
     // Step this byte's scan codes at each of its load edges. In the CTLE stage a code's first
     // load carries its discarded burst and the next its first tap at the same delay, and in the
-    // deskew stage each delay takes two loads.
+    // deskew stage each delay takes two loads. The next codes are formed apart from their
+    // registers, because each DQ's output register takes them on the same edge.
     logic       scanning, scan_fresh, scan_held;
-    logic [6:0] scan_dly, scan_dly_fall;
-    logic [3:0] scan_ctle, scan_ctle_fall;
-    logic [1:0] use_scan, use_scan_fall;
+    logic       fresh_next, held_next;
+    logic [6:0] scan_dly, dly_next;
+    logic [3:0] scan_ctle, ctle_next, scan_ctle_fall;
+    logic [1:0] use_scan, use_next, use_scan_fall;
     logic       from_rise;
 
     // Change codes only on this byte's load edge, between bursts, or when idle
     assign scanning = load[b] && counting;
 
-    always_ff @(posedge clk)
-      if (state == START) scan_fresh <= 1'b1;
+    always_comb begin
+      fresh_next = scan_fresh;
+      held_next  = scan_held;
+      dly_next   = scan_dly;
+      ctle_next  = scan_ctle;
+      if (state == START) fresh_next = 1'b1;
       else if (scanning && (phase == CTLE || phase == DESKEW)) begin
-        scan_fresh <= 1'b0;
+        fresh_next = 1'b0;
         if (scan_fresh) begin
-          scan_dly  <= '0;
-          scan_ctle <= '0;
-          scan_held <= 1'b1;
-        end else if (scan_held) scan_held <= 1'b0;
+          dly_next  = '0;
+          ctle_next = '0;
+          held_next = 1'b1;
+        end else if (scan_held) held_next = 1'b0;
         else if (phase == DESKEW) begin
-          scan_dly  <= scan_dly + 7'd1;
-          scan_held <= 1'b1;
+          dly_next  = scan_dly + 7'd1;
+          held_next = 1'b1;
         end else if (scan_dly == LAST_TAP) begin
-          scan_dly  <= '0;
-          scan_ctle <= scan_ctle + 4'd1;
-          scan_held <= 1'b1;
-        end else scan_dly <= scan_dly + 7'(TAP_STEP);
+          dly_next  = '0;
+          ctle_next = scan_ctle + 4'd1;
+          held_next = 1'b1;
+        end else dly_next = scan_dly + 7'(TAP_STEP);
       end
+    end
+
+    always_ff @(posedge clk) begin
+      scan_fresh <= fresh_next;
+      scan_held  <= held_next;
+      scan_dly   <= dly_next;
+      scan_ctle  <= ctle_next;
+    end
 
     // Take the delay and CTLE codes from the scan or from the registers. The CTLE code returns
     // to the trained one as the deskew stage starts, long before its first burst, so that the
     // shelf has settled and no burst needs discarding.
+    always_comb begin
+      use_next = use_scan;
+      if (scanning && phase == CTLE) use_next = 2'b11;
+      else if (scanning && phase == DESKEW) use_next = 2'b10;
+      else if (scanning || quiet) use_next = 2'b00;
+      else if (state == START && phase == DESKEW) use_next[0] = 1'b0;
+    end
+
     always_ff @(posedge clk or negedge reset_n)
       if (!reset_n) use_scan <= 2'b00;
-      else if (scanning && phase == CTLE) use_scan <= 2'b11;
-      else if (scanning && phase == DESKEW) use_scan <= 2'b10;
-      else if (scanning || quiet) use_scan <= 2'b00;
-      else if (state == START && phase == DESKEW) use_scan[0] <= 1'b0;
+      else use_scan <= use_next;
 
     // Codes for arms raised on the falling edge change on that edge, from copies taken there.
-    // Switch copies half a clock before the load, while both still hold the same codes. The
-    // registers are kept apart from the DQ's copies below, which synthesis would merge them into.
-    (* keep *)
+    // The choice between the copies switches half a clock before the load, at an edge where
+    // the falling copies take the rising ones.
     always_ff @(negedge clk or negedge reset_fall_n)
       if (!reset_fall_n) begin
         use_scan_fall <= 2'b00;
@@ -806,48 +824,28 @@ module dolmen_seq #(
         if (load[b]) from_rise <= load_rise[b];
       end
 
-    always_ff @(negedge clk) begin
-      scan_dly_fall  <= scan_dly;
-      scan_ctle_fall <= scan_ctle;
-    end
+    always_ff @(negedge clk) scan_ctle_fall <= scan_ctle;
 
     // Drive the byte's CTLE code, the edge that loaded last choosing in the last multiplexer
     assign ctle_code[b] = from_rise ? (use_scan[0] ? scan_ctle : reg_ctle[b])
                           : (use_scan_fall[0] ? scan_ctle_fall : reg_ctle[b]);
 
-    // Each DQ chooses its code with its own copy of the choice's registers and its own
-    // multiplexers. Shared by the byte, the choice fanned out to 80 multiplexers and left the
-    // codes 1 ns behind arm at the slow corner, longer than the gate's shortest timer allows.
-    // The copies are kept, because synthesis otherwise merges them back into one a byte.
+    // Each DQ holds its delay code and skip in an output register for each edge, so that a code
+    // leaves its register through one multiplexer, as arm leaves its own through one gate. Taken
+    // from the scan and the registers through two multiplexers, the codes settled 1.55 ns behind
+    // arm at the slow corner, longer than the gate's shortest timer there. The rising register
+    // takes the scan's next code or the register code; the falling one copies it. The register
+    // codes have no reset and load theirs while reset is held, and the output registers follow
+    // them within two edges.
     for (genvar k = 0; k < 8; k++) begin : g_code
-      logic       rise_copy, scan_copy, scan_fall_copy;
-      logic [6:0] rise_dly, fall_dly;
-      logic [1:0] rise_skip, fall_skip;
+      logic [8:0] code_rise, code_fall;
 
-      (* keep *)
-      always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) scan_copy <= 1'b0;
-        else if (scanning && (phase == CTLE || phase == DESKEW)) scan_copy <= 1'b1;
-        else if (scanning || quiet) scan_copy <= 1'b0;
+      always_ff @(posedge clk)
+        code_rise <= reset_n && use_next[1] ? {2'd1, dly_next} : {reg_skip[L+k], reg_dly[L+k]};
 
-      (* keep *)
-      always_ff @(negedge clk or negedge reset_fall_n)
-        if (!reset_fall_n) begin
-          scan_fall_copy <= 1'b0;
-          rise_copy      <= 1'b0;
-        end else begin
-          scan_fall_copy <= scan_copy;
-          if (load[b]) rise_copy <= load_rise[b];
-        end
+      always_ff @(negedge clk) code_fall <= code_rise;
 
-      // The codes as they stand after a rising and after a falling edge, and the edge that
-      // loaded last chooses between them in the last multiplexer
-      assign rise_dly      = scan_copy ? scan_dly : reg_dly[L+k];
-      assign fall_dly      = scan_fall_copy ? scan_dly_fall : reg_dly[L+k];
-      assign rise_skip     = scan_copy ? 2'd1 : reg_skip[L+k];
-      assign fall_skip     = scan_fall_copy ? 2'd1 : reg_skip[L+k];
-      assign dly_code[L+k] = rise_copy ? rise_dly : fall_dly;
-      assign skip[L+k]     = rise_copy ? rise_skip : fall_skip;
+      assign {skip[L+k], dly_code[L+k]} = from_rise ? code_rise : code_fall;
     end
   end
 

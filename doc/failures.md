@@ -818,6 +818,12 @@ their registers' clock pins, and the choice between the rising and falling copie
 no code at the edge that raises arm, to 6.4 ns. The flow bench prints how far the codes settle
 behind arm, which the gate's timer bounds.
 
+**Register read-back late.** The read-back of the codes and the error counts hung on one decoded
+word, fanned out through two buffers to 48 multiplexers, and tphy_rdlat reached the read-back
+through an incrementer: prdata was 0.37 ns late at slow after routing, and 0.31 ns at global routing
+in another run (flow bench, outside CI). Fix: kept copies of the decoded word for the code and the
+error read-back, and tphy_rdlat from a register.
+
 **PRBS7 check in one clock.** A 16-bit popcount in one clock missed by 3.2 ns, the FIFOs' read_all
 was folded into the adders as a carry-in, the port's shortfall ran a 4.5 ns ripple and a read
 register enabled by read_all loaded 256 flip-flops. Fix: the counts as above, dfi_rddata as the
