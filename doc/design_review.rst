@@ -669,7 +669,7 @@ Each row names the test or run that now covers it; the last two were met while c
        and the flow repairs only its worst path.
      - The flow runs past CI's time and cannot close
      - One copy of each code in the registers, the flow's default repair, leaner counters and
-       registers. The logic synthesises to XX cells and XX flops against the budget of 12,000.
+       registers, within the budget of 12,000 cells (README, from the CI run's flow bench).
      - The flow bench prints the cells and flops after synthesis and after routing.
      - Yes.
    * - Q4
@@ -685,11 +685,11 @@ Each row names the test or run that now covers it; the last two were met while c
    * - F1
      - arm and the codes leave on the edge that raises arm, but were timed as ordinary outputs
        against the next rising edge, so those from falling-edge registers had half a period less
-       and failed by 1.05 ns at slow; with the byte's choice fanned out to 80 multiplexers the codes
-       settled about 1 ns behind arm.
+       and failed by 1.05 ns at slow; taken through two multiplexers, the codes settled 1.55 ns
+       behind arm at slow, against the gate's shortest timer of 1.32 tCK at ss.
      - Codes moving after the gate can open
-     - Controls bounded from their registers' clock pins; each DQ's own kept choice registers and
-       multiplexers, the loading edge's choice last.
+     - Controls bounded from their registers' clock pins; each DQ's delay code and skip held in a
+       rising and a falling output register, so that a code leaves through one multiplexer.
      - The flow bench's setup slack, and its print of how far the codes settle behind arm at each
        corner, against the gate's shortest timer at that corner.
      - XX

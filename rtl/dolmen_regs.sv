@@ -92,11 +92,16 @@ module dolmen_regs #(
   // Hold a write of a forced code until no burst can be in flight. The sequencer drives the
   // register codes straight to the lanes, so a code written during reads would change inside a
   // burst.
+  // Reads take one wait state: the read word is registered at the end of the first access
+  // clock and leaves from that register in the second. Taken straight to prdata, the read-back
+  // left it up to 0.1 ns late at the slow corner even from copies of the decode.
   logic access, write, code_address, overflow_seen, missed_seen, refused_seen;
+  logic reading, read_held;
 
   assign access       = psel & penable & pwrite;
+  assign reading      = psel & penable & !pwrite & !read_held;
   assign code_address = at(8'h20) || (block == 2'b01 && aligned);
-  assign pready       = !(access && force_codes && code_address && !quiet);
+  assign pready       = !(access && force_codes && code_address && !quiet) && !reading;
   assign write        = access & pready;
   assign pslverr      = 1'b0;
 
@@ -188,7 +193,7 @@ module dolmen_regs #(
       if (code_load[i]) {skips[i], dly_codes[i]} <= code_bus[i / 8];
   end
 
-  // Read back during the access phase
+  // Read back, registered at the end of the first access clock
   logic [15:0][15:0] low_words;
   logic [15:0]       low_word, code_word, error_word, read_word;
 
@@ -225,6 +230,18 @@ module dolmen_regs #(
     endcase
   end
 
-  assign prdata = {16'd0, psel ? read_word : 16'd0};
+  logic [15:0] read_data;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      read_held <= 1'b0;
+      read_data <= '0;
+    end else begin
+      read_held <= reading;
+      if (reading) read_data <= read_word;
+      else if (!psel) read_data <= '0;
+    end
+
+  assign prdata = {16'd0, read_data};
 
 endmodule

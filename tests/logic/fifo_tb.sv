@@ -156,6 +156,7 @@ module fifo_tb;
     @(posedge clk);
     #1 penable = 1'b1;
     @(posedge clk);
+    while (!pready) @(posedge clk);
     status = prdata;
     #1 psel = 1'b0;
     penable = 1'b0;

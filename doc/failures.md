@@ -808,15 +808,24 @@ or in the two edges after its release.
 **Code choices merged back.** The sequencer chose each byte's delay codes with one register and
 fanned it out to 80 multiplexers, so the codes settled about 1 ns behind arm at slow. Copies of the
 register for each DQ, marked `keep` on their declarations, were merged again by synthesis, which
-keeps the wires and buffers them from one register. Fix: `keep` on the copies' `always_ff` blocks,
-and each DQ's own multiplexers with the loading edge's choice last.
+keeps the wires and buffers them from one register. Fix: `keep` belongs on the `always_ff` blocks;
+the copies then went with the output registers below.
 
 **Controls timed against the next rising edge.** arm and the codes leave on whichever edge raises
 arm, and as ordinary outputs 2.4 ns before the next rising edge, those launched on the falling edge
 had half a period less and failed by 1.05 ns at slow. Fix: the controls are bounded to 2.4 ns from
-their registers' clock pins, and the choice between the rising and falling copies, which changes
-no code at the edge that raises arm, to 6.4 ns. The flow bench prints how far the codes settle
-behind arm, which the gate's timer bounds.
+their registers' clock pins; the byte's choice between the rising and falling copies, which changes
+no code at the edge that raises arm, to 6.4 ns; the register codes, which change only with no read
+in flight, to 10.4 ns.
+
+**Codes settling after the gate can open.** A code must settle before the gate can open, a timer
+after arm. With each DQ's code taken from the scan and the registers through two multiplexers, the
+codes settled 1.55 ns behind arm at slow against the gate's shortest timer of 1.32 tCK at ss, and
+setup to the 2.4 ns bound failed by up to 0.2 ns; a bound of 2.0 ns failed by 0.58 ns at global
+routing (flow bench, outside CI). Fix: each DQ holds its delay code and skip in a rising and a
+falling output register, which take the scan's next code or the register code, so a code leaves
+its register through one multiplexer, as arm leaves its own through one gate. The flow bench prints
+how far the codes settle behind arm at each corner.
 
 **Register read-back late.** The read-back of the codes and the error counts hung on one decoded
 word, fanned out through two buffers to 48 multiplexers, and tphy_rdlat reached the read-back
@@ -836,8 +845,7 @@ build's file list in `dolmen/train.py` lacked `dolmen_reset_sync.sv`. Fix: the l
 leaves no room for the gear's input logic unless the wclk tree adds delay. Three delay cells at
 each wclk root give 2.55 ns at slow and about 1 ns at fast, and the worst wclk path reached
 -0.41 ns, because an input buffer drove 22 loads. Fix: the gear's registers have no reset and its
-input logic is leaner; the deser inputs now keep XX ns of setup at slow and XX ns at fast (flow
-bench in the CI run).
+input logic is leaner; the README gives the deser inputs' slack from the CI run's flow bench.
 
 **Metal 1 shorts in detailed routing.** On the 25,325-cell logic, detailed routing still had 5,092
 violations after three passes, mostly metal 1 shorts and spacing, where a global route showed no
@@ -855,8 +863,8 @@ runs, and with diodes alone in that repair, no jumpers, 11 (flow bench, outside 
 that repair was made. Not fixed.
 
 **Flow too long for CI.** The logic synthesised to 25,325 cells with 4,427 flip-flops, and the flow
-ran past 80 minutes. Fix: the logic above, which synthesises to XX cells with XX flip-flops; the
-flow takes XX minutes and XX CPU minutes on two threads in CI (flow bench in the CI run).
+ran past 80 minutes. Fix: the logic above; the README gives its cells and the flow's time from
+the CI run's flow bench.
 
 ## Error-rate estimate
 
