@@ -67,22 +67,12 @@ module dolmen_regs #(
   // read-back have a whole clock from a register.
   logic [1:0]  block;
   logic        aligned;
-  logic [15:0] word, code_read, error_read;
+  logic [15:0] word;
 
-  (* keep *)
   always_ff @(posedge clk) begin
     block   <= paddr[7:6];
     aligned <= paddr[1:0] == 2'b00;
     word    <= 16'd1 << paddr[5:2];
-  end
-
-  // Copies of the decoded word for the code and error read-back. One decode fanned out to 48
-  // read multiplexers through two buffers and left prdata 0.37 ns late at the slow corner. The
-  // copies and the decode are kept, because synthesis otherwise merges them back into one.
-  (* keep *)
-  always_ff @(posedge clk) begin
-    code_read  <= 16'd1 << paddr[5:2];
-    error_read <= 16'd1 << paddr[5:2];
   end
 
   function automatic logic at(input logic [7:0] address);
@@ -94,7 +84,8 @@ module dolmen_regs #(
   // burst.
   // Reads take one wait state: the read word is registered at the end of the first access
   // clock and leaves from that register in the second. Taken straight to prdata, the read-back
-  // left it up to 0.1 ns late at the slow corner even from copies of the decode.
+  // left it 0.37 ns late at the slow corner, and still 0.1 ns with copies of the decode for the
+  // code and error words.
   logic access, write, code_address, overflow_seen, missed_seen, refused_seen;
   logic reading, read_held;
 
@@ -217,9 +208,11 @@ module dolmen_regs #(
     code_word  = '0;
     error_word = '0;
     for (int k = 0; k < 16; k++) begin
-      if (word[k]) low_word = low_word | low_words[k];
-      if (code_read[k]) code_word = code_word | {6'd0, skips[k], 1'b0, dly_codes[k]};
-      if (error_read[k]) error_word = error_word | errors[k];
+      if (word[k]) begin
+        low_word   = low_word | low_words[k];
+        code_word  = code_word | {6'd0, skips[k], 1'b0, dly_codes[k]};
+        error_word = error_word | errors[k];
+      end
     end
 
     case (block)

@@ -830,8 +830,9 @@ how far the codes settle behind arm at each corner.
 **Register read-back late.** The read-back of the codes and the error counts hung on one decoded
 word, fanned out through two buffers to 48 multiplexers, and tphy_rdlat reached the read-back
 through an incrementer: prdata was 0.37 ns late at slow after routing, and 0.31 ns at global routing
-in another run (flow bench, outside CI). Fix: kept copies of the decoded word for the code and the
-error read-back, and tphy_rdlat from a register.
+in another run; with tphy_rdlat from a register and kept copies of the decoded word for the code
+and the error words, still 0.10 ns (flow bench, outside CI). Fix: reads take one wait state, and
+the read word leaves from a register loaded in the first access clock; the copies went again.
 
 **PRBS7 check in one clock.** A 16-bit popcount in one clock missed by 3.2 ns, the FIFOs' read_all
 was folded into the adders as a carry-in, the port's shortfall ran a 4.5 ns ripple and a read
