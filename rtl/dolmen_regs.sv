@@ -62,21 +62,21 @@ module dolmen_regs #(
     .reset_fall_n()
   );
 
-  // Take the address from registers, its block, its alignment and its word decoded one-hot.
+  // Take the address from registers, its block and its word decoded one-hot, and its alignment.
   // The address is stable from the setup phase through the access phase, so the decode and the
   // read-back have a whole clock from a register.
-  logic [1:0]  block;
+  logic [3:0]  block;
   logic        aligned;
   logic [15:0] word;
 
   always_ff @(posedge clk) begin
-    block   <= paddr[7:6];
+    block   <= 4'd1 << paddr[7:6];
     aligned <= paddr[1:0] == 2'b00;
     word    <= 16'd1 << paddr[5:2];
   end
 
   function automatic logic at(input logic [7:0] address);
-    return block == address[7:6] && aligned == (address[1:0] == 2'b00) && word[address[5:2]];
+    return block[address[7:6]] && aligned == (address[1:0] == 2'b00) && word[address[5:2]];
   endfunction
 
   // Hold a write of a forced code until no burst can be in flight. The sequencer drives the
@@ -91,7 +91,7 @@ module dolmen_regs #(
 
   assign access       = psel & penable & pwrite;
   assign reading      = psel & penable & !pwrite & !read_held;
-  assign code_address = at(8'h20) || (block == 2'b01 && aligned);
+  assign code_address = at(8'h20) || (block[1] && aligned);
   assign pready       = !(access && force_codes && code_address && !quiet) && !reading;
   assign write        = access & pready;
   assign pslverr      = 1'b0;
@@ -168,7 +168,7 @@ module dolmen_regs #(
   logic [1:0][8:0] code_bus;
   logic [15:0]     code_load;
 
-  assign dq_write = write && force_codes && block == 2'b01 && aligned;
+  assign dq_write = write && force_codes && block[1] && aligned;
 
   for (genvar b = 0; b < 2; b++) begin : g_bus
     assign code_bus[b] = !reset_n ? {2'd1, 7'd0}
@@ -215,12 +215,8 @@ module dolmen_regs #(
       end
     end
 
-    case (block)
-      2'b00:   read_word = low_word;
-      2'b01:   read_word = code_word;
-      2'b10:   read_word = error_word;
-      default: read_word = word[0] ? bits_checked : '0;
-    endcase
+    read_word = ({16{block[0]}} & low_word) | ({16{block[1]}} & code_word)
+                | ({16{block[2]}} & error_word) | ({16{block[3] && word[0]}} & bits_checked);
   end
 
   logic [15:0] read_data;

@@ -130,9 +130,10 @@ refused and flagged.
 | 0x80 + 4 i | ERRORS | Errors of DQ i in the last check |
 | 0xC0 | BITS_CHECKED | Bits checked per DQ in the last check |
 
-With force codes set, an access to CTLE_CODES or DQ_CODES holds pready low until training is idle
-and no read, arm or open gate has been seen for 48 clocks, so that a forced code never changes under
-a burst. DQ_CODES and the error counts have no reset of their own: they take their reset values
+Every read takes one wait state: pready is low in its first access clock and high in the second,
+with prdata from a register. With force codes set, a write to CTLE_CODES or DQ_CODES holds pready
+low until training is idle and no read, arm or open gate has been seen for 48 clocks, so that a
+forced code never changes under a burst. DQ_CODES and the error counts have no reset of their own: they take their reset values
 on clock edges while the internal reset is held, which lasts two clock edges after rst_n rises.
 
 With force codes set, the codes written to CTLE_CODES, ARM_DELAY and DQ_CODES are used as they
