@@ -19,6 +19,11 @@ export SLOW_LIB_FILES = $(DOLMEN_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(DOLMEN_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
+# Repair setup to 0.1 ns of slack, not 0: detailed routing moves the slack of the placed and
+# globally routed design by a few tens of ps either way, and repairs to 0 ended 0.02 to 0.10 ns
+# short at the slow corner after routing.
+export SETUP_SLACK_MARGIN = 0.1
+
 # Floorplan and placement
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60

@@ -833,6 +833,9 @@ through an incrementer: prdata was 0.37 ns late at slow after routing, and 0.31 
 in another run; with tphy_rdlat from a register and kept copies of the decoded word for the code
 and the error words, still 0.10 ns (flow bench, outside CI). Fix: reads take one wait state, and
 the read word leaves from a register loaded in the first access clock; the copies went again.
+The register's input then missed its clock by 0.02 ns at slow, through the 2-bit block address
+fanned out by weak buffers into a four-way multiplexer (flow bench, outside CI). Fix: the block
+decoded one-hot into a register, and the read word an AND-OR of the blocks' words.
 
 **PRBS7 check in one clock.** A 16-bit popcount in one clock missed by 3.2 ns, the FIFOs' read_all
 was folded into the adders as a carry-in, the port's shortfall ran a 4.5 ns ripple and a read
