@@ -39,7 +39,8 @@ proc worst_from {ports side} {
 # and arm_fall; the tail registers only hold arm high), both counted from the clock edge through
 # the tree. Paths from the choices between the codes' copies and from the codes held in the
 # registers, which the constraints give more time, are left out: they change no code at the edge
-# that raises arm.
+# that raises arm. So is the CTLE code, since each burst after a change of it is discarded, and
+# its return to the trained code comes long before the deskew stage's first burst.
 proc control_skew {} {
   if {![info exists ::copy_choices] || ![info exists ::register_codes]} {
     error "the constraints name no copy choices or register codes"
@@ -56,7 +57,7 @@ proc control_skew {} {
     }
   }
   set arm [get_ports {arm[*]}]
-  set codes [get_ports {ctle_code[*] dly_code[*] skip[*]}]
+  set codes [get_ports {dly_code[*] skip[*]}]
   set worst ""
   foreach edge {rise fall} {
     set late ""
