@@ -690,9 +690,9 @@ Each row names the test or run that now covers it; the last two were met while c
      - Codes moving after the gate can open
      - Controls bounded from their registers' clock pins; each DQ's delay code and skip held in a
        rising and a falling output register, so that a code leaves through one multiplexer.
-     - The flow bench's setup slack, and its print of how far the codes settle behind arm at each
-       corner, against the gate's shortest timer at that corner.
-     - XX
+     - The flow bench's setup slack, and its print of how far the delay codes settle behind arm at
+       each corner, against the gate's shortest timer at that corner.
+     - Yes, in the CI run's flow bench (README).
    * - F2
      - The delay cells that the wclk trees use were open to repair, and the resizer took
        clkdlybuf4s15_1 for port and fan-out buffers.
