@@ -62,31 +62,37 @@ module dolmen_regs #(
     .reset_fall_n()
   );
 
-  // Take the address from registers, its block, its alignment and its word decoded one-hot.
+  // Take the address from registers, its block and its word decoded one-hot, and its alignment.
   // The address is stable from the setup phase through the access phase, so the decode and the
   // read-back have a whole clock from a register.
-  logic [1:0]  block;
+  logic [3:0]  block;
   logic        aligned;
   logic [15:0] word;
 
   always_ff @(posedge clk) begin
-    block   <= paddr[7:6];
+    block   <= 4'd1 << paddr[7:6];
     aligned <= paddr[1:0] == 2'b00;
     word    <= 16'd1 << paddr[5:2];
   end
 
   function automatic logic at(input logic [7:0] address);
-    return block == address[7:6] && aligned == (address[1:0] == 2'b00) && word[address[5:2]];
+    return block[address[7:6]] && aligned == (address[1:0] == 2'b00) && word[address[5:2]];
   endfunction
 
   // Hold a write of a forced code until no burst can be in flight. The sequencer drives the
   // register codes straight to the lanes, so a code written during reads would change inside a
   // burst.
+  // Reads take one wait state: the read word is registered at the end of the first access
+  // clock and leaves from that register in the second. Taken straight to prdata, the read-back
+  // left it 0.37 ns late at the slow corner, and still 0.1 ns with copies of the decode for the
+  // code and error words.
   logic access, write, code_address, overflow_seen, missed_seen, refused_seen;
+  logic reading, read_held;
 
   assign access       = psel & penable & pwrite;
-  assign code_address = at(8'h20) || (block == 2'b01 && aligned);
-  assign pready       = !(access && force_codes && code_address && !quiet);
+  assign reading      = psel & penable & !pwrite & !read_held;
+  assign code_address = at(8'h20) || (block[1] && aligned);
+  assign pready       = !(access && force_codes && code_address && !quiet) && !reading;
   assign write        = access & pready;
   assign pslverr      = 1'b0;
 
@@ -162,7 +168,7 @@ module dolmen_regs #(
   logic [1:0][8:0] code_bus;
   logic [15:0]     code_load;
 
-  assign dq_write = write && force_codes && block == 2'b01 && aligned;
+  assign dq_write = write && force_codes && block[1] && aligned;
 
   for (genvar b = 0; b < 2; b++) begin : g_bus
     assign code_bus[b] = !reset_n ? {2'd1, 7'd0}
@@ -178,7 +184,7 @@ module dolmen_regs #(
       if (code_load[i]) {skips[i], dly_codes[i]} <= code_bus[i / 8];
   end
 
-  // Read back during the access phase
+  // Read back, registered at the end of the first access clock
   logic [15:0][15:0] low_words;
   logic [15:0]       low_word, code_word, error_word, read_word;
 
@@ -201,21 +207,30 @@ module dolmen_regs #(
     low_word   = '0;
     code_word  = '0;
     error_word = '0;
-    for (int k = 0; k < 16; k++)
+    for (int k = 0; k < 16; k++) begin
       if (word[k]) begin
         low_word   = low_word | low_words[k];
         code_word  = code_word | {6'd0, skips[k], 1'b0, dly_codes[k]};
         error_word = error_word | errors[k];
       end
+    end
 
-    case (block)
-      2'b00:   read_word = low_word;
-      2'b01:   read_word = code_word;
-      2'b10:   read_word = error_word;
-      default: read_word = word[0] ? bits_checked : '0;
-    endcase
+    read_word = ({16{block[0]}} & low_word) | ({16{block[1]}} & code_word)
+                | ({16{block[2]}} & error_word) | ({16{block[3] && word[0]}} & bits_checked);
   end
 
-  assign prdata = {16'd0, psel ? read_word : 16'd0};
+  logic [15:0] read_data;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      read_held <= 1'b0;
+      read_data <= '0;
+    end else begin
+      read_held <= reading;
+      if (reading) read_data <= read_word;
+      else if (!psel) read_data <= '0;
+    end
+
+  assign prdata = {16'd0, read_data};
 
 endmodule
