@@ -408,7 +408,7 @@ were read once more with the trained lane's figures (P1 to P5).
      - R4 met with seamless pairs, and every case that still fails listed by name with its reason,
        so logic.failures counts only new failures.
      - The logic bench on the three parameter sets.
-     - Yes. The CTLE stage takes 731 and the deskew 508 word clocks on each parameter set, against 748 and 704.
+     - Yes. The CTLE stage takes 736 and the deskew 526 word clocks on each parameter set, against 748 and 704.
    * - T8
      - The gate's timer fires about 0.35 ns after pre rises at ff, while pre flags each data low
        for 0.43 to 0.47 ns, so the gate opens mid-burst on a read with no preamble.
@@ -507,7 +507,7 @@ were read once more with the trained lane's figures (P1 to P5).
      - Each code's discarded burst goes with its first tap's burst as a seamless pair, each deskew
        code's two bursts likewise, and codes change on the edge that raises arm.
      - The logic bench's R4 case at the three parameter sets.
-     - Yes. 731 and 508 word clocks for the CTLE and deskew stages on each parameter set.
+     - Yes. 736 and 526 word clocks for the CTLE and deskew stages on each parameter set.
    * - P5
      - pre leads the first toggling rise by only 1.69 ns at ss, so a longer timer with the logic
        after it unchanged opens the gate after edge -2.

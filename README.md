@@ -35,10 +35,9 @@ far-end POD driver -- 200 fF -- route (6, 8 or 25 dB) -- pad, ESD
 The CTLE comes from its extracted layout wherever a run holds it, and every other block from its
 schematic, with estimated wire loads; the Source column says which, and where a figure comes from
 the real-number model. The figures come from one clean-clone run of `.ci/run` on the circuits of
-this commit, with the repaired slicer, which took 33 minutes on 8 cores and ended in SIGNOFF OPEN
-with every failed item (the three flow rows) on the pending list. The blocks, lane and logic
-benches took 142 CPU minutes; the ami, ibis and offset benches print no CPU time, so the run's
-whole CPU time was not measured. Bench `lane` is `bench/run.py lane`,
+this commit, which ended in SIGNOFF PASS for both configurations; its wall and CPU time, and
+where they went, stand in `run_time` in `signoff/pending`. Every bench prints its CPU and wall
+time. Bench `lane` is `bench/run.py lane`,
 bench `blocks` is `bench/run.py blocks` and bench `logic` is `bench/logic.py`. Corners are tt
 (1.8 V, 25 C, VDDQ 1.2 V), ss (1.71 V, 105 C, R and C high, VDDQ 1.14 V) and ff (1.89 V, -40 C, R
 and C low, VDDQ 1.26 V).
@@ -49,12 +48,12 @@ and C low, VDDQ 1.26 V).
 | Eye height at the slicer input | 256 mV | 232 mV | 255 mV | at least 80 mV at ss (extracted CTLE) | lane | extracted CTLE |
 | Eye width at the slicer input | 0.87 UI | 0.77 UI | 0.93 UI | at least 0.5 UI at ss (extracted CTLE) | lane | extracted CTLE |
 | Trained sampling instant from the eye's centre | -8.6 ps | -6.4 ps | +13.9 ps | at most 60 ps | lane | extracted CTLE, codes from the model |
-| Model's eye height, and its error against the transistors | 224 mV, 12.3 % | 209 mV, 9.9 % | 228 mV, 10.4 % | within 20 % | lane | model |
+| Model's eye height, and its error against the transistors | 225 mV, 12.2 % | 209 mV, 9.9 % | 229 mV, 10.3 % | within 20 % | lane | model |
 | Energy from VDD, termination power from VDDQ | 5.5 pJ/bit, 17.9 mW | 4.9 pJ/bit, 15.0 mW | 6.4 pJ/bit, 21.1 mW | at most 14 pJ/bit at tt | lane | extracted CTLE |
 | Eye centre above the slicer threshold, Vref shift with sixteen CTLEs on the pin | 45.5, 0.05 mV | 30.3, 0.04 mV | 33.2, 0.06 mV | (plan: 50 mV) | lane | extracted CTLE |
 | Trained codes for the lane's DQ: CTLE, delay, slip | 0, 14, 1 | 4, 26, 2 | 0, 28, 1 | | lane | model |
-| Lane bench CPU time, and CPU s per bit of the lane transient | 1,075 s, 2.6 | 1,148 s, 2.2 | 1,396 s, 3.0 | (plan: 2 CPU s per bit) | lane | |
-| Training over 1 UI of skew: word clocks, bits locked | 1,370, 16 of 16 | 1,370, 16 of 16, R1 and C5 clean | 1,370, 16 of 16 | under 4,000, all 16 | blocks | model |
+| Lane bench CPU and wall time, and CPU s per bit of the lane transient | 990 s, 1,632 s, 3.1 | 1,144 s, 880 s, 3.1 | 1,210 s, 1,760 s, 3.5 | (plan: 2 CPU s per bit) | lane | |
+| Training over 1 UI of skew: word clocks, bits locked | 1,394, 16 of 16 | 1,394, 16 of 16, R1 and C5 clean | 1,394, 16 of 16 | under 4,000, all 16 | blocks | model |
 | Strobe lag behind the data at code 0 | 1.12 UI | 1.46 UI | 0.85 UI | (plan: at most 1.5 UI) | blocks | extracted CTLE |
 | Lag's shift at tt: VDD +5 %, VDD -5 %, 25 to 105 C | -41, +52, +19 ps | | | | blocks | extracted CTLE |
 | Strobe delay at code 0, range, largest step | 382, 1924, 18.4 ps | 501, 2544, 24.6 ps | 295, 1496, 19.4 ps | range at least 750 ps at ff, step at most 40 ps at ss | blocks | schematic |
@@ -77,9 +76,29 @@ and C low, VDDQ 1.26 V).
 | AMI model's step error, worst over the codes | 3.65 % | 3.62 % | 4.77 % | at most 20 % | ami | AMI model against the extracted CTLE |
 | IBIS file against a fresh run | 0.0018 % | 0.0015 % | 0.0012 % | at most 5 % | ibis | extracted CTLE, other blocks schematic |
 | Slicer offset over 30 mismatch samples: r's mean and 3 sigma, the sign-off's span; f's 3 sigma | -0.45, 15.2 mV, -15.6 to +14.7 mV; 16.8 mV | | | (stretch, no limit) | offset | schematic |
-| Blocks bench CPU time | 1,325 s | 1,322 s | 1,816 s | | blocks | |
-| Logic bench: unlisted failures, listed misses, reset unknowns, time-outs reported | 0, 2 (C1 at tt and ff), 0, 1 and 1; 455 CPU s | | | 0, 0, 1, 1 | logic | RTL with the model on the tt, ss and ff parameters |
-| Logic bench: word clocks of gate, CTLE, deskew; tphy_rdlat | 131, 731, 508 (1,370); 10 | same | same | (plan: 200, 748, 704) | logic | RTL with the model on each parameter set |
+| Blocks bench CPU and wall time | 1,658 s, 1,324 s | 1,725 s, 655 s | 2,263 s, 1,805 s | | blocks | |
+| Logic bench: unlisted failures, listed misses, reset unknowns, time-outs reported | 0, 2 (C1 at tt and ff), 0, 1 and 1; 602 CPU s, 200 s wall | | | 0, 0, 1, 1 | logic | RTL with the model on the tt, ss and ff parameters |
+| Logic bench: word clocks of gate, CTLE, deskew; tphy_rdlat | 132, 736, 526 (1,394); 10 | same | same | (plan: 200, 748, 704) | logic | RTL with the model on each parameter set |
+
+The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh` on two threads,
+the flow bench in the CI run above), routed, then timed at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners with the routed parasitics and the 5 % derate:
+
+| Figure | slow | fast | Specification | Source |
+|---|---|---|---|---|
+| Setup slack after routing | +0.117 ns | +0.286 ns | at least 0 (flow_setup) | routed layout |
+| Hold slack after routing | +0.158 ns | +0.042 ns | at least 0 (flow_hold) | routed layout |
+| Setup and hold slack from the deser's d and half | +0.310 and +0.604 ns | +0.286 and +2.374 ns | | routed layout |
+| Delay codes settling behind arm, against the gate's shortest timer | 1.006 ns (1.32 tCK at ss) | 0.364 ns (0.81 tCK at ff) | (the gate's timer) | routed layout, timer from the blocks bench |
+| Violations after routing: detailed router, antenna, KLayout | 0, 0, 0 | | 0 (flow_drc) | routed layout |
+| Cells and flip-flops after synthesis, and after routing without fill and taps | 11,920 and 3,884; 13,492 and 3,884 | | (plan: 12,000 cells, goal 10,000) | synthesis, routed layout |
+| Flow bench wall and CPU time | 32 minutes, 55 CPU minutes (detailed routing 20 minutes and 39 CPU minutes) | | | |
+
+By module, a hierarchical synthesis of the same RTL alone (`SYNTH_HIERARCHICAL=1 flow/run.sh DIR
+synth`, outside CI), whose total of 12,142 cells runs above the flat synthesis, which optimises
+across the modules: sequencer 3,949 cells with 1,144 flip-flops, PRBS7 generator and checker 3,163
+(573), the sixteen FIFOs 2,516 (1,520), registers 1,016 (282), the two gate controls 512 (146), read
+port 341 (63), top level 329 (11), the sixteen gears 288 (128), the seven reset synchronisers 28 (21).
 
 The specification asks the eye at ss and the top-code CTLE gain with the CTLE extracted, and both
 are judged on it here. On the CTLE's schematic, with its estimated wire loads and no extraction,

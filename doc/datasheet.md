@@ -295,7 +295,7 @@ All are schematic runs.
 
 ## Results
 
-These figures come from one clean-clone run of `.ci/run` on this release (33 minutes on 8 cores),
+These figures come from one clean-clone run of `.ci/run` on this release,
 in its `signoff run signoff/dolmen.toml`. The lane runs one DQ with its byte's strobe path
 through the 6 dB route on the codes that the logic trained on the model, for 128 bits in
 seamless pairs. The CTLE comes from its extracted layout in the lane, blocks, ibis and ami
@@ -309,12 +309,12 @@ from the model, with noise and jitter from `.noise` runs of the schematics.
 | Trained sampling instant from the eye's centre | -8.6 ps | -6.4 ps | +13.9 ps | 60 ps | lane, codes from the model |
 | Energy from VDD per bit | 5.5 pJ | 4.9 pJ | 6.4 pJ | 14 pJ at tt | lane, extracted CTLE |
 | Termination power from VDDQ | 17.9 mW | 15.0 mW | 21.1 mW | | lane, extracted CTLE |
-| Model's eye height against the transistors | 12.3 % | 9.9 % | 10.4 % | 20 % | lane, model |
+| Model's eye height against the transistors | 12.2 % | 9.9 % | 10.3 % | 20 % | lane, model |
 | CTLE top-code gain at 1 GHz over DC | 8.01 dB | 6.74 dB | 8.76 dB | 4.5 dB at ss | blocks, extracted CTLE |
 | Termination at the calibrated code | 40.2 ohm | 41.5 ohm | 40.0 ohm | 36 to 44 ohm | blocks, schematic |
 | Strobe delay range, largest step | 1,924 ps, 18.4 ps | 2,544 ps, 24.6 ps | 1,496 ps, 19.4 ps | 750 ps at ff, 40 ps at ss | blocks, schematic |
 | Slicer clock to q on 5 mV | 155 ps | 206 ps | 152 ps | | blocks, schematic |
-| Training over 1 UI of skew | 1,370 word clocks, 16 bits | 1,370, 16 | 1,370, 16 | 4,000, all 16 | blocks, model and RTL |
+| Training over 1 UI of skew | 1,394 word clocks, 16 bits | 1,394, 16 | 1,394, 16 | 4,000, all 16 | blocks, model and RTL |
 | Error rate on the 8 dB route, log10 | -623 | -403 | -1,291 | -12 | blocks, model |
 | Eye width at 1e-12, and with a 15 mV offset | 0.59, 0.45 UI | 0.44, 0.27 UI | 0.68, 0.63 UI | | blocks, model |
 | AMI step error, worst code | 3.65 % | 3.62 % | 4.77 % | 20 % | ami, against the extracted CTLE |
@@ -329,9 +329,9 @@ codes:
 
 ![Eye at the slicer input at tt](plots/eye_tt.png)
 
-The logic's OpenROAD flow (`make flow`) does not close yet: at global routing the setup slack is
--16.78 ns at the slow corner, on one-clock paths of the training sequencer, so 125 MHz is not met,
-and `signoff/pending` holds its rows.
+The logic goes through the kit's stock OpenROAD flow (`make flow`, and the flow bench in CI): it
+meets 125 MHz at the slow and fast corners after routing, with no routing, antenna or KLayout
+violation. The README gives its cells, slack and run time from the CI run.
 
 ## IBIS model
 

@@ -655,7 +655,7 @@ then took 758 and the deskew 714, because the budget counts 2.75 word clocks for
 last one included, which leaves nothing for the stage's start or the 10 clocks of the last read's
 return. Fix, completed with the deser that counts through seamless bursts: each CTLE code's
 discarded burst and its first tap's burst go as a seamless pair, and each deskew code's two bursts
-likewise. The stages take 131, 731 and 508 word clocks, 1,370 in all, on the tt, ss and ff parameters
+likewise. The stages then took 131, 731 and 508 word clocks, 1,370 in all, on the tt, ss and ff parameters
 (logic bench in CI, model).
 
 **C1 misses at the 1 ns shift.** The logic bench's delayed read clock takes each read in the clock
