@@ -408,7 +408,7 @@ were read once more with the trained lane's figures (P1 to P5).
      - R4 met with seamless pairs, and every case that still fails listed by name with its reason,
        so logic.failures counts only new failures.
      - The logic bench on the three parameter sets.
-     - Yes. The CTLE stage takes 736 and the deskew 526 word clocks on each parameter set, against 748 and 704.
+     - Yes. The CTLE and deskew stages stay within 748 and 704 word clocks on each parameter set (logic bench; the README gives the figures).
    * - T8
      - The gate's timer fires about 0.35 ns after pre rises at ff, while pre flags each data low
        for 0.43 to 0.47 ns, so the gate opens mid-burst on a read with no preamble.
@@ -507,7 +507,7 @@ were read once more with the trained lane's figures (P1 to P5).
      - Each code's discarded burst goes with its first tap's burst as a seamless pair, each deskew
        code's two bursts likewise, and codes change on the edge that raises arm.
      - The logic bench's R4 case at the three parameter sets.
-     - Yes. 736 and 526 word clocks for the CTLE and deskew stages on each parameter set.
+     - Yes. The CTLE and deskew stages stay within their budgets on each parameter set (logic bench; the README gives the figures).
    * - P5
      - pre leads the first toggling rise by only 1.69 ns at ss, so a longer timer with the logic
        after it unchanged opens the gate after edge -2.
@@ -643,7 +643,8 @@ Each row names the test or run that now covers it; the last two were met while c
      - Each decision is a registered tree that takes a clock more: the CTLE best kept at the last
        tap, the byte's worst and total formed over two clocks and then compared, the time-out's
        limit registered at the stage start, the scan results registered, counters only as wide as
-       their counts. The stages take 132, 736 and 526 word clocks.
+       their counts. The stages stay within their budgets (logic bench; the README gives the
+       figures).
      - The flow bench's setup slack at slow and fast after routing (flow_setup); the logic bench's
        word clocks per stage.
      - Yes.
@@ -686,7 +687,7 @@ Each row names the test or run that now covers it; the last two were met while c
      - arm and the codes leave on the edge that raises arm, but were timed as ordinary outputs
        against the next rising edge, so those from falling-edge registers had half a period less
        and failed by 1.05 ns at slow; taken through two multiplexers, the codes settled 1.55 ns
-       behind arm at slow, against the gate's shortest timer of 1.32 tCK at ss.
+       behind arm at slow, longer than the gate's shortest timer at ss.
      - Codes moving after the gate can open
      - Controls bounded from their registers' clock pins; each DQ's delay code and skip held in a
        rising and a falling output register, so that a code leaves through one multiplexer.

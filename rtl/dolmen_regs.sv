@@ -82,7 +82,8 @@ module dolmen_regs #(
   // Hold a write of a forced code until no burst can be in flight. The sequencer drives the
   // register codes straight to the lanes, so a code written during reads would change inside a
   // burst.
-  // Reads take one wait state: the read word is registered at the end of the first access
+  //
+  // Give each read one wait state: the read word is registered at the end of the first access
   // clock and leaves from that register in the second. Taken straight to prdata, the read-back
   // left it 0.37 ns late at the slow corner, and still 0.1 ns with copies of the decode for the
   // code and error words.
@@ -207,13 +208,12 @@ module dolmen_regs #(
     low_word   = '0;
     code_word  = '0;
     error_word = '0;
-    for (int k = 0; k < 16; k++) begin
+    for (int k = 0; k < 16; k++)
       if (word[k]) begin
         low_word   = low_word | low_words[k];
         code_word  = code_word | {6'd0, skips[k], 1'b0, dly_codes[k]};
         error_word = error_word | errors[k];
       end
-    end
 
     read_word = ({16{block[0]}} & low_word) | ({16{block[1]}} & code_word)
                 | ({16{block[2]}} & error_word) | ({16{block[3] && word[0]}} & bits_checked);

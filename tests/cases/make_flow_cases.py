@@ -5,6 +5,19 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 NOTE = "Written by tests/cases/make_flow_cases.py"
 
+# A slow-corner report with every line but the control skew
+NO_SKEW = [
+    '# {note}',
+    'corner slow',
+    'setup_slack_ns 0.3100',
+    'hold_slack_ns 0.0500',
+    'input_setup_slack_ns 1.8900',
+    'input_hold_slack_ns 0.3310',
+    'antenna_nets 0',
+    'cells 11482',
+    'flops 2310',
+]
+
 # Each case as its lines; {note} marks where the file names this generator
 CASES = {
     "flow_klayout_clean.rpt": [
@@ -199,17 +212,7 @@ CASES = {
         'cells 11482',
         'flops 2310',
     ],
-    "flow_sta_no_skew.rpt": [
-        '# {note}',
-        'corner slow',
-        'setup_slack_ns 0.3100',
-        'hold_slack_ns 0.0500',
-        'input_setup_slack_ns 1.8900',
-        'input_hold_slack_ns 0.3310',
-        'antenna_nets 0',
-        'cells 11482',
-        'flops 2310',
-    ],
+    "flow_sta_no_skew.rpt": NO_SKEW,
     "flow_sta_no_input.rpt": [
         '# {note}',
         'corner slow',
@@ -219,18 +222,7 @@ CASES = {
         'cells 11482',
         'flops 2310',
     ],
-    "flow_sta_two_counts.rpt": [
-        '# {note}',
-        'corner slow',
-        'setup_slack_ns 0.3100',
-        'hold_slack_ns 0.0500',
-        'input_setup_slack_ns 1.8900',
-        'input_hold_slack_ns 0.3310',
-        'antenna_nets 0',
-        'cells 11482',
-        'flops 2310',
-        'cells 11482',
-    ],
+    "flow_sta_two_counts.rpt": NO_SKEW + ['cells 11482'],
     "flow_sta_untimed.rpt": [
         '# {note}',
         'corner slow',

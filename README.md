@@ -89,7 +89,7 @@ the flow bench in the CI run above), routed, then timed at the slow (ss, 100 C, 
 | Setup slack after routing | +0.117 ns | +0.286 ns | at least 0 (flow_setup) | routed layout |
 | Hold slack after routing | +0.158 ns | +0.042 ns | at least 0 (flow_hold) | routed layout |
 | Setup and hold slack from the deser's d and half | +0.310 and +0.604 ns | +0.286 and +2.374 ns | | routed layout |
-| Delay codes settling behind arm, against the gate's shortest timer | 1.006 ns (1.32 tCK at ss) | 0.364 ns (0.81 tCK at ff) | (the gate's timer) | routed layout, timer from the blocks bench |
+| Delay codes settling behind arm | 1.006 ns | 0.364 ns | (within the gate's shortest opening low at ss and ff, in the Results above) | routed layout |
 | Violations after routing: detailed router, antenna, KLayout | 0, 0, 0 | | 0 (flow_drc) | routed layout |
 | Cells and flip-flops after synthesis, and after routing without fill and taps | 11,920 and 3,884; 13,492 and 3,884 | | (plan: 12,000 cells, goal 10,000) | synthesis, routed layout |
 | Flow bench wall and CPU time | 32 minutes, 55 CPU minutes (detailed routing 20 minutes and 39 CPU minutes) | | | |

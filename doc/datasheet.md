@@ -157,14 +157,14 @@ Write 1 to COMMAND bit 0 after reset, with the termination code set and the memo
 PRBS7 training pattern on reads. Training runs three stages in turn, each only when no read is in
 flight and the last word is out:
 
-| Stage | What it does | Word clocks (logic bench, every parameter set) | Time-out at reset |
+| Stage | What it does | Budget, word clocks | Time-out at reset |
 |---|---|---|---|
-| Gate | Sweeps arm until bursts open both gates, then confirms the step with four reads | 132 | 1.25 times its length |
-| CTLE | Scans the 16 codes across the 16 coarse delay taps, one burst each, and keeps the code with the widest worst-bit eye | 736 | 1.25 times its length |
-| Deskew | Sweeps all 128 delay codes of every DQ at once, two bursts each, compares each word with the sent one shifted by -1, 0 and +1 bits, and centres every DQ on its eye with its slip | 526 | 1.25 times its length |
+| Gate | Sweeps arm until bursts open both gates, then confirms the step with four reads | 200 | 1.25 times its length |
+| CTLE | Scans the 16 codes across the 16 coarse delay taps, one burst each, and keeps the code with the widest worst-bit eye | 748 | 1.25 times its length |
+| Deskew | Sweeps all 128 delay codes of every DQ at once, two bursts each, compares each word with the sent one shifted by -1, 0 and +1 bits, and centres every DQ on its eye with its slip | 704 | 1.25 times its length |
 
-The whole training takes 1,394 word clocks (11.2 us). A stage that runs past its time-out, or
-finds no eye on some bit or byte, ends training with its stage in STATUS, raises irq, cancels every
+The whole training stays within 1,652 word clocks (13.2 us); the README gives what each stage
+took in the logic bench. A stage that runs past its time-out, or finds no eye on some bit or byte, ends training with its stage in STATUS, raises irq, cancels every
 read in flight and empties the FIFOs once the bus has been quiet for 3 clocks. A missing preamble
 ends training in the gate stage's time-out, and a 25 dB route in the CTLE stage's.
 
@@ -186,8 +186,8 @@ moves with supply and temperature after training. At tt the blocks bench measure
 5 % high, +51 ps for VDD 5 % low and +20 ps from 25 to 105 C (strobe chain runs, extracted CTLE).
 The timing budget keeps 130 ps either side of the trained instant and does not include this drift.
 Write 1 to COMMAND bit 1 to re-centre after a supply change, or after the die temperature has moved
-by more than about 40 C since training. The re-centre runs the deskew stage alone (526 word clocks,
-4.2 us) and waits for port reads in flight to finish.
+by more than about 40 C since training. The re-centre runs the deskew stage alone (within 704 word clocks,
+5.6 us) and waits for port reads in flight to finish.
 
 ## Real-number model
 

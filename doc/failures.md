@@ -779,8 +779,8 @@ tap, the byte's worst and total are formed bit by bit over two clocks and then c
 time-out compares its count against a limit registered at the stage start, each lane's wrong bits
 are counted by two full-adder trees, registered and added a clock later, and a FIFO is ready when
 the synchronised Gray write pointer differs from the read pointer, with a registered read. The
-stages now take 132, 736 and 526 word clocks, 1,394 in all, within 200, 748 and 704 (logic bench,
-model).
+stages stay within their budgets of 200, 748 and 704 word clocks (the README gives the logic
+bench's figures).
 
 **Adders as ripple chains of full adders.** The flow's synthesis maps every adder and magnitude
 compare onto the kit's full-adder cells in a ripple chain, about 1 ns a bit at slow, so a 16-bit
@@ -820,7 +820,7 @@ in flight, to 10.4 ns.
 
 **Codes settling after the gate can open.** A code must settle before the gate can open, a timer
 after arm. With each DQ's code taken from the scan and the registers through two multiplexers, the
-codes settled 1.55 ns behind arm at slow against the gate's shortest timer of 1.32 tCK at ss, and
+codes settled 1.55 ns behind arm at slow, longer than the gate's shortest timer at ss, and
 setup to the 2.4 ns bound failed by up to 0.2 ns; a bound of 2.0 ns failed by 0.58 ns at global
 routing (flow bench, outside CI). Fix: each DQ holds its delay code and skip in a rising and a
 falling output register, which take the scan's next code or the register code, so a code leaves
