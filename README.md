@@ -35,7 +35,7 @@ far-end POD driver -- 200 fF -- route (6, 8 or 25 dB) -- pad, ESD
 The CTLE comes from its extracted layout wherever a run holds it, and every other block from its
 schematic, with estimated wire loads; the Source column says which, and where a figure comes from
 the real-number model. The figures come from one clean-clone run of `.ci/run` on the circuits of
-this commit, which ended in SIGNOFF PASS for both configurations; its wall and CPU time, and
+this commit (the run of b877355), which ended in SIGNOFF PASS for both configurations; its wall and CPU time, and
 where they went, stand in `run_time` in `signoff/pending`. Every bench prints its CPU and wall
 time. Bench `lane` is `bench/run.py lane`,
 bench `blocks` is `bench/run.py blocks` and bench `logic` is `bench/logic.py`. Corners are tt
