@@ -673,6 +673,12 @@ Each row names the test or run that now covers it; the last two were met while c
        registers, within the budget of 12,000 cells (README, from the CI run's flow bench).
      - The flow bench prints the cells and flops after synthesis and after routing.
      - Yes.
+   * - U6
+     - The datasheet gave 1 tCK of static preamble, on which the gate never opens at ss.
+     - Every read lost at ss
+     - The datasheet gives 2 tCK of static low.
+     - The lane, gate and model stimuli, which drive it.
+     - Yes.
    * - Q4
      - Both the blocks and the lane benches need the strobe delay table, so "the sweep runs once
        per corner" could hold only by sharing.

@@ -73,7 +73,7 @@ and C low, VDDQ 1.26 V).
 | Slicer clock to q, 5 mV and 300 mV | 155, 101 ps | 206, 140 ps | 152, 73 ps | (plan: at most 200 ps at ss) | blocks | schematic |
 | Error rate on the 8 dB route (log10), eye width at 1e-12, and with a 15 mV offset | -623, 0.59 UI; -271, 0.45 UI | -403, 0.44 UI; -155, 0.27 UI | -1,291, 0.68 UI; -695, 0.63 UI | at most -12 (stretch) | blocks | model, noise from the schematic |
 | Noise at the slicer input, strobe jitter | 0.79 mV, 0.68 ps | 0.86 mV, 0.78 ps | 0.72 mV, 0.45 ps | | blocks | schematic |
-| AMI model's step error, worst over the codes | 3.65 % | 3.62 % | 4.77 % | at most 20 % | ami | AMI model against the extracted CTLE |
+| AMI model's step error, worst over the codes | 3.65 % | 3.62 % | 4.77 % | at most 20 % | ami | AMI model against the extracted CTLE with two slicers and 10 fF of wire on each output |
 | IBIS file against a fresh run | 0.0018 % | 0.0015 % | 0.0012 % | at most 5 % | ibis | extracted CTLE, other blocks schematic |
 | Slicer offset over 30 mismatch samples: r's mean and 3 sigma, the sign-off's span; f's 3 sigma | -0.45, 15.2 mV, -15.6 to +14.7 mV; 16.8 mV | | | (stretch, no limit) | offset | schematic |
 | Blocks bench CPU and wall time | 1,658 s, 1,324 s | 1,725 s, 655 s | 2,263 s, 1,805 s | | blocks | |

@@ -79,6 +79,7 @@ The logic's ports are listed with the read port below.
 | Route | Up to 8 dB of loss at 1 GHz on the package's fine lines, with 200 fF at each end for pad and ESD |
 | Termination | 40 ohm to VDDQ on DQ, DQS_t and DQS_c, calibrated in 16 codes |
 | Reads | Bursts of 16, gapped by at least 14 tCK from data end to data start, or seamless 8 tCK apart |
+| Read preamble | 2 tCK of static low, then one toggling tCK, and a 0.5 tCK postamble |
 
 The three sign-off corners are tt (1.8 V, 25 C, VDDQ 1.2 V), ss (1.71 V, 105 C, resistors and
 capacitors high, VDDQ 1.14 V) and ff (1.89 V, -40 C, resistors and capacitors low, VDDQ 1.26 V).
@@ -141,10 +142,12 @@ are, and training is not needed.
 
 ## Reads
 
-A gapped read is one burst of 16 bits with its preamble (a static low tCK and one toggling tCK)
-and postamble. The gate opens on the preamble's driven low, passes the burst's edges and closes by
-itself on the ninth falling edge after the last one, so the postamble never reaches the delay
-lines. Reads may follow each other from 14 tCK after the end of one burst's data.
+A gapped read is one burst of 16 bits with its preamble (2 tCK of static low, DQS_t low and DQS_c
+high, then one toggling tCK) and a 0.5 tCK postamble. The gate needs the whole static low. With
+1 tCK of it the gate fails, never opening at ss and opening too late for edge -2 at tt. The gate
+opens on the preamble's driven low, passes the burst's edges and closes by itself on the ninth
+falling edge after the last one, so the postamble never reaches the delay lines. Reads may follow
+each other from 14 tCK after the end of one burst's data.
 
 A seamless read follows the previous burst 8 tCK after its start, with no preamble and the strobe
 toggling straight on. The logic keeps arm high through a seamless run, the gate stays open, and
@@ -317,7 +320,7 @@ from the model, with noise and jitter from `.noise` runs of the schematics.
 | Training over 1 UI of skew | 1,394 word clocks, 16 bits | 1,394, 16 | 1,394, 16 | 4,000, all 16 | blocks, model and RTL |
 | Error rate on the 8 dB route, log10 | -623 | -403 | -1,291 | -12 | blocks, model |
 | Eye width at 1e-12, and with a 15 mV offset | 0.59, 0.45 UI | 0.44, 0.27 UI | 0.68, 0.63 UI | | blocks, model |
-| AMI step error, worst code | 3.65 % | 3.62 % | 4.77 % | 20 % | ami, against the extracted CTLE |
+| AMI step error, worst code | 3.65 % | 3.62 % | 4.77 % | 20 % | ami, AMI model against the extracted CTLE with two slicers and 10 fF of wire on each output |
 | IBIS file against a fresh run | 0.0018 % | 0.0015 % | 0.0012 % | 5 % | ibis |
 | Slicer offset, 3 sigma over 30 samples (r, f) | 15.2, 16.8 mV | | | none | offset, schematic |
 
@@ -375,13 +378,15 @@ Build it with `make -C ami`, which writes `dolmen_ctle.so` with g++. Set two par
 | ctle_code | 0 to 15 | The code written to CTLE_CODES or found by training |
 
 The model holds the poles, zeros, DC gain and delay that the blocks bench fitted to the extracted
-CTLE, loaded by its two slicers, at each corner and code (`ami/dolmen_ctle_params.h`, written by
-`make ami` from `model/params/`). Its DC gain falls as the code peaks, and its low-frequency shelf
-moves from corner to corner as the silicon's does, so the channel simulation sees the stage that
-is built rather than an ideal curve. `AMI_Init` returns the small-signal impulse response for
-statistical analysis. `AMI_GetWave` also compresses large inputs as the input pair does, so use it
-for time-domain runs with full-swing data. The model does no clock recovery, and it needs a sample
-interval under about 400 ps, which 16 or more samples per UI give.
+CTLE at each corner and code (`ami/dolmen_ctle_params.h`, written by `make ami` from
+`model/params/`), loaded by its two slicers and 10 fF of wire on each output, more than the lane's
+3 fF, so against the lane's own load the step error is larger than the Results give. Its DC gain
+falls as the code peaks, and its low-frequency shelf moves from corner to corner as the silicon's
+does, so the channel simulation sees the stage that is built rather than an ideal curve.
+`AMI_Init` returns the small-signal impulse response for statistical analysis. `AMI_GetWave` also
+compresses large inputs as the input pair does, so use it for time-domain runs with full-swing
+data. The model does no clock recovery, and it needs a sample interval under about 400 ps, which
+16 or more samples per UI give.
 
 ## Error-rate estimate
 

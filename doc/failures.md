@@ -315,6 +315,19 @@ the burst with no preamble and passes 14 of its edges until clr (`make r5` at ff
 Open: the timer must hold at least 0.7 tCK at ff while the gate still opens before the first rise
 at ss.
 
+**Datasheet preamble too short for the gate.** The datasheet gave a gapped read's preamble as one
+static low tCK and one toggling tCK, with no postamble length. The gate's timer needs pre held for
+its shortest opening low (1.05 tCK at tt, 1.32 tCK at ss), and one static low tCK holds pre for
+little more than 1.1 ns. With that preamble on one gapped read through the 6 dB route, the far-end
+driver at 40 ohm and arm raised 3 tCK before the preamble, the gate never opened at ss, and all 128
+bits of a PRBS7 run were lost on the ss codes. At tt it opened about 70 ps after edge -2 had begun,
+and at tt with VDD at 1.71 V and 105 C the tt codes lost 63 of 128 bits. On 2 tCK of static low the
+gate opened 0.6 to 1.2 ns before edge -2 at tt, ss, ff, ss_cold, ff_hot and tt at both supply ends,
+and the lane read every bit right (one-off runs of the lane outside the benches). The lane, gate and
+model stimuli all drive 2 tCK of static low, so no bench had driven the shorter preamble. Fix: the
+datasheet gives the preamble as 2 tCK of static low, then one toggling tCK, and a 0.5 tCK
+postamble, in Reads and in the operating conditions.
+
 ## Strobe delay
 
 **Code-dependent tap load.** In a two-level pass-gate tree one gate a group is on at every code,
@@ -609,9 +622,17 @@ common mode came out wrong. Fix: 4 um dummies.
 
 **Slicer output pull-ups lend the latch a memory.** Pull-ups driven straight from the latch nodes
 save a stage. At 5 um a 5 mV decision after a 300 mV one came out wrong at ff. At 3.5 um every cycle
-is right, but the offset ramp switches 2.4 mV (tt) and 4.4 mV (ff) apart going up and going down,
-against 1.5 and 0.5 mV with the former buffered outputs. The pull-up size sets it, and the keeper
-and the inverters' threshold do not. Open.
+of the slicer bench is right, but the offset ramp switches 2.4 mV (tt) and 4.4 mV (ff) apart going
+up and going down, against 1.5 and 0.5 mV with the former buffered outputs. The pull-up size sets
+it, and the keeper and the inverters' threshold do not. Open.
+
+**5 mV after an opposite 300 mV decision at ff.** The slicer's pending row said that every 5 mV
+decision is right at every corner, which holds for the slicer bench's alternating +-5 mV pattern
+only. Slicer r at ff and 1.43 V common mode decided 4 of 6 settled 5 mV decisions (3.5 to 7 mV)
+wrong when each followed an opposite 300 mV decision, and so did slicer r on ff devices at 1.71 V
+and 105 C (one-off runs outside the benches). The large opposite decision deepens the latch's
+memory of its own last decision that the pull-ups lend it. No row binds on it, and the lane's eyes
+lie far above it. Fix: the pending row states it. The circuit is open, as above.
 
 **Offset search pulled both slicers together.** With one DC input for both slicers, the other
 slicer decided on the same input, and its recovery pulled each threshold towards the other's
@@ -757,6 +778,13 @@ output's slope by that amount.
 the parameters fitted on the old slicer the AMI step error rose from 4.0 to 12.6 % at tt (ami
 bench, extracted CTLE). Fix: the parameters are refitted, and the AMI header regenerated, with
 every change to the CTLE's load. The bench refuses a header older than the parameters.
+
+**AMI step error quoted without its load.** The README and datasheet gave the AMI step error
+against the extracted CTLE and named no load. The blocks bench fits the model, and the ami bench
+measures it, on the CTLE loaded by its two slicers and 10 fF of wire on each output, where the lane
+puts 3 fF. Against the CTLE on the lane's load the same model's step error is larger, though still
+within the specification's 20 % (runs outside the benches). Fix: both results rows and the
+datasheet's AMI model section name the load.
 
 **Slow DC sweeps in the IBIS bench.** Under the kit's start-up settings each sweep point took about
 100 Newton iterations while the CTLE or the DQS receiver was active, so the ff corner took 11 to 12
