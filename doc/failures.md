@@ -317,16 +317,16 @@ at ss.
 
 **Datasheet preamble too short for the gate.** The datasheet gave a gapped read's preamble as one
 static low tCK and one toggling tCK, with no postamble length. The gate's timer needs pre held for
-its shortest opening low (1.05 tCK at tt, 1.32 tCK at ss), and one static low tCK holds pre for
-little more than 1.1 ns. With that preamble on one gapped read through the 6 dB route, the far-end
-driver at 40 ohm and arm raised 3 tCK before the preamble, the gate never opened at ss, and all 128
-bits of a PRBS7 run were lost on the ss codes. At tt it opened about 70 ps after edge -2 had begun,
-and at tt with VDD at 1.71 V and 105 C the tt codes lost 63 of 128 bits. On 2 tCK of static low the
-gate opened 0.6 to 1.2 ns before edge -2 at tt, ss, ff, ss_cold, ff_hot and tt at both supply ends,
-and the lane read every bit right (one-off runs of the lane outside the benches). The lane, gate and
-model stimuli all drive 2 tCK of static low, so no bench had driven the shorter preamble. Fix: the
-datasheet gives the preamble as 2 tCK of static low, then one toggling tCK, and a 0.5 tCK
-postamble, in Reads and in the operating conditions.
+its shortest opening low, which the README's results give, and one static low tCK holds pre for
+barely longer than that at tt and for less at ss. With that preamble on one gapped read through the
+6 dB route, the far-end driver at 40 ohm and arm raised 3 tCK before the preamble, the gate never
+opened at ss and every bit of a PRBS7 run was lost on the ss codes. At tt it opened after edge -2
+had begun, and at tt with VDD at 1.71 V and 105 C the tt codes lost bits. On 2 tCK of static low
+the gate opened well before edge -2 at tt, ss, ff, ss_cold, ff_hot and tt at both supply ends, and
+the lane read every bit right (runs of the lane outside the benches, their decks not kept). The
+lane, gate and model stimuli all drive 2 tCK of static low, so no bench had driven the shorter
+preamble. Fix: the datasheet's Reads and operating conditions give the preamble and postamble that
+the benches drive.
 
 ## Strobe delay
 
@@ -628,11 +628,11 @@ it, and the keeper and the inverters' threshold do not. Open.
 
 **5 mV after an opposite 300 mV decision at ff.** The slicer's pending row said that every 5 mV
 decision is right at every corner, which holds for the slicer bench's alternating +-5 mV pattern
-only. Slicer r at ff and 1.43 V common mode decided 4 of 6 settled 5 mV decisions (3.5 to 7 mV)
-wrong when each followed an opposite 300 mV decision, and so did slicer r on ff devices at 1.71 V
-and 105 C (one-off runs outside the benches). The large opposite decision deepens the latch's
-memory of its own last decision that the pull-ups lend it. No row binds on it, and the lane's eyes
-lie far above it. Fix: the pending row states it. The circuit is open, as above.
+only. At ff and 1.43 V common mode, slicer r decided most settled 5 mV decisions wrong when each
+followed an opposite 300 mV decision, and so did slicer r on ff devices at 1.71 V and 105 C
+(schematic, runs outside the benches, their decks not kept). The large opposite decision deepens
+the latch's memory of its own last decision that the pull-ups lend it. No row binds on it, and the
+lane's eyes lie far above it. Fix: the pending row states it. The circuit is open, as above.
 
 **Offset search pulled both slicers together.** With one DC input for both slicers, the other
 slicer decided on the same input, and its recovery pulled each threshold towards the other's
